@@ -1,0 +1,51 @@
+* gm_stage post-layout bench: transconductance and the pole at OUT (with C_fixed),
+* schematic and extracted-RC netlists side by side in one run.
+* The runner writes corner.spice (.lib and .temp) and copies both netlists beside this deck.
+* Bias: GP = GN = VG (the paper's merged Rm node), VCP = 0 V and VCN = VDD (widest Gm),
+* OUT held at VOUT: by a source for Gm (A), through a 100 H choke for the pole (B).
+.include corner.spice
+.include gm_stage.spice
+.include gm_stage_rc.spice
+.param vsup=1.8 vg=0.72 vout=0.9 lchoke=100
+
+VDD vdd 0 {vsup}
+VCP vcp 0 0
+VCN vcn 0 {vsup}
+VG  g   0 dc {vg} ac 1
+VMID mid 0 {vout}
+
+* A: short-circuit transconductance
+XSA vdd 0 g g vcp vcn outsa gm_stage
+VOSA outsa 0 {vout}
+XEA vdd 0 g g vcp vcn outea gm_stage_rc
+VOEA outea 0 {vout}
+
+* B: open-circuit output, pole at OUT
+XSB vdd 0 g g vcp vcn outsb gm_stage
+LSB outsb mid {lchoke}
+XEB vdd 0 g g vcp vcn outeb gm_stage_rc
+LEB outeb mid {lchoke}
+
+.control
+op
+ac dec 100 1k 10G
+let gms = mag(i(vosa))
+let gme = mag(i(voea))
+meas ac gm_sch find gms at=1e5
+meas ac gm_ext find gme at=1e5
+let zs = mag(v(outsb))
+let ze = mag(v(outeb))
+meas ac z0_sch find zs at=1e4
+meas ac z0_ext find ze at=1e4
+let zns = zs / z0_sch
+let zne = ze / z0_ext
+meas ac fp_sch when zns=0.70711 fall=1
+meas ac fp_ext when zne=0.70711 fall=1
+echo "gm_sch $&gm_sch" > meas.txt
+echo "gm_ext $&gm_ext" >> meas.txt
+echo "fp_sch $&fp_sch" >> meas.txt
+echo "fp_ext $&fp_ext" >> meas.txt
+echo "av0_sch $&z0_sch" >> meas.txt
+echo "av0_ext $&z0_ext" >> meas.txt
+.endc
+.end

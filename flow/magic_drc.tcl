@@ -1,0 +1,20 @@
+# Magic full DRC of one GDS cell. Env: GDS, CELL, OUT (JSON: total and count per rule).
+package require json::write
+gds read $::env(GDS)
+load $::env(CELL)
+select top cell
+drc style drc(full)
+drc check
+drc catchup
+set per {}
+set total 0
+foreach {why boxes} [drc listall why] {
+    set n [llength $boxes]
+    incr total $n
+    lappend per [json::write object rule [json::write string $why] count $n]
+}
+set f [open $::env(OUT) w]
+puts $f [json::write object cell [json::write string $::env(CELL)] style [json::write string "drc(full)"] \
+    total $total rules [json::write array {*}$per]]
+close $f
+quit -noprompt

@@ -1,0 +1,71 @@
+"""DRC runners: KLayout with the kit deck (feol, beol, offgrid), Magic drc(full), and our NPC check."""
+from __future__ import annotations
+
+import json
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ROOT
+from ..tech import pdk_path, rule, Layer
+from . import fresh_dir, magic_cmd, run_tool
+
+
+@dataclass(frozen=True)
+class DrcResult:
+    tool: str
+    total: int
+    by_rule: dict[str, int] = field(default_factory=dict)
+    report: str = ""
+
+    @property
+    def clean(self) -> bool:
+        return self.total == 0
+
+
+def lyrdb_counts(path: Path) -> Counter:
+    """Violation count per category from a KLayout report database (its <item> elements)."""
+    root = ET.parse(path).getroot()
+    c: Counter = Counter()
+    items = root.find("items")
+    for it in (items if items is not None else []):
+        cat = it.findtext("category", default="?").strip("'")
+        c[cat] += 1
+    return c
+
+
+def _klayout(deck: Path, gds: Path, cell: str, run_dir: Path, extra: dict[str, str], tool: str) -> DrcResult:
+    run_dir = fresh_dir(run_dir)
+    report = run_dir / f"{cell}.lyrdb"
+    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={cell}",
+           "-rd", f"report={report}"]
+    for k, v in extra.items():
+        cmd += ["-rd", f"{k}={v}"]
+    proc = run_tool(cmd, run_dir, "klayout.log")
+    if not report.exists():
+        raise RuntimeError(f"{tool}: no report written (exit {proc.returncode}); see {run_dir / 'klayout.log'}")
+    c = lyrdb_counts(report)
+    return DrcResult(tool, sum(c.values()), dict(c), str(report))
+
+
+def klayout_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
+    deck = pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
+    return _klayout(deck, gds, cell, run_dir, {"feol": "true", "beol": "true", "offgrid": "true", "thr": "1"},
+                    "klayout sky130A_mr.drc")
+
+
+def npc_check(gds: Path, cell: str, run_dir: Path) -> DrcResult:
+    return _klayout(ROOT / "flow" / "npc_check.drc", gds, cell, run_dir,
+                    {"npc_enc": str(rule(Layer.NPC, "enc", Layer.LICON))}, "npc check")
+
+
+def magic_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
+    run_dir = fresh_dir(run_dir)
+    out = run_dir / "drc.json"
+    run_tool(magic_cmd(ROOT / "flow" / "magic_drc.tcl"), run_dir, "magic.log",
+             {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out)})
+    if not out.exists():  # magic exits 0 whatever happens: the missing JSON is the failure
+        raise RuntimeError(f"magic drc wrote no result; see {run_dir / 'magic.log'}")
+    d = json.loads(out.read_text())
+    return DrcResult("magic drc(full)", int(d["total"]), {r["rule"]: int(r["count"]) for r in d["rules"]}, str(out))
