@@ -1,16 +1,17 @@
 * gm_stage post-layout bench: transconductance and the pole at OUT (with C_fixed),
 * schematic and extracted-RC netlists side by side in one run.
-* The runner writes corner.spice (.lib and .temp) and copies both netlists beside this deck.
+* The runner writes setup.spice (.lib, .temp and the bias .params from spec/limits.toml)
+* and copies both netlists beside this deck.
 * Bias: GP = GN = VG (the paper's merged Rm node), VCP = 0 V and VCN = VDD (widest Gm),
 * OUT held at VOUT: by a source for Gm (A), through a 100 H choke for the pole (B).
-.include corner.spice
+.include setup.spice
 .include gm_stage.spice
 .include gm_stage_rc.spice
-.param vsup=1.8 vg=0.72 vout=0.9 lchoke=100
+.param lchoke=100
 
 VDD vdd 0 {vsup}
-VCP vcp 0 0
-VCN vcn 0 {vsup}
+VCP vcp 0 {vcp}
+VCN vcn 0 {vcn}
 VG  g   0 dc {vg} ac 1
 VMID mid 0 {vout}
 

@@ -171,6 +171,6 @@ def gm_stage(p: GmStageParams | None = None, name: str = "gm_stage") -> Cell:
         pins.append(Pin(n, Layer.MET1, r, d, u))
     sh.add(Layer.PRBOUNDARY, sh.bbox())
     for k, r in {"vss_rail": vss_r, "vdd_rail": vdd_r, "out_bus": out_r, "sn_bus": sn_r, "sp_bus": sp_r,
-                 "capm": capm, "island": island, "mn3_pad": mn3[2], "mn3_s0": mn3[0][0]}.items():
+                 "capm": capm, "island": island, "mn3_pad": mn3[2], "mn3_s0": mn3[0][0], "mn3_d0": mn3[1][0]}.items():
         anchors[k] = r.moved(-bb.x0, -bb.y0)
     return Cell(name, p, pins, netlist(p, name), sh, anchors)

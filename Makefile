@@ -1,0 +1,59 @@
+# Heliq: `make` generates every view and signs off every cell; `make test` runs the tests.
+# The first use makes its own venv (.venv) from the pinned requirements.txt.
+SHELL := /bin/bash
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+CELLS := gm_stage
+NPROC := $(shell nproc 2>/dev/null || echo 2)
+MAKEFLAGS += --jobs=$(NPROC) --output-sync=target
+GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
+
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc lvs pex signoff report test clean
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+
+all: report png ## generate every view, sign off every cell, write the reports and pictures
+
+help: ## list the targets
+	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
+
+$(STAMP): requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+venv: $(STAMP) ## make the venv from requirements.txt
+
+# Per-cell rules (GNU make allows one % per pattern target, so these are stamped out per cell).
+STEPS := drc-klayout drc-magic npc lvs pex
+define cell_rules
+views/$(1)/$(1).spice views/$(1)/$(1).lef build/$(1)/$(1).gds &: $$(STAMP) $$(GEN_SRC)
+	$$(PY) -m heliq views $(1)
+build/$(1)/$(1).png: build/$(1)/$(1).gds
+	$$(PY) -m heliq png $(1)
+$$(foreach s,$$(STEPS),build/$(1)/signoff/$$(s).json): build/$(1)/signoff/%.json: build/$(1)/$(1).gds views/$(1)/$(1).spice $$(wildcard benches/*.spice flow/*)
+	$$(PY) -m heliq $$* $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+
+views: $(foreach c,$(CELLS),views/$(c)/$(c).spice views/$(c)/$(c).lef build/$(c)/$(c).gds) ## SPICE netlist, LEF and GDS of every cell
+png: $(foreach c,$(CELLS),build/$(c)/$(c).png) ## PNG picture of every layout
+$(foreach s,$(STEPS),$(eval $(s): $(foreach c,$(CELLS),build/$(c)/signoff/$(s).json)))
+drc-klayout: ## KLayout DRC, kit deck with feol, beol, offgrid
+drc-magic: ## Magic DRC, drc(full)
+npc: ## own check: poly contacts inside NPC
+lvs: ## Magic extraction + netgen LVS (JSON verdict)
+pex: ## Magic RC extraction + ngspice re-simulation against the schematic
+drc: drc-klayout drc-magic npc ## all DRC gates
+signoff: drc lvs pex ## every sign-off gate
+
+report: signoff ## views/<cell>/signoff.md from the sign-off results
+	@for c in $(CELLS); do $(PY) -m heliq report $$c || exit 1; done
+
+test: $(STAMP) ## run the tests (parameters, geometry, sign-off gates, damaged layouts)
+	@echo "== UNMET.md =="; cat UNMET.md
+	$(PY) -m pytest -q tests
+
+clean: ## remove build/ (keeps the venv)
+	rm -rf build

@@ -1,0 +1,104 @@
+"""Magic extraction (devices and connectivity) and netgen LVS, decided from netgen's JSON."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ROOT
+from ..tech import pdk_path
+from . import fresh_dir, magic_cmd, run_tool
+
+
+@dataclass(frozen=True)
+class ExtractResult:
+    spice: Path
+    subckt: str
+    ports: tuple[str, ...]
+
+
+@dataclass(frozen=True)
+class LvsResult:
+    match: bool
+    devices_layout: dict[str, int]
+    devices_schematic: dict[str, int]
+    nets_layout: int
+    nets_schematic: int
+    bad_nets: int
+    bad_elements: int
+    property_errors: int
+    pins_layout: tuple[str, ...]
+    pins_schematic: tuple[str, ...]
+    unmatched_pins: tuple[str, ...] = field(default_factory=tuple)
+    report: str = ""
+
+
+def subckt_ports(spice: Path, name: str) -> tuple[str, ...]:
+    """Port list of one .subckt, continuation lines included."""
+    lines = Path(spice).read_text().splitlines()
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
+            ports = t[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                ports += lines[j][1:].split()
+                j += 1
+            return tuple(p for p in ports if "=" not in p)
+    raise ValueError(f"no .subckt {name} in {spice}")
+
+
+def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", name: str | None = None) -> ExtractResult:
+    """mode 'lvs': devices and connectivity; 'rc': with parasitic R, C and coupling C."""
+    if mode not in ("lvs", "rc"):
+        raise ValueError(f"mode={mode!r}: legal values are 'lvs', 'rc'")
+    run_dir = fresh_dir(run_dir)
+    name = name or cell
+    out = run_dir / (f"{name}.lvs.spice" if mode == "lvs" else f"{name}.spice")
+    run_tool(magic_cmd(ROOT / "flow" / "magic_extract.tcl"), run_dir, "magic.log",
+             {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out), "MODE": mode, "NAME": name})
+    if not out.exists():  # magic exits 0 whatever happens
+        raise RuntimeError(f"magic extraction wrote no netlist; see {run_dir / 'magic.log'}")
+    return ExtractResult(out, name, subckt_ports(out, name))
+
+
+def _devices(lst) -> dict[str, int]:
+    return {d[0]: int(d[1]) for d in lst}
+
+
+def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Path) -> LvsResult:
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    out = run_dir / "lvs.out"
+    js = run_dir / "lvs.json"
+    if js.exists():
+        js.unlink()
+    setup = pdk_path("libs.tech", "netgen", "sky130A_setup.tcl")
+    run_tool(["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {cell}",
+              f"{Path(schematic_spice).resolve()} {cell}", str(setup), str(out), "-json"], run_dir, "netgen.log")
+    if not js.exists():  # netgen exits 0 always
+        raise RuntimeError(f"netgen wrote no JSON; see {run_dir / 'netgen.log'}")
+    data = json.loads(js.read_text())
+    top = next((c for c in data if c.get("name") == [cell, cell]), None)
+    if top is None:
+        raise RuntimeError(f"netgen JSON has no comparison of {cell}")
+    dev_l, dev_s = _devices(top["devices"][0]), _devices(top["devices"][1])
+    nets_l, nets_s = int(top["nets"][0]), int(top["nets"][1])
+    props = top.get("properties", [])
+    n_prop = len(props) if isinstance(props, list) else 1
+    pins_l = tuple(top.get("pins", [[], []])[0])
+    pins_s = tuple(top.get("pins", [[], []])[1])
+    sch_ports = set(subckt_ports(schematic_spice, cell))
+    # a matched pin appears with the same name on both sides, at the same index
+    matched = {a for a, b in zip(pins_l, pins_s) if a == b}
+    unmatched = tuple(sorted(sch_ports - matched))
+    bad_nets, bad_el = len(top.get("badnets", [])), len(top.get("badelements", []))
+    ok = (dev_l == dev_s and nets_l == nets_s and bad_nets == 0 and bad_el == 0 and n_prop == 0
+          and not unmatched)
+    return LvsResult(ok, dev_l, dev_s, nets_l, nets_s, bad_nets, bad_el, n_prop, pins_l, pins_s, unmatched, str(js))
+
+
+def lvs(gds: Path, cell: str, schematic_spice: Path, run_dir: Path) -> LvsResult:
+    run_dir = Path(run_dir)
+    ex = extract(gds, cell, run_dir / "extract", "lvs")
+    return netgen_lvs(ex.spice, schematic_spice, cell, run_dir / "netgen")

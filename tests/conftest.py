@@ -1,0 +1,44 @@
+"""Shared fixtures: one good gm_stage built once per session into build/test/ (its own run folder)."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from heliq import ROOT
+from heliq.cells.gm_stage import gm_stage
+
+TOOLS = ("klayout", "magic", "netgen", "ngspice")
+
+
+def kit_present() -> bool:
+    from heliq.tech import pdk_path
+
+    return pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc").exists() and all(shutil.which(t) for t in TOOLS)
+
+
+needs_kit = pytest.mark.skipif(not kit_present(), reason="nokit")
+
+
+@pytest.fixture(scope="session")
+def test_dir() -> Path:
+    d = ROOT / "build" / "test"
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+@pytest.fixture(scope="session")
+def cell():
+    return gm_stage()
+
+
+@pytest.fixture(scope="session")
+def good(cell, test_dir):
+    """The good layout and its schematic netlist, written once."""
+    gds = cell.write_gds(test_dir / "good" / "gm_stage.gds")
+    sp = test_dir / "good" / "gm_stage.spice"
+    sp.write_text(cell.netlist)
+    return gds, sp

@@ -1,0 +1,79 @@
+"""Damaged copies of a good GDS, each a classic layout fault, to prove the gates catch it."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+from heliq.geom import Rect
+from heliq.tech import Layer
+
+
+def _load(src: Path):
+    lib = gdstk.read_gds(str(src))
+    (top,) = lib.top_level()
+    return lib, top
+
+
+def _is(poly, layer: Layer, r: Rect | None = None) -> bool:
+    if (poly.layer, poly.datatype) != layer.gds:
+        return False
+    if r is None:
+        return True
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return np.allclose((x0, y0, x1, y1), (r.x0, r.y0, r.x1, r.y1), atol=1e-6)
+
+
+def _inside(poly, r: Rect) -> bool:
+    (x0, y0), (x1, y1) = poly.bounding_box()
+    return r.contains(Rect(round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+
+
+def remove_cuts(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
+    """Delete every cut of `layer` inside `region` (a missing contact or via)."""
+    lib, top = _load(src)
+    gone = [p for p in top.polygons if _is(p, layer) and _inside(p, region)]
+    top.remove(*gone)
+    lib.write_gds(str(dst))
+    return len(gone)
+
+
+def widen_left(src: Path, dst: Path, layer: Layer, r: Rect, d: float) -> None:
+    """Move the left edge of one shape out by d (a spacing to its left neighbour shrunk)."""
+    lib, top = _load(src)
+    hit = [p for p in top.polygons if _is(p, layer, r)]
+    assert len(hit) == 1, f"expected one {layer.name} shape at {r}, found {len(hit)}"
+    top.remove(hit[0])
+    l, dt = layer.gds
+    top.add(gdstk.rectangle((r.x0 - d, r.y0), (r.x1, r.y1), layer=l, datatype=dt))
+    lib.write_gds(str(dst))
+
+
+def remove_layer(src: Path, dst: Path, layer: Layer) -> int:
+    lib, top = _load(src)
+    gone = [p for p in top.polygons if _is(p, layer)]
+    top.remove(*gone)
+    lib.write_gds(str(dst))
+    return len(gone)
+
+
+def rename_label(src: Path, dst: Path, old: str, new: str) -> int:
+    """Rename a pin's text on every purpose (a pin renamed in layout only)."""
+    lib, top = _load(src)
+    n = 0
+    for lb in top.labels:
+        if lb.text == old:
+            lb.text = new
+            n += 1
+    lib.write_gds(str(dst))
+    return n
+
+
+def add_plate(src: Path, dst: Path, layer: Layer, plate: Rect, strap: Rect) -> None:
+    """Add a metal plate joined to a net by a strap (a long route on a sensitive node)."""
+    lib, top = _load(src)
+    l, d = layer.gds
+    for r in (plate, strap):
+        top.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=l, datatype=d))
+    lib.write_gds(str(dst))

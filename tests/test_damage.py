@@ -1,0 +1,78 @@
+"""Each gate fails on a damaged copy of the good GDS."""
+import pytest
+
+from conftest import needs_kit
+from damage import add_plate, widen_left, remove_cuts, remove_layer, rename_label
+from heliq.geom import Rect
+from heliq.signoff.drc import klayout_drc, magic_drc, npc_check
+from heliq.signoff.lvs import lvs
+from heliq.signoff.pex import gm_stage_pex
+from heliq.tech import Layer, rule
+
+pytestmark = needs_kit
+
+
+@pytest.fixture(scope="module")
+def spacing_fault(good, cell, test_dir):
+    """MN3's first drain strip widened towards the source strip beside it, to 0.07 um (m1.2 is 0.14)."""
+    d0, s0 = cell.anchors["mn3_d0"], cell.anchors["mn3_s0"]
+    gap = round(d0.x0 - s0.x1, 4)
+    assert gap >= rule(Layer.MET1, "space")
+    dst = test_dir / "dmg_spacing.gds"
+    widen_left(good[0], dst, Layer.MET1, d0, round(gap - 0.07, 4))
+    return dst
+
+
+def test_klayout_drc_catches_spacing(spacing_fault, test_dir):
+    r = klayout_drc(spacing_fault, "gm_stage", test_dir / "dmg_spacing_klayout")
+    assert r.total >= 1 and any(k.startswith("m1.2") for k in r.by_rule), r.by_rule
+
+
+def test_magic_drc_catches_spacing(spacing_fault, test_dir):
+    r = magic_drc(spacing_fault, "gm_stage", test_dir / "dmg_spacing_magic")
+    assert r.total >= 1 and any("(met1.2)" in k for k in r.by_rule), r.by_rule
+
+
+def test_npc_check_catches_missing_npc(good, test_dir):
+    dst = test_dir / "dmg_npc.gds"
+    assert remove_layer(good[0], dst, Layer.NPC) > 0
+    r = npc_check(dst, "gm_stage", test_dir / "dmg_npc_check")
+    assert r.by_rule.get("npc.own.1", 0) >= 4  # one per device at least
+
+
+def test_lvs_catches_missing_contact(good, cell, test_dir):
+    """The mcon under MN3's gate pad removed: GN no longer reaches the gates."""
+    dst = test_dir / "dmg_mcon.gds"
+    assert remove_cuts(good[0], dst, Layer.MCON, cell.anchors["mn3_pad"]) == 1
+    r = lvs(dst, "gm_stage", good[1], test_dir / "dmg_mcon_lvs")
+    assert not r.match
+
+
+def test_lvs_catches_missing_via(good, cell, test_dir):
+    """The via2 cuts of the top-plate landing removed: C_fixed no longer reaches OUT."""
+    dst = test_dir / "dmg_via2.gds"
+    assert remove_cuts(good[0], dst, Layer.VIA2, cell.anchors["island"]) >= 1
+    r = lvs(dst, "gm_stage", good[1], test_dir / "dmg_via2_lvs")
+    assert not r.match
+
+
+def test_lvs_catches_renamed_pin(good, test_dir):
+    dst = test_dir / "dmg_pin.gds"
+    assert rename_label(good[0], dst, "OUT", "OUTX") == 2
+    r = lvs(dst, "gm_stage", good[1], test_dir / "dmg_pin_lvs")
+    assert not r.match
+    assert "OUT" in r.unmatched_pins
+
+
+def test_pex_catches_heavy_route_on_out(good, cell, test_dir):
+    """A 40 x 40 um met1 plate on OUT: LVS still matches, the pole-shift gate fails."""
+    bus = cell.anchors["out_bus"]
+    bb = cell.bbox
+    plate = Rect(bb.x1 + 2.0, bus.y0 - 20.0, bb.x1 + 42.0, bus.y0 + 20.0)
+    strap = Rect(cell.anchors["island"].x0, bus.y0, plate.x0 + 0.5, bus.y1)
+    dst = test_dir / "dmg_plate.gds"
+    add_plate(good[0], dst, Layer.MET1, plate, strap)
+    assert lvs(dst, "gm_stage", good[1], test_dir / "dmg_plate_lvs").match
+    r = gm_stage_pex(dst, good[1], test_dir / "dmg_plate_pex")
+    assert not r.ok
+    assert abs(r.fp_delta) > r.fp_delta_max

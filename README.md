@@ -1,0 +1,32 @@
+# Heliq: tunable current-mode VHF lowpass biquad on SKY130
+
+A 50 MHz anti-alias biquad with Q-enhancement (Wu & Hsu, JSSC 1996) on SKY130 at 1.8 V, built
+by a typed Python generator (netlist, GDS, LEF from one parameter object) and signed off with
+the field's tools: KLayout and Magic DRC, Magic extraction with netgen LVS, Magic RC extraction
+with ngspice re-simulation.
+
+## Two commands
+
+```
+make        # set-up (venv from requirements.txt), every view, every sign-off gate, reports and pictures
+make test   # set-up, then the tests: parameters, geometry, sign-off gates, damaged layouts
+```
+
+Nothing else is installed by hand: the machine image has the tools (KLayout, Magic, netgen,
+ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other targets.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `heliq/tech.py` | layers with GDS numbers, the design-rule table (with SKY130 rule IDs), model names |
+| `heliq/primitives/` | own device drawers: MOSFET (one drawer, two polarities), taps, MIM, via stacks |
+| `heliq/cells/` | cells; each returns one `Cell` with pins, netlist and layout from one frozen parameter object |
+| `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, extraction + LVS, RC extraction + re-simulation |
+| `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
+| `benches/` | ngspice benches (control scripts) |
+| `spec/limits.toml` | every limit of the project |
+| `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
+| `UNMET.md` | the one list of figures not yet met (CI prints it) |
+
+Generated output (GDS, extraction, waveforms, logs, pictures) goes to `build/` and is never committed.
