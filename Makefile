@@ -52,7 +52,6 @@ report: signoff ## views/<cell>/signoff.md from the sign-off results
 	@for c in $(CELLS); do $(PY) -m heliq report $$c || exit 1; done
 
 test: $(STAMP) ## run the tests (parameters, geometry, sign-off gates, damaged layouts)
-	@echo "== UNMET.md =="; cat UNMET.md
 	$(PY) -m pytest -q tests
 
 clean: ## remove build/ (keeps the venv)

@@ -70,7 +70,7 @@ def signoff_step(step: str, cell: str) -> int:
         return _save(cell, step, r, r.match)
     if step == "pex":
         r = gm_stage_pex(p["gds"], p["spice"], run, cell)
-        return _save(cell, step, dataclasses.replace(r), r.ok)
+        return _save(cell, step, r, r.ok)
     raise SystemExit(f"unknown step {step}")
 
 

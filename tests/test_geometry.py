@@ -71,15 +71,25 @@ def test_lef_size_and_pins(cell):
 
 
 def test_no_ideal_element_in_cell(cell):
-    """Only kit devices inside the signed-off cell: no R, C, L, V, I, E, G, B element lines."""
-    body = [ln for ln in cell.netlist.splitlines() if ln and not ln.startswith(("*", "."))]
-    assert body and all(ln.startswith("X") for ln in body)
-    models = {ln.split()[-1] if "=" not in ln.split()[-1] else next(t for t in ln.split() if t.startswith("sky130"))
-              for ln in body}
-    assert models <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
+    """Only kit devices inside the signed-off cell: every element is an X line of an allowed model."""
+    body = [ln.split() for ln in cell.netlist.splitlines() if ln and not ln.startswith(("*", "."))]
+    assert len(body) == 5
+    allowed = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1"}
+    for t in body:
+        assert t[0].startswith("X") and allowed & set(t), t
 
 
 def test_mim_value(cell):
-    """C_fixed is the kit model's value for the drawn capm (2 fF/um^2 with 0.15 um edge growth)."""
+    """The drawn capm is the parameter's, and the default C_fixed is the kit model's 206 fF for 10 x 10 um."""
     capm = cell.anchors["capm"]
-    assert cell.params.c_fixed.capacitance == pytest.approx(2e-15 * (capm.w + 0.15) * (capm.h + 0.15))
+    assert (capm.w, capm.h) == (cell.params.c_fixed.w, cell.params.c_fixed.l) == (10.0, 10.0)
+    assert cell.params.c_fixed.capacitance == pytest.approx(206.045e-15, rel=1e-4)
+
+
+def test_finger_count_drawn(cell):
+    """One poly gate crossing the diffusion per finger: 6 + 6 + 4 + 4."""
+    from heliq.tech import Layer
+    diffs = cell.shapes.on(Layer.DIFF)
+    gates = [p for p in cell.shapes.on(Layer.POLY) if any(p.x0 >= d.x0 and p.x1 <= d.x1 and p.y0 < d.y0 and p.y1 > d.y1
+                                                         for d in diffs)]
+    assert len(gates) == 20

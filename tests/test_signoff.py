@@ -32,6 +32,9 @@ def test_lvs_match(good, test_dir):
                                 "sky130_fd_pr__cap_mim_m3_1": 1}
     assert r.nets_layout == r.nets_schematic == 9
     assert set(r.pins_layout) == {"VDD", "VSS", "GP", "GN", "VCP", "VCN", "OUT"}
+    # Magic writes one device per finger: 6 + 6 + 4 + 4 fingers and the MIM
+    ext = test_dir / "good_lvs" / "extract" / "gm_stage.lvs.spice"
+    assert sum(1 for ln in ext.read_text().splitlines() if ln.startswith("X")) == 21
 
 
 def test_pex_within_limits(good, test_dir):
