@@ -8,16 +8,12 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass, field
 
-from .tech import GRID, Layer
-
-
-def _grid_ok(v: float) -> bool:
-    return abs(round(v / GRID) * GRID - v) < 1e-7
+from .tech import GRID, Layer, on_grid
 
 
 def g(v: float) -> float:
     """Round a computed coordinate that is on the grid up to float noise; raise if it is not."""
-    if not _grid_ok(v):
+    if not on_grid(v):
         raise ValueError(f"coordinate {v!r} is off the {GRID} um grid")
     return round(round(v / GRID) * GRID, 4)
 

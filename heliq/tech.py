@@ -186,7 +186,7 @@ def pdk_path(*parts: str) -> Path:
 
 
 def on_grid(v: float) -> bool:
-    return abs(round(v / GRID) * GRID - v) < 1e-9
+    return abs(round(v / GRID) * GRID - v) < 1e-7
 
 
 def snap_up(v: float) -> float:
