@@ -121,8 +121,7 @@ def report(cell: str) -> int:
         "",
         f"Bench `benches/gm_stage_pex.spice`: {b['corner']}, {b['temp_c']:g} C, VDD = {b['vdd_v']:g} V, "
         f"GP = GN = {b['vg_v']:g} V, VCP = {b['vcp_v']:g} V, VCN = {b['vcn_v']:g} V, OUT held at {b['vout_v']:g} V "
-        "(by a source for Gm, through a 100 H choke for the pole). Gm is read at 100 kHz, the pole where |Z_out·Gm| "
-        "falls 3 dB below its 10 kHz value.",
+        "(by a source for Gm, through a choke for the pole); the choke and the read-out frequencies are in the bench.",
         "",
     ]
     p["report"].write_text("\n".join(lines))

@@ -88,7 +88,6 @@ def test_mim_value(cell):
 
 def test_finger_count_drawn(cell):
     """One poly gate crossing the diffusion per finger: 6 + 6 + 4 + 4."""
-    from heliq.tech import Layer
     diffs = cell.shapes.on(Layer.DIFF)
     gates = [p for p in cell.shapes.on(Layer.POLY) if any(p.x0 >= d.x0 and p.x1 <= d.x1 and p.y0 < d.y0 and p.y1 > d.y1
                                                          for d in diffs)]

@@ -1,5 +1,4 @@
 """Sign-off gates on the good layout, counts and figures against spec/limits.toml."""
-import pytest
 
 from conftest import needs_kit
 from heliq.signoff.drc import klayout_drc, magic_drc, npc_check

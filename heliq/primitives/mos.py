@@ -10,7 +10,7 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from ..geom import Rect, Shapes, cut_array, g
+from ..geom import Rect, Shapes, cut_array
 from ..tech import GRID, MOS_L_RANGE, MOS_W_RANGE, MODEL, Layer, Polarity, on_grid, rule, snap_up
 
 # Derived drawing constants, each from the rule table.
