@@ -10,11 +10,11 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += --jobs=$(NPROC) --output-sync=target
 GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc lvs pex signoff report test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc lvs pex signoff report devices test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png ## generate every view, sign off every cell, write the reports and pictures
+all: report png devices ## generate every view, sign off every cell, write the reports, pictures and device tables
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -50,6 +50,11 @@ signoff: drc lvs pex ## every sign-off gate
 
 report: signoff ## views/<cell>/signoff.md from the sign-off results
 	@for c in $(CELLS); do $(PY) -m heliq report $$c || exit 1; done
+
+DEVICE_VIEWS := views/devices/sky130_fd_pr__nfet_01v8.npz views/devices/sky130_fd_pr__pfet_01v8.npz views/devices/tables.md
+$(DEVICE_VIEWS) &: $(STAMP) benches/device_sweep.spice heliq/sizing/devices.py heliq/views/devices_md.py spec/limits.toml
+	$(PY) -m heliq devices
+devices: $(DEVICE_VIEWS) ## gm/Id device tables (views/devices/, every corner; ~40 s on 2 cores)
 
 test: $(STAMP) ## run the tests (parameters, geometry, sign-off gates, damaged layouts)
 	$(PY) -m pytest -q tests

@@ -2,6 +2,7 @@
 
 Steps: views (netlist, LEF, GDS), png, drc-klayout, drc-magic, npc, lvs, pex, report.
 Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its gate fails.
+`python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
 """
 from __future__ import annotations
 
@@ -129,11 +130,26 @@ def report(cell: str) -> int:
     return 0 if all(v["ok"] for v in r.values()) else 1
 
 
+def devices() -> int:
+    from .views.devices_md import write_devices_md
+    from .sizing.devices import generate
+
+    for path in generate():
+        print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size / 1024:.0f} KiB)")
+    print(f"wrote {write_devices_md().relative_to(ROOT)}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
-    ap.add_argument("step", choices=["views", "png", "drc-klayout", "drc-magic", "npc", "lvs", "pex", "report"])
-    ap.add_argument("cell", choices=sorted(CELLS))
+    ap.add_argument("step", choices=["views", "png", "drc-klayout", "drc-magic", "npc", "lvs", "pex", "report",
+                                     "devices"])
+    ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
     a = ap.parse_args(argv)
+    if a.step == "devices":
+        return devices()
+    if a.cell is None:
+        ap.error(f"step {a.step} needs a cell")
     if a.step == "views":
         write_views(a.cell)
         return 0

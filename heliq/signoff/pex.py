@@ -6,9 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT
+from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
 from ..spec import limit
-from ..tech import pdk_path
-from . import fresh_dir, run_tool
 from .lvs import extract, subckt_ports
 
 MEASURES = ("gm_sch", "gm_ext", "fp_sch", "fp_ext", "av0_sch", "av0_ext")
@@ -28,37 +27,6 @@ class PexResult:
     @property
     def ok(self) -> bool:
         return abs(self.gm_delta) <= self.gm_delta_max and abs(self.fp_delta) <= self.fp_delta_max
-
-
-def spiceinit(run_dir: Path) -> None:
-    """The kit's spinit as .spiceinit (nf handling), one thread per ngspice run."""
-    text = pdk_path("libs.tech", "ngspice", "spinit").read_text()
-    (Path(run_dir) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
-
-
-def setup_spice(corner: str, temp_c: float, params: dict[str, float]) -> str:
-    lib = pdk_path("libs.tech", "combined", "sky130.lib.spice")
-    lines = [f".lib {lib} {corner}", f".temp {temp_c:g}"]
-    lines += [f".param {k}={v:g}" for k, v in params.items()]
-    return "\n".join(lines) + "\n"
-
-
-def read_measures(path: Path, names) -> dict[str, float]:
-    """key value lines written by the bench's echo; every measure must be there and numeric
-    (ngspice exits 0 when a .meas fails)."""
-    vals = {}
-    if Path(path).exists():
-        for ln in Path(path).read_text().splitlines():
-            t = ln.split()
-            if len(t) == 2:
-                try:
-                    vals[t[0]] = float(t[1])
-                except ValueError:
-                    pass
-    missing = [n for n in names if n not in vals]
-    if missing:
-        raise RuntimeError(f"bench measures missing or failed: {missing} (in {path})")
-    return vals
 
 
 def gm_stage_pex(gds: Path, schematic_spice: Path, run_dir: Path, cell: str = "gm_stage") -> PexResult:

@@ -1,0 +1,105 @@
+"""Running field tools in their own run folders: one folder per worker, one thread per ngspice run.
+
+Shared by the sign-off runners and the sizing code; verdicts come from structured output
+(measure files, raw files, JSON), never from the logs written here.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .spec import limit
+from .tech import pdk_path
+
+
+def run_tool(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None) -> subprocess.CompletedProcess:
+    """Run one tool, its output to a log in the run folder; never parse that log for a verdict."""
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    e = dict(os.environ)
+    e.update(env or {})
+    with open(cwd / log_name, "w") as log:
+        return subprocess.run(cmd, cwd=cwd, env=e, stdout=log, stderr=subprocess.STDOUT, check=False)
+
+
+def fresh_dir(path: Path) -> Path:
+    path = Path(path).resolve()
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path
+
+
+def spiceinit(run_dir: Path) -> None:
+    """The kit's spinit as .spiceinit (nf handling), one thread per ngspice run."""
+    text = pdk_path("libs.tech", "ngspice", "spinit").read_text()
+    (Path(run_dir) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
+
+
+def check_corner(corner: str, temp_c: float) -> None:
+    """A process corner and temperature the project simulates (spec/limits.toml [pvt]); else raise."""
+    corners = limit("pvt.corners")
+    if corner not in corners:
+        raise ValueError(f"corner {corner!r}: legal values are {corners} (spec/limits.toml [pvt])")
+    lo, hi = min(limit("pvt.temps_c")), max(limit("pvt.temps_c"))
+    if not isinstance(temp_c, (int, float)) or not lo <= temp_c <= hi:
+        raise ValueError(f"temp_c={temp_c!r}: legal range is {lo:g}..{hi:g} C")
+
+
+def setup_spice(corner: str, temp_c: float, params: dict[str, float] | None = None) -> str:
+    """.lib (the combined kit library, several times faster to load), .temp and .params for a deck."""
+    check_corner(corner, temp_c)
+    lib = pdk_path("libs.tech", "combined", "sky130.lib.spice")
+    lines = [f".lib {lib} {corner}", f".temp {temp_c:g}"]
+    lines += [f".param {k}={v:.10g}" for k, v in (params or {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def read_measures(path: Path, names) -> dict[str, float]:
+    """key value lines written by a bench's echo; every measure must be there and numeric
+    (ngspice exits 0 when a .meas fails)."""
+    vals = {}
+    if Path(path).exists():
+        for ln in Path(path).read_text().splitlines():
+            t = ln.split()
+            if len(t) == 2:
+                try:
+                    vals[t[0]] = float(t[1])
+                except ValueError:
+                    pass
+    missing = [n for n in names if n not in vals]
+    if missing:
+        raise RuntimeError(f"bench measures missing or failed: {missing} (in {path})")
+    return vals
+
+
+def read_ascii_raw(path: Path) -> dict[str, list[float]]:
+    """Vectors of an ngspice ASCII raw file (`set filetype=ascii`, `write`), real data only.
+    Names are stripped of the i()/v() wrapper that ngspice puts round device parameters."""
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"ngspice wrote no raw file {path}: a saved vector was missing (see the log beside it)")
+    lines = path.read_text().splitlines()
+    try:
+        nvar = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError) as e:
+        raise RuntimeError(f"{path} is not an ngspice ASCII raw file") from e
+    names = []
+    for ln in lines[iv + 1: iv + 1 + nvar]:
+        n = ln.split("\t")[2] if "\t" in ln else ln.split()[1]
+        if n[:2] in ("i(", "v(") and n.endswith(")"):
+            n = n[2:-1]
+        names.append(n)
+    nums = []
+    for ln in lines[ival + 1:]:
+        t = ln.split()
+        if t:
+            nums.append(float(t[-1]))
+    if len(nums) != nvar * npts:
+        raise RuntimeError(f"{path}: {len(nums)} values for {nvar} variables x {npts} points")
+    return {n: nums[i::nvar] for i, n in enumerate(names)}

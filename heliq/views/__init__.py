@@ -1,0 +1,1 @@
+"""Writers of the committed, human-read views (markdown tables, plots) from generated data."""
