@@ -10,11 +10,11 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += --jobs=$(NPROC) --output-sync=target
 GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc lvs pex signoff report devices test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc lvs pex signoff report devices biquad test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png devices ## generate every view, sign off every cell, write the reports, pictures and device tables
+all: report png devices biquad ## every view, every sign-off, the reports, pictures, device tables and biquad tuning
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -55,6 +55,13 @@ DEVICE_VIEWS := views/devices/sky130_fd_pr__nfet_01v8.npz views/devices/sky130_f
 $(DEVICE_VIEWS) &: $(STAMP) benches/device_sweep.spice heliq/sizing/devices.py heliq/views/devices_md.py spec/limits.toml
 	$(PY) -m heliq devices
 devices: $(DEVICE_VIEWS) ## gm/Id device tables (views/devices/, every corner; ~40 s on 2 cores)
+
+views/biquad/biquad.spice: $(STAMP) $(GEN_SRC)
+	$(PY) -m heliq biquad --netlist-only
+BIQUAD_VIEWS := $(addprefix views/biquad/,operating_points.json tuning.json tuning.md headroom.md plots/tuning.png)
+$(BIQUAD_VIEWS) &: views/biquad/biquad.spice benches/biquad_points.spice benches/biquad_step.spice $(GEN_SRC)
+	$(PY) -m heliq biquad
+biquad: $(BIQUAD_VIEWS) ## biquad netlist, tuning search at every corner, operating points, tuning/headroom tables, plot
 
 test: $(STAMP) ## run the tests (parameters, geometry, sign-off gates, damaged layouts)
 	$(PY) -m pytest -q tests

@@ -3,6 +3,7 @@
 Steps: views (netlist, LEF, GDS), png, drc-klayout, drc-magic, npc, lvs, pex, report.
 Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its gate fails.
 `python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
+`python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
 """
 from __future__ import annotations
 
@@ -140,14 +141,32 @@ def devices() -> int:
     return 0
 
 
+def biquad(netlist_only: bool) -> int:
+    from .benches.biquad_flow import VIEWS as BQ, flow, write_netlist
+
+    print(f"wrote {write_netlist().relative_to(ROOT)}")
+    if netlist_only:
+        return 0
+    gate = flow()
+    for f in ("operating_points.json", "tuning.json", "tuning.md", "headroom.md", "plots/tuning.png"):
+        print(f"wrote {(BQ / f).relative_to(ROOT)}")
+    for g in gate:
+        print("biquad tuning gate: " + " | ".join(g))
+    print(f"biquad tuning gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
     ap.add_argument("step", choices=["views", "png", "drc-klayout", "drc-magic", "npc", "lvs", "pex", "report",
-                                     "devices"])
+                                     "devices", "biquad"])
     ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
+    ap.add_argument("--netlist-only", action="store_true", help="biquad: write the netlist alone")
     a = ap.parse_args(argv)
     if a.step == "devices":
         return devices()
+    if a.step == "biquad":
+        return biquad(a.netlist_only)
     if a.cell is None:
         ap.error(f"step {a.step} needs a cell")
     if a.step == "views":

@@ -102,3 +102,40 @@ def lef_text(cell: Cell) -> str:
             out.append(f"      RECT {r.x0:.3f} {r.y0:.3f} {r.x1:.3f} {r.y1:.3f} ;")
     out += ["  END", f"END {cell.name}", "END LIBRARY", ""]
     return "\n".join(out)
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """A netlist-level cell: ports, its own .subckt, and the child circuits it instances.
+
+    Cells whose layout is not drawn yet return one of these; a hierarchical cell instances its
+    children by subcircuit name and never repeats their devices."""
+
+    name: str
+    params: object
+    ports: tuple[str, ...]  # subcircuit port order
+    subckt: str  # this cell's own .subckt ... .ends text
+    children: tuple["Circuit", ...] = ()
+
+    def subckts(self) -> list["Circuit"]:
+        """Every circuit of the hierarchy once, children before their parents."""
+        out: list[Circuit] = []
+        for c in self.children:
+            for d in c.subckts():
+                if all(d.name != o.name for o in out):
+                    out.append(d)
+                elif next(o for o in out if o.name == d.name).subckt != d.subckt:
+                    raise ValueError(f"two different subcircuits named {d.name}")
+        out.append(self)
+        return out
+
+    @property
+    def netlist(self) -> str:
+        return "\n".join(c.subckt for c in self.subckts())
+
+
+def subckt_text(name: str, ports, header: list[str], body: list[str]) -> str:
+    """A .subckt block: comment header, port line, body lines, .ends."""
+    return "\n".join([*(f"* {h}" if h else "*" for h in header), f".subckt {name} {' '.join(ports)}", *body,
+                      f".ends {name}", ""])
+

@@ -34,6 +34,28 @@ class MimParams:
         return MIM_CAP_PER_AREA * (self.w + MIM_EDGE_GROW) * (self.l + MIM_EDGE_GROW)
 
 
+@dataclass(frozen=True)
+class MimBank:
+    """m equal MIM units in parallel (one instance line with m=, which the model scales)."""
+
+    unit: MimParams  # one unit capacitor
+    m: int  # number of units; 1..64
+
+    def __post_init__(self):
+        if not isinstance(self.unit, MimParams):
+            raise TypeError(f"unit must be MimParams, got {type(self.unit).__name__}")
+        if not isinstance(self.m, int) or isinstance(self.m, bool) or not 1 <= self.m <= 64:
+            raise ValueError(f"m={self.m!r}: legal range is integers 1..64")
+
+    @property
+    def capacitance(self) -> float:
+        return self.m * self.unit.capacitance
+
+    def spice(self, name: str, top: str, bottom: str) -> str:
+        """top = met4 plate (capm side), bottom = met3 plate."""
+        return f"X{name} {top} {bottom} {self.unit.model} W={self.unit.w:g} L={self.unit.l:g} m={self.m}"
+
+
 @dataclass
 class MimLayout:
     params: MimParams

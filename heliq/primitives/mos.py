@@ -74,6 +74,12 @@ class MosParams:
     def diff_len(self) -> float:
         return round(self.nf * self.pitch + SD, 4)
 
+    def spice(self, name: str, d: str, g: str, s: str, b: str) -> str:
+        """Instance line of this device (W total, nf, S/D areas and perimeters as drawn)."""
+        sd = self.sd_geometry()
+        return (f"X{name} {d} {g} {s} {b} {self.model} L={self.l:g} W={self.w_total:g} nf={self.nf} "
+                f"ad={sd['ad']:.4g} as={sd['as']:.4g} pd={sd['pd']:.4g} ps={sd['ps']:.4g}")
+
     def sd_geometry(self) -> dict[str, float]:
         """Drain/source area and perimeter as drawn (per device, all fingers), for the netlist."""
         n_strips = self.nf + 1
@@ -157,3 +163,13 @@ def draw_mos(p: MosParams, s_reach: float, d_reach: float) -> MosLayout:
     sh.add(Layer.LI, Rect(mc.x0, pl_y0, licons_poly[-1].x1 + li_enc1, pl_y0 + LICON))
     sh.add(Layer.MET1, pad)
     return MosLayout(p, sh, s_strips, d_strips, pad, diff)
+
+
+def check_mos(owner: object, *names_polarities: tuple[str, Polarity]) -> None:
+    """Raise unless each named field of `owner` is a MosParams of the stated polarity."""
+    for name, pol in names_polarities:
+        d = getattr(owner, name)
+        if not isinstance(d, MosParams):
+            raise TypeError(f"{name} must be MosParams, got {type(d).__name__}")
+        if d.polarity is not pol:
+            raise ValueError(f"{name} must be polarity {pol.name}, got {d.polarity.name}")

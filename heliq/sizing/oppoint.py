@@ -222,6 +222,7 @@ class PaperQuantities:
     c5: float  # node 1/3 to node 2
     c6: float  # node 6
     gm1: float  # S
+    gmb1: float  # body transconductance of the M1 devices (not in the paper's equations)
     gm3: float
     gm5: float
     gdr: float
@@ -273,9 +274,10 @@ def node_quantities(ops: dict[str, DeviceOp], nmap: NodeMap) -> PaperQuantities:
         return sum(getattr(ops[n], attr) for n, pl in nmap.devices.items() if pl.role == role)
 
     gm1, gm3, gm5, gdr = total("M1", "gm"), total("M3", "gm"), total("M5", "gm"), total("MR", "gds")
+    gmb1 = total("M1", "gmb")
     g3 = paper.gm_degenerated(gm3, gdr) if gdr > 0 else gm3
     g5 = paper.gm_degenerated(gm5, gdr) if gdr > 0 else gm5
     f0, q = paper.f0_q(gm1, g3, c["c2"], c["c3"], c["c4"], c["c5"])
     f0s, qs = paper.f0_q_simplified(gm1, g3, c["c2"], c["c3"])
-    return PaperQuantities(c["c2"], c["c3"], c["c4"], c["c5"], c["c6"], gm1, gm3, gm5, gdr, g3, g5, f0, q, f0s, qs,
+    return PaperQuantities(c["c2"], c["c3"], c["c4"], c["c5"], c["c6"], gm1, gmb1, gm3, gm5, gdr, g3, g5, f0, q, f0s, qs,
                            paper.current_gain(g3, g5))

@@ -1,0 +1,75 @@
+* biquad bench: operating point and AC response at a list of (VCN, VCP) control points, one
+* corner, temperature and bias current per run.
+* The runner (heliq/benches/biquad.py) writes beside this deck:
+*   setup.spice   .lib corner, .temp, .param vdd iref; .csparam fstart fstop npd (AC grid)
+*   biquad.spice  the netlist under test (subckt biquad and its children)
+*   points.spice  a .control block: npt, nhold, vectors vcn_l / vcp_l (the points) and von_l / vop_l
+*                 (the output hold voltages), set devs = ( ... ) (the saturated devices whose
+*                 Vds - Vdsat is written)
+* Input: 1 A AC in all, half into IINN and half into IINP, DC 0. Outputs: IOUTN and IOUTP held by
+* sources at von_l / vop_l, then (nhold times) re-set to the DC voltage of IINN and IINP and the op
+* re-solved: what a following identical stage presents. The output current is the sum into IOUTN
+* and IOUTP.
+* Written per point k: op.txt lines "pt k vcn vcp power v(iinn) v(iinp) i(ioutn) i(ioutp)" and
+* "m k device vds-vdsat"; ac_k.txt columns frequency, re, im of the output current, then re, im
+* of each half (2 x the current into IOUTN, into IOUTP: each half's gain from its half of the input).
+.include setup.spice
+.include biquad.spice
+.include points.spice
+
+VDD vdd 0 {vdd}
+IREF vdd ibias {iref}
+VCN vcn 0 0
+VCP vcp 0 0
+IINN 0 iinn dc 0 ac 0.5
+IINP 0 iinp dc 0 ac 0.5
+VON ion 0 0.3
+VOP iop 0 1.5
+X1 vdd 0 iinn iinp ion iop vcn vcp ibias biquad
+
+.control
+set wr_singlescale
+echo "* bench op points" > op.txt
+let k = 0
+while k < npt
+  let a = vcn_l[k]
+  let b = vcp_l[k]
+  let vn = von_l[k]
+  let vp = vop_l[k]
+  alter vcn dc = $&a
+  alter vcp dc = $&b
+  alter von dc = $&vn
+  alter vop dc = $&vp
+  op
+  let hold = 0
+  while hold < nhold
+    let vn = v(iinn)
+    let vp = v(iinp)
+    alter von dc = $&vn
+    alter vop dc = $&vp
+    op
+    let hold = hold + 1
+  end
+  let p = -i(vdd) * v(vdd)
+  let vn = v(iinn)
+  let vp = v(iinp)
+  let hn = v(ion)
+  let hp = v(iop)
+  let cn = -i(von)
+  let cp = -i(vop)
+  echo "pt $&k $&a $&b $&p $&vn $&vp $&cn $&cp $&hn $&hp" >> op.txt
+  foreach d $devs
+    let m = @m.{$d}[vds] - @m.{$d}[vdsat]
+    echo "m $&k $d $&m" >> op.txt
+  end
+  ac dec $&npd $&fstart $&fstop
+  let h = -(i(von) + i(vop))
+  let hn = -2 * i(von)
+  let hp = -2 * i(vop)
+  set kk = "$&k"
+  wrdata ac_{$kk}.txt h hn hp
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

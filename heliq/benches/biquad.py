@@ -1,0 +1,223 @@
+"""Runner of benches/biquad_points.spice and benches/biquad_step.spice: op points, AC responses
+(f0 and Q by a rational fit), margins, power, and the transient step check.
+
+The reference current follows the bias law of spec/limits.toml [biquad.bias]: PTAT,
+Iref = iref_a x step x T / 300 K, step one of the listed bias steps.
+"""
+from __future__ import annotations
+
+import functools
+import math
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import ROOT
+from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
+from ..sizing.oppoint import transistors
+from ..spec import limit
+from .fit import Fit, fit_step, rational_fit
+
+DECK = ROOT / "benches" / "biquad_points.spice"
+STEP_DECK = ROOT / "benches" / "biquad_step.spice"
+BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp ibias biquad"  # as the decks instance it
+TRIODE = ("xmpr", "xmnr")  # the triode degeneration devices: no saturation margin
+MOSCAP = "xc"  # instance-name prefix of MOS capacitors (Vds = 0 by design)
+GAIN_AT_HZ = 1e6
+
+
+def iref(step: float, temp_c: float) -> float:
+    """Reference current into IBIAS by the bias law (A)."""
+    steps = limit("biquad.bias.steps")
+    if step not in steps:
+        raise ValueError(f"step={step!r}: legal bias steps are {steps}")
+    return limit("biquad.bias.iref_a") * step * (temp_c + 273.15) / 300.0
+
+
+@dataclass(frozen=True)
+class Control:
+    """One setting of the biquad's pins: controls, bias step, output hold voltages."""
+
+    vcn: float
+    vcp: float
+    von: float = 0.3  # V, IOUTN held here (first guess when the bench re-holds)
+    vop: float = 1.5  # V, IOUTP
+
+
+@dataclass(frozen=True)
+class Point:
+    """One control setting simulated: op values, margins, the AC response and its fits."""
+
+    corner: str
+    temp_c: float
+    vcn: float
+    vcp: float
+    iref_a: float
+    power_w: float
+    v_iinn: float  # V, DC at IINN
+    v_iinp: float
+    i_ioutn: float  # A, DC into IOUTN
+    i_ioutp: float
+    v_ioutn: float  # V, where IOUTN was held
+    v_ioutp: float
+    margins: dict[str, float]  # saturated device path -> Vds - Vdsat (V)
+    freq: np.ndarray = field(repr=False)
+    h: np.ndarray = field(repr=False)  # output current per ampere of input
+    hn: np.ndarray = field(repr=False)  # n-half: IOUTN current per ampere into IINN (2 x its share)
+    hp: np.ndarray = field(repr=False)  # p-half: IOUTP current per ampere into IINP
+
+    @functools.cached_property
+    def fit(self) -> Fit:
+        """The biquad's figure: a second-order rational fit (spec [biquad.bench] fit_*)."""
+        return biquad_fit(self.freq, self.h)
+
+    @functools.cached_property
+    def fit_full(self) -> Fit:
+        """High-order rational fit: every pole that weighs in the response (stability)."""
+        b = limit("biquad.bench")
+        return rational_fit(self.freq, self.h, b["full_f_lo_hz"], b["full_f_hi_hz"], b["full_den_order"],
+                            b["full_num_order"])
+
+    def half_fit(self, half: str) -> Fit:
+        return biquad_fit(self.freq, self.hn if half == "n" else self.hp)
+
+    def half_gain_db(self, half: str) -> float:
+        return _gain_db(self.freq, self.hn if half == "n" else self.hp)
+
+    @property
+    def f0_hz(self) -> float:
+        return self.fit.f0_hz
+
+    @property
+    def q(self) -> float:
+        return self.fit.q
+
+    @property
+    def gain_db(self) -> float:
+        """|Iout/Iin| at 1 MHz."""
+        return _gain_db(self.freq, self.h)
+
+    @property
+    def min_margin(self) -> tuple[str, float]:
+        k = min(self.margins, key=self.margins.get)
+        return k, self.margins[k]
+
+
+def _gain_db(freq, h) -> float:
+    return 20 * math.log10(float(np.interp(math.log(GAIN_AT_HZ), np.log(freq), np.abs(h))))
+
+
+def biquad_fit(freq, h) -> Fit:
+    b = limit("biquad.bench")
+    return rational_fit(freq, h, b["fit_f_lo_hz"], b["fit_f_hi_hz"], 2, 0)
+
+
+def saturated_devices(netlist: str) -> list[str]:
+    """ngspice names of every transistor the bench instance holds, but the triode ones."""
+    fets = transistors(netlist + "\n" + BENCH_TOP + "\n")
+    leaf = lambda p: p.split(".")[-1]  # noqa: E731
+    return [f"{path}.m{model}" for path, model, _ in fets
+            if leaf(path) not in TRIODE and not leaf(path).startswith(MOSCAP)]
+
+
+def _write_inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, extra: str = "") -> None:
+    if not 0 < i_ref < 1e-3:
+        raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
+    text = setup_spice(corner, temp_c, {"vdd": limit("pvt.vdd_v"), "iref": i_ref})
+    ac = limit("biquad.bench")
+    text += (f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
+             f".csparam npd={ac['points_per_decade']:d}\n") + extra
+    (run / "setup.spice").write_text(text)
+    (run / "biquad.spice").write_text(netlist)
+    spiceinit(run)
+
+
+def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: list[Control], run_dir: Path,
+               hold: bool = True) -> list[Point]:
+    """Simulate every control point in one ngspice run (one corner, temperature, reference current).
+    hold: re-hold the outputs at the DC voltages of IINN / IINP (two re-solves); else keep the
+    points' von / vop."""
+    if not points:
+        raise ValueError("no control points")
+    vmax = limit("pvt.vdd_v")
+    for c in points:
+        if not all(0 <= v <= vmax for v in (c.vcn, c.vcp, c.von, c.vop)):
+            raise ValueError(f"control point {c}: legal range is 0..{vmax} V for every voltage")
+    run = fresh_dir(run_dir)
+    _write_inputs(run, netlist, corner, temp_c, i_ref)
+    devs = saturated_devices(netlist)
+    n = len(points)  # vectors one longer: ngspice makes a one-element vector a scalar that cannot be indexed
+    lines = [".control", f"let npt = {n}", f"let nhold = {2 if hold else 0}"]
+    for vec, attr in (("vcn_l", "vcn"), ("vcp_l", "vcp"), ("von_l", "von"), ("vop_l", "vop")):
+        lines.append(f"let {vec} = vector({n + 1})")
+        lines += [f"let {vec}[{k}] = {getattr(c, attr):.6f}" for k, c in enumerate(points)]
+    lines += [f"set devs = ( {' '.join(devs)} )", ".endc", ""]
+    (run / "points.spice").write_text("\n".join(lines))
+    shutil.copy(DECK, run / DECK.name)
+    run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
+    return _read(run, corner, temp_c, i_ref, points, devs)
+
+
+def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
+    op = run / "op.txt"
+    if not op.exists():
+        raise RuntimeError(f"the bench wrote no {op}")
+    pts: dict[int, list[float]] = {}
+    margins: dict[int, dict[str, float]] = {}
+    for ln in op.read_text().splitlines():
+        t = ln.split()
+        if t and t[0] == "pt":
+            pts[int(float(t[1]))] = [float(x) for x in t[2:]]
+        elif t and t[0] == "m":
+            margins.setdefault(int(float(t[1])), {})[t[2].rsplit(".", 1)[0]] = float(t[3])
+    want = {d.rsplit(".", 1)[0] for d in devs}
+    out = []
+    for k, c in enumerate(points):
+        if k not in pts or len(pts[k]) != 9:
+            raise RuntimeError(f"{op}: point {k} missing or incomplete")
+        got = margins.get(k, {})
+        if set(got) != want:
+            raise RuntimeError(f"{op}: point {k}: margins of {sorted(want - set(got))} missing")
+        a, b, p, vn, vp, ion, iop, von, vop = pts[k]
+        if abs(a - c.vcn) > 2e-5 or abs(b - c.vcp) > 2e-5:  # ngspice prints 6 digits
+            raise RuntimeError(f"{op}: point {k} ran at ({a}, {b}), asked ({c.vcn}, {c.vcp})")
+        f = run / f"ac_{k}.txt"
+        data = np.loadtxt(f, ndmin=2) if f.exists() else np.zeros((0, 0))
+        if data.shape[1:] != (7,) or len(data) < 20:
+            raise RuntimeError(f"{f}: expected columns frequency, re im of h, hn, hp")
+        h, hn, hp = (data[:, i] + 1j * data[:, i + 1] for i in (1, 3, 5))
+        out.append(Point(corner, temp_c, c.vcn, c.vcp, i_ref, p, vn, vp, ion, iop, von, vop, got, data[:, 0],
+                         h, hn, hp))
+    return out
+
+
+@dataclass(frozen=True)
+class StepResult:
+    f0_hz: float
+    q: float
+    final: float  # A per A of input step
+    delay_s: float
+    t: np.ndarray = field(repr=False)
+    y: np.ndarray = field(repr=False)
+
+
+def run_step(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, run_dir: Path,
+             f_guess: float = 50e6, hold: bool = True) -> StepResult:
+    """Transient response to a small input current step at one setting; f0 and Q from its fit."""
+    run = fresh_dir(run_dir)
+    b = limit("biquad.bench")
+    extra = (f".param vcn={c.vcn:.6f} vcp={c.vcp:.6f} von={c.von:.6f} vop={c.vop:.6f} istep={b['step_a']:g} "
+             f"t0={b['step_t0_s']:g}\n.csparam tstep={b['step_dt_s']:g}\n.csparam tstop={b['step_t_stop_s']:g}\n"
+             f".csparam t0={b['step_t0_s']:g}\n.csparam nhold={2 if hold else 0}\n")
+    _write_inputs(run, netlist, corner, temp_c, i_ref, extra)
+    shutil.copy(STEP_DECK, run / STEP_DECK.name)
+    run_tool(["ngspice", "-b", STEP_DECK.name], run, "ngspice.log")
+    data = np.loadtxt(run / "step.txt", ndmin=2)
+    t0 = read_measures(run / "step_meas.txt", ("t_step",))["t_step"]
+    t, y = data[:, 0], data[:, 1]
+    sel = t >= t0
+    t, y = t[sel] - t0, (y[sel] - y[sel][0]) / b["step_a"]
+    f0, q, final, delay = fit_step(t, y, f_guess)
+    return StepResult(f0, q, final, delay, t, y)

@@ -1,0 +1,92 @@
+"""`python -m heliq biquad`: the biquad's netlist, the tuning search over every corner, the sizing
+prediction and the step check at tt/27 C, and every committed view of the biquad."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from .. import ROOT
+from ..cells.biquad import BiquadParams, biquad
+from ..sizing.biquad import predict
+from ..views.biquad_md import headroom_md, operating_points, tuning_md, tuning_plot, write_json
+from .biquad import BENCH_TOP, Control, run_points, run_step
+from .tuning import tune_all, tuning_gate
+
+VIEWS = ROOT / "views" / "biquad"
+RUNS = ROOT / "build" / "runs" / "biquad"
+
+# The bench of the op-point prediction: the same pins as benches/biquad_points.spice, at one setting.
+OP_BENCH = f"""
+VDD vdd 0 {{vdd}}
+IREF vdd ibias {{iref}}
+VCN vcn 0 {{vcn}}
+VCP vcp 0 {{vcp}}
+IINN 0 iinn 0
+IINP 0 iinp 0
+VON ion 0 {{von}}
+VOP iop 0 {{vop}}
+{BENCH_TOP}
+"""
+
+
+def control_of(p: dict) -> Control:
+    return Control(p["v"]["VCN"], p["v"]["VCP"], p["iout_v"]["IOUTN"], p["iout_v"]["IOUTP"])
+
+
+def prediction(params: BiquadParams, p50: dict, run_dir: Path) -> dict:
+    """The paper's f0 and Q per half from op-point values, beside the AC fit of that half."""
+    c = control_of(p50)
+    pars = {"vdd": 1.8, "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "von": c.von, "vop": c.vop}
+    q = predict(params, "tt", 27.0, OP_BENCH, run_dir / "op", pars)
+    (pt,) = run_points(biquad(params).netlist, "tt", 27.0, p50["i"]["IBIAS"], [c], run_dir / "ac", hold=False)
+    out = {}
+    for h, r in q.items():
+        f = pt.half_fit(h)
+        out[h] = {**{k: getattr(r, k) for k in ("c2", "c3", "gm1", "gm3_eff", "f0_hz", "q")},
+                  **_corrected(r), "f0_ac_hz": f.f0_hz, "q_ac": f.q}
+    return out
+
+
+def _corrected(r) -> dict:
+    """Eqs. (14)/(15) with the degeneration shared by Gm3 and Gm5 and gm1 + gmb1 (see tuning.md)."""
+    from ..sizing import paper
+
+    g3 = r.gm3 / (1 + (r.gm3 + r.gm5) / r.gdr) if r.gdr > 0 else r.gm3
+    f0, q = paper.f0_q(r.gm1 + r.gmb1, g3, r.c2, r.c3, r.c4, r.c5)
+    return {"f0_corr_hz": f0, "q_corr": q}
+
+
+def step_check(params: BiquadParams, p50: dict, run_dir: Path) -> dict:
+    s = run_step(biquad(params).netlist, "tt", 27.0, p50["i"]["IBIAS"], control_of(p50), run_dir, p50["f0_hz"],
+                 hold=False)
+    return {"f0_hz": s.f0_hz, "q": s.q, "final": s.final, "f0_ac_hz": p50["f0_hz"], "q_ac": p50["q"]}
+
+
+def write_netlist(params: BiquadParams | None = None, views: Path = VIEWS) -> Path:
+    views.mkdir(parents=True, exist_ok=True)
+    path = views / "biquad.spice"
+    path.write_text(biquad(params or BiquadParams()).netlist)
+    return path
+
+
+def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
+    params = params or BiquadParams()
+    c = biquad(params)
+    write_netlist(params, views)
+    summaries = tune_all(c.netlist, runs / "tune")
+    tt = next(s for s in summaries if (s["corner"], s["temp_c"]) == ("tt", 27.0))
+    p50 = tt["points"][f"{50e6:.0f}"]
+    data = {"corners": summaries, "prediction": prediction(params, p50, runs / "predict"),
+            "step_check": step_check(params, p50, runs / "step")}
+    write_json(views / "tuning.json", data)
+    return write_views(data, views)
+
+
+def write_views(data: dict, views: Path = VIEWS) -> list[tuple]:
+    """Every text view and the plot from tuning.json's content; returns the gate's shortfalls."""
+    summaries = data["corners"]
+    gate = tuning_gate(summaries)
+    write_json(views / "operating_points.json", operating_points(summaries))
+    (views / "tuning.md").write_text(tuning_md(summaries, gate, data["prediction"], data["step_check"]))
+    (views / "headroom.md").write_text(headroom_md(summaries))
+    tuning_plot(summaries, views / "plots" / "tuning.png")
+    return gate

@@ -14,7 +14,8 @@ make test   # set-up, then the tests: parameters, geometry, sign-off gates, dama
 
 Nothing else is installed by hand: the machine image has the tools (KLayout, Magic, netgen,
 ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other targets; `make devices`
-regenerates the committed gm/Id tables alone (`make` does it too when their sources change).
+regenerates the committed gm/Id tables alone and `make biquad` the biquad's netlist and tuning views
+(`make` does both when their sources change; the tuning search takes ~2 min on 8 cores, ~8 on 2).
 
 ## Layout of the repository
 
@@ -22,16 +23,18 @@ regenerates the committed gm/Id tables alone (`make` does it too when their sour
 |---|---|
 | `heliq/tech.py` | layers with GDS numbers, the design-rule table (with SKY130 rule IDs), model names |
 | `heliq/primitives/` | own device drawers: MOSFET (one drawer, two polarities), taps, MIM, via stacks |
-| `heliq/cells/` | cells; each returns one `Cell` with pins, netlist and layout from one frozen parameter object |
+| `heliq/cells/` | cells; each returns one `Cell` with pins, netlist and layout from one frozen parameter object (the biquad's `bias`, `rm_stage`, `gm35` and `biquad` are netlist-level `Circuit`s until their layout is drawn) |
 | `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, extraction + LVS, RC extraction + re-simulation |
 | `heliq/runs.py` | one run folder per tool run, the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
 | `heliq/sizing/` | the paper's equations (`paper`), Chebyshev sections (`chebyshev`), ngspice op points and the paper's node sums (`oppoint`), gm/Id tables and lookup (`devices`) |
-| `heliq/views/` | writers of the human-read views (markdown tables) |
+| `heliq/benches/` | bench runners (`biquad`: op, AC, step; `fit`: rational and step fits), the tuning search (`tuning`) and the biquad flow |
+| `heliq/views/` | writers of the human-read views (markdown tables, plots) |
 | `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
 | `benches/` | ngspice benches (control scripts) |
 | `spec/limits.toml` | every limit of the project |
 | `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
 | `views/devices/` | gm/Id tables of nfet_01v8 / pfet_01v8 at every corner (`make devices`), and what they hold |
+| `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`) |
 | `UNMET.md` | the one list of figures not yet met (CI prints it) |
 
 Generated output (GDS, extraction, waveforms, logs, pictures) goes to `build/` and is never committed.
