@@ -10,11 +10,11 @@ NPROC := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += --jobs=$(NPROC) --output-sync=target
 GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc lvs pex signoff report devices biquad test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc lvs pex signoff report devices biquad qtuning test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png devices biquad ## every view, every sign-off, the reports, pictures, device tables and biquad tuning
+all: report png devices biquad qtuning ## every view, every sign-off, the reports, pictures, device tables and biquad tuning
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -59,9 +59,13 @@ devices: $(DEVICE_VIEWS) ## gm/Id device tables (views/devices/, every corner; ~
 views/biquad/biquad.spice: $(STAMP) $(GEN_SRC)
 	$(PY) -m heliq biquad --netlist-only
 BIQUAD_VIEWS := $(addprefix views/biquad/,operating_points.json tuning.json tuning.md headroom.md plots/tuning.png)
-$(BIQUAD_VIEWS) &: views/biquad/biquad.spice benches/biquad_points.spice benches/biquad_step.spice $(GEN_SRC)
+$(BIQUAD_VIEWS) &: views/biquad/biquad.spice $(wildcard benches/biquad_*.spice) $(GEN_SRC)
 	$(PY) -m heliq biquad
 biquad: $(BIQUAD_VIEWS) ## biquad netlist, tuning search at every corner, operating points, tuning/headroom tables, plot
+Q_VIEWS := $(addprefix views/biquad/,q_tuning.json q_tuning.md plots/q_tuning.png)
+$(Q_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
+	$(PY) -m heliq qtuning
+qtuning: $(Q_VIEWS) ## Q by VCQ at 50 MHz (3 corners), stability of every point, dynamic range at tt/27 C
 
 test: $(STAMP) ## run the tests (parameters, geometry, sign-off gates, damaged layouts)
 	$(PY) -m pytest -q tests

@@ -3,7 +3,7 @@
 * The runner (heliq/benches/biquad.py) writes beside this deck:
 *   setup.spice   .lib corner, .temp, .param vdd iref; .csparam fstart fstop npd (AC grid)
 *   biquad.spice  the netlist under test (subckt biquad and its children)
-*   points.spice  a .control block: npt, nhold, vectors vcn_l / vcp_l (the points) and von_l / vop_l
+*   points.spice  a .control block: npt, nhold, vectors vcn_l / vcp_l / vcq_l (the points), von_l / vop_l
 *                 (the output hold voltages), set devs = ( ... ) (the saturated devices whose
 *                 Vds - Vdsat is written)
 * Input: 1 A AC in all, half into IINN and half into IINP, DC 0. Outputs: IOUTN and IOUTP held by
@@ -21,11 +21,12 @@ VDD vdd 0 {vdd}
 IREF vdd ibias {iref}
 VCN vcn 0 0
 VCP vcp 0 0
+VCQ vcq 0 0
 IINN 0 iinn dc 0 ac 0.5
 IINP 0 iinp dc 0 ac 0.5
 VON ion 0 0.3
 VOP iop 0 1.5
-X1 vdd 0 iinn iinp ion iop vcn vcp ibias biquad
+X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
 
 .control
 set wr_singlescale
@@ -34,10 +35,12 @@ let k = 0
 while k < npt
   let a = vcn_l[k]
   let b = vcp_l[k]
+  let c = vcq_l[k]
   let vn = von_l[k]
   let vp = vop_l[k]
   alter vcn dc = $&a
   alter vcp dc = $&b
+  alter vcq dc = $&c
   alter von dc = $&vn
   alter vop dc = $&vp
   op

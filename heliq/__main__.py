@@ -4,6 +4,7 @@ Steps: views (netlist, LEF, GDS), png, drc-klayout, drc-magic, npc, lvs, pex, re
 Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its gate fails.
 `python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
+`python -m heliq qtuning`: Q by VCQ at 50 MHz, stability and dynamic range (after `biquad`).
 """
 from __future__ import annotations
 
@@ -156,10 +157,22 @@ def biquad(netlist_only: bool) -> int:
     return 0
 
 
+def qtuning() -> int:
+    from .benches.qflow import VIEWS as BQ, flow
+
+    gate = flow()
+    for f in ("q_tuning.json", "q_tuning.md", "plots/q_tuning.png"):
+        print(f"wrote {(BQ / f).relative_to(ROOT)}")
+    for g in gate:
+        print("biquad Q/DR gate: " + " | ".join(g))
+    print(f"biquad Q/DR gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
     ap.add_argument("step", choices=["views", "png", "drc-klayout", "drc-magic", "npc", "lvs", "pex", "report",
-                                     "devices", "biquad"])
+                                     "devices", "biquad", "qtuning", "spec"])
     ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
     ap.add_argument("--netlist-only", action="store_true", help="biquad: write the netlist alone")
     a = ap.parse_args(argv)
@@ -167,6 +180,13 @@ def main(argv=None) -> int:
         return devices()
     if a.step == "biquad":
         return biquad(a.netlist_only)
+    if a.step == "qtuning":
+        return qtuning()
+    if a.step == "spec":
+        from .spec import table_text
+
+        print(table_text())
+        return 0
     if a.cell is None:
         ap.error(f"step {a.step} needs a cell")
     if a.step == "views":

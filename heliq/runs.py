@@ -99,7 +99,13 @@ def read_ascii_raw(path: Path) -> dict[str, list[float]]:
     for ln in lines[ival + 1:]:
         t = ln.split()
         if t:
-            nums.append(float(t[-1]))
+            v = t[-1]
+            if "," in v:  # a complex plot: keep the real part, which must be all there is
+                re, im = (float(x) for x in v.split(","))
+                if im != 0:
+                    raise RuntimeError(f"{path}: complex values; read them with another reader")
+                v = re
+            nums.append(float(v))
     if len(nums) != nvar * npts:
         raise RuntimeError(f"{path}: {len(nums)} values for {nvar} variables x {npts} points")
     return {n: nums[i::nvar] for i, n in enumerate(names)}

@@ -61,11 +61,11 @@ def test_biquad_ports():
     text = (VIEWS / "biquad.spice").read_text()
     line = next(ln for ln in text.splitlines() if ln.startswith(".subckt biquad "))
     assert tuple(line.split()[2:]) == PORTS == tuple(OPS["ports"])
-    assert PORTS == ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "IBIAS")
+    assert PORTS == ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQ", "IBIAS")
 
 
 @pytest.mark.parametrize("kw, exc, msg", [
-    (dict(qenh=1), ValueError, "not built yet"),
+    (dict(qenh=1), TypeError, "qenh must be"),
     (dict(rm=Gm35Params()), TypeError, "rm must be"),
     (dict(cj=3.0), TypeError, "cj must be"),
 ])
@@ -92,7 +92,7 @@ def test_operating_points_cover_the_spec():
         assert len(at) == 3 and ("tt", 27.0) in at
     keys = {"corner", "temp_c", "vdd_v", "v", "i", "iout_v", "f0_hz", "q", "gain_db", "power_w"}
     for p in OPS["points"]:
-        assert keys <= set(p) and set(p["v"]) == {"VCN", "VCP"} and set(p["i"]) == {"IBIAS"}
+        assert keys <= set(p) and set(p["v"]) == {"VCN", "VCP", "VCQ"} and set(p["i"]) == {"IBIAS"}
         assert set(p["iout_v"]) == {"IOUTN", "IOUTP"} and p["vdd_v"] == limit("pvt.vdd_v")
         assert all(math.isfinite(x) for x in (p["f0_hz"], p["q"], p["gain_db"], p["power_w"]))
 
@@ -163,8 +163,8 @@ def test_power_from_device_currents(test_dir):
     p = next(q for q in _points("tt", 27.0) if q["setting_hz"] == limit("biquad.f0_nominal_hz"))
     c = control_of(p)
     ops = run_op(biquad().netlist + OP_BENCH, "tt", 27.0, test_dir / "biquad" / "power",
-                 {"vdd": limit("pvt.vdd_v"), "iref": p["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "von": c.von,
-                  "vop": c.vop})
+                 {"vdd": limit("pvt.vdd_v"), "iref": p["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq,
+                  "von": c.von, "vop": c.vop})
     from_vdd = sum(o.id for o in ops.values() if o.nodes[2] == "vdd") + p["i"]["IBIAS"]
     assert limit("pvt.vdd_v") * from_vdd == pytest.approx(p["power_w"], rel=0.01)
 

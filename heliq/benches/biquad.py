@@ -17,13 +17,17 @@ import numpy as np
 from .. import ROOT
 from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
 from ..sizing.oppoint import transistors
+from ..cells.bias import NOT_SATURATED as BIAS_NOT_SATURATED
+from ..cells.qamp import NOT_SATURATED as QAMP_NOT_SATURATED
 from ..spec import limit
 from .fit import Fit, fit_step, rational_fit
 
 DECK = ROOT / "benches" / "biquad_points.spice"
 STEP_DECK = ROOT / "benches" / "biquad_step.spice"
-BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp ibias biquad"  # as the decks instance it
-TRIODE = ("xmpr", "xmnr")  # the triode degeneration devices: no saturation margin
+BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad"  # as the decks instance it
+# devices with no saturation margin by design: the triode degeneration (gm35, qamp), the qamp's
+# mirror (starved while the amplifier is off), the pseudo-resistors
+TRIODE = ("xmpr", "xmnr", "xmrn2", "xmrp2") + QAMP_NOT_SATURATED + BIAS_NOT_SATURATED
 MOSCAP = "xc"  # instance-name prefix of MOS capacitors (Vds = 0 by design)
 GAIN_AT_HZ = 1e6
 
@@ -44,6 +48,7 @@ class Control:
     vcp: float
     von: float = 0.3  # V, IOUTN held here (first guess when the bench re-holds)
     vop: float = 1.5  # V, IOUTP
+    vcq: float = 0.0  # V, the Q-enhancement control (0: amplifiers off)
 
 
 @dataclass(frozen=True)
@@ -54,6 +59,7 @@ class Point:
     temp_c: float
     vcn: float
     vcp: float
+    vcq: float
     iref_a: float
     power_w: float
     v_iinn: float  # V, DC at IINN
@@ -118,8 +124,10 @@ def saturated_devices(netlist: str) -> list[str]:
     """ngspice names of every transistor the bench instance holds, but the triode ones."""
     fets = transistors(netlist + "\n" + BENCH_TOP + "\n")
     leaf = lambda p: p.split(".")[-1]  # noqa: E731
-    return [f"{path}.m{model}" for path, model, _ in fets
-            if leaf(path) not in TRIODE and not leaf(path).startswith(MOSCAP)]
+    # diode-connected devices (gate on drain) are saturated by construction; with no current (an
+    # amplifier off) BSIM4's vdsat exceeds their Vds by a few mV, which means nothing
+    return [f"{path}.m{model}" for path, model, nodes in fets
+            if leaf(path) not in TRIODE and not leaf(path).startswith(MOSCAP) and nodes[0] != nodes[1]]
 
 
 def _write_inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, extra: str = "") -> None:
@@ -143,14 +151,14 @@ def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: l
         raise ValueError("no control points")
     vmax = limit("pvt.vdd_v")
     for c in points:
-        if not all(0 <= v <= vmax for v in (c.vcn, c.vcp, c.von, c.vop)):
+        if not all(0 <= v <= vmax for v in (c.vcn, c.vcp, c.von, c.vop, c.vcq)):
             raise ValueError(f"control point {c}: legal range is 0..{vmax} V for every voltage")
     run = fresh_dir(run_dir)
     _write_inputs(run, netlist, corner, temp_c, i_ref)
     devs = saturated_devices(netlist)
     n = len(points)  # vectors one longer: ngspice makes a one-element vector a scalar that cannot be indexed
     lines = [".control", f"let npt = {n}", f"let nhold = {2 if hold else 0}"]
-    for vec, attr in (("vcn_l", "vcn"), ("vcp_l", "vcp"), ("von_l", "von"), ("vop_l", "vop")):
+    for vec, attr in (("vcn_l", "vcn"), ("vcp_l", "vcp"), ("vcq_l", "vcq"), ("von_l", "von"), ("vop_l", "vop")):
         lines.append(f"let {vec} = vector({n + 1})")
         lines += [f"let {vec}[{k}] = {getattr(c, attr):.6f}" for k, c in enumerate(points)]
     lines += [f"set devs = ( {' '.join(devs)} )", ".endc", ""]
@@ -188,7 +196,7 @@ def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
         if data.shape[1:] != (7,) or len(data) < 20:
             raise RuntimeError(f"{f}: expected columns frequency, re im of h, hn, hp")
         h, hn, hp = (data[:, i] + 1j * data[:, i + 1] for i in (1, 3, 5))
-        out.append(Point(corner, temp_c, c.vcn, c.vcp, i_ref, p, vn, vp, ion, iop, von, vop, got, data[:, 0],
+        out.append(Point(corner, temp_c, c.vcn, c.vcp, c.vcq, i_ref, p, vn, vp, ion, iop, von, vop, got, data[:, 0],
                          h, hn, hp))
     return out
 
@@ -208,7 +216,7 @@ def run_step(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control,
     """Transient response to a small input current step at one setting; f0 and Q from its fit."""
     run = fresh_dir(run_dir)
     b = limit("biquad.bench")
-    extra = (f".param vcn={c.vcn:.6f} vcp={c.vcp:.6f} von={c.von:.6f} vop={c.vop:.6f} istep={b['step_a']:g} "
+    extra = (f".param vcn={c.vcn:.6f} vcp={c.vcp:.6f} vcq={c.vcq:.6f} von={c.von:.6f} vop={c.vop:.6f} istep={b['step_a']:g} "
              f"t0={b['step_t0_s']:g}\n.csparam tstep={b['step_dt_s']:g}\n.csparam tstop={b['step_t_stop_s']:g}\n"
              f".csparam t0={b['step_t0_s']:g}\n.csparam nhold={2 if hold else 0}\n")
     _write_inputs(run, netlist, corner, temp_c, i_ref, extra)

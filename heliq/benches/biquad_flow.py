@@ -20,6 +20,7 @@ VDD vdd 0 {{vdd}}
 IREF vdd ibias {{iref}}
 VCN vcn 0 {{vcn}}
 VCP vcp 0 {{vcp}}
+VCQ vcq 0 {{vcq}}
 IINN 0 iinn 0
 IINP 0 iinp 0
 VON ion 0 {{von}}
@@ -29,13 +30,14 @@ VOP iop 0 {{vop}}
 
 
 def control_of(p: dict) -> Control:
-    return Control(p["v"]["VCN"], p["v"]["VCP"], p["iout_v"]["IOUTN"], p["iout_v"]["IOUTP"])
+    return Control(p["v"]["VCN"], p["v"]["VCP"], p["iout_v"]["IOUTN"], p["iout_v"]["IOUTP"], p["v"]["VCQ"])
 
 
 def prediction(params: BiquadParams, p50: dict, run_dir: Path) -> dict:
     """The paper's f0 and Q per half from op-point values, beside the AC fit of that half."""
     c = control_of(p50)
-    pars = {"vdd": 1.8, "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "von": c.von, "vop": c.vop}
+    pars = {"vdd": 1.8, "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
+            "vop": c.vop}
     q = predict(params, "tt", 27.0, OP_BENCH, run_dir / "op", pars)
     (pt,) = run_points(biquad(params).netlist, "tt", 27.0, p50["i"]["IBIAS"], [c], run_dir / "ac", hold=False)
     out = {}

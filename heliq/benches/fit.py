@@ -22,6 +22,7 @@ class Fit:
     q: float
     residual: float  # max |fit - data| / max |data| over the fitted band
     rhp: bool  # any pole with a positive real part that weighs in the response (not a fit doublet)
+    modes: tuple[complex, ...] = ()  # the poles that weigh in the response (rad/s)
 
     @property
     def dominant(self) -> tuple[complex, complex]:
@@ -70,7 +71,7 @@ def rational_fit(freq_hz, h, f_lo: float = 1e6, f_hi: float = 1e9, na: int = 8, 
     f0, q = dominant_pair(poles, res)
     live = [p for p, r in zip(poles, res) if _weight(p, r) > WEAK * max(_weight(pp, rr) for pp, rr in zip(poles, res))]
     return Fit(tuple(complex(p) for p in poles), tuple(complex(z) for z in zeros), f0, q, residual,
-               any(p.real > 0 for p in live))
+               any(p.real > 0 for p in live), tuple(complex(p) for p in live))
 
 
 WEAK = 0.02  # a pole whose term peaks below 2 % of the strongest is a doublet of the fit, not a mode

@@ -26,32 +26,49 @@ from .biquad import Control, Point, iref, run_points
 
 HALVES = ("n", "p")
 HALF_DEVICES = {"n": ("xmns", "xmn1", "xmp2", "xmp3", "xmp5"), "p": ("xmps", "xmp1", "xmn2", "xmn3", "xmn5")}
+HALF_AMP = {"n": ".xqn.", "p": ".xqp."}  # the Q-enhancement amplifier instance of each half
 OTHER_HALF = {"n": "p", "p": "n"}
 
 
+def half_of(device: str) -> str | None:
+    """'n', 'p' or None (shared: the bias) for a device path of the bench."""
+    for h in HALVES:
+        if device.split(".")[-1] in HALF_DEVICES[h] or HALF_AMP[h] in f".{device}.":
+            return h
+    return None
+
+
 def half_margin(pt: Point, half: str) -> float:
-    """Least Vds - Vdsat of the half's devices and of the devices both halves share (bias)."""
-    other = HALF_DEVICES[OTHER_HALF[half]]
-    return min(v for k, v in pt.margins.items() if k.split(".")[-1] not in other)
+    """Least Vds - Vdsat of the half's core devices and of the devices both halves share (bias).
+    The Q-enhancement amplifiers are left out: they are off at VCQ = 0 and half on while VCQ
+    passes their threshold, where their CS devices sit in triode; q_tuning.md reports them."""
+    other = OTHER_HALF[half]
+    return min(v for k, v in pt.margins.items() if half_of(k) != other and not _in_amp(k))
 
 
-def half_valid(pt: Point, half: str) -> bool:
+def _in_amp(device: str) -> bool:
+    return any(a in f".{device}." for a in HALF_AMP.values())
+
+
+def half_valid(pt: Point, half: str, check_gain: bool = True) -> bool:
+    """The half's (and the bias's) margins held, its gain inside the window (unless check_gain is
+    off), and a sane second-order fit."""
     t = limit("biquad")
     try:
         f = pt.half_fit(half)
     except ValueError:
         return False
-    return (half_margin(pt, half) >= t["margin_min_v"] and t["gain_min_db"] <= pt.half_gain_db(half) <= t["gain_max_db"]
-            and 0 < f.q < 50 and 1e6 < f.f0_hz < 1e9)
+    gain_ok = not check_gain or t["gain_min_db"] <= pt.half_gain_db(half) <= t["gain_max_db"]
+    return half_margin(pt, half) >= t["margin_min_v"] and gain_ok and 0 < f.q < 50 and 1e6 < f.f0_hz < 1e9
 
 
 def ctl(c: Control, half: str) -> float:
     return c.vcp if half == "n" else c.vcn
 
 
-def _pair(vn: float, vp: float, holds=(0.3, 1.5)) -> Control:
-    """n-half control vn (VCP), p-half control vp (VCN)."""
-    return Control(vcn=round(vp, 5), vcp=round(vn, 5), von=holds[0], vop=holds[1])
+def _pair(vn: float, vp: float, vcq: float = 0.0, holds=(0.3, 1.5)) -> Control:
+    """n-half control vn (VCP), p-half control vp (VCN), at one VCQ."""
+    return Control(vcn=round(vp, 5), vcp=round(vn, 5), von=holds[0], vop=holds[1], vcq=round(vcq, 5))
 
 
 @dataclass
@@ -83,8 +100,10 @@ class CornerResult:
 class Search:
     """One corner, one bias step: a sequence of bench runs in run_root/<tag>_<n>/."""
 
-    def __init__(self, netlist: str, corner: str, temp_c: float, step: float, run_root: Path):
-        self.netlist, self.corner, self.temp_c, self.step = netlist, corner, temp_c, step
+    def __init__(self, netlist: str, corner: str, temp_c: float, step: float, run_root: Path, vcq: float = 0.0,
+                 check_gain: bool = True):
+        self.netlist, self.corner, self.temp_c, self.step, self.vcq = netlist, corner, temp_c, step, vcq
+        self.check_gain = check_gain
         self.i_ref = iref(step, temp_c)
         self.run_root = Path(run_root)
         self.n_runs = 0
@@ -99,40 +118,26 @@ class Search:
         n = t["grid_points"]
         vn = np.linspace(t["vcp_lo_v"], t["vcp_hi_v"], n)
         vp = np.linspace(t["vcn_hi_v"], t["vcn_lo_v"], n)  # reversed: both halves strong at one end
-        pts = self.run([_pair(a, b) for a, b in zip(vn, vp)], "grid")
+        pts = self.run([_pair(a, b, self.vcq) for a, b in zip(vn, vp)], "grid")
         out = {}
         for half in HALVES:
             hs = HalfSearch(half)
             for p in pts:
-                ok = half_valid(p, half)
+                ok = half_valid(p, half, self.check_gain)
                 hs.grid.append((ctl(p, half), p.half_fit(half).f0_hz if ok else math.nan, ok))
             out[half] = hs
         return out
 
     def edges(self, hs: dict[str, HalfSearch]) -> None:
         """The valid run holding the highest f0, and its low-f0 end refined by bisection."""
-        brackets = {}
-        for half, s in hs.items():
-            ok = [i for i, g in enumerate(s.grid) if g[2]]
-            if not ok:
-                raise RuntimeError(f"{self.corner}/{self.temp_c:g} C step {self.step}: the {half}-half is valid nowhere")
-            top = max(ok, key=lambda i: s.grid[i][1])
-            # walk from the top towards falling f0 while valid and falling
-            lo = top
-            d = 1 if (top + 1 < len(s.grid) and s.grid[top + 1][2] and s.grid[top + 1][1] < s.grid[top][1]) else -1
-            while 0 <= lo + d < len(s.grid) and s.grid[lo + d][2] and s.grid[lo + d][1] < s.grid[lo][1]:
-                lo += d
-            s.hi_ctl, s.f0_max = s.grid[top][0], s.grid[top][1]
-            s.lo_ctl, s.f0_min = s.grid[lo][0], s.grid[lo][1]
-            nxt = lo + d
-            brackets[half] = [s.grid[lo][0], s.grid[nxt][0]] if 0 <= nxt < len(s.grid) else None
+        brackets = valid_runs(hs, self)
         for _ in range(limit("biquad.tuning.edge_iterations")):
             mids = {h: (b[0] + b[1]) / 2 if b else hs[h].lo_ctl for h, b in brackets.items()}
-            (p,) = self.run([_pair(mids["n"], mids["p"])], "edge")
+            (p,) = self.run([_pair(mids["n"], mids["p"], self.vcq)], "edge")
             for half, b in brackets.items():
                 if not b:
                     continue
-                if half_valid(p, half) and p.half_fit(half).f0_hz < hs[half].f0_min:
+                if half_valid(p, half, self.check_gain) and p.half_fit(half).f0_hz < hs[half].f0_min:
                     b[0] = mids[half]
                     hs[half].lo_ctl, hs[half].f0_min = mids[half], p.half_fit(half).f0_hz
                 else:
@@ -170,13 +175,13 @@ class Search:
                 hist[(f, half)] = []
         sol: dict[float, dict[str, float]] = {}
         for _ in range(t["target_iterations"]):
-            pts = self.run([_pair(x[(f, "n")], x[(f, "p")]) for f in f_targets], "target")
+            pts = self.run([_pair(x[(f, "n")], x[(f, "p")], self.vcq) for f in f_targets], "target")
             done = True
             for f, p in zip(f_targets, pts):
                 for half in HALVES:
                     key = (f, half)
                     s = hs[half]
-                    if not half_valid(p, half):
+                    if not half_valid(p, half, self.check_gain):
                         # stepped out of the valid range: back halfway towards the high-f0 end
                         x[key] = (x[key] + s.hi_ctl) / 2
                         done = False
@@ -206,8 +211,30 @@ class Search:
     def settle(self, settings: dict) -> dict:
         """The whole biquad at each setting {key: (n control, p control)}."""
         keys = list(settings)
-        pts = self.run([_pair(*settings[k]) for k in keys], "final")
+        pts = self.run([_pair(*settings[k], self.vcq) for k in keys], "final")
         return dict(zip(keys, pts))
+
+
+def valid_runs(hs: dict[str, HalfSearch], where) -> dict[str, list | None]:
+    """Per half, the valid run of the grid holding the highest f0: sets f0_min/f0_max and their
+    controls, and returns the bracket [last valid, first invalid] of the low-f0 end (or None)."""
+    brackets = {}
+    for half, s in hs.items():
+        ok = [i for i, g in enumerate(s.grid) if g[2]]
+        if not ok:
+            raise RuntimeError(f"{where.corner}/{where.temp_c:g} C step {where.step} VCQ {where.vcq}: "
+                               f"the {half}-half is valid nowhere")
+        top = max(ok, key=lambda i: s.grid[i][1])
+        # walk from the top towards falling f0 while valid and falling
+        lo = top
+        d = 1 if (top + 1 < len(s.grid) and s.grid[top + 1][2] and s.grid[top + 1][1] < s.grid[top][1]) else -1
+        while 0 <= lo + d < len(s.grid) and s.grid[lo + d][2] and s.grid[lo + d][1] < s.grid[lo][1]:
+            lo += d
+        s.hi_ctl, s.f0_max = s.grid[top][0], s.grid[top][1]
+        s.lo_ctl, s.f0_min = s.grid[lo][0], s.grid[lo][1]
+        nxt = lo + d
+        brackets[half] = [s.grid[lo][0], s.grid[nxt][0]] if 0 <= nxt < len(s.grid) else None
+    return brackets
 
 
 def _between(x, a, b) -> bool:
@@ -241,7 +268,7 @@ def point_summary(p: Point) -> dict:
     """What the views and the gate need of one simulated setting (JSON-ready)."""
     dev, m = p.min_margin
     return {
-        "v": {"VCN": p.vcn, "VCP": p.vcp}, "i": {"IBIAS": p.iref_a},
+        "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQ": p.vcq}, "i": {"IBIAS": p.iref_a},
         "iout_v": {"IOUTN": p.v_ioutn, "IOUTP": p.v_ioutp},
         "f0_hz": p.f0_hz, "q": p.q, "gain_db": p.gain_db, "power_w": p.power_w, "fit_residual": p.fit.residual,
         "min_margin_v": m, "min_margin_device": dev, "margins": dict(sorted(p.margins.items())),

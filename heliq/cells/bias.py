@@ -1,9 +1,12 @@
 """bias: the biquad's bias network, made of mirrors from one reference current into IBIAS.
 
-    IBIAS -> MNB0 (nfet diode): NBIAS = IBIAS, gate of every nfet mirror (MN2, MNS, MNB1, MNB2)
-    MNB1 sinks Iref from MPB0 (pfet diode): PBIAS, gate of every pfet mirror (MP2, MPS, MPB1)
-    MPB1 gives Iref to MBN (nfet diode, L of MN1): VBN1 = Vgs(MBN), the gate of the CG nfet MN1
-    MNB2 takes Iref from MBP (pfet diode, L of MP1): VBP1 = VDD - Vsg(MBP), the gate of the CG pfet MP1
+    IBIAS -> MNB0 (nfet diode) ==FNB==> NBF, gate of MNS, MNB1, MNB2, MLP1
+    MNB1 sinks Iref from MPB0 (pfet diode, PBIAS) ==FPB==> PBF, gate of MPS, MPB1, MLN1, the qamps
+    MLN1 gives 3 Iref to MLN0 (nfet diode on MRLN, triode): NL, gate of the degenerated load MN2
+    MLP1 takes 3 Iref from MLP0 (pfet diode on MRLP, triode): PL, gate of the degenerated load MP2
+    MPB1 gives Iref to MBN (nfet diode, L of MN1): VBN1, the gate of the CG nfet MN1
+    MNB2 takes Iref from MBP (pfet diode, L of MP1): VBP1, the gate of the CG pfet MP1
+    ==F..==> : a pseudo-resistor (two back-to-back diode pfets) into a MOS bypass capacitor
 
 Changes from Fig. 1 and why: the paper's CG gates and loads sat on external bias voltages. Here
 one reference current enters IBIAS (the bench supplies it: PTAT, Iref = 15 uA x step x T/300 K,
@@ -13,7 +16,7 @@ The CG gate biases are replica diodes: MBN runs at a current density above MN1's
 VBN1 - Vgs(MN1) = Vov(MBN) - Vov(MN1) ~ 0.3 V sets IINN above the sink MNS's Vds,sat; since MBN
 and MNS are strong-inversion devices fed by the same current law, that level tracks MNS's Vds,sat
 over corners and temperature (the wide-swing cascode bias principle). MBP does the same for IINP
-below VDD. Four reference branches of Iref each (IBIAS, MNB1, MPB1, MNB2) count in the power.
+below VDD.
 
 Bypass capacitors (nfet MOS capacitors, gate on the node): the replica diodes are high-impedance
 (1/gm ~ 10 kOhm at 15 uA) and MN1's Cgs couples the input node onto its gate, which turns the
@@ -21,16 +24,29 @@ common-gate stage partly into a follower: measured at tt/27, vcn 1.2 / vcp 0.6, 
 a capacitor on VBN1 / VBP1 and 0.73 with 1 pF (0.72 with 3 pF or more; the step response then
 agrees with the AC fit). The mirror gates NBIAS / PBIAS get the same, against signal coupled
 through the mirrors' Cgd and against the mirrors' noise (the probe gained 5.5 dB of DR so).
+
+Filters: the lines NBF and PBF sit behind pseudo-resistors from their diodes, so their capacitors
+low-pass them far below the 1 kHz noise band. At tt/27 C, Q 0.83, the reference diodes and
+mirrors (MNB0, MNB1, MPB0) gave 292, 227 and 112 nA rms of the 457 nA output noise unfiltered;
+with every mirror on filtered lines the output noise fell to 212 nA and the DR rose from 43.8 to
+50.5 dB. But a line held by a capacitor alone lets the Cgd of a device whose drain swings move it:
+the Rm loads MP2 / MN2 (drains on N1 / N3) then raised the gain error from -0.27 to -0.42 dB
+(ff/125 C, n-half at 60 MHz), and the CG gates VBN1 / VBP1 behind a filter (MN1's Cgs couples 9 %
+of the input node onto a 3 pF capacitor at 1 MHz) to -0.55 dB. So the loads MP2 and MN2 take diode-held
+lines of their own (PL, NL: degenerated like the loads, see rm_stage), the CG gates their diodes,
+and the sinks, sources and amplifiers (whose drains sit on nodes that hardly swing) the filtered
+NBF and PBF. Four reference branches of Iref and two of 3 Iref count in the power.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass, field
 
 from ..cell import Circuit, subckt_text
-from ..primitives.mos import MosParams, check_mos
+from ..primitives.mos import MosParams, check_mos, pseudo_resistor
 from ..tech import Polarity
 
-PORTS = ("VDD", "VSS", "IBIAS", "PBIAS", "VBN1", "VBP1")
+PORTS = ("VDD", "VSS", "IBIAS", "NBF", "PBF", "NL", "PL", "VBN1", "VBP1")
+NOT_SATURATED = ("xfnba", "xfnbb", "xfpba", "xfpbb", "xmrln", "xmrlp")  # pseudo-resistors, triode
 
 
 @dataclass(frozen=True)
@@ -46,26 +62,45 @@ class BiasParams:
     cvbp: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 20))  # on VBP1
     cnb: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 20))  # on NBIAS (= IBIAS)
     cpb: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 20))  # on PBIAS
+    mfl: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 0.42, 1.0, 1))  # pseudo-resistor half
+    # the load lines run at 3 Iref (their branches' own noise is mirrored 10/3 times instead of 10)
+    mlns: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 9))  # NL branch's pfet source
+    mlnd: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 3))  # NL diode (MN2 / 3.33)
+    mrln: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 1.5, 1.0, 1))  # NL diode's degeneration
+    mlps: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 3))  # PL branch's nfet sink
+    mlpd: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 9))  # PL diode (MP2 / 3.33)
+    mrlp: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 9.0, 1.0, 1))  # PL diode's degeneration
 
     def __post_init__(self):
         check_mos(self, ("mnb", Polarity.N), ("mpb", Polarity.P), ("mbn", Polarity.N), ("mbp", Polarity.P),
-                  ("cvbn", Polarity.N), ("cvbp", Polarity.N), ("cnb", Polarity.N), ("cpb", Polarity.N))
+                  ("cvbn", Polarity.N), ("cvbp", Polarity.N), ("cnb", Polarity.N), ("cpb", Polarity.N),
+                  ("mfl", Polarity.P), ("mlns", Polarity.P), ("mlnd", Polarity.N), ("mrln", Polarity.N),
+                  ("mlps", Polarity.N), ("mlpd", Polarity.P), ("mrlp", Polarity.P))
 
 
 def bias(p: BiasParams | None = None, name: str = "bias") -> Circuit:
     p = p or BiasParams()
+    # the mirrors' diode lines IBIAS and PBIAS, and their filtered copies NBF and PBF
     body = [
         p.mnb.spice("MNB0", "IBIAS", "IBIAS", "VSS", "VSS"),
-        p.mnb.spice("MNB1", "PBIAS", "IBIAS", "VSS", "VSS"),
+        p.mnb.spice("MNB1", "PBIAS", "NBF", "VSS", "VSS"),
         p.mpb.spice("MPB0", "PBIAS", "PBIAS", "VDD", "VDD"),
-        p.mpb.spice("MPB1", "VBN1", "PBIAS", "VDD", "VDD"),
+        p.mpb.spice("MPB1", "VBN1", "PBF", "VDD", "VDD"),
         p.mbn.spice("MBN", "VBN1", "VBN1", "VSS", "VSS"),
-        p.mnb.spice("MNB2", "VBP1", "IBIAS", "VSS", "VSS"),
+        p.mnb.spice("MNB2", "VBP1", "NBF", "VSS", "VSS"),
         p.mbp.spice("MBP", "VBP1", "VBP1", "VDD", "VDD"),
+        p.mlns.spice("MLN1", "NL", "PBF", "VDD", "VDD"),
+        p.mlnd.spice("MLN0", "NL", "NL", "SLN", "VSS"),
+        p.mrln.spice("MRLN", "SLN", "VDD", "VSS", "VSS"),
+        p.mlps.spice("MLP1", "PL", "NBF", "VSS", "VSS"),
+        p.mlpd.spice("MLP0", "PL", "PL", "SLP", "VDD"),
+        p.mrlp.spice("MRLP", "SLP", "VSS", "VDD", "VDD"),
+        *pseudo_resistor(p.mfl, "FNB", "IBIAS", "NBF"),
+        *pseudo_resistor(p.mfl, "FPB", "PBIAS", "PBF"),
         p.cvbn.spice("CVBN", "VSS", "VBN1", "VSS", "VSS"),
         p.cvbp.spice("CVBP", "VSS", "VBP1", "VSS", "VSS"),
-        p.cnb.spice("CNB", "VSS", "IBIAS", "VSS", "VSS"),
-        p.cpb.spice("CPB", "VSS", "PBIAS", "VSS", "VSS"),
+        p.cnb.spice("CNB", "VSS", "NBF", "VSS", "VSS"),
+        p.cpb.spice("CPB", "VSS", "PBF", "VSS", "VSS"),
     ]
     head = [f"{name}: mirrors from the reference current into IBIAS, replica diodes for the CG gates "
             "(generated by heliq from BiasParams; do not edit)"]

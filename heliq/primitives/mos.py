@@ -173,3 +173,12 @@ def check_mos(owner: object, *names_polarities: tuple[str, Polarity]) -> None:
             raise TypeError(f"{name} must be MosParams, got {type(d).__name__}")
         if d.polarity is not pol:
             raise ValueError(f"{name} must be polarity {pol.name}, got {d.polarity.name}")
+
+
+def pseudo_resistor(p: MosParams, name: str, a: str, b: str) -> list[str]:
+    """Two diode-connected pfets back to back in one n-well (node <name>W): a MOS pseudo-resistor
+    (GOhm at zero bias) for bias paths that must pass DC and block signal and noise."""
+    if p.polarity is not Polarity.P:
+        raise ValueError("a pseudo-resistor is made of pfets (each in its own n-well)")
+    w = f"{name}W"
+    return [p.spice(f"{name}A", a, a, w, w), p.spice(f"{name}B", b, b, w, w)]

@@ -1,0 +1,32 @@
+* biquad noise bench: the output current noise at one setting, integrated over the band.
+* The runner (heliq/benches/dr.py) writes setup.spice (.lib, .temp, .param vdd iref vcn vcp vcq von vop,
+* .csparam nstart nstop npd) and biquad.spice beside this deck. Outputs held at von / vop (no re-solve).
+* The output current (into IOUTN plus into IOUTP) is made a voltage by two CCVS of 1 V/A in series.
+* Written: noise_meas.txt (onoise_total: A rms from nstart to nstop) and noise1.raw (ASCII: the
+* output noise density, A/sqrt(Hz), in all and per device and noise source: the noise summary).
+.include setup.spice
+.include biquad.spice
+
+VDD vdd 0 {vdd}
+IREF vdd ibias {iref}
+VCN vcn 0 {vcn}
+VCP vcp 0 {vcp}
+VCQ vcq 0 {vcq}
+IINN 0 iinn dc 0 ac 0.5
+IINP 0 iinp dc 0 ac 0.5
+VON ion 0 {von}
+VOP iop 0 {vop}
+X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
+HN hn 0 VON 1
+HO nout hn VOP 1
+
+.control
+noise v(nout) IINN dec $&npd $&nstart $&nstop 1
+setplot noise1
+set filetype=ascii
+write noise1.raw
+setplot noise2
+let tot = onoise_total
+echo "onoise_total $&tot" > noise_meas.txt
+.endc
+.end

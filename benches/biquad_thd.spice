@@ -1,0 +1,29 @@
+* biquad distortion bench: a sine input current at one amplitude, the output current's harmonics.
+* The runner (heliq/benches/dr.py) writes setup.spice (.lib, .temp, .param vdd iref vcn vcp vcq von
+* vop amp ftone, .csparam tstep tstart tstop ftone) and biquad.spice beside this deck. The input is
+* amp peak in all, half into IINN and half into IINP, in phase. Outputs held at von / vop.
+* The output current is made a voltage by two CCVS of 1 V/A in series (nout).
+* Written: four.txt (ngspice's Fourier table of v(nout) over the last period of the tone; the
+* data kept span the last two periods).
+.include setup.spice
+.include biquad.spice
+
+VDD vdd 0 {vdd}
+IREF vdd ibias {iref}
+VCN vcn 0 {vcn}
+VCP vcp 0 {vcp}
+VCQ vcq 0 {vcq}
+IINN 0 iinn dc 0 sin(0 {amp/2} {ftone})
+IINP 0 iinp dc 0 sin(0 {amp/2} {ftone})
+VON ion 0 {von}
+VOP iop 0 {vop}
+X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
+HN hn 0 VON 1
+HO nout hn VOP 1
+
+.control
+set nfreqs=10
+tran $&tstep $&tstop $&tstart
+fourier $&ftone v(nout) > four.txt
+.endc
+.end

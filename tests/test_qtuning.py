@@ -1,0 +1,156 @@
+"""Q-enhancement: the Q and RHP gates at their edges, Q from the AC fit against the transient step at
+three VCQ points, the noise bench against a composition of separate simulations, the planted fault
+(CM x 4 gives an RHP pole and fails the Q row), and the committed Q views against their JSON."""
+import dataclasses
+import json
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from conftest import needs_kit
+from heliq import ROOT
+from heliq.benches.biquad import Control, run_points, run_step
+from heliq.benches.dr import run_noise
+from heliq.benches.qflow import VIEWS, write_q_views
+from heliq.benches.qtuning import q_gate, q_row
+from heliq.cells.biquad import BiquadParams, biquad
+from heliq.runs import read_ascii_raw, run_tool, setup_spice, spiceinit
+from heliq.spec import limit
+
+Q = json.loads((VIEWS / "q_tuning.json").read_text())
+TT = Q["sweeps"]["tt/27 C"]
+CASES = ROOT / "tests" / "cases"
+
+
+def _control(r) -> Control:
+    return Control(r["v"]["VCN"], r["v"]["VCP"], r["iout_v"]["IOUTN"], r["iout_v"]["IOUTP"], r["v"]["VCQ"])
+
+
+@pytest.mark.parametrize("case", sorted((CASES / "q_gate").glob("*.json")), ids=lambda p: p.stem)
+def test_q_gate_at_its_edges(case):
+    c = json.loads(case.read_text())
+    assert sorted({g[1] for g in q_gate(c["sweeps"])}) == sorted(c["expect_fail"]), c["what"]
+
+
+def test_q_sweeps_cover_the_spec_points():
+    vmax = limit("pvt.vdd_v")
+    assert len(Q["sweeps"]) == 3 and "tt/27 C" in Q["sweeps"]
+    for rows in Q["sweeps"].values():
+        vcqs = [r["vcq"] for r in rows]
+        assert len(vcqs) >= 19 and min(vcqs) == 0 and max(vcqs) == vmax
+        assert all(abs(r["f0_hz"] / limit("biquad.f0_nominal_hz") - 1) < 0.01 for r in rows)
+    assert len(Q["top"]) == 15
+
+
+def test_q_views_follow_their_json(tmp_path):
+    (tmp_path / "plots").mkdir()
+    write_q_views(Q, tmp_path)
+    assert (tmp_path / "q_tuning.md").read_text() == (VIEWS / "q_tuning.md").read_text(), "run `make qtuning`"
+
+
+def test_every_q_shortfall_is_in_unmet():
+    unmet = (ROOT / "UNMET.md").read_text()
+    for where, figure, _l, _m in q_gate(Q["sweeps"]):
+        assert f"| biquad | {figure} ({where})" in unmet, (where, figure)
+
+
+@needs_kit
+@pytest.mark.parametrize("k", [0, 1, 2])
+def test_q_against_step_response(test_dir, k):
+    """Three VCQ points of the tt/27 C sweep (off, middle, top): the transient step's Q and f0 agree
+    with the AC fit's (a factor of 2 cannot hide)."""
+    rows = sorted(TT, key=lambda r: r["vcq"])
+    r = [rows[0], rows[len(rows) * 2 // 3], rows[-1]][k]
+    s = run_step(biquad().netlist, "tt", 27.0, r["i"]["IBIAS"], _control(r), test_dir / "q" / f"step{k}", r["f0_hz"],
+                 hold=False)
+    chk = limit("biquad.checks")
+    assert s.q == pytest.approx(r["q"], rel=chk["step_q_rel"])
+    assert s.f0_hz == pytest.approx(r["f0_hz"], rel=chk["step_f0_rel"])
+
+
+@needs_kit
+def test_noise_density_against_composition(test_dir):
+    """At tt/27 C, VCQ = 0, 10 MHz: the noise bench's share of the dominant device (MNS) against that
+    device's own drain-current noise, simulated alone at its op point (another deck), times the
+    n-half's transfer from IINN to the output (the AC bench)."""
+    r = next(x for x in TT if x["vcq"] == 0)
+    c = _control(r)
+    net = biquad().netlist
+    nz = run_noise(net, "tt", 27.0, r["i"]["IBIAS"], c, test_dir / "q" / "noise")
+    key = next(k for k in nz.components if k.endswith("xrm.xmns.msky130_fd_pr__nfet_01v8"))
+    f = 10e6
+    in_bench = float(np.interp(f, nz.freq, nz.components[key]))
+    # the device alone: same instance line, same Vgs / Vds from the op point
+    from heliq.benches.biquad_flow import OP_BENCH
+    from heliq.sizing.oppoint import run_op
+
+    ops = run_op(net + OP_BENCH, "tt", 27.0, test_dir / "q" / "op",
+                 {"vdd": 1.8, "iref": r["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
+                  "vop": c.vop})
+    mns = ops["x1.xrm.xmns"]
+    line = next(ln for ln in net.splitlines() if ln.startswith("XMNS "))
+    run = test_dir / "q" / "alone"
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    shutil.copy(CASES / "noise_one_device.spice", run / "deck.spice")
+    (run / "setup.spice").write_text(setup_spice("tt", 27.0, {"vgs": mns.vgs, "vds": mns.vds}))
+    (run / "device.spice").write_text("XD d g 0 0 " + " ".join(line.split()[5:]) + "\n")
+    spiceinit(run)
+    run_tool(["ngspice", "-b", "deck.spice"], run, "ngspice.log")
+    raw = read_ascii_raw(run / "noise1.raw")
+    alone = float(np.interp(f, np.asarray(raw["frequency"]), np.asarray(raw["onoise_spectrum"])))
+    (pt,) = run_points(net, "tt", 27.0, r["i"]["IBIAS"], [c], test_dir / "q" / "ac", hold=False)
+    hn = abs(np.interp(f, pt.freq, pt.hn))
+    assert in_bench == pytest.approx(alone * hn, rel=0.10)
+    # and the band integral is the integral of the bench's own density
+    assert nz.total_a == pytest.approx(math.sqrt(np.trapezoid(nz.density ** 2, nz.freq)), rel=0.02)
+
+
+@needs_kit
+def test_planted_fault_cm_times_4(test_dir):
+    """The customer's planted fault: CM four times its value. At the good design's settings of the
+    top of the VCQ range (tt/27 C) the fit finds a right-half-plane pole or the step's ringing
+    grows, and the Q row fails."""
+    from heliq.benches.qtuning import stability
+
+    p = BiquadParams()
+    q = p.qenh
+    bad = dataclasses.replace(p, qenh=dataclasses.replace(q, cm_n=dataclasses.replace(q.cm_n, m=4 * q.cm_n.m),
+                                                             cm_p=dataclasses.replace(q.cm_p, m=4 * q.cm_p.m)))
+    net = biquad(bad).netlist
+    top = sorted(TT, key=lambda r: r["vcq"])[-3:]
+    pts = run_points(net, "tt", 27.0, top[0]["i"]["IBIAS"], [_control(r) for r in top], test_dir / "q" / "cm4",
+                     hold=False)
+    rows = []
+    for k, pt in enumerate(pts):
+        st = stability(net, pt, test_dir / "q" / f"cm4_step{k}")
+        rows.append({"vcq": pt.vcq, "q": pt.q, **st})
+    assert any(r["rhp_fit"] or r["step_growth"] > limit("biquad.checks.step_growth_max") for r in rows)
+    good = [x for x in TT if x["vcq"] < top[0]["vcq"]]
+    assert any(g[1].startswith("RHP") for g in q_gate({"tt/27 C": good + rows}))
+
+
+@pytest.mark.parametrize("case", sorted((CASES / "dr_gate").glob("*.json")), ids=lambda p: p.stem)
+def test_dr_gate_at_its_edges(case):
+    from heliq.benches.qtuning import dr_gate
+
+    c = json.loads(case.read_text())
+    assert sorted({g[1] for g in dr_gate(c["dr"])}) == sorted(c["expect_fail"]), c["what"]
+
+
+def test_every_dr_shortfall_is_in_unmet():
+    from heliq.benches.qtuning import dr_gate
+
+    unmet = (ROOT / "UNMET.md").read_text()
+    for where, figure, _l, measured in dr_gate(Q["dr"]):
+        assert f"| biquad | {figure}" in unmet and measured in unmet, (figure, measured)
+
+
+def test_dr_figures_add_up():
+    """Each DR row is 20 log10 of its own output at 1 % THD over its noise."""
+    for r in Q["dr"]:
+        assert r["dr_db"] == pytest.approx(20 * math.log10(r["iout_rms_a"] / r["noise_a"]), abs=1e-6)
+        assert r["thd"] <= limit("biquad.dr.thd_max")

@@ -14,8 +14,9 @@ make test   # set-up, then the tests: parameters, geometry, sign-off gates, dama
 
 Nothing else is installed by hand: the machine image has the tools (KLayout, Magic, netgen,
 ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other targets; `make devices`
-regenerates the committed gm/Id tables alone and `make biquad` the biquad's netlist and tuning views
-(`make` does both when their sources change; the tuning search takes ~2 min on 8 cores, ~8 on 2).
+regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist and tuning views and
+`make qtuning` its Q-by-VCQ, stability and dynamic-range views (`make` does all of them when their
+sources change; the searches take ~12 min on 8 cores).
 
 ## Layout of the repository
 
@@ -32,9 +33,10 @@ regenerates the committed gm/Id tables alone and `make biquad` the biquad's netl
 | `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
 | `benches/` | ngspice benches (control scripts) |
 | `spec/limits.toml` | every limit of the project |
+| `spec/README.md` | the customer's table and its Milestone 1 revision (with reasons), which `limits.toml` follows |
 | `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
 | `views/devices/` | gm/Id tables of nfet_01v8 / pfet_01v8 at every corner (`make devices`), and what they hold |
-| `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`) |
+| `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQ, stability, dynamic range (`make qtuning`) |
 | `UNMET.md` | the one list of figures not yet met (CI prints it) |
 
 Generated output (GDS, extraction, waveforms, logs, pictures) goes to `build/` and is never committed.
