@@ -78,6 +78,9 @@ def q_gate(sweeps: dict[str, list[dict]]) -> list[tuple[str, str, str, str]]:
         for r in rows:
             if r["max_real_pole_rad_s"] > 0 or r["rhp_fit"]:
                 out.append((where, "RHP pole (fit)", "none", f"VCQ {r['vcq']:.2f}: Re {r['max_real_pole_rad_s']:.3g} rad/s"))
+            if r.get("power_w", 0.0) > b["power_max_w"]:
+                out.append((where, "power", f"<= {b['power_max_w'] * 1e3:g} mW",
+                            f"VCQ {r['vcq']:.2f}: {r['power_w'] * 1e3:.3f} mW"))
             if r["step_growth"] > limit("biquad.checks.step_growth_max"):
                 out.append((where, "RHP pole (step)", "ringing does not grow",
                             f"VCQ {r['vcq']:.2f}: late/early envelope {r['step_growth']:.2f}"))

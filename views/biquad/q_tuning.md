@@ -98,7 +98,7 @@ Narrowest range (lowest Q at VCQ = VDD, tt/27 C aside): ff/125 C, sf/-40 C.
 
 ## Gate (Q and DR rows)
 
-Per swept corner the Q reached must cover 0.7..3 with no right-half-plane pole at any VCQ (fit and step); DR >= 52 dB at the Q set by sizing and >= 46 dB at Q = 3 (spec/README.md).
+Per swept corner the Q reached must cover 0.7..3 with no right-half-plane pole at any VCQ (fit and step) and power <= 3 mW; DR >= 52 dB at the Q set by sizing and >= 46 dB at Q = 3 (spec/README.md).
 
 | where | figure | limit | measured |
 |---|---|---|---|
