@@ -8,6 +8,14 @@ try:
     view.load_layer_props(lyp)
 except NameError:
     view.add_missing_layers()
+# the boundary layer (235/4) would hatch over everything: hide it, keep its outline invisible too
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current()
+    if lp.source_layer == 235 and lp.source_datatype == 4:
+        lp.visible = False
+        view.set_layer_properties(it, lp)
+    it.next()
 view.max_hier()
 view.zoom_fit()
 w = int(globals().get("width", "1200"))

@@ -109,3 +109,14 @@ def read_ascii_raw(path: Path) -> dict[str, list[float]]:
     if len(nums) != nvar * npts:
         raise RuntimeError(f"{path}: {len(nums)} values for {nvar} variables x {npts} points")
     return {n: nums[i::nvar] for i, n in enumerate(names)}
+
+
+def jobs() -> int:
+    """How many tool runs go in parallel: HELIQ_JOBS (the Makefile passes NPROC), else the CPUs
+    this process may use."""
+    v = os.environ.get("HELIQ_JOBS", "")
+    if v:
+        if not v.isdigit() or int(v) < 1:
+            raise ValueError(f"HELIQ_JOBS={v!r}: must be a whole number >= 1")
+        return int(v)
+    return max(1, len(os.sched_getaffinity(0)))

@@ -20,6 +20,8 @@ def limit(path: str):
     """A value by dotted path, e.g. limit('gm_stage.pex.gm_delta_max')."""
     d = spec()
     for k in path.split("."):
+        if not isinstance(d, dict) or k not in d:
+            raise KeyError(f"spec key {path!r} is not in {SPEC_FILE.relative_to(ROOT)}")
         d = d[k]
     return d
 
@@ -87,3 +89,44 @@ def table_text() -> str:
     rows = [f"{r.key:34s} brief {r.brief:<10g} Milestone 1 {r.revised:<10g} {r.unit}"
             + ("   REVISED" if r.revised != r.brief else "") for r in revisions()]
     return "\n".join(rows)
+
+
+def flat_limits(d: dict | None = None, pre: str = "") -> dict:
+    """Every leaf of spec/limits.toml by dotted key."""
+    out = {}
+    for k, v in (spec() if d is None else d).items():
+        if isinstance(v, dict):
+            out.update(flat_limits(v, f"{pre}{k}."))
+        else:
+            out[f"{pre}{k}"] = v
+    return out
+
+
+def readme_values(text: str | None = None) -> dict:
+    """Every value spec/README.md writes: the Milestone 1 column and the 'every other limit' table."""
+    text = README.read_text() if text is None else text
+    vals = {r.key: r.revised for r in revisions(text)}
+    on = False
+    for ln in text.splitlines():
+        if ln.startswith("## "):
+            on = "Every other limit" in ln
+            continue
+        t = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if on and len(t) == 3 and t[1].startswith("`") and t[1].endswith("`"):
+            vals[t[0]] = tomllib.loads(f"v = {t[1][1:-1]}")["v"]
+    return vals
+
+
+def readme_errors(text: str | None = None) -> list[str]:
+    """Differences between spec/README.md and spec/limits.toml, both ways."""
+    want, have = readme_values(text), flat_limits()
+    errs = [f"{k}: in spec/limits.toml ({have[k]!r}) but not in spec/README.md" for k in sorted(set(have) - set(want))]
+    errs += [f"{k}: in spec/README.md but not in spec/limits.toml" for k in sorted(set(want) - set(have))]
+    for k in sorted(set(want) & set(have)):
+        a, b = want[k], have[k]
+        same = a == b if not isinstance(b, (int, float)) or isinstance(b, bool) else \
+            abs(float(a) - float(b)) <= 1e-12 * max(1.0, abs(float(b)))
+        if not same:
+            errs.append(f"{k}: spec/limits.toml holds {b!r}, spec/README.md {a!r}")
+    return errs
+

@@ -158,6 +158,13 @@ def rule(*key) -> float:
     return RULES[tuple(key)].value
 
 
+# A wire this wide or wider is a rail or a bus: a via between two such wires must be redundant
+# (spec signoff.via_cuts_min). The design's rails are 0.8 um and its buses 0.5 um at the least.
+WIDE_WIRE = {Layer.LI: 0.5, Layer.MET1: 0.5, Layer.MET2: 0.5, Layer.MET3: 0.8, Layer.MET4: 0.8}
+VIA_STACK = ((Layer.LI, Layer.MCON), (Layer.MET1, Layer.VIA1), (Layer.MET2, Layer.VIA2), (Layer.MET3, Layer.VIA3),
+             (Layer.MET4, None))
+
+
 class Polarity(enum.Enum):
     N = "n"
     P = "p"

@@ -42,3 +42,12 @@ def good(cell, test_dir):
     sp = test_dir / "good" / "gm_stage.spice"
     sp.write_text(cell.netlist)
     return gds, sp
+
+
+@pytest.fixture(scope="session")
+def signoff_results(good, test_dir):
+    """Every sign-off step on the good layout, run once: {step: (result, ok)}."""
+    from heliq.signoff.steps import STEPS, run_step
+
+    return {s: run_step(s, good[0], "gm_stage", good[1], test_dir / f"good_{s}") for s in STEPS}
+

@@ -77,3 +77,23 @@ def add_plate(src: Path, dst: Path, layer: Layer, plate: Rect, strap: Rect) -> N
     for r in (plate, strap):
         top.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=l, datatype=d))
     lib.write_gds(str(dst))
+
+
+def keep_one_cut(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
+    """Delete all but one cut of `layer` inside `region` (a via stack reduced to one cut)."""
+    lib, top = _load(src)
+    hit = [p for p in top.polygons if _is(p, layer) and _inside(p, region)]
+    top.remove(*hit[1:])
+    lib.write_gds(str(dst))
+    return len(hit) - 1
+
+
+def add_poly_pair(src: Path, dst: Path, x: float, y: float, spacing: float) -> None:
+    """Two field-poly bars (1.0 x 0.5 um) side by side, `spacing` apart, with their lower-left
+    corner at (x, y): a poly-to-poly spacing placed where nothing else is."""
+    lib, top = _load(src)
+    l, d = Layer.POLY.gds
+    top.add(gdstk.rectangle((x, y), (x + 0.5, y + 1.0), layer=l, datatype=d))
+    x2 = round(x + 0.5 + spacing, 4)
+    top.add(gdstk.rectangle((x2, y), (x2 + 0.5, y + 1.0), layer=l, datatype=d))
+    lib.write_gds(str(dst))

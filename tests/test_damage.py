@@ -2,9 +2,10 @@
 import pytest
 
 from conftest import needs_kit
-from damage import add_plate, widen_left, remove_cuts, remove_layer, rename_label
+from damage import add_plate, add_poly_pair, keep_one_cut, remove_cuts, remove_layer, rename_label, widen_left
+from heliq import ROOT
 from heliq.geom import Rect
-from heliq.signoff.drc import klayout_drc, magic_drc, npc_check
+from heliq.signoff.drc import klayout_drc, magic_drc, npc_check, via_redundancy
 from heliq.signoff.lvs import lvs
 from heliq.signoff.pex import gm_stage_pex
 from heliq.tech import Layer, rule
@@ -75,4 +76,54 @@ def test_pex_catches_heavy_route_on_out(good, cell, test_dir):
     assert lvs(dst, "gm_stage", good[1], test_dir / "dmg_plate_lvs").match
     r = gm_stage_pex(dst, good[1], test_dir / "dmg_plate_pex")
     assert not r.ok
-    assert abs(r.fp_delta) > r.fp_delta_max
+    assert [f.split()[0] for f in r.failures] == ["c"], r.failures
+
+
+CASES = ROOT / "tests" / "cases" / "lvs"
+
+
+@pytest.mark.parametrize("case", sorted(CASES.glob("*.spice")), ids=lambda p: p.stem)
+def test_lvs_catches_crafted_schematic(good, test_dir, case):
+    """A property mismatch (W 12 vs 10 um, L 0.6 vs 0.5 um on MN3) or an extra dummy tied to OUT
+    in the schematic: the layout no longer matches it."""
+    r = lvs(good[0], "gm_stage", case, test_dir / f"case_lvs_{case.stem}")
+    assert not r.match
+    if case.stem.startswith("mn3_"):
+        assert r.property_errors >= 1
+    else:
+        assert r.devices_layout != r.devices_schematic
+
+
+def test_lvs_case_files_differ_from_the_netlist_as_named():
+    """The crafted schematics stay one change away from today's committed netlist."""
+    ref = (ROOT / "views" / "gm_stage" / "gm_stage.spice").read_text().splitlines()
+    for case in CASES.glob("*.spice"):
+        lines = [ln for ln in case.read_text().splitlines() if not ln.startswith("* Test case")]
+        extra = [ln for ln in lines if ln not in ref]
+        missing = [ln for ln in ref if ln not in lines]
+        assert len(extra) == 1 and len(missing) <= 1, (case.name, extra, missing)
+
+
+def test_via_redundancy_catches_single_cut(good, cell, test_dir):
+    """The via1 cuts of the top-plate landing cut down to one: the own check fails (LVS still matches)."""
+    dst = test_dir / "dmg_onecut.gds"
+    assert keep_one_cut(good[0], dst, Layer.VIA1, cell.anchors["island"]) >= 1
+    r = via_redundancy(dst, "gm_stage", test_dir / "dmg_onecut_vias")
+    assert r.by_rule.get("via.own.1", 0) >= 1
+
+
+@pytest.mark.parametrize("spacing, fails", [(round(rule(Layer.POLY, "space") - 0.005, 4), True),
+                                            (rule(Layer.POLY, "space"), False)])
+def test_poly_spacing(good, cell, test_dir, spacing, fails):
+    """The customer's planted fault: two poly bars one grid step closer than poly.2 fail KLayout and
+    Magic DRC; at exactly poly.2 both pass (the gate is not over-strict)."""
+    bb = cell.bbox
+    dst = test_dir / f"dmg_poly_{spacing}.gds"
+    add_poly_pair(good[0], dst, bb.x0 + 2.0, bb.y1 + 2.0, spacing)
+    k = klayout_drc(dst, "gm_stage", test_dir / f"dmg_poly_{spacing}_klayout")
+    m = magic_drc(dst, "gm_stage", test_dir / f"dmg_poly_{spacing}_magic")
+    if fails:
+        assert any(r.startswith("poly.2") for r in k.by_rule), k.by_rule
+        assert any("poly.2" in r for r in m.by_rule), m.by_rule
+    else:
+        assert k.total == 0 and m.total == 0, (k.by_rule, m.by_rule)

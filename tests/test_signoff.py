@@ -1,32 +1,32 @@
-"""Sign-off gates on the good layout, counts and figures against spec/limits.toml."""
+"""Sign-off gates on the good layout, counts and figures against spec/limits.toml, and the committed
+views of the spine against what the generator and the sign-off write today."""
+import json
+
+import pytest
 
 from conftest import needs_kit
-from heliq.signoff.drc import klayout_drc, magic_drc, npc_check
-from heliq.signoff.lvs import lvs
-from heliq.signoff.pex import gm_stage_pex
+from heliq import ROOT
+from heliq.cell import lef_text
+from heliq.cells.gm_stage import gm_stage
+from heliq.signoff.pex import pex_failures
+from heliq.signoff.steps import as_record
 from heliq.spec import limit
+from heliq.views.signoff_md import signoff_md
 
-pytestmark = needs_kit
-
-
-def test_klayout_drc_clean(good, test_dir):
-    r = klayout_drc(good[0], "gm_stage", test_dir / "good_drc_klayout")
-    assert r.total <= limit("signoff.klayout_drc_max"), r.by_rule
+VIEWS = ROOT / "views" / "gm_stage"
 
 
-def test_magic_drc_clean(good, test_dir):
-    r = magic_drc(good[0], "gm_stage", test_dir / "good_drc_magic")
-    assert r.total <= limit("signoff.magic_drc_max"), r.by_rule
+@needs_kit
+@pytest.mark.parametrize("step", ["drc-klayout", "drc-magic", "npc", "vias"])
+def test_counts_clean(signoff_results, step):
+    r, ok = signoff_results[step]
+    assert ok and r.total == 0, r.by_rule
 
 
-def test_npc_check_clean(good, test_dir):
-    r = npc_check(good[0], "gm_stage", test_dir / "good_npc")
-    assert r.total <= limit("signoff.npc_check_max"), r.by_rule
-
-
-def test_lvs_match(good, test_dir):
-    r = lvs(good[0], "gm_stage", good[1], test_dir / "good_lvs")
-    assert r.match, r
+@needs_kit
+def test_lvs_match(signoff_results, test_dir):
+    r, ok = signoff_results["lvs"]
+    assert ok and r.match, r
     assert r.devices_layout == {"sky130_fd_pr__pfet_01v8": 2, "sky130_fd_pr__nfet_01v8": 2,
                                 "sky130_fd_pr__cap_mim_m3_1": 1}
     assert r.nets_layout == r.nets_schematic == 9
@@ -36,11 +36,30 @@ def test_lvs_match(good, test_dir):
     assert sum(1 for ln in ext.read_text().splitlines() if ln.startswith("X")) == 21
 
 
-def test_pex_within_limits(good, test_dir):
-    r = gm_stage_pex(good[0], good[1], test_dir / "good_pex")
-    assert limit("gm_stage.pex.gm_min_s") <= r.gm_sch <= limit("gm_stage.pex.gm_max_s")
-    assert limit("gm_stage.pex.pole_min_hz") <= r.fp_sch <= limit("gm_stage.pex.pole_max_hz")
-    assert abs(r.gm_delta) <= limit("gm_stage.pex.gm_delta_max"), r
-    assert abs(r.fp_delta) <= limit("gm_stage.pex.pole_delta_max"), r
-    # extraction only adds: less Gm (series R), more C (lower pole)
-    assert r.gm_ext < r.gm_sch and r.fp_ext < r.fp_sch
+@needs_kit
+def test_pex_within_limits(signoff_results):
+    r, ok = signoff_results["pex"]
+    assert ok, r.failures
+    # extraction only adds: less Gm (series R), more C; the pole falls
+    assert r.gm_ext < r.gm_sch and r.c_ext > r.c_sch and r.fp_ext < r.fp_sch
+
+
+@pytest.mark.parametrize("case", sorted((ROOT / "tests" / "cases" / "pex_gate").glob("*.json")),
+                         ids=lambda p: p.stem)
+def test_pex_gate_at_its_edges(case):
+    c = json.loads(case.read_text())
+    got = sorted({f.split()[0] for f in pex_failures(c["measures"])})
+    assert got == sorted(c["expect_fail"]), c["what"]
+
+
+def test_committed_netlist_and_lef_are_current():
+    c = gm_stage()
+    assert (VIEWS / "gm_stage.spice").read_text() == c.netlist, "run `make views`"
+    assert (VIEWS / "gm_stage.lef").read_text() == lef_text(c), "run `make views`"
+
+
+@needs_kit
+def test_committed_signoff_report_is_current(signoff_results):
+    records = {s: json.loads(json.dumps(as_record(r, ok), default=str)) for s, (r, ok) in signoff_results.items()}
+    assert (VIEWS / "signoff.md").read_text() == signoff_md("gm_stage", records), "run `make report`"
+    assert limit("signoff.via_cuts_min") == 2

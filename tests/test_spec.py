@@ -41,3 +41,37 @@ def test_every_corner_is_the_spec_pvt():
     assert limit("pvt.temps_c") == [-40.0, 27.0, 125.0] and limit("pvt.vdd_v") == 1.8
     assert len(corners()) == 15
     assert RATIO_MAX == 2.0
+
+
+def test_readme_holds_every_limit_both_ways():
+    """spec/README.md and spec/limits.toml hold the same keys and values: a limit changed in one
+    without the other fails here."""
+    from heliq.spec import readme_errors
+
+    assert readme_errors() == []
+
+
+@pytest.mark.parametrize("key, new", [("gm_stage.pex.c_delta_max", "0.25"), ("pvt.temps_c", "[-40.0, 27.0]"),
+                                      ("gm_stage.bench.corner", '"ff"')])
+def test_readme_edit_alone_is_caught(key, new):
+    from heliq.spec import README, readme_errors
+
+    text = README.read_text()
+    lines = []
+    for ln in text.splitlines():
+        t = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(t) == 3 and t[0] == key:
+            ln = f"| {key} | `{new}` | {t[2]} |"
+        lines.append(ln)
+    edited = "\n".join(lines)
+    assert edited != text
+    assert any(e.startswith(key) for e in readme_errors(edited))
+
+
+def test_bench_conditions_are_the_spec():
+    """The benches read their corners, temperatures and the post-layout bench's corner from the spec."""
+    from heliq.sizing.devices import conditions
+
+    assert {(c.corner, c.temp_c) for c in conditions()} == set(corners())
+    assert limit("gm_stage.bench.corner") in limit("pvt.corners")
+    assert limit("gm_stage.bench.temp_c") in limit("pvt.temps_c")

@@ -4,7 +4,6 @@ dynamic range at tt/27 C at Q by sizing, Q = 0.7 and Q = 3; views/biquad/q_tunin
 from __future__ import annotations
 
 import json
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,7 +22,9 @@ RUNS = ROOT / "build" / "runs" / "qtuning"
 
 
 def _jobs() -> int:
-    return max(1, len(os.sched_getaffinity(0)))
+    from ..runs import jobs
+
+    return jobs()
 
 
 def _steps() -> dict:

@@ -295,11 +295,12 @@ def corners() -> list[tuple[str, float]]:
 
 def tune_all(netlist: str, run_root: Path, jobs: int | None = None) -> list[dict]:
     """Every corner of spec [pvt], in parallel (one ngspice thread each), each in its own folder."""
-    import os
     from concurrent.futures import ThreadPoolExecutor
 
+    from ..runs import jobs as run_jobs
+
     cs = corners()
-    jobs = jobs or max(1, min(len(cs), len(os.sched_getaffinity(0))))
+    jobs = jobs or max(1, min(len(cs), run_jobs()))
     with ThreadPoolExecutor(jobs) as ex:
         res = list(ex.map(lambda c: tune_corner(netlist, c[0], c[1], Path(run_root) / f"{c[0]}_{c[1]:g}C"), cs))
     return [corner_summary(r) for r in res]

@@ -14,3 +14,17 @@ def magicrc() -> Path:
 
 def magic_cmd(script: Path) -> list[str]:
     return ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+
+
+def check_gds(gds: Path, cell: str) -> Path:
+    """The GDS exists and holds the cell; else raise before any run folder is touched."""
+    import gdstk
+
+    gds = Path(gds)
+    if not gds.is_file():
+        raise FileNotFoundError(f"no GDS file {gds}")
+    names = sorted(gdstk.read_rawcells(str(gds)))
+    if cell not in names:
+        raise ValueError(f"cell {cell!r} is not in {gds}: it holds {names}")
+    return gds
+

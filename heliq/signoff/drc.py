@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..tech import pdk_path, rule, Layer
-from . import fresh_dir, magic_cmd, run_tool
+from . import check_gds, fresh_dir, magic_cmd, run_tool
 
 
 @dataclass(frozen=True)
@@ -36,6 +36,7 @@ def lyrdb_counts(path: Path) -> Counter:
 
 
 def _klayout(deck: Path, gds: Path, cell: str, run_dir: Path, extra: dict[str, str], tool: str) -> DrcResult:
+    check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     report = run_dir / f"{cell}.lyrdb"
     cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={cell}",
@@ -60,7 +61,24 @@ def npc_check(gds: Path, cell: str, run_dir: Path) -> DrcResult:
                     {"npc_enc": str(rule(Layer.NPC, "enc", Layer.LICON))}, "npc check")
 
 
+def via_redundancy(gds: Path, cell: str, run_dir: Path) -> DrcResult:
+    """Own check: every via between two wide wires (tech.WIDE_WIRE) has signoff.via_cuts_min cuts."""
+    from ..spec import limit
+    from ..tech import VIA_STACK, WIDE_WIRE
+
+    parts = []
+    for metal, cut in VIA_STACK:
+        l, d = metal.gds
+        parts.append(f"{metal.name.lower()}:{l}/{d}:{WIDE_WIRE[metal]:g}")
+        if cut is not None:
+            cl, cd = cut.gds
+            parts.append(f"{cut.name.lower()}:{cl}/{cd}")
+    return _klayout(ROOT / "flow" / "via_redundancy.py", gds, cell, run_dir,
+                    {"min_cuts": str(limit("signoff.via_cuts_min")), "stack": ",".join(parts)}, "via redundancy")
+
+
 def magic_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
+    check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     out = run_dir / "drc.json"
     run_tool(magic_cmd(ROOT / "flow" / "magic_drc.tcl"), run_dir, "magic.log",

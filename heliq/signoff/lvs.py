@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..tech import pdk_path
-from . import fresh_dir, magic_cmd, run_tool
+from . import check_gds, fresh_dir, magic_cmd, run_tool
 
 
 @dataclass(frozen=True)
@@ -35,6 +35,8 @@ class LvsResult:
 
 def subckt_ports(spice: Path, name: str) -> tuple[str, ...]:
     """Port list of one .subckt, continuation lines included."""
+    if not Path(spice).is_file():
+        raise FileNotFoundError(f"no netlist file {spice}")
     lines = Path(spice).read_text().splitlines()
     for i, ln in enumerate(lines):
         t = ln.split()
@@ -52,6 +54,7 @@ def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", name: str | 
     """mode 'lvs': devices and connectivity; 'rc': with parasitic R, C and coupling C."""
     if mode not in ("lvs", "rc"):
         raise ValueError(f"mode={mode!r}: legal values are 'lvs', 'rc'")
+    check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     name = name or cell
     out = run_dir / (f"{name}.lvs.spice" if mode == "lvs" else f"{name}.spice")
@@ -99,6 +102,7 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Pa
 
 
 def lvs(gds: Path, cell: str, schematic_spice: Path, run_dir: Path) -> LvsResult:
+    subckt_ports(schematic_spice, cell)  # the schematic holds the cell, before anything runs
     run_dir = Path(run_dir)
     ex = extract(gds, cell, run_dir / "extract", "lvs")
     return netgen_lvs(ex.spice, schematic_spice, cell, run_dir / "netgen")

@@ -8,28 +8,57 @@ from pathlib import Path
 from .. import ROOT
 from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
 from ..spec import limit
+from . import check_gds
 from .lvs import extract, subckt_ports
 
-MEASURES = ("gm_sch", "gm_ext", "fp_sch", "fp_ext", "av0_sch", "av0_ext")
+MEASURES = ("gm_sch", "gm_ext", "fp_sch", "fp_ext", "g_sch", "g_ext", "c_sch", "c_ext")
+# the gated figures: (name, spec key of the delta limit, spec keys of the schematic's sanity window)
+FIGURES = (("gm", "gm_delta_max", "gm_min_s", "gm_max_s"),  # transconductance, S
+           ("g", "g_delta_max", "g_min_s", "g_max_s"),  # output conductance at OUT, S
+           ("c", "c_delta_max", "c_min_f", "c_max_f"))  # capacitance at OUT (C_fixed included), F
+
+
+def pex_failures(m: dict[str, float], spec: dict | None = None) -> list[str]:
+    """Every way a set of schematic / extracted figures fails the PEX gate: each figure's relative
+    delta, on both sides, within its limit, and each schematic figure (and the pole) inside its
+    sanity window. `spec` defaults to spec/limits.toml [gm_stage.pex]."""
+    spec = spec or limit("gm_stage.pex")
+    out = []
+    for name, dkey, lo, hi in FIGURES:
+        sch, ext = m[f"{name}_sch"], m[f"{name}_ext"]
+        if not spec[lo] <= sch <= spec[hi]:
+            out.append(f"{name} schematic {sch:.4g} outside its window {spec[lo]:g}..{spec[hi]:g}")
+        d = (ext - sch) / sch
+        if not -spec[dkey] <= d <= spec[dkey]:
+            out.append(f"{name} extracted vs schematic {d * 100:+.2f} % past +-{spec[dkey] * 100:g} %")
+    if not spec["pole_min_hz"] <= m["fp_sch"] <= spec["pole_max_hz"]:
+        out.append(f"pole schematic {m['fp_sch']:.4g} Hz outside {spec['pole_min_hz']:g}..{spec['pole_max_hz']:g}")
+    return out
 
 
 @dataclass(frozen=True)
 class PexResult:
     gm_sch: float  # S
     gm_ext: float
-    fp_sch: float  # Hz
+    g_sch: float  # S, output conductance at OUT
+    g_ext: float
+    c_sch: float  # F, capacitance at OUT
+    c_ext: float
+    fp_sch: float  # Hz, the pole at OUT (reported: it is G / 2 pi C)
     fp_ext: float
-    gm_delta: float  # (ext - sch) / sch
-    fp_delta: float
-    gm_delta_max: float
-    fp_delta_max: float
+    failures: tuple[str, ...]
 
     @property
     def ok(self) -> bool:
-        return abs(self.gm_delta) <= self.gm_delta_max and abs(self.fp_delta) <= self.fp_delta_max
+        return not self.failures
+
+    def delta(self, name: str) -> float:
+        return (getattr(self, f"{name}_ext") - getattr(self, f"{name}_sch")) / getattr(self, f"{name}_sch")
 
 
 def gm_stage_pex(gds: Path, schematic_spice: Path, run_dir: Path, cell: str = "gm_stage") -> PexResult:
+    subckt_ports(schematic_spice, cell)  # inputs first: nothing is touched when they are wrong
+    check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     ex = extract(gds, cell, run_dir / "extract", "rc", name=f"{cell}_rc")
     sch_ports = subckt_ports(schematic_spice, cell)
@@ -47,6 +76,5 @@ def gm_stage_pex(gds: Path, schematic_spice: Path, run_dir: Path, cell: str = "g
     spiceinit(sim)
     run_tool(["ngspice", "-b", deck.name], sim, "ngspice.log")
     m = read_measures(sim / "meas.txt", MEASURES)
-    return PexResult(m["gm_sch"], m["gm_ext"], m["fp_sch"], m["fp_ext"],
-                     (m["gm_ext"] - m["gm_sch"]) / m["gm_sch"], (m["fp_ext"] - m["fp_sch"]) / m["fp_sch"],
-                     limit("gm_stage.pex.gm_delta_max"), limit("gm_stage.pex.pole_delta_max"))
+    return PexResult(*(m[k] for k in ("gm_sch", "gm_ext", "g_sch", "g_ext", "c_sch", "c_ext", "fp_sch", "fp_ext")),
+                     tuple(pex_failures(m)))

@@ -21,6 +21,7 @@ import numpy as np
 from .. import ROOT
 from ..primitives.mos import MosParams
 from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import jobs as run_jobs
 from ..spec import limit
 from ..tech import MODEL, Polarity
 
@@ -110,10 +111,8 @@ def parse_table(path: Path, n_l: int, grid: np.ndarray) -> dict[str, np.ndarray]
 def generate(out_dir: Path = TABLE_DIR, run_root: Path = ROOT / "build" / "runs" / "devices",
              jobs: int | None = None) -> list[Path]:
     """Run every condition (in parallel, one ngspice thread each) and write the tables."""
-    import os
-
     conds = conditions()
-    jobs = jobs or max(1, min(len(conds), len(os.sched_getaffinity(0))))
+    jobs = jobs or max(1, min(len(conds), run_jobs()))
     with ThreadPoolExecutor(jobs) as ex:
         results = list(ex.map(lambda c: run_condition(c, run_root), conds))
     w_total = limit("devices.w_finger_um") * limit("devices.nf")

@@ -1,0 +1,42 @@
+"""Every sign-off step by name: its runner and its verdict, one place for the CLI and the tests."""
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+from ..spec import limit
+from .drc import klayout_drc, magic_drc, npc_check, via_redundancy
+from .lvs import lvs
+from .pex import gm_stage_pex
+
+STEPS = ("drc-klayout", "drc-magic", "npc", "vias", "lvs", "pex")
+COUNT_LIMIT = {"drc-klayout": "signoff.klayout_drc_max", "drc-magic": "signoff.magic_drc_max",
+               "npc": "signoff.npc_check_max", "vias": "signoff.via_redundancy_max"}
+
+
+def run_step(step: str, gds: Path, cell: str, spice: Path, run_dir: Path):
+    """(result, ok) of one step on a GDS and its schematic netlist."""
+    if step == "drc-klayout":
+        r = klayout_drc(gds, cell, run_dir)
+    elif step == "drc-magic":
+        r = magic_drc(gds, cell, run_dir)
+    elif step == "npc":
+        r = npc_check(gds, cell, run_dir)
+    elif step == "vias":
+        r = via_redundancy(gds, cell, run_dir)
+    elif step == "lvs":
+        r = lvs(gds, cell, spice, run_dir)
+        return r, r.match
+    elif step == "pex":
+        r = gm_stage_pex(gds, spice, run_dir, cell)
+        return r, r.ok
+    else:
+        raise ValueError(f"step {step!r}: legal steps are {STEPS}")
+    return r, r.total <= limit(COUNT_LIMIT[step])
+
+
+def as_record(result, ok: bool) -> dict:
+    """What a step writes to build/<cell>/signoff/<step>.json and the report reads."""
+    d = dataclasses.asdict(result)
+    d["ok"] = ok
+    return d

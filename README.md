@@ -12,6 +12,9 @@ make        # set-up (venv from requirements.txt), every view, every sign-off ga
 make test   # set-up, then the tests: parameters, geometry, sign-off gates, damaged layouts
 ```
 
+Parallelism: `make NPROC=2` limits both make's parallel jobs and the tool runs each Python step starts
+at once (HELIQ_JOBS); the default is `nproc`, one ngspice thread per run, so a 2-core machine runs two.
+
 Nothing else is installed by hand: the machine image has the tools (KLayout, Magic, netgen,
 ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other targets; `make devices`
 regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist and tuning views and

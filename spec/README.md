@@ -55,3 +55,100 @@ in the file's units. A figure that the brief does not split has the brief's valu
 - **Power** counts every branch the cell and its bias draw from VDD, the reference current included.
 - **Q by sizing**: at VCQ = 0 (the amplifiers off) the Q at the 50 MHz setting lies within
   `biquad.q_sizing_min`..`q_sizing_max` (0.7–1.0) at every corner; VCQ trims it from there.
+
+## Every other limit and bench setting
+
+Machine-read like the table above: every key of `spec/limits.toml` that is not a row of the customer's
+table, with its value (TOML). The reasons stand beside each value in `spec/limits.toml`. Among them are
+the corners and temperatures every corner sweep uses (`pvt.*`) and the process-corner / extraction pair of
+the post-layout bench: `gm_stage.bench.corner` (the kit's models) with Magic's typical RC extraction (the
+kit's Magic tech file has one extraction style). A test compares both tables with `spec/limits.toml`
+in both directions: a limit changed without its row here fails it.
+
+| key | value | what |
+|---|---|---|
+| biquad.margin_min_v | `0.05` | every saturated device, Vds - Vdsat, at every setting used |
+| biquad.f0_nominal_hz | `50000000.0` | the setting whose Q is set by sizing alone (no Q-enhancement) |
+| biquad.q_sizing_min | `0.7` |  |
+| biquad.q_sizing_max | `1.0` |  |
+| biquad.checks.step_f0_rel | `0.15` |  |
+| biquad.checks.step_q_rel | `0.25` |  |
+| biquad.checks.phase90_f0_rel | `0.05` | the -90 degree point of the AC response against the fitted f0 |
+| biquad.checks.phase90_q_rel | `0.1` | /H(f90)/ / /H(0)/ against the fitted Q |
+| biquad.checks.step_growth_max | `1.0` | ringing envelope, last third over first third of the step: > 1 grows (RHP) |
+| biquad.dr.tone_hz | `10000000.0` | fc / 5 |
+| biquad.dr.noise_f_lo_hz | `1000.0` | output noise integrated over 1 kHz .. 1.5 fc |
+| biquad.dr.noise_f_hi_hz | `75000000.0` |  |
+| biquad.dr.noise_points_per_decade | `20` |  |
+| biquad.dr.thd_max | `0.01` | the distortion that sets the largest signal |
+| biquad.dr.amp_lo_a | `1e-06` | bisection bracket of the input amplitude (A peak, in all) |
+| biquad.dr.amp_hi_a | `0.002` |  |
+| biquad.dr.bisection_steps | `12` | a fixed count: the bracket narrows to 2^-12 of its log width |
+| biquad.dr.thd_settle_periods | `10` | tone periods simulated before the one that fourier analyses |
+| biquad.dr.thd_points_per_period | `200` |  |
+| biquad.qtuning.vcq_points | `19` | 0 .. VDD, both rails included |
+| biquad.qtuning.q_rel_tol | `0.02` | the Q = 0.7 and Q = 3 settings of the DR bench: within 2 % |
+| biquad.qtuning.q_iterations | `4` |  |
+| biquad.tuning.targets_hz | `[40000000.0, 50000000.0, 65000000.0]` |  |
+| biquad.tuning.step_order | `[1.0, 0.8, 1.25]` | bias steps tried, in this order; the first covering 40-65 MHz wins |
+| biquad.tuning.vcp_lo_v | `0.0` | grid of both controls (point k: VCP for the n-half, VCN for the p-half) |
+| biquad.tuning.vcp_hi_v | `1.8` |  |
+| biquad.tuning.vcn_lo_v | `0.0` |  |
+| biquad.tuning.vcn_hi_v | `1.8` |  |
+| biquad.tuning.grid_points | `37` |  |
+| biquad.tuning.edge_iterations | `7` | bisection steps on the low-f0 end of each half's valid range |
+| biquad.tuning.target_iterations | `10` | secant steps per target (both halves in each run) |
+| biquad.tuning.f0_rel_tol | `0.001` | a target is met when the half's fitted f0 is this close |
+| biquad.bias.law | `"ptat"` | Iref = iref_a x step x T / 300 K |
+| biquad.bias.iref_a | `1.5e-05` | into IBIAS at 300 K and step 1.0 (the Rm loads then carry 10 x) |
+| biquad.bias.steps | `[0.8, 1.0, 1.25]` | coarse bias-scale setting, chosen per corner by the tuning search |
+| biquad.bench.f_start_hz | `100000.0` | AC sweep, decade points |
+| biquad.bench.f_stop_hz | `1000000000.0` |  |
+| biquad.bench.points_per_decade | `40` |  |
+| biquad.bench.fit_f_lo_hz | `1000000.0` | the f0 / Q figure: second-order rational fit over this band |
+| biquad.bench.fit_f_hi_hz | `150000000.0` |  |
+| biquad.bench.full_f_lo_hz | `1000000.0` | every pole (stability): high-order rational fit, orders den / num |
+| biquad.bench.full_f_hi_hz | `1000000000.0` |  |
+| biquad.bench.full_den_order | `8` |  |
+| biquad.bench.full_num_order | `7` |  |
+| biquad.bench.step_a | `2e-06` | input current step of the transient check (1.3 % of the bias) |
+| biquad.bench.step_dt_s | `5e-11` |  |
+| biquad.bench.step_t_stop_s | `1.6e-07` |  |
+| biquad.bench.step_t0_s | `5e-09` |  |
+| pvt.corners | `["tt", "ss", "ff", "sf", "fs"]` |  |
+| pvt.temps_c | `[-40.0, 27.0, 125.0]` |  |
+| pvt.vdd_v | `1.8` |  |
+| devices.l_um | `[0.15, 0.25, 0.5, 1.0, 2.0]` |  |
+| devices.w_finger_um | `5.0` | reference device: 2 fingers of 5 um, S/D areas as the MOS drawer draws them |
+| devices.nf | `2` |  |
+| devices.vgs_step_v | `0.02` | 0 .. vgs_max_v, by op points (a DC sweep computes no capacitances) |
+| devices.vgs_max_v | `1.8` |  |
+| devices.vds_v | `0.5` | /Vds/ at every corner, Vsb = 0 |
+| devices.tt_extra | `[[0.2, 0.0], [0.9, 0.0], [0.5, 0.4]]` | (/Vds/, Vsb) added at tt / 27 C |
+| devices.stale_rtol | `0.0001` | a regenerated table against the committed one (6 printed digits) |
+| devices.lookup_gm_tol | `0.03` | lookup's W and Vgs re-simulated: gm within 3 % of the target |
+| sizing.gm_vs_dc_slope_tol | `0.02` | gm from op against the DC-sweep slope: 2 % |
+| sizing.cgg_vs_ac_tol | `0.05` | Cgg from op against Im(Y_in)/w of an AC run: 5 % |
+| signoff.klayout_drc_max | `0` | sky130A_mr.drc with feol, beol, offgrid |
+| signoff.magic_drc_max | `0` | drc(full) |
+| signoff.npc_check_max | `0` | own check: every poly contact inside NPC (licon.15) |
+| signoff.via_redundancy_max | `0` | own check: vias between two wide wires (tech.WIDE_WIRE) with too few cuts |
+| signoff.via_cuts_min | `2` | a single cut between a rail or bus and its next layer is one open away from a fault |
+| gm_stage.bench.corner | `"tt"` |  |
+| gm_stage.bench.temp_c | `27.0` |  |
+| gm_stage.bench.vdd_v | `1.8` |  |
+| gm_stage.bench.vg_v | `0.72` | GP = GN |
+| gm_stage.bench.vout_v | `0.9` |  |
+| gm_stage.bench.vcp_v | `0.0` |  |
+| gm_stage.bench.vcn_v | `1.8` |  |
+| gm_stage.pex.gm_delta_max | `0.05` |  |
+| gm_stage.pex.g_delta_max | `0.1` |  |
+| gm_stage.pex.c_delta_max | `0.15` |  |
+| gm_stage.pex.gm_min_s | `0.0004` | sanity windows of the schematic figures at the stated bias |
+| gm_stage.pex.gm_max_s | `0.0015` |  |
+| gm_stage.pex.g_min_s | `2e-06` |  |
+| gm_stage.pex.g_max_s | `2e-05` |  |
+| gm_stage.pex.c_min_f | `1.5e-13` |  |
+| gm_stage.pex.c_max_f | `4e-13` |  |
+| gm_stage.pex.pole_min_hz | `1000000.0` |  |
+| gm_stage.pex.pole_max_hz | `20000000.0` |  |
