@@ -2,6 +2,7 @@
 prediction and the step check at tt/27 C, and every committed view of the biquad."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 from .. import ROOT
@@ -80,7 +81,39 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
     data = {"corners": summaries, "prediction": prediction(params, p50, runs / "predict"),
             "step_check": step_check(params, p50, runs / "step")}
     write_json(views / "tuning.json", data)
-    return write_views(data, views)
+    gate = write_views(data, views)
+    reproduce_all(params, json.loads((views / "operating_points.json").read_text()), runs / "reproduce")
+    return gate
+
+
+def reproduce_all(params: BiquadParams, ops: dict, run_root: Path) -> int:
+    """Every point of operating_points.json re-simulated at its pins (outputs held as written), one
+    run per corner: f0 within 1 %, Q within 2 %, gain within 0.1 dB, or this raises."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ..runs import jobs
+
+    groups: dict = {}
+    for p in ops["points"]:
+        groups.setdefault((p["corner"], p["temp_c"], p["i"]["IBIAS"]), []).append(p)
+    net = biquad(params).netlist
+
+    def one(item):
+        (corner, temp_c, i_ref), pts = item
+        fresh = run_points(net, corner, temp_c, i_ref, [control_of(p) for p in pts],
+                           run_root / f"{corner}_{temp_c:g}C", hold=False)
+        bad = []
+        for p, f in zip(pts, fresh):
+            if not (abs(f.f0_hz / p["f0_hz"] - 1) <= 0.01 and abs(f.q / p["q"] - 1) <= 0.02
+                    and abs(f.gain_db - p["gain_db"]) <= 0.1):
+                bad.append((corner, temp_c, p["setting_hz"], f.f0_hz, f.q, f.gain_db))
+        return bad
+
+    with ThreadPoolExecutor(jobs()) as ex:
+        bad = [b for r in ex.map(one, groups.items()) for b in r]
+    if bad:
+        raise RuntimeError(f"operating points not reproduced: {bad}")
+    return sum(len(v) for v in groups.values())
 
 
 def write_views(data: dict, views: Path = VIEWS) -> list[tuple]:
