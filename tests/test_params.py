@@ -74,3 +74,31 @@ def test_netlist_from_params():
     c = gm_stage(GmStageParams(mn3=MosParams(Polarity.N, 3.0, 0.5, 4)))
     assert "XMN3 OUT GN SN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=4" in c.netlist
     assert c.netlist.splitlines()[1] == ".subckt gm_stage VDD VSS GP GN VCP VCN OUT"
+
+
+@pytest.mark.parametrize("kw", [dict(rail_h=0.805), dict(bus_h=0.505)])
+def test_gm_stage_rejects_half_grid_centred_lengths(kw):
+    """The tap row and the pins sit centred on the rails and buses: their heights need 0.01 um."""
+    with pytest.raises(ValueError, match="off the 0.01 um grid"):
+        GmStageParams(**kw)
+
+
+def test_every_valid_parameter_set_draws():
+    """30 random parameter sets inside every declared range and grid (fixed seed): each draws
+    without an error after construction (geometry only; the sign-off of random sets is issue 9's fuzz)."""
+    import random
+
+    from heliq.primitives.mim import MimParams
+
+    rng = random.Random(20261216)
+
+    def on(lo, hi, grid=0.005):
+        return round(rng.randrange(round(lo / grid), round(hi / grid) + 1) * grid, 3)
+
+    for _ in range(30):
+        devs = {n: MosParams(pol, on(0.42, 10), on(0.15, 2), rng.randint(1, 8))
+                for n, pol in (("mpr", Polarity.P), ("mp3", Polarity.P), ("mn3", Polarity.N), ("mnr", Polarity.N))}
+        p = GmStageParams(**devs, c_fixed=MimParams(on(2, 30), on(2, 30)), rail_h=on(0.8, 5, 0.01),
+                          bus_h=on(0.5, 5, 0.01))
+        c = gm_stage(p)
+        assert c.pins and c.netlist

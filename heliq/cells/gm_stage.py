@@ -19,7 +19,7 @@ from ..primitives.mim import MimParams, draw_mim
 from ..primitives.mos import D_REACH_MIN, M1_OFF, S_REACH_MIN, MosParams, draw_mos
 from ..primitives.tap import TAP_H, TapParams, draw_tap
 from ..primitives.via import via_stack
-from ..tech import GRID, Layer, Polarity, on_grid, rule
+from ..tech import GRID, Layer, Polarity, rule
 
 PIN_ORDER = ("VDD", "VSS", "GP", "GN", "VCP", "VCN", "OUT")
 S_REACH = max(0.2, S_REACH_MIN)  # um, source strip length from diffusion to its bus
@@ -28,11 +28,14 @@ ISLAND_W = 0.8  # um, met3 landing of the top-plate via stack
 ISLAND_GAP = 0.6  # um, stack edge to that landing
 
 
-def _check_len(name, v, lo, hi):
+CENTRED_GRID = 2 * GRID  # a length whose shapes are centred on it must be on twice the grid
+
+
+def _check_len(name, v, lo, hi, grid=GRID):
     if not isinstance(v, (int, float)) or not lo <= v <= hi:
         raise ValueError(f"{name}={v!r} um: legal range is {lo}..{hi} um")
-    if not on_grid(v):
-        raise ValueError(f"{name}={v!r} um is off the {GRID} um grid")
+    if abs(round(v / grid) * grid - v) > 1e-7:
+        raise ValueError(f"{name}={v!r} um is off the {grid:g} um grid")
 
 
 @dataclass(frozen=True)
@@ -44,8 +47,8 @@ class GmStageParams:
     mn3: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 2.5, 0.5, 4))  # NMOS transconductor
     mnr: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 2.5, 0.5, 4))  # triode NMOS degeneration
     c_fixed: MimParams = field(default_factory=lambda: MimParams(10.0, 10.0))  # MIM from OUT to VSS
-    rail_h: float = 0.8  # um, VDD/VSS rail height (holds the tap row); 0.8..5
-    bus_h: float = 0.5  # um, height of the SP, OUT and SN buses; 0.5..5
+    rail_h: float = 0.8  # um, VDD/VSS rail height (holds the tap row, centred); 0.8..5, on a 0.01 um grid
+    bus_h: float = 0.5  # um, height of the SP, OUT and SN buses (pins centred on them); 0.5..5, on a 0.01 um grid
 
     def __post_init__(self):
         for name, pol in (("mpr", Polarity.P), ("mp3", Polarity.P), ("mn3", Polarity.N), ("mnr", Polarity.N)):
@@ -56,8 +59,10 @@ class GmStageParams:
                 raise ValueError(f"{name} must be polarity {pol.name}, got {d.polarity.name}")
         if not isinstance(self.c_fixed, MimParams):
             raise TypeError("c_fixed must be MimParams")
-        _check_len("rail_h", self.rail_h, 0.8, 5.0)
-        _check_len("bus_h", self.bus_h, 0.5, 5.0)
+        # the tap row and the pin labels sit centred on these: on the 5 nm grid alone, a centred
+        # shape lands on half of it (rail_h 0.805 or bus_h 0.505 failed while drawing)
+        _check_len("rail_h", self.rail_h, 0.8, 5.0, CENTRED_GRID)
+        _check_len("bus_h", self.bus_h, 0.5, 5.0, CENTRED_GRID)
 
 
 def netlist(p: GmStageParams, name: str = "gm_stage") -> str:
