@@ -12,7 +12,7 @@ MAKEFLAGS += --jobs=$(NPROC) --output-sync=target
 export HELIQ_JOBS := $(NPROC)
 GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias lvs pex signoff report devices biquad qtuning test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -28,7 +28,7 @@ $(STAMP): requirements.txt
 venv: $(STAMP) ## make the venv from requirements.txt
 
 # Per-cell rules (GNU make allows one % per pattern target, so these are stamped out per cell).
-STEPS := drc-klayout drc-magic npc vias lvs pex
+STEPS := drc-klayout drc-magic npc vias latchup lvs pex
 define cell_rules
 views/$(1)/$(1).spice views/$(1)/$(1).lef build/$(1)/$(1).gds &: $$(STAMP) $$(GEN_SRC)
 	$$(PY) -m heliq views $(1)
@@ -46,9 +46,10 @@ drc-klayout: ## KLayout DRC, kit deck with feol, beol, offgrid
 drc-magic: ## Magic DRC, drc(full)
 npc: ## own check: poly contacts inside NPC
 vias: ## own check: vias between wide wires have at least two cuts
+latchup: ## own check: largest diffusion-to-tap distance (LU.2 / LU.3)
 lvs: ## Magic extraction + netgen LVS (JSON verdict)
 pex: ## Magic RC extraction + ngspice re-simulation against the schematic
-drc: drc-klayout drc-magic npc vias ## all DRC gates
+drc: drc-klayout drc-magic npc vias latchup ## all DRC gates
 signoff: drc lvs pex ## every sign-off gate
 
 report: signoff ## views/<cell>/signoff.md from the sign-off results

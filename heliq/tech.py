@@ -150,6 +150,8 @@ RULES: dict[tuple, Rule] = {
     (Layer.CAPM, "space", Layer.VIA2): _r("capm.8", 0.10, "capm spacing to via2"),
     # KLayout's deck checks 0.5 um here, Magic's 1.34 um: the table keeps the stricter.
     (Layer.CAPM, "space", Layer.MET3): _r("capm.11", 1.34, "capm spacing to met3 not under it"),
+    # latch-up: every n-diffusion within this of a p-tap (LU.2), every p-diffusion of an n-tap (LU.3)
+    (Layer.DIFF, "latchup", Layer.TAP): _r("LU.2", 15.0, "max distance from a diffusion to a tap of the other kind"),
 }
 
 

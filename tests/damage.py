@@ -97,3 +97,17 @@ def add_poly_pair(src: Path, dst: Path, x: float, y: float, spacing: float) -> N
     x2 = round(x + 0.5 + spacing, 4)
     top.add(gdstk.rectangle((x2, y), (x2 + 0.5, y + 1.0), layer=l, datatype=d))
     lib.write_gds(str(dst))
+
+
+def remove_in_region(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
+    """Delete every shape of `layer` that overlaps `region` (a tap row removed)."""
+    lib, top = _load(src)
+
+    def overlaps(p):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        return x0 < region.x1 and region.x0 < x1 and y0 < region.y1 and region.y0 < y1
+
+    gone = [p for p in top.polygons if _is(p, layer) and overlaps(p)]
+    top.remove(*gone)
+    lib.write_gds(str(dst))
+    return len(gone)

@@ -127,3 +127,32 @@ def test_poly_spacing(good, cell, test_dir, spacing, fails):
         assert any("poly.2" in r for r in m.by_rule), m.by_rule
     else:
         assert k.total == 0 and m.total == 0, (k.by_rule, m.by_rule)
+
+
+def test_latchup_catches_removed_tap_row(good, cell, test_dir):
+    """The substrate tap row under VSS removed: the own check finds n-diffusion with no p-tap and
+    Magic's full DRC flags latch-up."""
+    from damage import remove_in_region
+    from heliq.signoff.drc import latchup_check
+
+    dst = test_dir / "dmg_notap.gds"
+    assert remove_in_region(good[0], dst, Layer.TAP, cell.anchors["vss_rail"]) >= 1
+    r = latchup_check(dst, "gm_stage", test_dir / "dmg_notap_latchup")
+    assert r.total >= 1 and r.farthest_n_um is None
+    m = magic_drc(dst, "gm_stage", test_dir / "dmg_notap_magic")
+    assert any("LU" in k for k in m.by_rule), m.by_rule
+
+
+def test_latchup_catches_long_fingers(test_dir):
+    """12 um fingers on MN3 and MP3 (taps under the rails only): beyond 15 um, own check and Magic."""
+    from heliq.cells.gm_stage import GmStageParams, gm_stage
+    from heliq.primitives.mos import MosParams
+    from heliq.signoff.drc import latchup_check
+    from heliq.tech import Polarity
+
+    c = gm_stage(GmStageParams(mn3=MosParams(Polarity.N, 12.0, 0.5, 4), mp3=MosParams(Polarity.P, 12.0, 0.5, 6)))
+    gds = c.write_gds(test_dir / "long_fingers" / "gm_stage.gds")
+    r = latchup_check(gds, "gm_stage", test_dir / "long_fingers_latchup")
+    assert r.total >= 1 and max(r.farthest_n_um, r.farthest_p_um) > rule(Layer.DIFF, "latchup", Layer.TAP)
+    m = magic_drc(gds, "gm_stage", test_dir / "long_fingers_magic")
+    assert any("LU" in k for k in m.by_rule), m.by_rule

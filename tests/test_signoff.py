@@ -17,7 +17,7 @@ VIEWS = ROOT / "views" / "gm_stage"
 
 
 @needs_kit
-@pytest.mark.parametrize("step", ["drc-klayout", "drc-magic", "npc", "vias"])
+@pytest.mark.parametrize("step", ["drc-klayout", "drc-magic", "npc", "vias", "latchup"])
 def test_counts_clean(signoff_results, step):
     r, ok = signoff_results[step]
     assert ok and r.total == 0, r.by_rule

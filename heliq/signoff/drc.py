@@ -77,6 +77,37 @@ def via_redundancy(gds: Path, cell: str, run_dir: Path) -> DrcResult:
                     {"min_cuts": str(limit("signoff.via_cuts_min")), "stack": ",".join(parts)}, "via redundancy")
 
 
+@dataclass(frozen=True)
+class LatchupResult:
+    total: int  # diffusion regions beyond the rule
+    farthest_n_um: float | None  # n-diffusion to the nearest p-tap (None: no p-tap at all)
+    farthest_p_um: float | None  # p-diffusion to the nearest n-tap
+    limit_um: float
+    report: str = ""
+
+
+def latchup_check(gds: Path, cell: str, run_dir: Path) -> LatchupResult:
+    """Own check: the largest diffusion-to-tap distance of each kind (LU.2 / LU.3), from JSON."""
+    check_gds(gds, cell)
+    run_dir = fresh_dir(run_dir)
+    report, js = run_dir / f"{cell}.lyrdb", run_dir / "latchup.json"
+    lim = rule(Layer.DIFF, "latchup", Layer.TAP)
+    lay = ",".join(f"{n}:{l.gds[0]}/{l.gds[1]}" for n, l in (("diff", Layer.DIFF), ("tap", Layer.TAP),
+                                                              ("nwell", Layer.NWELL), ("nsdm", Layer.NSDM),
+                                                              ("psdm", Layer.PSDM)))
+    cmd = ["klayout", "-b", "-r", str(ROOT / "flow" / "latchup_check.py"), "-rd", f"input={Path(gds).resolve()}",
+           "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", f"json={js}", "-rd", f"max_um={lim:g}",
+           "-rd", f"layers={lay}"]
+    run_tool(cmd, run_dir, "klayout.log")
+    if not js.exists():
+        raise RuntimeError(f"latch-up check wrote no result; see {run_dir / 'klayout.log'}")
+    d = json.loads(js.read_text())
+    n, p = d["LU.2"], d["LU.3"]
+    total = n["violations"] + p["violations"] + (n["diffusions"] > 0 and n["farthest_um"] is None) + \
+        (p["diffusions"] > 0 and p["farthest_um"] is None)
+    return LatchupResult(total, n["farthest_um"], p["farthest_um"], lim, str(report))
+
+
 def magic_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)

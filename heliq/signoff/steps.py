@@ -5,13 +5,14 @@ import dataclasses
 from pathlib import Path
 
 from ..spec import limit
-from .drc import klayout_drc, magic_drc, npc_check, via_redundancy
+from .drc import klayout_drc, latchup_check, magic_drc, npc_check, via_redundancy
 from .lvs import lvs
 from .pex import gm_stage_pex
 
-STEPS = ("drc-klayout", "drc-magic", "npc", "vias", "lvs", "pex")
+STEPS = ("drc-klayout", "drc-magic", "npc", "vias", "latchup", "lvs", "pex")
 COUNT_LIMIT = {"drc-klayout": "signoff.klayout_drc_max", "drc-magic": "signoff.magic_drc_max",
-               "npc": "signoff.npc_check_max", "vias": "signoff.via_redundancy_max"}
+               "npc": "signoff.npc_check_max", "vias": "signoff.via_redundancy_max",
+               "latchup": "signoff.latchup_max"}
 
 
 def run_step(step: str, gds: Path, cell: str, spice: Path, run_dir: Path):
@@ -24,6 +25,8 @@ def run_step(step: str, gds: Path, cell: str, spice: Path, run_dir: Path):
         r = npc_check(gds, cell, run_dir)
     elif step == "vias":
         r = via_redundancy(gds, cell, run_dir)
+    elif step == "latchup":
+        r = latchup_check(gds, cell, run_dir)
     elif step == "lvs":
         r = lvs(gds, cell, spice, run_dir)
         return r, r.match

@@ -26,6 +26,9 @@ def signoff_md(cell: str, r: dict[str, dict]) -> str:
         f"{yes(r['npc']['ok'])} |",
         f"| vias between wide wires with >= {limit('signoff.via_cuts_min')} cuts (own check) | "
         f"{r['vias']['total']} violations | {limit('signoff.via_redundancy_max')} | {yes(r['vias']['ok'])} |",
+        f"| diffusion to tap of the other kind (own check, LU.2 / LU.3) | n {r['latchup']['farthest_n_um']} um, "
+        f"p {r['latchup']['farthest_p_um']} um, {r['latchup']['total']} beyond | {r['latchup']['limit_um']:g} um | "
+        f"{yes(r['latchup']['ok'])} |",
         f"| LVS (Magic extraction, netgen JSON) | devices {sum(lv['devices_layout'].values())}/"
         f"{sum(lv['devices_schematic'].values())}, nets {lv['nets_layout']}/{lv['nets_schematic']}, "
         f"property errors {lv['property_errors']}, unmatched pins {len(lv['unmatched_pins'])} | match | "

@@ -1,0 +1,60 @@
+# KLayout Python (klayout -b -r): how far every diffusion lies from a tap of the other kind
+# (SKY130 LU.2: n-diffusion to p-tap, LU.3: p-diffusion to n-tap), and which parts lie beyond the rule.
+# -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb -rd json=ABS.json -rd max_um=15
+# -rd layers="diff:65/20,tap:65/44,nwell:64/20,nsdm:93/44,psdm:94/20"
+import json as _json
+
+import pya
+
+ly = pya.Layout()
+ly.read(input)
+top = ly.cell(top_cell)
+if top is None:
+    raise RuntimeError(f"no cell {top_cell} in {input}")
+dbu = ly.dbu
+L = {}
+for item in layers.split(","):
+    name, ld = item.split(":")
+    l, d = (int(x) for x in ld.split("/"))
+    li = ly.find_layer(l, d)
+    L[name] = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li)).merged()
+ndiff = (L["diff"] & L["nsdm"]) - L["nwell"]
+pdiff = L["diff"] & L["psdm"] & L["nwell"]
+ptap = (L["tap"] & L["psdm"]) - L["nwell"]
+ntap = L["tap"] & L["nsdm"] & L["nwell"]
+limit_dbu = int(round(float(max_um) / dbu))
+
+
+def farthest(diff, tap):
+    """Smallest d (um, 0.01 um steps) with diff inside tap grown by d; None when there is no tap."""
+    if diff.is_empty():
+        return 0.0
+    if tap.is_empty():
+        return None
+    lo, hi = 0, int(round(200.0 / dbu))
+    if not (diff - tap.sized(hi)).is_empty():
+        return None
+    step = int(round(0.01 / dbu))
+    while hi - lo > step:
+        mid = (lo + hi) // 2
+        if (diff - tap.sized(mid)).is_empty():
+            hi = mid
+        else:
+            lo = mid
+    return hi * dbu
+
+
+rdb = pya.ReportDatabase("latch-up distance")
+rdb.top_cell_name = top_cell
+rcell = rdb.create_cell(top_cell)
+out = {}
+for rule_id, diff, tap in (("LU.2", ndiff, ptap), ("LU.3", pdiff, ntap)):
+    cat = rdb.create_category(rule_id)
+    far = diff if tap.is_empty() else diff - tap.sized(limit_dbu)
+    for poly in far.each():
+        it = rdb.create_item(rcell.rdb_id(), cat.rdb_id())
+        it.add_value(pya.DPolygon(poly.to_dtype(dbu)))
+    out[rule_id] = {"farthest_um": farthest(diff, tap), "violations": far.count(), "diffusions": diff.count()}
+rdb.save(report)
+with open(json, "w") as f:
+    _json.dump(out, f, indent=1)
