@@ -142,11 +142,9 @@ def headroom_md(summaries: list[dict]) -> str:
 
 def tuning_plot(summaries: list[dict], path: Path) -> Path:
     """f0 of each half against its control, every corner (valid points only)."""
-    import matplotlib
+    from . import pyplot, save_png
 
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90, sharey=True)
     for ax, h in zip(axes, ("n", "p")):
         for s in summaries:
@@ -161,11 +159,7 @@ def tuning_plot(summaries: list[dict], path: Path) -> Path:
     axes[0].set_ylabel("f0 (MHz)")
     axes[1].legend(fontsize=5, ncol=3, loc="lower right")
     fig.suptitle("biquad: f0 of each half against its control, 15 corners (margins and gain held)", fontsize=9)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, metadata={"Software": None})
-    plt.close(fig)
-    return path
+    return save_png(fig, path)
 
 
 def write_json(path: Path, data) -> Path:

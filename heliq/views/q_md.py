@@ -56,11 +56,9 @@ def q_tuning_md(data: dict, gate: list[tuple]) -> str:
 
 
 def q_plot(data: dict, path: Path) -> Path:
-    import matplotlib
+    from . import pyplot, save_png
 
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
     for w, rows in data["sweeps"].items():
         ax.semilogy([r["vcq"] for r in rows], [r["q"] for r in rows], marker="o", ms=3, lw=1, label=w)
@@ -71,8 +69,4 @@ def q_plot(data: dict, path: Path) -> Path:
     ax.grid(lw=0.3, which="both")
     ax.legend(fontsize=7)
     ax.set_title("biquad: Q by VCQ, f0 re-tuned to 50 MHz at every point", fontsize=9)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, metadata={"Software": None})
-    plt.close(fig)
-    return path
+    return save_png(fig, path)
