@@ -14,7 +14,7 @@ from heliq import ROOT
 from heliq.benches.biquad import Control, run_points, run_step
 from heliq.benches.dr import run_noise
 from heliq.benches.qflow import VIEWS, write_q_views
-from heliq.benches.qtuning import q_gate, q_row
+from heliq.benches.qtuning import q_gate
 from heliq.cells.biquad import BiquadParams, biquad
 from heliq.runs import read_ascii_raw, run_tool, setup_spice, spiceinit
 from heliq.spec import limit
@@ -87,7 +87,7 @@ def test_noise_density_against_composition(test_dir):
     from heliq.sizing.oppoint import run_op
 
     ops = run_op(net + OP_BENCH, "tt", 27.0, test_dir / "q" / "op",
-                 {"vdd": 1.8, "iref": r["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
+                 {"vdd": limit("pvt.vdd_v"), "iref": r["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
                   "vop": c.vop})
     mns = ops["x1.xrm.xmns"]
     line = next(ln for ln in net.splitlines() if ln.startswith("XMNS "))

@@ -8,6 +8,7 @@ from pathlib import Path
 from .. import ROOT
 from ..cells.biquad import BiquadParams, biquad
 from ..sizing.biquad import predict
+from ..spec import limit
 from ..views.biquad_md import headroom_md, operating_points, tuning_md, tuning_plot, write_json
 from .biquad import BENCH_TOP, Control, run_points, run_step
 from .tuning import tune_all, tuning_gate
@@ -37,7 +38,7 @@ def control_of(p: dict) -> Control:
 def prediction(params: BiquadParams, p50: dict, run_dir: Path) -> dict:
     """The paper's f0 and Q per half from op-point values, beside the AC fit of that half."""
     c = control_of(p50)
-    pars = {"vdd": 1.8, "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
+    pars = {"vdd": limit("pvt.vdd_v"), "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
             "vop": c.vop}
     q = predict(params, "tt", 27.0, OP_BENCH, run_dir / "op", pars)
     (pt,) = run_points(biquad(params).netlist, "tt", 27.0, p50["i"]["IBIAS"], [c], run_dir / "ac", hold=False)

@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import numpy as np
 
-from .. import ROOT
 from ..sizing.devices import COLUMNS, DERIVED, SPEED_L_UM, TABLE_DIR, conditions, corner_label, corner_speed, load
 from ..spec import limit
 from ..tech import MODEL, Polarity
