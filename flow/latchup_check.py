@@ -1,7 +1,8 @@
 # KLayout Python (klayout -b -r): how far every diffusion lies from a tap of the other kind
 # (SKY130 LU.2: n-diffusion to p-tap, LU.3: p-diffusion to n-tap), and which parts lie beyond the rule.
+# A tap counts where it is contacted: the distance runs to the licons on it, as Magic's LU rule measures.
 # -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb -rd json=ABS.json -rd max_um=15
-# -rd layers="diff:65/20,tap:65/44,nwell:64/20,nsdm:93/44,psdm:94/20"
+# -rd layers="diff:65/20,tap:65/44,nwell:64/20,nsdm:93/44,psdm:94/20,licon:66/44"
 import json as _json
 
 import pya
@@ -20,8 +21,8 @@ for item in layers.split(","):
     L[name] = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li)).merged()
 ndiff = (L["diff"] & L["nsdm"]) - L["nwell"]
 pdiff = L["diff"] & L["psdm"] & L["nwell"]
-ptap = (L["tap"] & L["psdm"]) - L["nwell"]
-ntap = L["tap"] & L["nsdm"] & L["nwell"]
+ptap = ((L["tap"] & L["psdm"]) - L["nwell"]) & L["licon"]
+ntap = L["tap"] & L["nsdm"] & L["nwell"] & L["licon"]
 limit_dbu = int(round(float(max_um) / dbu))
 
 

@@ -111,3 +111,35 @@ def remove_in_region(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
     top.remove(*gone)
     lib.write_gds(str(dst))
     return len(gone)
+
+
+def cut_across(src: Path, dst: Path, region: Rect) -> int:
+    """Cut `region` out of every shape on every layer (a ring broken across all its layers)."""
+    lib, top = _load(src)
+    cut = gdstk.rectangle((region.x0, region.y0), (region.x1, region.y1))
+    hit = [p for p in top.polygons if gdstk.boolean(p, cut, "and")]
+    for p in hit:
+        top.remove(p)
+        top.add(*gdstk.boolean(p, cut, "not", layer=p.layer, datatype=p.datatype))
+    lib.write_gds(str(dst))
+    return len(hit)
+
+
+def replace_rect(src: Path, dst: Path, layer: Layer, old: Rect, new: Rect) -> None:
+    """Replace one shape of `layer` by another rectangle (a side of a ring narrowed)."""
+    lib, top = _load(src)
+    hit = [p for p in top.polygons if _is(p, layer, old)]
+    assert len(hit) == 1, f"expected one {layer.name} shape at {old}, found {len(hit)}"
+    top.remove(hit[0])
+    l, dt = layer.gds
+    top.add(gdstk.rectangle((new.x0, new.y0), (new.x1, new.y1), layer=l, datatype=dt))
+    lib.write_gds(str(dst))
+
+
+def remove_rects(src: Path, dst: Path, layer: Layer, rects: list[Rect]) -> int:
+    """Delete the shapes of `layer` that are exactly these rectangles (a guard ring removed, the rest kept)."""
+    lib, top = _load(src)
+    gone = [p for p in top.polygons if any(_is(p, layer, r) for r in rects)]
+    top.remove(*gone)
+    lib.write_gds(str(dst))
+    return len(gone)

@@ -129,22 +129,31 @@ def test_poly_spacing(good, cell, test_dir, spacing, fails):
         assert k.total == 0 and m.total == 0, (k.by_rule, m.by_rule)
 
 
-def test_latchup_catches_removed_tap_row(good, cell, test_dir):
-    """The substrate tap row under VSS removed: the own check finds n-diffusion with no p-tap and
-    Magic's full DRC flags latch-up."""
+def test_latchup_catches_removed_tap_column(test_dir):
+    """MN3 drawn as one segment near the longest allowed (21 fingers of 1 um): its right tap column
+    removed leaves the far end beyond 15 um of any p-tap. The own check and Magic's full DRC fail."""
     from damage import remove_in_region
+    from heliq.cells.gm_stage import GmStageParams, gm_stage
+    from heliq.primitives.mos import MosParams
     from heliq.signoff.drc import latchup_check
+    from heliq.tech import Polarity
 
+    c = gm_stage(GmStageParams(mn3=MosParams(Polarity.N, 10.0, 1.0, 21), mnr=MosParams(Polarity.N, 10.0, 0.5, 4)))
+    assert len(c.params.mn3.segments) == 1
+    good_gds = c.write_gds(test_dir / "one_segment" / "gm_stage.gds")
+    r = latchup_check(good_gds, "gm_stage", test_dir / "one_segment_latchup")
+    assert r.total == 0 and r.farthest_n_um <= rule(Layer.DIFF, "latchup", Layer.TAP)
     dst = test_dir / "dmg_notap.gds"
-    assert remove_in_region(good[0], dst, Layer.TAP, cell.anchors["vss_rail"]) >= 1
+    assert remove_in_region(good_gds, dst, Layer.TAP, c.anchors["mn3_tap_right"]) == 1
     r = latchup_check(dst, "gm_stage", test_dir / "dmg_notap_latchup")
-    assert r.total >= 1 and r.farthest_n_um is None
+    assert r.total >= 1 and r.farthest_n_um > rule(Layer.DIFF, "latchup", Layer.TAP)
     m = magic_drc(dst, "gm_stage", test_dir / "dmg_notap_magic")
     assert any("LU" in k for k in m.by_rule), m.by_rule
 
 
-def test_latchup_catches_long_fingers(test_dir):
-    """12 um fingers on MN3 and MP3 (taps under the rails only): beyond 15 um, own check and Magic."""
+def test_long_fingers_now_within_latchup(test_dir):
+    """The issue's failing set, 12 um fingers on MN3 and MP3 (taps were under the rails only): with
+    the drawer's tap columns both kinds of diffusion are now within 15 um (own check and Magic)."""
     from heliq.cells.gm_stage import GmStageParams, gm_stage
     from heliq.primitives.mos import MosParams
     from heliq.signoff.drc import latchup_check
@@ -153,6 +162,33 @@ def test_latchup_catches_long_fingers(test_dir):
     c = gm_stage(GmStageParams(mn3=MosParams(Polarity.N, 12.0, 0.5, 4), mp3=MosParams(Polarity.P, 12.0, 0.5, 6)))
     gds = c.write_gds(test_dir / "long_fingers" / "gm_stage.gds")
     r = latchup_check(gds, "gm_stage", test_dir / "long_fingers_latchup")
-    assert r.total >= 1 and max(r.farthest_n_um, r.farthest_p_um) > rule(Layer.DIFF, "latchup", Layer.TAP)
+    assert r.total == 0 and max(r.farthest_n_um, r.farthest_p_um) <= rule(Layer.DIFF, "latchup", Layer.TAP)
     m = magic_drc(gds, "gm_stage", test_dir / "long_fingers_magic")
-    assert any("LU" in k for k in m.by_rule), m.by_rule
+    assert not any("LU" in k for k in m.by_rule), m.by_rule
+
+
+@pytest.mark.parametrize("far, fails", [(14.85, False), (15.05, True)])
+def test_latchup_gate_at_its_edge(test_dir, far, fails):
+    """A 1 um n-diffusion whose far edge lies `far` um from the contact of the one p-tap (a tap counts
+    where it is contacted, as in Magic's LU rule): the own check reads that distance (to 0.01 um) and
+    fails 0.05 um past LU.2 (15 um); 0.15 um inside both pass. Magic's grow steps (17 x 0.84 + 0.635)
+    reach only 14.915 um, so it flags 14.93 already: the drawer keeps LU_MARGIN = 1 um below the rule."""
+    import gdstk
+
+    from heliq.signoff.drc import latchup_check
+
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = lib.new_cell("lu_edge")
+    for layer, (x0, x1) in ((Layer.DIFF, (0, 1)), (Layer.NSDM, (-0.125, 1.125)), (Layer.TAP, (far - 0.415, far + 0.585)),
+                            (Layer.PSDM, (far - 0.54, far + 0.71)), (Layer.LICON, (far, far + 0.17)),
+                            (Layer.LI, (far - 0.08, far + 0.25))):
+        y0, y1 = (0.415, 0.585) if layer in (Layer.LICON, Layer.LI) else (0, 1)
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer.gds[0], datatype=layer.gds[1]))
+    gds = test_dir / f"lu_edge_{far}" / "lu_edge.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(str(gds))
+    r = latchup_check(gds, "lu_edge", test_dir / f"lu_edge_{far}_check")
+    assert r.farthest_n_um == pytest.approx(far, abs=0.01)
+    assert (r.total >= 1) is fails
+    m = magic_drc(gds, "lu_edge", test_dir / f"lu_edge_{far}_magic")
+    assert any("LU" in k for k in m.by_rule) is fails, m.by_rule

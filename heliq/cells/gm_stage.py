@@ -8,6 +8,11 @@ Floorplan, bottom to top: substrate tap under the VSS rail, MNR, SN bus, MN3, OU
 (mirrored), SP bus, MPR (mirrored), VDD rail over the n-well tap. Neighbouring devices share
 their bus. The MIM capacitor sits right of the stack; its top plate comes down to the OUT bus
 through a via stack, its bottom plate to the VSS rail.
+
+Taps: each device row carries tap columns at its ends and between its segments (primitives.row),
+so no diffusion lies farther than LU.2 / LU.3 allow from a tap, whatever the sizes. MNR's and
+MPR's columns join their source rail in met1; MN3's and MP3's (whose sources are SN and SP) reach
+their rail by a met2 spine over the devices below (above).
 """
 from __future__ import annotations
 
@@ -16,7 +21,9 @@ from dataclasses import dataclass, field
 from ..cell import Cell, Pin, PinDir, PinUse, add_pin
 from ..geom import Rect, Shapes
 from ..primitives.mim import MimParams, draw_mim
+from ..geom import cut_array
 from ..primitives.mos import D_REACH_MIN, M1_OFF, S_REACH_MIN, MosParams, draw_mos
+from ..primitives.row import TAP_COL_W, TAP_GAP
 from ..primitives.tap import TAP_H, TapParams, draw_tap
 from ..primitives.via import via_stack
 from ..tech import GRID, Layer, Polarity, rule
@@ -86,41 +93,62 @@ def gm_stage(p: GmStageParams | None = None, name: str = "gm_stage") -> Cell:
     sh = Shapes()
     anchors: dict[str, Rect] = {}
 
-    def place(mp: MosParams, diff_y0: float, mirrored: bool):
-        lay = draw_mos(mp, S_REACH, D_REACH)
+    def place(mp: MosParams, diff_y0: float, mirrored: bool, body_on_source: bool):
+        lay = draw_mos(mp, S_REACH, D_REACH, S_REACH if body_on_source else None)
         w = mp.w_finger
         t = lay.shapes.transformed(0, diff_y0 + w if mirrored else diff_y0, mirror_y=mirrored)
         sh.extend(t)
         dy = diff_y0 + w if mirrored else diff_y0
         f = (lambda r: r.mirrored_y().moved(0, dy)) if mirrored else (lambda r: r.moved(0, dy))
-        return [f(r) for r in lay.s_strips], [f(r) for r in lay.d_strips], f(lay.gate_pad), f(lay.diff)
+        return ([f(r) for r in lay.s_strips], [f(r) for r in lay.d_strips], f(lay.gate_pad),
+                [f(r) for r in lay.tap_m1], [f(r) for r in lay.taps])
 
     # y positions, bottom up
     vss = [0.0, p.rail_h]
     y = p.rail_h + S_REACH
-    mnr = place(p.mnr, y, False)
+    mnr = place(p.mnr, y, False, True)
     sn = [round(y + p.mnr.w_finger + D_REACH, 4)]; sn.append(sn[0] + p.bus_h)
     y = sn[1] + S_REACH
-    mn3 = place(p.mn3, y, False)
+    mn3 = place(p.mn3, y, False, False)
     out = [round(y + p.mn3.w_finger + D_REACH, 4)]; out.append(out[0] + p.bus_h)
     y = out[1] + D_REACH
-    mp3 = place(p.mp3, y, True)
+    mp3 = place(p.mp3, y, True, False)
     sp = [round(y + p.mp3.w_finger + S_REACH, 4)]; sp.append(sp[0] + p.bus_h)
     y = sp[1] + D_REACH
-    mpr = place(p.mpr, y, True)
+    mpr = place(p.mpr, y, True, True)
     vdd = [round(y + p.mpr.w_finger + S_REACH, 4)]; vdd.append(vdd[0] + p.rail_h)
 
     def x1_of(*strip_lists):
         return max(r.x1 for sl in strip_lists for r in sl)
 
-    x_stack = max(m.diff_len for m in (p.mpr, p.mp3, p.mn3, p.mnr))
+    x_left = -round(TAP_GAP + TAP_COL_W, 4)  # outer edge of the rows' left tap columns
+    x_stack = round(x_left + max(m.diff_len for m in (p.mpr, p.mp3, p.mn3, p.mnr)), 4)
     # taps centred in the rails
-    tap_p, tap_m1 = draw_tap(TapParams(Polarity.P, x_stack))
+    tap_p, tap_m1 = draw_tap(TapParams(Polarity.P, round(x_stack - x_left, 4)))
     ty = round((p.rail_h - TAP_H) / 2, 4)
-    sh.extend(tap_p.transformed(0, ty))
-    tap_n, _ = draw_tap(TapParams(Polarity.N, x_stack))
-    sh.extend(tap_n.transformed(0, vdd[0] + ty))
-    rail_x0 = min(tap_m1.x0, M1_OFF)
+    sh.extend(tap_p.transformed(x_left, ty))
+    tap_n, _ = draw_tap(TapParams(Polarity.N, round(x_stack - x_left, 4)))
+    sh.extend(tap_n.transformed(x_left, vdd[0] + ty))
+    tap_m1 = tap_m1.moved(x_left, 0)
+    rail_x0 = min(tap_m1.x0, M1_OFF, x_left)
+    # MNR's and MPR's tap columns run on into the rail's tap row: one tap, one implant (no nsdm.1 / psdm.1 gap)
+    imp_enc = rule(Layer.NSDM, "enc", Layer.DIFF)
+    for cols, row_y, imp in ((mnr[4], (ty, ty + TAP_H), Layer.PSDM), (mpr[4], (vdd[0] + ty, vdd[0] + ty + TAP_H),
+                                                                       Layer.NSDM)):
+        for t in cols:
+            bridge = Rect(t.x0, min(t.y1, row_y[1]), t.x1, max(t.y0, row_y[0]))
+            sh.add(Layer.TAP, bridge)
+            sh.add(imp, bridge.grown(imp_enc))
+    # met2 spines: MN3's tap columns down to the VSS rail, MP3's up to the VDD rail
+    v1, v1_space = rule(Layer.VIA1, "width"), rule(Layer.VIA1, "space")
+    v1_enc1 = max(rule(Layer.MET1, "enc1", Layer.VIA1), rule(Layer.MET2, "enc1", Layer.VIA1))
+    for cols, rail in ((mn3[3], vss), (mp3[3], vdd)):
+        for c in cols:
+            spine = Rect(c.x0, min(c.y0, rail[0]), c.x1, max(c.y1, rail[1]))
+            sh.add(Layer.MET2, spine)
+            for land in (c, Rect(c.x0, rail[0], c.x1, rail[1])):
+                for cut in cut_array(land.grown(-rule(Layer.MET1, "enc", Layer.VIA1), -v1_enc1), v1, v1_space):
+                    sh.add(Layer.VIA1, cut)
 
     # MIM to the right of the stack
     island_x0 = round(x_stack + ISLAND_GAP, 4)
@@ -142,12 +170,12 @@ def gm_stage(p: GmStageParams | None = None, name: str = "gm_stage") -> Cell:
     sn_r = sh.add(Layer.MET1, Rect(M1_OFF, sn[0], x1_of(mnr[1], mn3[0]), sn[1]))
     out_r = sh.add(Layer.MET1, Rect(M1_OFF, out[0], island.x1, out[1]))
     sp_r = sh.add(Layer.MET1, Rect(M1_OFF, sp[0], x1_of(mp3[0], mpr[1]), sp[1]))
-    vdd_r = sh.add(Layer.MET1, Rect(rail_x0, vdd[0], max(tap_m1.x1, x1_of(mpr[0])), vdd[1]))
+    vdd_r = sh.add(Layer.MET1, Rect(rail_x0, vdd[0], max(tap_m1.x1, x1_of(mpr[0]), x_stack), vdd[1]))
 
     # n-well over the PMOS half, from the OUT bus centre to the n-well tap's well
     nw_top = max(r.y1 for r in sh.on(Layer.NWELL)) if sh.on(Layer.NWELL) else vdd[1]
     enc = rule(Layer.NWELL, "enc", Layer.DIFF)
-    sh.add(Layer.NWELL, Rect(-enc, round((out[0] + out[1]) / 2, 4), x_stack + enc, nw_top))
+    sh.add(Layer.NWELL, Rect(x_left - enc, round((out[0] + out[1]) / 2, 4), x_stack + enc, nw_top))
 
     # pins, in port order
     pin_rects = {
@@ -170,6 +198,6 @@ def gm_stage(p: GmStageParams | None = None, name: str = "gm_stage") -> Cell:
         pins.append(Pin(n, Layer.MET1, r, d, u))
     sh.add(Layer.PRBOUNDARY, sh.bbox())
     for k, r in {"vss_rail": vss_r, "vdd_rail": vdd_r, "out_bus": out_r, "sn_bus": sn_r, "sp_bus": sp_r,
-                 "capm": capm, "island": island, "mn3_pad": mn3[2], "mn3_s0": mn3[0][0], "mn3_d0": mn3[1][0]}.items():
+                 "capm": capm, "island": island, "mn3_pad": mn3[2], "mn3_s0": mn3[0][0], "mn3_d0": mn3[1][0], "mn3_tap_right": mn3[4][-1]}.items():
         anchors[k] = r.moved(-bb.x0, -bb.y0)
     return Cell(name, p, pins, netlist(p, name), sh, anchors)

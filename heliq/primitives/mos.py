@@ -1,39 +1,29 @@
-"""One MOSFET drawer for both polarities: N fingers, shared diffusion, poly gate strap with contacts.
+"""One MOSFET drawer for both polarities: N fingers on shared diffusion, a poly gate strap with
+contacts, and tap columns at both ends and between segments (drawn by `row.draw_row`).
 
-Local frame (unmirrored): diffusion from y=0 to y=w_finger, starting at x=0. Source strips
-(even index) run down to y=-s_reach, drain strips (odd index) run up over the gate strap to
-y=w_finger+d_reach, where the caller draws its buses. The gate strap is contacted in li and
-brought out to a met1 pad left of the diffusion.
+Local frame (unmirrored): diffusion from y=0 to y=w_finger, starting at x=0. Source strips run
+down to y=-s_reach, drain strips up over the gate strap to y=w_finger+d_reach, where the caller
+draws its buses. The gate strap is contacted in li and brought out to a met1 pad left of the row.
+A device longer than one segment (row.SEG_MAX) is cut into segments with a tap column between
+them, so every diffusion point lies within the latch-up distance of a tap however large it grows.
 """
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass
 
-from ..geom import Rect, Shapes, cut_array
-from ..tech import GRID, MOS_L_RANGE, MOS_W_RANGE, MODEL, Layer, Polarity, on_grid, rule, snap_up
+from ..geom import Rect, Shapes
+from ..tech import GRID, MOS_L_RANGE, MOS_W_RANGE, MODEL, Polarity, on_grid
+from . import row
+from .row import (ENDCAP_REACH, LICON_OFF, M1_OFF, M1_STRIP, MIN_REACH, PL_GAP, SD, SEG_MAX,  # noqa: F401
+                  STRAP_REACH, Segment, draw_row)
 
-# Derived drawing constants, each from the rule table.
-LICON = rule(Layer.LICON, "width")
-MCON = rule(Layer.MCON, "width")
-# S/D diffusion length between gates: licon plus its spacing to the gate on both sides, and
-# at the ends licon.11 + licon + licon.5c; the larger of the two, snapped so the licon is centred on grid.
-SD = snap_up(max(LICON + 2 * rule(Layer.LICON, "space", Layer.POLY),
-                 rule(Layer.LICON, "space", Layer.POLY) + LICON + rule(Layer.DIFF, "enc1", Layer.LICON),
-                 rule(Layer.DIFF, "ext", Layer.POLY)))
-if round((SD - LICON) / 2 / GRID, 6) % 1:
-    SD = round(SD + GRID, 4)
-LICON_OFF = round((SD - LICON) / 2, 4)  # licon x offset inside an S/D region
-M1_STRIP = round(LICON + 2 * rule(Layer.MET1, "enc", Layer.MCON), 4)  # met1 S/D strip width
-M1_OFF = round(LICON_OFF - rule(Layer.MET1, "enc", Layer.MCON), 4)
-# Poly-contact row above the diffusion.
-PL_GAP = max(rule(Layer.LICON, "space", Layer.DIFF),
-             rule(Layer.LICON, "space", Layer.PSDM) + rule(Layer.NSDM, "enc", Layer.DIFF),
-             rule(Layer.LI, "enc1", Layer.LICON) - rule(Layer.DIFF, "enc1", Layer.LICON) + rule(Layer.LI, "space"))
-MIN_REACH = 0.15  # um, the least strip length between the device and a bus
-# Shortest drain strip that clears the gate strap (poly over the contact row) before its bus.
-D_REACH_MIN = snap_up(PL_GAP + LICON + rule(Layer.POLY, "enc1", Layer.LICON) + MIN_REACH)
-S_REACH_MIN = snap_up(rule(Layer.POLY, "ext", Layer.DIFF))
+D_REACH_MIN = STRAP_REACH  # shortest drain strip that clears the gate strap before its bus
+S_REACH_MIN = ENDCAP_REACH
+# The longest gate one segment can hold: a longer one leaves diffusion under it farther than
+# LU.2 / LU.3 (less the margin) from the tap columns on both sides.
+L_MAX = math.floor(round((SEG_MAX - 2 * SD) / GRID, 6)) * GRID
+L_RANGE = (MOS_L_RANGE[0], round(min(MOS_L_RANGE[1], L_MAX), 4))
 
 
 @dataclass(frozen=True)
@@ -42,7 +32,7 @@ class MosParams:
 
     polarity: Polarity  # N: sky130_fd_pr__nfet_01v8, P: sky130_fd_pr__pfet_01v8
     w_finger: float  # um, width of one finger; 0.42..100, on the 5 nm grid
-    l: float  # um, drawn gate length; 0.15..100, on the 5 nm grid
+    l: float  # um, drawn gate length; 0.15..26.88 (latch-up: one finger between two tap columns), 5 nm grid
     nf: int  # number of gate fingers; 1..200
     pad_w: float = 0.6  # um, width of the met1 gate pad left of the diffusion; 0.3..5
 
@@ -51,7 +41,7 @@ class MosParams:
             raise TypeError(f"polarity must be a Polarity, got {self.polarity!r}")
         if not isinstance(self.nf, int) or isinstance(self.nf, bool) or not 1 <= self.nf <= 200:
             raise ValueError(f"nf={self.nf!r}: legal range is integers 1..200")
-        for name, (lo, hi) in (("w_finger", MOS_W_RANGE), ("l", MOS_L_RANGE), ("pad_w", (0.3, 5.0))):
+        for name, (lo, hi) in (("w_finger", MOS_W_RANGE), ("l", L_RANGE), ("pad_w", (0.3, 5.0))):
             v = getattr(self, name)
             if not isinstance(v, (int, float)) or not lo <= v <= hi:
                 raise ValueError(f"{name}={v!r} um: legal range is {lo}..{hi} um")
@@ -71,8 +61,17 @@ class MosParams:
         return round(SD + self.l, 4)
 
     @property
+    def segments(self) -> tuple[Segment, ...]:
+        """The row as drawn: fingers split into segments of at most SEG_MAX, strips S D S D ... in each."""
+        out = []
+        for n in row.segments_for(self.nf, self.pitch):
+            out.append(Segment(("G",) * n, tuple("S" if i % 2 == 0 else "D" for i in range(n + 1))))
+        return tuple(out)
+
+    @property
     def diff_len(self) -> float:
-        return round(self.nf * self.pitch + SD, 4)
+        """Length of the row from the left tap column's outer edge to the right one's."""
+        return row.row_len(self.segments, self.pitch)
 
     def spice(self, name: str, d: str, g: str, s: str, b: str) -> str:
         """Instance line of this device (W total, nf, S/D areas and perimeters as drawn)."""
@@ -82,12 +81,8 @@ class MosParams:
 
     def sd_geometry(self) -> dict[str, float]:
         """Drain/source area and perimeter as drawn (per device, all fingers), for the netlist."""
-        n_strips = self.nf + 1
-        n_d = n_strips // 2  # odd-indexed strips
-        n_s = n_strips - n_d
-        area = SD * self.w_finger
-        perim = 2 * (SD + self.w_finger)  # whole region outline, gate edges included (as Magic extracts)
-        ad, as_, pd, ps = n_d * area, n_s * area, n_d * perim, n_s * perim
+        ad, pd = row.sd_geometry(self.segments, self.w_finger, {"D"})
+        as_, ps = row.sd_geometry(self.segments, self.w_finger, {"S"})
         return {"ad": ad, "as": as_, "pd": pd, "ps": ps}
 
 
@@ -98,71 +93,16 @@ class MosLayout:
     s_strips: list[Rect]  # met1
     d_strips: list[Rect]  # met1
     gate_pad: Rect  # met1
-    diff: Rect
+    diffs: list[Rect]
+    taps: list[Rect]  # tap columns
+    tap_m1: list[Rect]  # met1 on the tap columns
 
 
-def draw_mos(p: MosParams, s_reach: float, d_reach: float) -> MosLayout:
-    """Draw the device in its local frame; strips end at y=-s_reach and y=w+d_reach."""
-    w = p.w_finger
-    sh = Shapes()
-    diff = sh.add(Layer.DIFF, Rect(0, 0, p.diff_len, w))
-    imp = Layer.NSDM if p.polarity is Polarity.N else Layer.PSDM
-    sh.add(imp, diff.grown(rule(Layer.NSDM, "enc", Layer.DIFF)))
-
-    # poly contact row
-    pl_y0 = round(w + PL_GAP, 4)
-    if d_reach < D_REACH_MIN:
-        raise ValueError(f"d_reach={d_reach} um: must be >= {D_REACH_MIN} um to pass the gate strap")
-    endcap = rule(Layer.POLY, "ext", Layer.DIFF)
-    if s_reach < S_REACH_MIN:
-        raise ValueError(f"s_reach={s_reach} um: must be >= {S_REACH_MIN} um (poly endcap)")
-    poly_enc = rule(Layer.POLY, "enc", Layer.LICON)
-    poly_enc1 = rule(Layer.POLY, "enc1", Layer.LICON)
-    gate_x = [round(SD + i * p.pitch, 4) for i in range(p.nf)]
-    licons_poly = []
-    for x in gate_x:
-        sh.add(Layer.POLY, Rect(x, -endcap, x + p.l, pl_y0))
-        x0 = math.floor(round((x + p.l / 2 - LICON / 2) / GRID, 6)) * GRID  # centred on the gate
-        lc = Rect(x0, pl_y0, x0 + LICON, pl_y0 + LICON)
-        licons_poly.append(sh.add(Layer.LICON, lc))
-    strap = Rect(min(gate_x[0], licons_poly[0].x0 - poly_enc), pl_y0 - poly_enc1,
-                 max(gate_x[-1] + p.l, licons_poly[-1].x1 + poly_enc), pl_y0 + LICON + poly_enc1)
-    sh.add(Layer.POLY, strap)
-    npc_enc = rule(Layer.NPC, "enc", Layer.LICON)
-    sh.add(Layer.NPC, Rect(licons_poly[0].x0 - npc_enc, pl_y0 - npc_enc, licons_poly[-1].x1 + npc_enc,
-                           pl_y0 + LICON + npc_enc))
-
-    # S/D contacts and met1 strips
-    s_strips, d_strips = [], []
-    enc1 = rule(Layer.DIFF, "enc1", Layer.LICON)
-    li_enc1 = rule(Layer.LI, "enc1", Layer.LICON)
-    m1_enc1 = rule(Layer.MET1, "enc1", Layer.MCON)
-    for i in range(p.nf + 1):
-        x = round(i * p.pitch, 4)
-        col = Rect(x + LICON_OFF, enc1, x + LICON_OFF + LICON, w - enc1)
-        lcs = cut_array(col, LICON, rule(Layer.LICON, "space"), max_x=1)
-        for c in lcs:
-            sh.add(Layer.LICON, c)
-        li = sh.add(Layer.LI, Rect(col.x0, min(c.y0 for c in lcs) - li_enc1, col.x1, max(c.y1 for c in lcs) + li_enc1))
-        mcs = cut_array(li, MCON, rule(Layer.MCON, "space"), max_x=1)
-        for c in mcs:
-            sh.add(Layer.MCON, c)
-        top = max(c.y1 for c in mcs) + m1_enc1
-        bot = min(c.y0 for c in mcs) - m1_enc1
-        if i % 2 == 0:
-            s_strips.append(sh.add(Layer.MET1, Rect(x + M1_OFF, -s_reach, x + M1_OFF + M1_STRIP, top)))
-        else:
-            d_strips.append(sh.add(Layer.MET1, Rect(x + M1_OFF, bot, x + M1_OFF + M1_STRIP, w + d_reach)))
-
-    # gate strap in li, contacted to a met1 pad left of the diffusion
-    m1_space = rule(Layer.MET1, "space")
-    pad_x1 = round(M1_OFF - m1_space, 4)
-    pad = Rect(pad_x1 - p.pad_w, pl_y0 - m1_enc1, pad_x1, pl_y0 + LICON + m1_enc1)
-    mc = Rect(pad_x1 - m1_enc1 - MCON, pl_y0, pad_x1 - m1_enc1, pl_y0 + LICON)
-    sh.add(Layer.MCON, mc)
-    sh.add(Layer.LI, Rect(mc.x0, pl_y0, licons_poly[-1].x1 + li_enc1, pl_y0 + LICON))
-    sh.add(Layer.MET1, pad)
-    return MosLayout(p, sh, s_strips, d_strips, pad, diff)
+def draw_mos(p: MosParams, s_reach: float, d_reach: float, tap_reach: float | None = None) -> MosLayout:
+    """Draw the device in its local frame; strips end at y=-s_reach and y=w+d_reach. With `tap_reach`
+    the tap columns' met1 runs down to y=-tap_reach (body on the source bus), else it stays local."""
+    r = draw_row(p.polarity, p.w_finger, p.l, p.segments, "G", {"D": d_reach}, {"S": s_reach}, p.pad_w, tap_reach)
+    return MosLayout(p, r.shapes, r.strips["S"], r.strips["D"], r.gate_pad, r.diffs, r.taps, r.tap_m1)
 
 
 def check_mos(owner: object, *names_polarities: tuple[str, Polarity]) -> None:

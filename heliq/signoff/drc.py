@@ -94,7 +94,7 @@ def latchup_check(gds: Path, cell: str, run_dir: Path) -> LatchupResult:
     lim = rule(Layer.DIFF, "latchup", Layer.TAP)
     lay = ",".join(f"{n}:{l.gds[0]}/{l.gds[1]}" for n, l in (("diff", Layer.DIFF), ("tap", Layer.TAP),
                                                               ("nwell", Layer.NWELL), ("nsdm", Layer.NSDM),
-                                                              ("psdm", Layer.PSDM)))
+                                                              ("psdm", Layer.PSDM), ("licon", Layer.LICON)))
     cmd = ["klayout", "-b", "-r", str(ROOT / "flow" / "latchup_check.py"), "-rd", f"input={Path(gds).resolve()}",
            "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", f"json={js}", "-rd", f"max_um={lim:g}",
            "-rd", f"layers={lay}"]

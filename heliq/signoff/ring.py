@@ -1,0 +1,60 @@
+"""Own check: a guard ring of one kind is closed round a box, wide enough, contacted all along,
+with a closed met1 ring over it (flow/ring_check.py, verdict from its JSON)."""
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import ROOT
+from ..geom import Rect
+from ..tech import Layer, Polarity, rule
+from . import check_gds, fresh_dir, run_tool
+
+# Farthest a point of a ring's tap may lie from a licon on the ring (the larger of dx, dy): the tap's
+# enclosure of licon (licon.7) plus one licon pitch (licon.1 + licon.2). A ring drawn by
+# primitives.ring has <= licon.7 + pitch / 2 (0.29 um); three licons missing in a row exceed it.
+CONTACT_GAP = round(rule(Layer.TAP, "enc1", Layer.LICON) + rule(Layer.LICON, "width") + rule(Layer.LICON, "space"), 4)
+LAYERS = (("tap", Layer.TAP), ("psdm", Layer.PSDM), ("nsdm", Layer.NSDM), ("nwell", Layer.NWELL),
+          ("licon", Layer.LICON), ("met1", Layer.MET1))
+
+
+@dataclass(frozen=True)
+class RingResult:
+    total: int  # failures: (no closed loop) + width violations + contact gaps + (met1 open) + n-well misses
+    closed_loops: int  # ring-tap polygons with a hole holding the box
+    width_violations: int  # places narrower than min_width
+    contact_gaps: int  # ring pieces farther than contact_gap_um from a licon
+    metal_closed: bool  # a met1 loop on the ring holds the box
+    nwell_uncovered: int  # n ring only: n+ ring tap pieces outside the n-well
+    min_width_um: float | None  # narrowest ring tap found (None: no ring tap at all)
+    contact_gap_um: float
+    report: str = ""
+
+
+def ring_check(gds: Path, cell: str, run_dir: Path, kind: Polarity, box: Rect, min_width: float,
+               contact_gap: float = CONTACT_GAP) -> RingResult:
+    """Run flow/ring_check.py on one cell in a fresh run folder; the caller compares `total` with 0."""
+    check_gds(gds, cell)
+    if not isinstance(kind, Polarity):
+        raise ValueError(f"kind={kind!r}: legal values are Polarity.P, Polarity.N")
+    if not isinstance(box, Rect):
+        raise ValueError(f"box must be a Rect, got {box!r}")
+    for name, v in (("min_width", min_width), ("contact_gap", contact_gap)):
+        if not isinstance(v, (int, float)) or isinstance(v, bool) or not 0 < v <= 20:
+            raise ValueError(f"{name}={v!r} um: legal range is 0 (excluded)..20 um")
+    run_dir = fresh_dir(run_dir)
+    report, js = run_dir / f"{cell}.lyrdb", run_dir / "ring.json"
+    lay = ",".join(f"{n}:{l.gds[0]}/{l.gds[1]}" for n, l in LAYERS)
+    cmd = ["klayout", "-b", "-r", str(ROOT / "flow" / "ring_check.py"), "-rd", f"input={Path(gds).resolve()}",
+           "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", f"json={js}", "-rd", f"kind={kind.value}",
+           "-rd", f"box={box.x0:g},{box.y0:g},{box.x1:g},{box.y1:g}", "-rd", f"min_width={min_width:g}",
+           "-rd", f"contact_gap={contact_gap:g}", "-rd", f"layers={lay}"]
+    proc = run_tool(cmd, run_dir, "klayout.log")
+    if not js.exists():
+        raise RuntimeError(f"ring check wrote no result (exit {proc.returncode}); see {run_dir / 'klayout.log'}")
+    d = json.loads(js.read_text())
+    total = (d["closed_loops"] == 0) + d["width_violations"] + d["contact_gaps"] + (not d["metal_closed"]) + \
+        d["nwell_uncovered"]
+    return RingResult(int(total), d["closed_loops"], d["width_violations"], d["contact_gaps"], d["metal_closed"],
+                      d["nwell_uncovered"], d["min_width_um"], d["contact_gap_um"], str(report))
