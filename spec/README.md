@@ -134,6 +134,7 @@ in both directions: a limit changed without its row here fails it.
 | signoff.npc_check_max | `0` | own check: every poly contact inside NPC (licon.15) |
 | signoff.via_redundancy_max | `0` | own check: vias between two wide wires (tech.WIDE_WIRE) with too few cuts |
 | signoff.latchup_max | `0` | own check: diffusion farther from a tap of the other kind than LU.2 / LU.3 allow |
+| signoff.ring_check_max | `0` | own check, cells with a guard ring: open loop, narrow or uncontacted ring, open met1 |
 | signoff.via_cuts_min | `2` | a single cut between a rail or bus and its next layer is one open away from a fault |
 | gm_stage.bench.corner | `"tt"` |  |
 | gm_stage.bench.temp_c | `27.0` |  |
