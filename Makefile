@@ -11,12 +11,14 @@ MAKEFLAGS += --jobs=$(NPROC) --output-sync=target
 # the Python steps run this many tool runs in parallel (make NPROC=2 limits both)
 export HELIQ_JOBS := $(NPROC)
 GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
+N ?= 100
+FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning fuzz test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png devices biquad qtuning ## every view, every sign-off, the reports, pictures, device tables and biquad tuning
+all: report png devices biquad qtuning $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, fuzz
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -70,6 +72,11 @@ Q_VIEWS := $(addprefix views/biquad/,q_tuning.json q_tuning.md plots/q_tuning.pn
 $(Q_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
 	$(PY) -m heliq qtuning
 qtuning: $(Q_VIEWS) ## Q by VCQ at 50 MHz (3 corners), stability of every point, dynamic range at tt/27 C
+
+$(FUZZ_VIEWS) &: $(STAMP) $(GEN_SRC) $(wildcard flow/*)
+	$(PY) -m heliq fuzz --n 100
+fuzz: $(STAMP) ## N random valid parameter sets per layout primitive, signed off (views/fuzz/fuzz.md; make fuzz N=100)
+	$(PY) -m heliq fuzz --n $(N)
 
 test: $(STAMP) ## run the tests (parameters, geometry, sign-off gates, damaged layouts)
 	$(PY) -m pytest -q tests

@@ -21,9 +21,19 @@ for item in layers.split(","):
     L[name] = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li)).merged()
 ndiff = (L["diff"] & L["nsdm"]) - L["nwell"]
 pdiff = L["diff"] & L["psdm"] & L["nwell"]
-ptap = ((L["tap"] & L["psdm"]) - L["nwell"]) & L["licon"]
-ntap = L["tap"] & L["nsdm"] & L["nwell"] & L["licon"]
 limit_dbu = int(round(float(max_um) / dbu))
+
+
+def contacts(tap):
+    """The licons on a tap, each row or column of them closed into one strip (gaps up to licon.2):
+    the same distances to within a few nm at the rule's range, and far fewer polygons to size."""
+    c = (tap & L["licon"]).merged()
+    d = int(round(0.09 / dbu))
+    return c.sized(d).sized(-d).merged()
+
+
+ptap = contacts((L["tap"] & L["psdm"]) - L["nwell"])
+ntap = contacts(L["tap"] & L["nsdm"] & L["nwell"])
 
 
 def farthest(diff, tap):
@@ -35,6 +45,10 @@ def farthest(diff, tap):
     lo, hi = 0, int(round(200.0 / dbu))
     if not (diff - tap.sized(hi)).is_empty():
         return None
+    if (diff - tap.sized(limit_dbu)).is_empty():  # the search starts on the side of the rule it lies on
+        hi = limit_dbu
+    else:
+        lo = limit_dbu
     step = int(round(0.01 / dbu))
     while hi - lo > step:
         mid = (lo + hi) // 2

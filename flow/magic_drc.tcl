@@ -3,6 +3,9 @@ package require json::write
 gds read $::env(GDS)
 load $::env(CELL)
 select top cell
+# Magic lists only the errors under the box: the cell's outline grown, so that error tiles just
+# outside it (an n-well tap row's nwell.1) are listed too
+box grow c 2um
 drc style drc(full)
 drc check
 drc catchup

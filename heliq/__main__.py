@@ -5,6 +5,8 @@ Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its 
 `python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
 `python -m heliq qtuning`: Q by VCQ at 50 MHz, stability and dynamic range (after `biquad`).
+`python -m heliq fuzz [--n N] [--seed S] [--only prim,...]`: N random valid parameter sets per layout
+primitive signed off (views/fuzz/fuzz.md); exits 1 when any set fails.
 """
 from __future__ import annotations
 
@@ -126,10 +128,18 @@ def qtuning() -> int:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
-    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "spec"])
+    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "spec", "fuzz"])
     ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
     ap.add_argument("--netlist-only", action="store_true", help="biquad: write the netlist alone")
+    ap.add_argument("--n", type=int, default=100, help="fuzz: parameter sets per primitive")
+    ap.add_argument("--seed", type=int, default=None, help="fuzz: generator seed (default heliq.fuzz.gen.DEFAULT_SEED)")
+    ap.add_argument("--only", default="", help="fuzz: comma-separated primitives (default: every one)")
     a = ap.parse_args(argv)
+    if a.step == "fuzz":
+        from .fuzz.flow import main as fuzz
+        from .fuzz.gen import DEFAULT_SEED
+
+        return fuzz(a.n, DEFAULT_SEED if a.seed is None else a.seed, [p for p in a.only.split(",") if p] or None)
     if a.step == "devices":
         return devices()
     if a.step == "biquad":

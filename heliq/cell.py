@@ -2,11 +2,12 @@
 from __future__ import annotations
 
 import enum
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .geom import Label, Rect, Shapes
-from .tech import DBU, LEF_NAME, PIN_OF, Layer
+from .tech import DBU, GRID, LEF_NAME, PIN_OF, Layer
 
 
 class PinUse(enum.Enum):
@@ -77,8 +78,10 @@ def add_pin(shapes: Shapes, name: str, layer: Layer, rect: Rect) -> None:
     """Pin rectangle on the pin purpose, and the name as text on both pin (Magic) and label (KLayout) purposes."""
     pin_layer, label_layer = PIN_OF[layer]
     shapes.add(pin_layer, rect)
-    shapes.labels.append(Label(name, pin_layer, round(rect.cx, 3), round(rect.cy, 3)))
-    shapes.labels.append(Label(name, label_layer, round(rect.cx, 3), round(rect.cy, 3)))
+    # the text at the pin's centre, floored to the grid (a cell that places this one moves it on grid)
+    x, y = (math.floor(round(v / GRID, 6)) * GRID for v in (rect.cx, rect.cy))
+    shapes.labels.append(Label(name, pin_layer, round(x, 4), round(y, 4)))
+    shapes.labels.append(Label(name, label_layer, round(x, 4), round(y, 4)))
 
 
 def lef_text(cell: Cell) -> str:

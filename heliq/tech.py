@@ -119,6 +119,7 @@ RULES: dict[tuple, Rule] = {
     (Layer.MET1, "enc", Layer.MCON): _r("m1.4", 0.03, "met1 enclosure of mcon"),
     (Layer.MET1, "enc1", Layer.MCON): _r("m1.5", 0.06, "met1 enclosure of mcon, one direction"),
     (Layer.MET1, "area"): _r("m1.6", 0.083, "min met1 area"),
+    (Layer.MET1, "wide"): _r("m1.3b", 3.0, "met1 wider than this needs m1.3b (0.28 um) spacing"),
     (Layer.VIA1, "width"): _r("via.1a", 0.15, "via size (exact)"),
     (Layer.VIA1, "space"): _r("via.2", 0.17, "min via spacing"),
     (Layer.MET1, "enc", Layer.VIA1): _r("via.4a", 0.055, "met1 enclosure of via"),

@@ -51,9 +51,17 @@ def test_gm_stage_rejects_wrong_polarity():
         GmStageParams(mn3=MosParams(Polarity.P, 2.5, 0.5, 4))
 
 
-def test_gm_stage_rejects_rail():
-    with pytest.raises(ValueError, match="legal range is 0.8..5"):
-        GmStageParams(rail_h=0.5)
+@pytest.mark.parametrize("kw", [dict(rail_h=0.5), dict(rail_h=3.01), dict(bus_h=3.01)])
+def test_gm_stage_rejects_rail_and_bus(kw):
+    """Above 3 um a met1 rail or bus would need m1.3b's 0.28 um to the strip ends beside it."""
+    with pytest.raises(ValueError, match=r"legal range is 0.[58]..3 um"):
+        GmStageParams(**kw)
+
+
+def test_mos_rejects_a_row_longer_than_drawn_in_one_piece():
+    with pytest.raises(ValueError, match="legal range is 1..23 fingers at this length"):
+        MosParams(Polarity.N, 1.0, 20.0, 24)
+    assert MosParams(Polarity.N, 1.0, 20.0, 23).diff_len <= 500
 
 
 def test_params_are_frozen():
@@ -99,7 +107,7 @@ def test_every_valid_parameter_set_draws():
     for _ in range(30):
         devs = {n: MosParams(pol, on(0.42, 10), on(0.15, 2), rng.randint(1, 8))
                 for n, pol in (("mpr", Polarity.P), ("mp3", Polarity.P), ("mn3", Polarity.N), ("mnr", Polarity.N))}
-        p = GmStageParams(**devs, c_fixed=MimParams(on(2, 30), on(2, 30)), rail_h=on(0.8, 5, 0.01),
-                          bus_h=on(0.5, 5, 0.01))
+        p = GmStageParams(**devs, c_fixed=MimParams(on(2, 30), on(2, 30)), rail_h=on(0.8, 3, 0.01),
+                          bus_h=on(0.5, 3, 0.01))
         c = gm_stage(p)
         assert c.pins and c.netlist

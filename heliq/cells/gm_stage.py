@@ -23,7 +23,7 @@ from ..geom import Rect, Shapes
 from ..primitives.mim import MimParams, draw_mim
 from ..geom import cut_array
 from ..primitives.mos import D_REACH_MIN, M1_OFF, S_REACH_MIN, MosParams, draw_mos
-from ..primitives.row import TAP_COL_W, TAP_GAP
+from ..primitives.row import TAP_COL_W, TAP_GAP, WIDE_MET1_MAX
 from ..primitives.tap import TAP_H, TapParams, draw_tap
 from ..primitives.via import via_stack
 from ..tech import GRID, Layer, Polarity, rule
@@ -36,11 +36,12 @@ ISLAND_GAP = 0.6  # um, stack edge to that landing
 
 
 CENTRED_GRID = 2 * GRID  # a length whose shapes are centred on it must be on twice the grid
+WIDE_M1 = WIDE_MET1_MAX
 
 
 def _check_len(name, v, lo, hi, grid=GRID):
     if not isinstance(v, (int, float)) or not lo <= v <= hi:
-        raise ValueError(f"{name}={v!r} um: legal range is {lo}..{hi} um")
+        raise ValueError(f"{name}={v!r} um: legal range is {lo:g}..{hi:g} um")
     if abs(round(v / grid) * grid - v) > 1e-7:
         raise ValueError(f"{name}={v!r} um is off the {grid:g} um grid")
 
@@ -54,8 +55,8 @@ class GmStageParams:
     mn3: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 2.5, 0.5, 4))  # NMOS transconductor
     mnr: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 2.5, 0.5, 4))  # triode NMOS degeneration
     c_fixed: MimParams = field(default_factory=lambda: MimParams(10.0, 10.0))  # MIM from OUT to VSS
-    rail_h: float = 0.8  # um, VDD/VSS rail height (holds the tap row, centred); 0.8..5, on a 0.01 um grid
-    bus_h: float = 0.5  # um, height of the SP, OUT and SN buses (pins centred on them); 0.5..5, on a 0.01 um grid
+    rail_h: float = 0.8  # um, VDD/VSS rail height (holds the tap row, centred); 0.8..3, on a 0.01 um grid
+    bus_h: float = 0.5  # um, height of the SP, OUT and SN buses (pins centred on them); 0.5..3, on a 0.01 um grid
 
     def __post_init__(self):
         for name, pol in (("mpr", Polarity.P), ("mp3", Polarity.P), ("mn3", Polarity.N), ("mnr", Polarity.N)):
@@ -68,8 +69,9 @@ class GmStageParams:
             raise TypeError("c_fixed must be MimParams")
         # the tap row and the pin labels sit centred on these: on the 5 nm grid alone, a centred
         # shape lands on half of it (rail_h 0.805 or bus_h 0.505 failed while drawing)
-        _check_len("rail_h", self.rail_h, 0.8, 5.0, CENTRED_GRID)
-        _check_len("bus_h", self.bus_h, 0.5, 5.0, CENTRED_GRID)
+        # at most WIDE_M1: a wider met1 needs 0.28 um (m1.3b) to the strip ends and pads beside it
+        _check_len("rail_h", self.rail_h, 0.8, WIDE_M1, CENTRED_GRID)
+        _check_len("bus_h", self.bus_h, 0.5, WIDE_M1, CENTRED_GRID)
 
 
 def netlist(p: GmStageParams, name: str = "gm_stage") -> str:

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from ..cell import Cell, Pin, PinDir, PinUse, add_pin
 from ..geom import Rect, Shapes
 from ..primitives.mos import D_REACH_MIN, MosParams, draw_mos
+from ..primitives.row import WIDE_MET1_MAX
 from ..tech import GRID, Layer, Polarity, rule, snap_up
 
 PIN_ORDER = ("D", "G", "S")
@@ -22,14 +23,14 @@ class MosCellParams:
     """One tapped transistor and its buses."""
 
     device: MosParams  # the transistor (either polarity)
-    bus_h: float = 0.5  # um, height of the S and D buses (pins centred on them); 0.5..5, on the 0.01 um grid
+    bus_h: float = 0.5  # um, height of the S and D buses (pins centred on them); 0.5..3 (m1.3b), on the 0.01 um grid
 
     def __post_init__(self):
         if not isinstance(self.device, MosParams):
             raise TypeError(f"device must be MosParams, got {type(self.device).__name__}")
         v = self.bus_h
-        if not isinstance(v, (int, float)) or not 0.5 <= v <= 5.0:
-            raise ValueError(f"bus_h={v!r} um: legal range is 0.5..5 um")
+        if not isinstance(v, (int, float)) or not 0.5 <= v <= WIDE_MET1_MAX:
+            raise ValueError(f"bus_h={v!r} um: legal range is 0.5..{WIDE_MET1_MAX:g} um (m1.3b)")
         if abs(round(v / (2 * GRID)) * 2 * GRID - v) > 1e-7:
             raise ValueError(f"bus_h={v!r} um is off the {2 * GRID:g} um grid")
 

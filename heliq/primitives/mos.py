@@ -26,6 +26,11 @@ L_MAX = math.floor(round((SEG_MAX - 2 * SD) / GRID, 6)) * GRID
 L_RANGE = (MOS_L_RANGE[0], round(min(MOS_L_RANGE[1], L_MAX), 4))
 
 
+def _segments(nf: int, pitch: float) -> tuple[Segment, ...]:
+    return tuple(Segment(("G",) * n, tuple("S" if i % 2 == 0 else "D" for i in range(n + 1)))
+                 for n in row.segments_for(nf, pitch))
+
+
 @dataclass(frozen=True)
 class MosParams:
     """Parameters of one multi-finger MOSFET (both polarities)."""
@@ -33,7 +38,7 @@ class MosParams:
     polarity: Polarity  # N: sky130_fd_pr__nfet_01v8, P: sky130_fd_pr__pfet_01v8
     w_finger: float  # um, width of one finger; 0.42..100, on the 5 nm grid
     l: float  # um, drawn gate length; 0.15..26.88 (latch-up: one finger between two tap columns), 5 nm grid
-    nf: int  # number of gate fingers; 1..200
+    nf: int  # number of gate fingers; 1..200, and the row (tap columns included) at most 500 um long
     pad_w: float = 0.6  # um, width of the met1 gate pad left of the diffusion; 0.3..5
 
     def __post_init__(self):
@@ -47,6 +52,10 @@ class MosParams:
                 raise ValueError(f"{name}={v!r} um: legal range is {lo}..{hi} um")
             if not on_grid(v):
                 raise ValueError(f"{name}={v!r} um is off the {GRID} um grid")
+        if self.diff_len > row.ROW_MAX:
+            n_max = max(n for n in range(1, self.nf) if row.row_len(_segments(n, self.pitch), self.pitch) <= row.ROW_MAX)
+            raise ValueError(f"nf={self.nf} at l={self.l} um makes a {self.diff_len:g} um row: legal range is "
+                             f"1..{n_max} fingers at this length (at most {row.ROW_MAX:g} um; split the device)")
 
     @property
     def w_total(self) -> float:
@@ -63,10 +72,7 @@ class MosParams:
     @property
     def segments(self) -> tuple[Segment, ...]:
         """The row as drawn: fingers split into segments of at most SEG_MAX, strips S D S D ... in each."""
-        out = []
-        for n in row.segments_for(self.nf, self.pitch):
-            out.append(Segment(("G",) * n, tuple("S" if i % 2 == 0 else "D" for i in range(n + 1))))
-        return tuple(out)
+        return _segments(self.nf, self.pitch)
 
     @property
     def diff_len(self) -> float:

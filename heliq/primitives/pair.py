@@ -17,7 +17,7 @@ from ..geom import Rect, Shapes, cut_array
 from ..tech import GRID, MODEL, MOS_W_RANGE, Layer, Polarity, rule
 from . import row
 from .mos import L_RANGE
-from .row import SD, SEG_MAX, STRAP_REACH, Segment, draw_row
+from .row import SD, SEG_MAX, STRAP_REACH, WIDE_MET1_MAX, Segment, draw_row
 
 PATTERNS = ("ABAB", "ABBA")
 
@@ -32,7 +32,7 @@ class PairParams:
     nf: int  # fingers per device, even (two-finger units); 2..100
     pattern: str = "ABAB"  # unit order: "ABAB" (alternate) or "ABBA" (mirrored, common centroid in a row)
     n_dummy: int = 1  # dummy fingers at each end; 1..4
-    bus_h: float = 0.5  # um, height of the S, DA and DB buses; 0.5..5, on the 0.01 um grid (pins centred)
+    bus_h: float = 0.5  # um, height of the S, DA and DB buses; 0.5..3 (m1.3b), on the 0.01 um grid (pins centred)
     pad_w: float = 0.6  # um, width of the met1 gate pad left of the row; 0.3..5
 
     def __post_init__(self):
@@ -45,7 +45,7 @@ class PairParams:
         if not isinstance(self.n_dummy, int) or isinstance(self.n_dummy, bool) or not 1 <= self.n_dummy <= 4:
             raise ValueError(f"n_dummy={self.n_dummy!r}: legal range is integers 1..4")
         for name, (lo, hi), grid in (("w_finger", MOS_W_RANGE, GRID), ("l", L_RANGE, GRID),
-                                     ("bus_h", (0.5, 5.0), 2 * GRID), ("pad_w", (0.3, 5.0), GRID)):
+                                     ("bus_h", (0.5, WIDE_MET1_MAX), 2 * GRID), ("pad_w", (0.3, 5.0), GRID)):
             v = getattr(self, name)
             if not isinstance(v, (int, float)) or not lo <= v <= hi:
                 raise ValueError(f"{name}={v!r} um: legal range is {lo}..{hi} um")

@@ -51,6 +51,9 @@ TAP_ENC_Y = rule(Layer.DIFF, "enc1", Layer.LICON)
 TAP_M1_W = round(max(M1_STRIP, rule(Layer.VIA1, "width") + 2 * rule(Layer.MET1, "enc", Layer.VIA1)), 4)
 TAP_M1_H = round(rule(Layer.VIA1, "width") + 2 * rule(Layer.MET1, "enc1", Layer.VIA1), 4)  # least met1 height
 LU_MARGIN = 1.0  # um, design margin kept below LU.2 / LU.3
+# A bus or rail at most this tall keeps m1.2 spacing to strip ends and pads; a wider one needs m1.3b.
+WIDE_MET1_MAX = rule(Layer.MET1, "wide")
+ROW_MAX = 500.0  # um, the longest row drawn in one piece (a longer device is split into several)
 SEG_MAX = round(2 * (rule(Layer.DIFF, "latchup", Layer.TAP) - LU_MARGIN - TAP_GAP), 4)  # longest segment
 
 
@@ -174,7 +177,10 @@ def draw_row(polarity: Polarity, w: float, l: float, segs: tuple[Segment, ...], 
                 sh.add(Layer.LICON, c)
             li = sh.add(Layer.LI, Rect(col.x0, min(c.y0 for c in lcs) - li_enc1, col.x1,
                                        max(c.y1 for c in lcs) + li_enc1))
-            mcs = cut_array(li, MCON, rule(Layer.MCON, "space"), max_x=1)
+            # mcons inside the licon column: a strip's far end then stays within the diffusion, m1.2
+            # from a bus the near side's reach away (fuzz gm_stage_097: 0.125 um with 2.66 um fingers)
+            mcs = cut_array(Rect(col.x0, max(li.y0, col.y0), col.x1, min(li.y1, col.y1)), MCON,
+                            rule(Layer.MCON, "space"), max_x=1)
             for c in mcs:
                 sh.add(Layer.MCON, c)
             top, bot = max(c.y1 for c in mcs) + m1_enc1, min(c.y0 for c in mcs) - m1_enc1

@@ -4,7 +4,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..geom import Rect, Shapes, cut_array
-from ..tech import GRID, Layer, Polarity, on_grid, rule
+from ..tech import GRID, Layer, Polarity, on_grid, rule, snap_up
 
 LICON = rule(Layer.LICON, "width")
 TAP_H = round(LICON + 2 * rule(Layer.TAP, "enc1", Layer.LICON), 4)  # tap row height
@@ -32,8 +32,9 @@ def draw_tap(p: TapParams) -> tuple[Shapes, Rect]:
     tap = sh.add(Layer.TAP, Rect(0, 0, p.length, TAP_H))
     imp = Layer.NSDM if p.polarity is Polarity.N else Layer.PSDM
     sh.add(imp, tap.grown(rule(Layer.NSDM, "enc", Layer.DIFF)))
-    if p.polarity is Polarity.N:
-        sh.add(Layer.NWELL, tap.grown(rule(Layer.NWELL, "enc", Layer.TAP)))
+    if p.polarity is Polarity.N:  # difftap.10, or more so that the well is nwell.1 wide across the row
+        enc = snap_up(max(rule(Layer.NWELL, "enc", Layer.TAP), (rule(Layer.NWELL, "width") - TAP_H) / 2))
+        sh.add(Layer.NWELL, tap.grown(enc))
     e = rule(Layer.TAP, "enc1", Layer.LICON)
     lcs = cut_array(Rect(e, e, p.length - e, e + LICON), LICON, rule(Layer.LICON, "space"), max_y=1)
     for c in lcs:
@@ -46,5 +47,8 @@ def draw_tap(p: TapParams) -> tuple[Shapes, Rect]:
     m1_e1 = rule(Layer.MET1, "enc1", Layer.MCON)
     m1 = Rect(mcs[0].x0 - m1_e1, e - rule(Layer.MET1, "enc", Layer.MCON), mcs[-1].x1 + m1_e1,
               e + LICON + rule(Layer.MET1, "enc", Layer.MCON))
+    short = rule(Layer.MET1, "area") / m1.h - m1.w  # a short row's met1 grows along it to m1.6's area
+    if short > 0:
+        m1 = m1.grown(snap_up(short / 2), 0)
     sh.add(Layer.MET1, m1)
     return sh, m1

@@ -19,16 +19,20 @@ Nothing else is installed by hand: the machine image has the tools (KLayout, Mag
 ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other targets; `make devices`
 regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist and tuning views and
 `make qtuning` its Q-by-VCQ, stability and dynamic-range views (`make` does all of them when their
-sources change; the searches take ~12 min on 8 cores).
+sources change; the searches take ~12 min on 8 cores). `make fuzz N=100` draws N random valid parameter
+sets of every layout primitive (fixed seed) and signs each off: KLayout and Magic DRC, NPC, vias,
+latch-up, LVS and, for guard rings, the ring check; it writes `views/fuzz/fuzz.md` and keeps the first
+failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 sets of each.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
 | `heliq/tech.py` | layers with GDS numbers, the design-rule table (with SKY130 rule IDs), model names |
-| `heliq/primitives/` | own device drawers: MOSFET (one drawer, two polarities), taps, MIM, via stacks |
+| `heliq/primitives/` | own device drawers: finger rows with tap columns (`row`), MOSFET (one drawer, two polarities), interdigitated pair with dummies (`pair`), guard rings (`ring`), tap rows, MIM, via stacks |
 | `heliq/cells/` | cells; each returns one `Cell` with pins, netlist and layout from one frozen parameter object (the biquad's `bias`, `rm_stage`, `gm35` and `biquad` are netlist-level `Circuit`s until their layout is drawn) |
-| `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, extraction + LVS, RC extraction + re-simulation |
+| `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, via redundancy, latch-up distance, ring continuity, extraction + LVS, RC extraction + re-simulation |
+| `heliq/fuzz/` | random valid parameter sets per primitive (`gen`), their sign-off on arrays with every marker charged to its set (`array`, `run`), the report and the regression cases |
 | `heliq/runs.py` | one run folder per tool run, the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
 | `heliq/sizing/` | the paper's equations (`paper`), Chebyshev sections (`chebyshev`), ngspice op points and the paper's node sums (`oppoint`), gm/Id tables and lookup (`devices`) |
 | `heliq/benches/` | bench runners (`biquad`: op, AC, step; `fit`: rational and step fits), the tuning search (`tuning`) and the biquad flow |
@@ -38,6 +42,7 @@ sources change; the searches take ~12 min on 8 cores).
 | `spec/limits.toml` | every limit of the project |
 | `spec/README.md` | the customer's table and its Milestone 1 revision (with reasons), which `limits.toml` follows |
 | `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
+| `views/fuzz/` | the fuzz report: sets tried, clean, areas, latch-up distance on the largest set, first failure (`make fuzz`) |
 | `views/devices/` | gm/Id tables of nfet_01v8 / pfet_01v8 at every corner (`make devices`), and what they hold |
 | `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQ, stability, dynamic range (`make qtuning`) |
 | `UNMET.md` | the one list of figures not yet met (CI prints it) |
