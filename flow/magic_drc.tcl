@@ -1,4 +1,6 @@
-# Magic full DRC of one GDS cell. Env: GDS, CELL, OUT (JSON: total and count per rule).
+# Magic full DRC of one GDS cell. Env: GDS, CELL, OUT.
+# JSON: cell, style, scale_um (um per internal unit, read after the GDS is in), total (error tiles) and
+# per rule its count and its boxes in internal units of CELL (heliq.fuzz charges them to the sets of an array).
 package require json::write
 gds read $::env(GDS)
 load $::env(CELL)
@@ -14,10 +16,14 @@ set total 0
 foreach {why boxes} [drc listall why] {
     set n [llength $boxes]
     incr total $n
-    lappend per [json::write object rule [json::write string $why] count $n]
+    set bl {}
+    foreach b $boxes {
+        lappend bl [json::write array {*}$b]
+    }
+    lappend per [json::write object rule [json::write string $why] count $n boxes [json::write array {*}$bl]]
 }
 set f [open $::env(OUT) w]
 puts $f [json::write object cell [json::write string $::env(CELL)] style [json::write string "drc(full)"] \
-    total $total rules [json::write array {*}$per]]
+    scale_um [cif scale out] total $total rules [json::write array {*}$per]]
 close $f
 quit -noprompt

@@ -21,13 +21,18 @@ def kit_present() -> bool:
 needs_kit = pytest.mark.skipif(not kit_present(), reason="nokit")
 
 
-@pytest.fixture(scope="session")
-def test_dir() -> Path:
-    d = ROOT / "build" / "test"
+def fresh_build_dir(name: str) -> Path:
+    """build/<name>/, emptied: one run folder per test module that needs its own."""
+    d = ROOT / "build" / name
     if d.exists():
         shutil.rmtree(d)
     d.mkdir(parents=True)
     return d
+
+
+@pytest.fixture(scope="session")
+def test_dir() -> Path:
+    return fresh_build_dir("test")
 
 
 @pytest.fixture(scope="session")

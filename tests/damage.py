@@ -30,32 +30,27 @@ def _inside(poly, r: Rect) -> bool:
     return r.contains(Rect(round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
 
 
-def remove_cuts(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
-    """Delete every cut of `layer` inside `region` (a missing contact or via)."""
+def _remove_where(src: Path, dst: Path, keep_out) -> int:
+    """Write `src` to `dst` without the polygons for which keep_out(polygon) is true; how many went."""
     lib, top = _load(src)
-    gone = [p for p in top.polygons if _is(p, layer) and _inside(p, region)]
+    gone = [p for p in top.polygons if keep_out(p)]
     top.remove(*gone)
     lib.write_gds(str(dst))
     return len(gone)
+
+
+def remove_cuts(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
+    """Delete every cut of `layer` inside `region` (a missing contact or via)."""
+    return _remove_where(src, dst, lambda p: _is(p, layer) and _inside(p, region))
 
 
 def widen_left(src: Path, dst: Path, layer: Layer, r: Rect, d: float) -> None:
     """Move the left edge of one shape out by d (a spacing to its left neighbour shrunk)."""
-    lib, top = _load(src)
-    hit = [p for p in top.polygons if _is(p, layer, r)]
-    assert len(hit) == 1, f"expected one {layer.name} shape at {r}, found {len(hit)}"
-    top.remove(hit[0])
-    l, dt = layer.gds
-    top.add(gdstk.rectangle((r.x0 - d, r.y0), (r.x1, r.y1), layer=l, datatype=dt))
-    lib.write_gds(str(dst))
+    replace_rect(src, dst, layer, r, Rect(r.x0 - d, r.y0, r.x1, r.y1))
 
 
 def remove_layer(src: Path, dst: Path, layer: Layer) -> int:
-    lib, top = _load(src)
-    gone = [p for p in top.polygons if _is(p, layer)]
-    top.remove(*gone)
-    lib.write_gds(str(dst))
-    return len(gone)
+    return _remove_where(src, dst, lambda p: _is(p, layer))
 
 
 def rename_label(src: Path, dst: Path, old: str, new: str) -> int:
@@ -101,16 +96,11 @@ def add_poly_pair(src: Path, dst: Path, x: float, y: float, spacing: float) -> N
 
 def remove_in_region(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
     """Delete every shape of `layer` that overlaps `region` (a tap row removed)."""
-    lib, top = _load(src)
-
     def overlaps(p):
         (x0, y0), (x1, y1) = p.bounding_box()
         return x0 < region.x1 and region.x0 < x1 and y0 < region.y1 and region.y0 < y1
 
-    gone = [p for p in top.polygons if _is(p, layer) and overlaps(p)]
-    top.remove(*gone)
-    lib.write_gds(str(dst))
-    return len(gone)
+    return _remove_where(src, dst, lambda p: _is(p, layer) and overlaps(p))
 
 
 def cut_across(src: Path, dst: Path, region: Rect) -> int:
@@ -138,8 +128,4 @@ def replace_rect(src: Path, dst: Path, layer: Layer, old: Rect, new: Rect) -> No
 
 def remove_rects(src: Path, dst: Path, layer: Layer, rects: list[Rect]) -> int:
     """Delete the shapes of `layer` that are exactly these rectangles (a guard ring removed, the rest kept)."""
-    lib, top = _load(src)
-    gone = [p for p in top.polygons if any(_is(p, layer, r) for r in rects)]
-    top.remove(*gone)
-    lib.write_gds(str(dst))
-    return len(gone)
+    return _remove_where(src, dst, lambda p: any(_is(p, layer, r) for r in rects))

@@ -1,11 +1,10 @@
 """Interdigitated pair (primitives.pair, cells.pair_cell) and the tapped transistor (cells.mos_cell):
 parameters, geometry, and the LVS faults of issue 9 (swapped fingers match, a dummy on a signal net fails)."""
-import shutil
 
 import gdstk
 import pytest
 
-from conftest import needs_kit
+from conftest import fresh_build_dir, needs_kit
 from damage import remove_cuts
 from heliq import ROOT
 from heliq.cells.mos_cell import MosCellParams, mos_cell
@@ -21,11 +20,7 @@ P, N = Polarity.P, Polarity.N
 
 @pytest.fixture(scope="module")
 def pair_dir():
-    d = ROOT / "build" / "test_pair"
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    return fresh_build_dir("test_pair")
 
 
 @pytest.mark.parametrize("kw, msg", [

@@ -8,7 +8,7 @@ import shutil
 import gdstk
 import pytest
 
-from conftest import needs_kit
+from conftest import fresh_build_dir, needs_kit
 from damage import cut_across, remove_cuts, remove_rects, replace_rect
 from heliq import ROOT
 from heliq.cells.guarded import RingCellParams, draw_rings, ring_cell
@@ -24,11 +24,7 @@ KINDS = ("p", "n", "pn")
 
 @pytest.fixture(scope="session")
 def ring_dir():
-    d = ROOT / "build" / "test_ring"
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    return fresh_build_dir("test_ring")
 
 
 # ---- parameters -------------------------------------------------------------------------------
@@ -254,12 +250,17 @@ def test_ring_check_catches_a_gap(good, ring_dir, kind):
 @needs_kit
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_ring_check_catches_a_removed_ring(good, ring_dir, kind):
-    c, gds, _ = good[kind]
+    """The customer's planted fault: the guard ring's tap removed. Extraction cannot see it (LVS still
+    matches: the metal and the pins are all there, the transistor keeps its own taps); the ring check fails."""
+    from heliq.signoff.lvs import lvs
+    c, gds, sp = good[kind]
     dst = ring_dir / f"dmg_notap_{kind}.gds"
     sides = [c.anchors[f"{kind}_tap_{s}"] for s in ("bottom", "top", "left", "right")]
     assert remove_rects(gds, dst, Layer.TAP, sides) == 4
     r = _check(dst, c, Polarity(kind), ring_dir / f"dmg_notap_{kind}")
     assert r.closed_loops == 0 and r.min_width_um is None and r.total >= 1, r
+    if kind == "p":  # an n ring's well would float without its tap: there LVS sees it too
+        assert lvs(dst, c.name, sp, ring_dir / f"dmg_notap_{kind}_lvs").match
 
 
 @needs_kit

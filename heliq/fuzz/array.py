@@ -34,7 +34,7 @@ FRAME = 1.0  # um, side of the met1 squares at the array's lower-left and upper-
 # most this many shapes, KLayout one array per worker once there are SHARD_MIN_RECTS shapes a worker.
 MAGIC_CHUNK_RECTS = 10_000
 SHARD_MIN_RECTS = 50_000
-MAGIC_TCL = ROOT / "flow" / "magic_drc_boxes.tcl"
+MAGIC_TCL = ROOT / "flow" / "magic_drc.tcl"
 
 
 @dataclass(frozen=True)
@@ -166,7 +166,7 @@ def lyrdb_markers(path: Path, top: str = ARRAY_TOP) -> list[Marker]:
 
 
 def magic_drc_boxes(gds: Path, cell: str, run_dir: Path) -> tuple[int, list[Marker]]:
-    """Magic drc(full) of `cell`: (error tiles, one marker a tile in um), from the JSON of magic_drc_boxes.tcl."""
+    """Magic drc(full) of `cell`: (error tiles, one marker a tile in um), from the JSON of flow/magic_drc.tcl."""
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     out = run_dir / "drc.json"

@@ -109,6 +109,24 @@ def sd_geometry(segs: tuple[Segment, ...], w: float, nets: set[str]) -> tuple[fl
     return n * SD * w, n * 2 * (SD + w)
 
 
+def contact_column(sh: Shapes, col: Rect) -> tuple[float, float]:
+    """Licons up a column of diffusion or tap, li over them, mcons on the li; returns the y span a met1
+    strip needs over the mcons. The mcons stay inside the licon column: a strip's far end then stays
+    within the diffusion, m1.2 from a bus a reach away (fuzz gm_stage_097: 0.125 um with 2.66 um
+    fingers), and a tap column's met1 below the gate pad's spacing."""
+    lcs = cut_array(col, LICON, rule(Layer.LICON, "space"), max_x=1)
+    for c in lcs:
+        sh.add(Layer.LICON, c)
+    li_enc1 = rule(Layer.LI, "enc1", Layer.LICON)
+    li = sh.add(Layer.LI, Rect(col.x0, min(c.y0 for c in lcs) - li_enc1, col.x1, max(c.y1 for c in lcs) + li_enc1))
+    mcs = cut_array(Rect(col.x0, max(li.y0, col.y0), col.x1, min(li.y1, col.y1)), MCON, rule(Layer.MCON, "space"),
+                    max_x=1)
+    for c in mcs:
+        sh.add(Layer.MCON, c)
+    m1_enc1 = rule(Layer.MET1, "enc1", Layer.MCON)
+    return round(min(c.y0 for c in mcs) - m1_enc1, 4), round(max(c.y1 for c in mcs) + m1_enc1, 4)
+
+
 def draw_row(polarity: Polarity, w: float, l: float, segs: tuple[Segment, ...], top_gate: str,
              up: dict[str, float], down: dict[str, float], pad_w: float, tap_reach: float | None) -> RowLayout:
     """Draw the row; `up` / `down` give each strip net its reach; `tap_reach`, when given, takes the
@@ -120,7 +138,7 @@ def draw_row(polarity: Polarity, w: float, l: float, segs: tuple[Segment, ...], 
     imp_enc = rule(Layer.NSDM, "enc", Layer.DIFF)
     enc1 = rule(Layer.DIFF, "enc1", Layer.LICON)
     li_enc1 = rule(Layer.LI, "enc1", Layer.LICON)
-    m1_enc, m1_enc1 = rule(Layer.MET1, "enc", Layer.MCON), rule(Layer.MET1, "enc1", Layer.MCON)
+    m1_enc1 = rule(Layer.MET1, "enc1", Layer.MCON)
     poly_enc, poly_enc1 = rule(Layer.POLY, "enc", Layer.LICON), rule(Layer.POLY, "enc1", Layer.LICON)
     npc_enc = rule(Layer.NPC, "enc", Layer.LICON)
     endcap = rule(Layer.POLY, "ext", Layer.DIFF)
@@ -144,18 +162,7 @@ def draw_row(polarity: Polarity, w: float, l: float, segs: tuple[Segment, ...], 
         taps.append(t)
         sh.add(tap_imp, t.grown(imp_enc))
         xc = round(x0 + TAP_COL_W / 2, 4)
-        col = Rect(xc - LICON / 2, TAP_ENC_Y, xc + LICON / 2, w - TAP_ENC_Y)
-        lcs = cut_array(col, LICON, rule(Layer.LICON, "space"), max_x=1)
-        for c in lcs:
-            sh.add(Layer.LICON, c)
-        li = sh.add(Layer.LI, Rect(col.x0, min(c.y0 for c in lcs) - li_enc1, col.x1,
-                                   max(c.y1 for c in lcs) + li_enc1))
-        # mcons inside both the li and the licon column: the met1 then ends below the gate pad's spacing
-        mcs = cut_array(Rect(col.x0, max(li.y0, col.y0), col.x1, min(li.y1, col.y1)), MCON,
-                        rule(Layer.MCON, "space"), max_x=1)
-        for c in mcs:
-            sh.add(Layer.MCON, c)
-        lo, hi = min(c.y0 for c in mcs) - m1_enc1, max(c.y1 for c in mcs) + m1_enc1
+        lo, hi = contact_column(sh, Rect(xc - LICON / 2, TAP_ENC_Y, xc + LICON / 2, w - TAP_ENC_Y))
         if hi - lo < TAP_M1_H - 1e-9:  # short fingers: still room to land a via1, centred on the column
             lo = math.floor(round((w - TAP_M1_H) / 2 / GRID, 6)) * GRID
             hi = round(lo + TAP_M1_H, 4)
@@ -171,19 +178,7 @@ def draw_row(polarity: Polarity, w: float, l: float, segs: tuple[Segment, ...], 
         for i, net in enumerate(seg.strips):
             sx = round(x + i * pitch, 4)
             strip_x.append((sx, net))
-            col = Rect(sx + LICON_OFF, enc1, sx + LICON_OFF + LICON, w - enc1)
-            lcs = cut_array(col, LICON, rule(Layer.LICON, "space"), max_x=1)
-            for c in lcs:
-                sh.add(Layer.LICON, c)
-            li = sh.add(Layer.LI, Rect(col.x0, min(c.y0 for c in lcs) - li_enc1, col.x1,
-                                       max(c.y1 for c in lcs) + li_enc1))
-            # mcons inside the licon column: a strip's far end then stays within the diffusion, m1.2
-            # from a bus the near side's reach away (fuzz gm_stage_097: 0.125 um with 2.66 um fingers)
-            mcs = cut_array(Rect(col.x0, max(li.y0, col.y0), col.x1, min(li.y1, col.y1)), MCON,
-                            rule(Layer.MCON, "space"), max_x=1)
-            for c in mcs:
-                sh.add(Layer.MCON, c)
-            top, bot = max(c.y1 for c in mcs) + m1_enc1, min(c.y0 for c in mcs) - m1_enc1
+            bot, top = contact_column(sh, Rect(sx + LICON_OFF, enc1, sx + LICON_OFF + LICON, w - enc1))
             if net in up:
                 strips[net].append(sh.add(Layer.MET1, Rect(sx + M1_OFF, bot, sx + M1_OFF + M1_STRIP, w + up[net])))
             elif net in down:
