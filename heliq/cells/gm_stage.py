@@ -174,10 +174,15 @@ def gm_stage(p: GmStageParams | None = None, name: str = "gm_stage") -> Cell:
     sp_r = sh.add(Layer.MET1, Rect(M1_OFF, sp[0], x1_of(mp3[0], mpr[1]), sp[1]))
     vdd_r = sh.add(Layer.MET1, Rect(rail_x0, vdd[0], max(tap_m1.x1, x1_of(mpr[0]), x_stack), vdd[1]))
 
-    # n-well over the PMOS half, from the OUT bus centre to the n-well tap's well
+    # n-well over each PMOS row, as long as the row: MP3 from the OUT bus centre to the SP bus centre,
+    # MPR from there to the n-well tap's well. (One well across the whole stack left parts of it tens
+    # of um from any tap where the nfet rows are longer; Magic's nwell.4, which grows the taps through
+    # the well tile by tile, flagged them: fuzz gm_stage_027.)
     nw_top = max(r.y1 for r in sh.on(Layer.NWELL)) if sh.on(Layer.NWELL) else vdd[1]
     enc = rule(Layer.NWELL, "enc", Layer.DIFF)
-    sh.add(Layer.NWELL, Rect(x_left - enc, round((out[0] + out[1]) / 2, 4), x_stack + enc, nw_top))
+    sp_mid = round((sp[0] + sp[1]) / 2, 4)
+    for dev, y0, y1 in ((p.mp3, round((out[0] + out[1]) / 2, 4), sp_mid), (p.mpr, sp_mid, nw_top)):
+        sh.add(Layer.NWELL, Rect(x_left - enc, y0, round(x_left + dev.diff_len + enc, 4), y1))
 
     # pins, in port order
     pin_rects = {

@@ -52,7 +52,7 @@ class PairParams:
             if abs(round(v / grid) * grid - v) > 1e-7:
                 raise ValueError(f"{name}={v!r} um is off the {grid:g} um grid")
         if self.units_per_segment < 1:
-            l_max = math.floor(round(((SEG_MAX - SD) / (2 + self.n_dummy) - SD) / GRID, 6)) * GRID
+            l_max = math.floor(round(((SEG_MAX - SD) / (2 + 2 * self.n_dummy) - SD) / GRID, 6)) * GRID
             raise ValueError(f"l={self.l!r} um with n_dummy={self.n_dummy}: one unit and the dummies exceed a "
                              f"segment ({SEG_MAX} um, LU.2 / LU.3 less the margin); legal range is "
                              f"{L_RANGE[0]}..{l_max:.3f} um")
@@ -67,8 +67,9 @@ class PairParams:
 
     @property
     def units_per_segment(self) -> int:
-        """Two-finger units in one segment; every segment keeps room for one end's dummies."""
-        return int(math.floor((SEG_MAX - SD - self.n_dummy * self.pitch) / (2 * self.pitch) + 1e-9))
+        """Two-finger units in one segment; every segment keeps room for both ends' dummies (a row of one
+        segment carries both; fuzz pair_029 overran LU.2 with room for one end only)."""
+        return int(math.floor((SEG_MAX - SD - 2 * self.n_dummy * self.pitch) / (2 * self.pitch) + 1e-9))
 
     @property
     def order(self) -> str:
