@@ -5,20 +5,17 @@
 # -rd layers="diff:65/20,tap:65/44,nwell:64/20,nsdm:93/44,psdm:94/20,licon:66/44"
 import json as _json
 
+import os
+import sys
+
 import pya
 
-ly = pya.Layout()
-ly.read(input)
-top = ly.cell(top_cell)
-if top is None:
-    raise RuntimeError(f"no cell {top_cell} in {input}")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from klayout_io import load, regions  # noqa: E402
+
+ly, top = load(input, top_cell)
 dbu = ly.dbu
-L = {}
-for item in layers.split(","):
-    name, ld = item.split(":")
-    l, d = (int(x) for x in ld.split("/"))
-    li = ly.find_layer(l, d)
-    L[name] = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li)).merged()
+L = regions(ly, top, layers)
 ndiff = (L["diff"] & L["nsdm"]) - L["nwell"]
 pdiff = L["diff"] & L["psdm"] & L["nwell"]
 limit_dbu = int(round(float(max_um) / dbu))

@@ -13,13 +13,15 @@
 # nwell_uncovered (n only): pieces of n+ tap outside the box not inside the n-well.
 import json as _json
 
+import os
+import sys
+
 import pya
 
-ly = pya.Layout()
-ly.read(input)
-top = ly.cell(top_cell)
-if top is None:
-    raise RuntimeError(f"no cell {top_cell} in {input}")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from klayout_io import load, regions  # noqa: E402
+
+ly, top = load(input, top_cell)
 if kind not in ("p", "n"):
     raise RuntimeError(f"kind={kind!r}: legal values are p, n")
 dbu = ly.dbu
@@ -29,12 +31,7 @@ def um(v):
     return int(round(float(v) / dbu))
 
 
-L = {}
-for item in layers.split(","):
-    name, ld = item.split(":")
-    l, d = (int(x) for x in ld.split("/"))
-    li = ly.find_layer(l, d)
-    L[name] = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li)).merged()
+L = regions(ly, top, layers)
 bx = [um(v) for v in box.split(",")]
 if len(bx) != 4 or not (bx[2] > bx[0] and bx[3] > bx[1]):
     raise RuntimeError(f"box={box!r}: want x0,y0,x1,y1 with x1 > x0, y1 > y0")

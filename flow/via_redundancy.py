@@ -4,13 +4,15 @@
 #   (metal name:layer/datatype:wide width in um, then its cut layer, then the next metal, ...)
 # A wire is wide where a square of its table width fits (a morphological opening of the metal);
 # each merged overlap of two wide wires that holds any cut must hold min_cuts of them.
+import os
+import sys
+
 import pya
 
-ly = pya.Layout()
-ly.read(input)
-top = ly.cell(top_cell)
-if top is None:
-    raise RuntimeError(f"no cell {top_cell} in {input}")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from klayout_io import load, regions  # noqa: E402
+
+ly, top = load(input, top_cell)
 dbu = ly.dbu
 parts = stack.split(",")
 rdb = pya.ReportDatabase("via redundancy")
@@ -20,10 +22,8 @@ cat = rdb.create_category("via.own.1")
 cat.description = f"via between wide wires with fewer than {min_cuts} cuts"
 
 
-def region(spec):
-    l, d = (int(x) for x in spec.split("/"))
-    li = ly.find_layer(l, d)
-    return pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li)).merged()
+def region(ld):
+    return regions(ly, top, f"x:{ld}")["x"]
 
 
 def wide(reg, w_um):

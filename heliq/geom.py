@@ -18,6 +18,15 @@ def g(v: float) -> float:
     return round(round(v / GRID) * GRID, 4)
 
 
+def check_length(name: str, v, lo: float, hi: float, grid: float = GRID, why: str = "") -> None:
+    """Raise unless v is a number in lo..hi on `grid` (a length a centred shape sits on needs 2 x GRID);
+    the message names the legal range, and `why` the rule behind it."""
+    if not isinstance(v, (int, float)) or isinstance(v, bool) or not lo <= v <= hi:
+        raise ValueError(f"{name}={v!r} um: legal range is {lo:g}..{hi:g} um{f' ({why})' if why else ''}")
+    if abs(round(v / grid) * grid - v) > 1e-7:
+        raise ValueError(f"{name}={v!r} um is off the {grid:g} um grid")
+
+
 @dataclass(frozen=True)
 class Rect:
     x0: float

@@ -19,13 +19,12 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..cell import Cell, Pin, PinDir, PinUse, add_pin
-from ..geom import Rect, Shapes
+from ..geom import Rect, Shapes, check_length
 from ..primitives.mim import MimParams, draw_mim
-from ..geom import cut_array
 from ..primitives.mos import D_REACH_MIN, M1_OFF, S_REACH_MIN, MosParams, draw_mos
 from ..primitives.row import TAP_COL_W, TAP_GAP, WIDE_MET1_MAX
 from ..primitives.tap import TAP_H, TapParams, draw_tap
-from ..primitives.via import via_stack
+from ..primitives.via import landing_cuts, via_stack
 from ..tech import GRID, Layer, Polarity, rule
 
 PIN_ORDER = ("VDD", "VSS", "GP", "GN", "VCP", "VCN", "OUT")
@@ -37,13 +36,6 @@ ISLAND_GAP = 0.6  # um, stack edge to that landing
 
 CENTRED_GRID = 2 * GRID  # a length whose shapes are centred on it must be on twice the grid
 WIDE_M1 = WIDE_MET1_MAX
-
-
-def _check_len(name, v, lo, hi, grid=GRID):
-    if not isinstance(v, (int, float)) or not lo <= v <= hi:
-        raise ValueError(f"{name}={v!r} um: legal range is {lo:g}..{hi:g} um")
-    if abs(round(v / grid) * grid - v) > 1e-7:
-        raise ValueError(f"{name}={v!r} um is off the {grid:g} um grid")
 
 
 @dataclass(frozen=True)
@@ -70,8 +62,8 @@ class GmStageParams:
         # the tap row and the pin labels sit centred on these: on the 5 nm grid alone, a centred
         # shape lands on half of it (rail_h 0.805 or bus_h 0.505 failed while drawing)
         # at most WIDE_M1: a wider met1 needs 0.28 um (m1.3b) to the strip ends and pads beside it
-        _check_len("rail_h", self.rail_h, 0.8, WIDE_M1, CENTRED_GRID)
-        _check_len("bus_h", self.bus_h, 0.5, WIDE_M1, CENTRED_GRID)
+        check_length("rail_h", self.rail_h, 0.8, WIDE_M1, CENTRED_GRID)
+        check_length("bus_h", self.bus_h, 0.5, WIDE_M1, CENTRED_GRID)
 
 
 def netlist(p: GmStageParams, name: str = "gm_stage") -> str:
@@ -142,14 +134,12 @@ def gm_stage(p: GmStageParams | None = None, name: str = "gm_stage") -> Cell:
             sh.add(Layer.TAP, bridge)
             sh.add(imp, bridge.grown(imp_enc))
     # met2 spines: MN3's tap columns down to the VSS rail, MP3's up to the VDD rail
-    v1, v1_space = rule(Layer.VIA1, "width"), rule(Layer.VIA1, "space")
-    v1_enc1 = max(rule(Layer.MET1, "enc1", Layer.VIA1), rule(Layer.MET2, "enc1", Layer.VIA1))
     for cols, rail in ((mn3[3], vss), (mp3[3], vdd)):
         for c in cols:
             spine = Rect(c.x0, min(c.y0, rail[0]), c.x1, max(c.y1, rail[1]))
             sh.add(Layer.MET2, spine)
             for land in (c, Rect(c.x0, rail[0], c.x1, rail[1])):
-                for cut in cut_array(land.grown(-rule(Layer.MET1, "enc", Layer.VIA1), -v1_enc1), v1, v1_space):
+                for cut in landing_cuts(land, Layer.VIA1):
                     sh.add(Layer.VIA1, cut)
 
     # MIM to the right of the stack

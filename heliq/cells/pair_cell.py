@@ -8,8 +8,8 @@ from __future__ import annotations
 
 from ..cell import Cell, Pin, PinDir, PinUse, add_pin
 from ..primitives.pair import PairParams, draw_pair
+from ..primitives.row import nwell_round
 from ..tech import Layer, Polarity
-from .mos_cell import nwell_round
 
 PIN_ORDER = ("S", "G", "DA", "DB")
 

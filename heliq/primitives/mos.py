@@ -12,8 +12,8 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from ..geom import Rect, Shapes
-from ..tech import GRID, MOS_L_RANGE, MOS_W_RANGE, MODEL, Polarity, on_grid
+from ..geom import Rect, Shapes, check_length
+from ..tech import GRID, MOS_L_RANGE, MOS_W_RANGE, MODEL, Polarity
 from . import row
 from .row import (ENDCAP_REACH, LICON_OFF, M1_OFF, M1_STRIP, MIN_REACH, PL_GAP, SD, SEG_MAX,  # noqa: F401
                   STRAP_REACH, Segment, draw_row)
@@ -47,11 +47,7 @@ class MosParams:
         if not isinstance(self.nf, int) or isinstance(self.nf, bool) or not 1 <= self.nf <= 200:
             raise ValueError(f"nf={self.nf!r}: legal range is integers 1..200")
         for name, (lo, hi) in (("w_finger", MOS_W_RANGE), ("l", L_RANGE), ("pad_w", (0.3, 5.0))):
-            v = getattr(self, name)
-            if not isinstance(v, (int, float)) or not lo <= v <= hi:
-                raise ValueError(f"{name}={v!r} um: legal range is {lo}..{hi} um")
-            if not on_grid(v):
-                raise ValueError(f"{name}={v!r} um is off the {GRID} um grid")
+            check_length(name, getattr(self, name), lo, hi)
         if self.diff_len > row.ROW_MAX:
             n_max = max(n for n in range(1, self.nf) if row.row_len(_segments(n, self.pitch), self.pitch) <= row.ROW_MAX)
             raise ValueError(f"nf={self.nf} at l={self.l} um makes a {self.diff_len:g} um row: legal range is "

@@ -13,11 +13,12 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from ..geom import Rect, Shapes, cut_array
+from ..geom import Rect, Shapes, check_length
 from ..tech import GRID, MODEL, MOS_W_RANGE, Layer, Polarity, rule
 from . import row
 from .mos import L_RANGE
 from .row import SD, SEG_MAX, STRAP_REACH, WIDE_MET1_MAX, Segment, draw_row
+from .via import landing_cuts, landing_size
 
 PATTERNS = ("ABAB", "ABBA")
 
@@ -46,11 +47,7 @@ class PairParams:
             raise ValueError(f"n_dummy={self.n_dummy!r}: legal range is integers 1..4")
         for name, (lo, hi), grid in (("w_finger", MOS_W_RANGE, GRID), ("l", L_RANGE, GRID),
                                      ("bus_h", (0.5, WIDE_MET1_MAX), 2 * GRID), ("pad_w", (0.3, 5.0), GRID)):
-            v = getattr(self, name)
-            if not isinstance(v, (int, float)) or not lo <= v <= hi:
-                raise ValueError(f"{name}={v!r} um: legal range is {lo}..{hi} um")
-            if abs(round(v / grid) * grid - v) > 1e-7:
-                raise ValueError(f"{name}={v!r} um is off the {grid:g} um grid")
+            check_length(name, getattr(self, name), lo, hi, grid)
         if self.units_per_segment < 1:
             l_max = math.floor(round(((SEG_MAX - SD) / (2 + 2 * self.n_dummy) - SD) / GRID, 6)) * GRID
             raise ValueError(f"l={self.l!r} um with n_dummy={self.n_dummy}: one unit and the dummies exceed a "
@@ -154,13 +151,11 @@ def draw_pair(p: PairParams) -> PairLayout:
     r = draw_row(p.polarity, w, p.l, p.segments, "G", {"DA": da_y1 - w, "DB": db_y1 - w}, {"S": STRAP_REACH},
                  p.pad_w, STRAP_REACH)
     sh = r.shapes
-    v1 = rule(Layer.VIA1, "width")
-    land_w = round(v1 + 2 * rule(Layer.MET1, "enc", Layer.VIA1), 4)
+    land_w = landing_size(Layer.VIA1)[0]
     for st in r.strips["DB"]:
         x0 = round(st.x0 - (land_w - st.w) / 2, 4)
         land = sh.add(Layer.MET1, Rect(x0, db_y0, x0 + land_w, db_y1))
-        e = max(rule(Layer.MET1, "enc1", Layer.VIA1), rule(Layer.MET2, "enc1", Layer.VIA1))
-        for c in cut_array(land.grown(-rule(Layer.MET1, "enc", Layer.VIA1), -e), v1, rule(Layer.VIA1, "space")):
+        for c in landing_cuts(land, Layer.VIA1):
             sh.add(Layer.VIA1, c)
     lands = [s.x0 - (land_w - s.w) / 2 for s in r.strips["DB"]]
     db_bus = sh.add(Layer.MET2, Rect(round(min(lands), 4), db_y0, round(max(lands) + land_w, 4), db_y1))

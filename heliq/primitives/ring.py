@@ -19,9 +19,10 @@ from dataclasses import dataclass
 
 from ..geom import Rect, Shapes, cut_array
 from ..tech import GRID, Layer, Polarity, on_grid, rule, snap_up
+from .tap import TAP_W, nwell_enc
 
 LICON = rule(Layer.LICON, "width")
-W_MIN = round(LICON + 2 * rule(Layer.TAP, "enc1", Layer.LICON), 4)  # um, a licon row fits with licon.7 each side
+W_MIN = TAP_W  # um, a licon row fits with licon.7 each side
 W_MAX = 5.0  # um
 SPACE_MAX = 50.0  # um
 WIDTH_GRID = 2 * GRID  # the licon rows sit centred in the width: the width must be on twice the grid
@@ -31,11 +32,6 @@ _EPS = 1e-9
 
 def _num(v) -> bool:
     return isinstance(v, (int, float)) and not isinstance(v, bool)
-
-
-def nwell_enc(width: float) -> float:
-    """N-well enclosure of the n+ tap ring: difftap.10, or more so that the well ring is nwell.1 wide."""
-    return snap_up(max(rule(Layer.NWELL, "enc", Layer.TAP), (rule(Layer.NWELL, "width") - width) / 2))
 
 
 def space_min(polarity: Polarity, width: float) -> float:

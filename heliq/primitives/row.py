@@ -22,6 +22,8 @@ from dataclasses import dataclass
 
 from ..geom import Rect, Shapes, cut_array
 from ..tech import GRID, Layer, Polarity, rule, snap_up
+from .tap import TAP_W
+from .via import landing_size
 
 LICON = rule(Layer.LICON, "width")
 MCON = rule(Layer.MCON, "width")
@@ -45,11 +47,11 @@ STRAP_REACH = snap_up(PL_GAP + LICON + rule(Layer.POLY, "enc1", Layer.LICON) + M
 ENDCAP_REACH = snap_up(rule(Layer.POLY, "ext", Layer.DIFF))
 # Tap columns: a licon column enclosed by licon.7 across, spaced difftap.3 from the diffusion.
 TAP_GAP = rule(Layer.DIFF, "space")
-TAP_COL_W = round(LICON + 2 * rule(Layer.TAP, "enc1", Layer.LICON), 4)
+TAP_COL_W = TAP_W
 TAP_ENC_Y = rule(Layer.DIFF, "enc1", Layer.LICON)
 # met1 on a tap column: wide enough to land a via1 (the cell may take the body up to met2 there)
-TAP_M1_W = round(max(M1_STRIP, rule(Layer.VIA1, "width") + 2 * rule(Layer.MET1, "enc", Layer.VIA1)), 4)
-TAP_M1_H = round(rule(Layer.VIA1, "width") + 2 * rule(Layer.MET1, "enc1", Layer.VIA1), 4)  # least met1 height
+TAP_M1_W = round(max(M1_STRIP, landing_size(Layer.VIA1)[0]), 4)
+TAP_M1_H = landing_size(Layer.VIA1)[1]  # least met1 height
 LU_MARGIN = 1.0  # um, design margin kept below LU.2 / LU.3
 # A bus or rail at most this tall keeps m1.2 spacing to strip ends and pads; a wider one needs m1.3b.
 WIDE_MET1_MAX = rule(Layer.MET1, "wide")
@@ -229,3 +231,13 @@ def draw_row(polarity: Polarity, w: float, l: float, segs: tuple[Segment, ...], 
     mc = sh.add(Layer.MCON, Rect(pad_x1 - m1_enc1 - MCON, pl_y0, pad_x1 - m1_enc1, pl_y0 + LICON))
     sh.add(Layer.LI, Rect(mc.x0, pl_y0, top_lcs[-1].x1 + li_enc1, pl_y0 + LICON))
     return RowLayout(sh, strips, pad, diffs, taps, tap_m1)
+
+
+def nwell_round(sh: Shapes) -> Rect:
+    """The n-well a pfet row needs: its diffusion and tap columns, enclosed by difftap.8 / .10, and
+    at least nwell.1 wide each way (a 0.42 um finger alone would leave it 0.78 um)."""
+    enc = max(rule(Layer.NWELL, "enc", Layer.DIFF), rule(Layer.NWELL, "enc", Layer.TAP))
+    r = sh.bbox({Layer.DIFF, Layer.TAP}).grown(enc)
+    least = rule(Layer.NWELL, "width")
+    gx, gy = (max(0.0, snap_up((least - v) / 2)) for v in (r.w, r.h))
+    return r.grown(gx, gy)

@@ -7,7 +7,15 @@ from ..geom import Rect, Shapes, cut_array
 from ..tech import GRID, Layer, Polarity, on_grid, rule, snap_up
 
 LICON = rule(Layer.LICON, "width")
-TAP_H = round(LICON + 2 * rule(Layer.TAP, "enc1", Layer.LICON), 4)  # tap row height
+# The narrowest contacted tap: one licon with licon.7 on both sides. A tap row's height, a transistor's
+# tap column (row.py) and the thinnest guard ring (ring.py) all take it.
+TAP_W = round(LICON + 2 * rule(Layer.TAP, "enc1", Layer.LICON), 4)
+TAP_H = TAP_W  # tap row height
+
+
+def nwell_enc(width: float) -> float:
+    """N-well enclosure of an n+ tap `width` wide: difftap.10, or more so the well is nwell.1 wide across it."""
+    return snap_up(max(rule(Layer.NWELL, "enc", Layer.TAP), (rule(Layer.NWELL, "width") - width) / 2))
 
 
 @dataclass(frozen=True)
@@ -32,9 +40,8 @@ def draw_tap(p: TapParams) -> tuple[Shapes, Rect]:
     tap = sh.add(Layer.TAP, Rect(0, 0, p.length, TAP_H))
     imp = Layer.NSDM if p.polarity is Polarity.N else Layer.PSDM
     sh.add(imp, tap.grown(rule(Layer.NSDM, "enc", Layer.DIFF)))
-    if p.polarity is Polarity.N:  # difftap.10, or more so that the well is nwell.1 wide across the row
-        enc = snap_up(max(rule(Layer.NWELL, "enc", Layer.TAP), (rule(Layer.NWELL, "width") - TAP_H) / 2))
-        sh.add(Layer.NWELL, tap.grown(enc))
+    if p.polarity is Polarity.N:
+        sh.add(Layer.NWELL, tap.grown(nwell_enc(TAP_H)))
     e = rule(Layer.TAP, "enc1", Layer.LICON)
     lcs = cut_array(Rect(e, e, p.length - e, e + LICON), LICON, rule(Layer.LICON, "space"), max_y=1)
     for c in lcs:

@@ -36,3 +36,27 @@ def via_stack(region: Rect, bottom: Layer, top: Layer) -> Shapes:
     for m, r in plates.items():
         sh.add(m, r)
     return sh
+
+
+def _metals_of(cut: Layer) -> tuple[Layer, Layer]:
+    lo = next(m for m, c in CUT_BETWEEN.items() if c is cut)
+    return lo, METALS[METALS.index(lo) + 1]
+
+
+def landing_size(cut: Layer) -> tuple[float, float]:
+    """(width, length) of the narrowest landing of one `cut`: both metals' plain enclosure across it,
+    their one-direction enclosure along it."""
+    lo, up = _metals_of(cut)
+    w = rule(cut, "width")
+    return (round(w + 2 * max(rule(lo, "enc", cut), rule(up, "enc", cut)), 4),
+            round(w + 2 * max(_enc(lo, cut), _enc(up, cut)), 4))
+
+
+def landing_cuts(land: Rect, cut: Layer) -> list[Rect]:
+    """The cuts of `cut` in a landing as narrow as the rules allow: both metals' plain enclosure across
+    it, their one-direction enclosure along it (the longer side)."""
+    lo, up = _metals_of(cut)
+    e = max(rule(lo, "enc", cut), rule(up, "enc", cut))
+    e1 = max(_enc(lo, cut), _enc(up, cut))
+    inner = land.grown(-e, -e1) if land.w <= land.h else land.grown(-e1, -e)
+    return cut_array(inner, rule(cut, "width"), rule(cut, "space"))
