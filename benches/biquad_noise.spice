@@ -12,10 +12,13 @@ IREF vdd ibias {iref}
 VCN vcn 0 {vcn}
 VCP vcp 0 {vcp}
 VCQ vcq 0 {vcq}
-IINN 0 iinn dc 0 ac 0.5
-IINP 0 iinp dc 0 ac 0.5
+IINN 0 iinn dc {iinn} ac 0.5
+IINP 0 iinp dc {iinp} ac 0.5
 VON ion 0 {von}
 VOP iop 0 {vop}
+* the interface levels as a starting guess: the op of a stage fed DC by its driver can otherwise
+* fall into a state with the Gm3 loop off (IOUTN is held at a next IINN, IOUTP at a next IINP)
+.nodeset v(iinn)={von} v(iinp)={vop}
 X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
 HN hn 0 VON 1
 HO nout hn VOP 1

@@ -22,10 +22,13 @@ IREF vdd ibias {iref}
 VCN vcn 0 0
 VCP vcp 0 0
 VCQ vcq 0 0
-IINN 0 iinn dc 0 ac 0.5
-IINP 0 iinp dc 0 ac 0.5
+IINN 0 iinn dc {iinn} ac 0.5
+IINP 0 iinp dc {iinp} ac 0.5
 VON ion 0 0.3
 VOP iop 0 1.5
+* the interface levels as a starting guess (setup.spice: vnset, vpset): the op of a stage fed DC by
+* its driver can otherwise fall into a state with the Gm3 loop off
+.nodeset v(iinn)={vnset} v(iinp)={vpset}
 X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
 
 .control
@@ -60,7 +63,9 @@ while k < npt
   let hp = v(iop)
   let cn = -i(von)
   let cp = -i(vop)
-  echo "pt $&k $&a $&b $&p $&vn $&vp $&cn $&cp $&hn $&hp" >> op.txt
+  let jn = @iinn[dc]
+  let jp = @iinp[dc]
+  echo "pt $&k $&a $&b $&p $&vn $&vp $&cn $&cp $&hn $&hp $&jn $&jp" >> op.txt
   foreach d $devs
     let m = @m.{$d}[vds] - @m.{$d}[vdsat]
     echo "m $&k $d $&m" >> op.txt

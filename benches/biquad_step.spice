@@ -12,10 +12,13 @@ IREF vdd ibias {iref}
 VCN vcn 0 {vcn}
 VCP vcp 0 {vcp}
 VCQ vcq 0 {vcq}
-IINN 0 iinn dc 0 pulse(0 {istep/2} {t0} 0.1n 0.1n 1 2)
-IINP 0 iinp dc 0 pulse(0 {istep/2} {t0} 0.1n 0.1n 1 2)
+IINN 0 iinn dc {iinn} pulse({iinn} {iinn+istep/2} {t0} 0.1n 0.1n 1 2)
+IINP 0 iinp dc {iinp} pulse({iinp} {iinp+istep/2} {t0} 0.1n 0.1n 1 2)
 VON ion 0 {von}
 VOP iop 0 {vop}
+* the interface levels as a starting guess: the op of a stage fed DC by its driver can otherwise
+* fall into a state with the Gm3 loop off (IOUTN is held at a next IINN, IOUTP at a next IINP)
+.nodeset v(iinn)={von} v(iinp)={vop}
 X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
 
 .control

@@ -181,6 +181,7 @@ MODEL = {
     Polarity.N: "sky130_fd_pr__nfet_01v8",
     Polarity.P: "sky130_fd_pr__pfet_01v8",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "res_high_po": "sky130_fd_pr__res_high_po",
 }
 MIM_CAP_PER_AREA = 2.0e-15  # F/um^2, sky130_fd_pr__cap_mim_m3_1 (kit model, area term)
 MIM_EDGE_GROW = 0.15  # um, the model adds this to W and L: C = 2 fF/um^2 (W+0.15)(L+0.15)
@@ -188,6 +189,9 @@ MIM_EDGE_GROW = 0.15  # um, the model adds this to W and L: C = 2 fF/um^2 (W+0.1
 # Legal device ranges of the kit's 1.8 V models (sky130_fd_pr model cards).
 MOS_L_RANGE = (0.15, 100.0)
 MOS_W_RANGE = (0.42, 100.0)
+# sky130_fd_pr__res_high_po (325 ohm/sq body): the widths the kit's layouts use, and a drawn length range
+RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_L_RANGE = (0.5, 200.0)
 
 
 def pdk_root() -> Path:

@@ -32,6 +32,14 @@ MOSCAP = "xc"  # instance-name prefix of MOS capacitors (Vds = 0 by design)
 GAIN_AT_HZ = 1e6
 
 
+def driver_dc(i_ref: float) -> tuple[float, float]:
+    """The interface (spec [biquad.interface]): the DC a driving identical stage gives, as (into IINN,
+    into IINP): its MP5 sources drive_ratio x Iref into IINN, its MN5 sinks as much from IINP. The
+    benches model that driver with two named DC sources."""
+    i = limit("biquad.interface.drive_ratio") * i_ref
+    return i, -i
+
+
 def iref(step: float, temp_c: float) -> float:
     """Reference current into IBIAS by the bias law (A)."""
     steps = limit("biquad.bias.steps")
@@ -46,8 +54,8 @@ class Control:
 
     vcn: float
     vcp: float
-    von: float = 0.3  # V, IOUTN held here (first guess when the bench re-holds)
-    vop: float = 1.5  # V, IOUTP
+    von: float = 0.45  # V, IOUTN held here (first guess when the bench re-holds: a next stage's IINN)
+    vop: float = 1.3  # V, IOUTP (a next stage's IINP)
     vcq: float = 0.0  # V, the Q-enhancement control (0: amplifiers off)
 
 
@@ -66,6 +74,8 @@ class Point:
     v_iinp: float
     i_ioutn: float  # A, DC into IOUTN
     i_ioutp: float
+    i_iinn: float  # A, DC into IINN from the driver model
+    i_iinp: float
     v_ioutn: float  # V, where IOUTN was held
     v_ioutp: float
     margins: dict[str, float]  # saturated device path -> Vds - Vdsat (V)
@@ -133,7 +143,8 @@ def saturated_devices(netlist: str) -> list[str]:
 def _write_inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, extra: str = "") -> None:
     if not 0 < i_ref < 1e-3:
         raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
-    text = setup_spice(corner, temp_c, {"vdd": limit("pvt.vdd_v"), "iref": i_ref})
+    dn, dp = driver_dc(i_ref)
+    text = setup_spice(corner, temp_c, {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "iinn": dn, "iinp": dp})
     ac = limit("biquad.bench")
     text += (f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
              f".csparam npd={ac['points_per_decade']:d}\n") + extra
@@ -154,13 +165,14 @@ def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: l
         if not all(0 <= v <= vmax for v in (c.vcn, c.vcp, c.von, c.vop, c.vcq)):
             raise ValueError(f"control point {c}: legal range is 0..{vmax} V for every voltage")
     run = fresh_dir(run_dir)
-    _write_inputs(run, netlist, corner, temp_c, i_ref)
+    _write_inputs(run, netlist, corner, temp_c, i_ref,
+                  f".param vnset={points[0].von:.6f} vpset={points[0].vop:.6f}\n")
     devs = saturated_devices(netlist)
     n = len(points)  # vectors one longer: ngspice makes a one-element vector a scalar that cannot be indexed
-    lines = [".control", f"let npt = {n}", f"let nhold = {2 if hold else 0}"]
+    lines = [".control", f"let npt = {n}", f"let nhold = {3 if hold else 0}"]
     for vec, attr in (("vcn_l", "vcn"), ("vcp_l", "vcp"), ("vcq_l", "vcq"), ("von_l", "von"), ("vop_l", "vop")):
         lines.append(f"let {vec} = vector({n + 1})")
-        lines += [f"let {vec}[{k}] = {getattr(c, attr):.6f}" for k, c in enumerate(points)]
+        lines += [f"let {vec}[{k}] = {getattr(c, attr):.9g}" for k, c in enumerate(points)]
     lines += [f"set devs = ( {' '.join(devs)} )", ".endc", ""]
     (run / "points.spice").write_text("\n".join(lines))
     shutil.copy(DECK, run / DECK.name)
@@ -183,12 +195,12 @@ def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
     want = {d.rsplit(".", 1)[0] for d in devs}
     out = []
     for k, c in enumerate(points):
-        if k not in pts or len(pts[k]) != 9:
+        if k not in pts or len(pts[k]) != 11:
             raise RuntimeError(f"{op}: point {k} missing or incomplete")
         got = margins.get(k, {})
         if set(got) != want:
             raise RuntimeError(f"{op}: point {k}: margins of {sorted(want - set(got))} missing")
-        a, b, p, vn, vp, ion, iop, von, vop = pts[k]
+        a, b, p, vn, vp, ion, iop, von, vop, jp, jn = pts[k]
         if abs(a - c.vcn) > 2e-5 or abs(b - c.vcp) > 2e-5:  # ngspice prints 6 digits
             raise RuntimeError(f"{op}: point {k} ran at ({a}, {b}), asked ({c.vcn}, {c.vcp})")
         f = run / f"ac_{k}.txt"
@@ -196,7 +208,7 @@ def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
         if data.shape[1:] != (7,) or len(data) < 20:
             raise RuntimeError(f"{f}: expected columns frequency, re im of h, hn, hp")
         h, hn, hp = (data[:, i] + 1j * data[:, i + 1] for i in (1, 3, 5))
-        out.append(Point(corner, temp_c, c.vcn, c.vcp, c.vcq, i_ref, p, vn, vp, ion, iop, von, vop, got, data[:, 0],
+        out.append(Point(corner, temp_c, c.vcn, c.vcp, c.vcq, i_ref, p, vn, vp, ion, iop, jp, jn, von, vop, got, data[:, 0],
                          h, hn, hp))
     return out
 

@@ -43,65 +43,100 @@ from dataclasses import dataclass, field
 
 from ..cell import Circuit, subckt_text
 from ..primitives.mos import MosParams, check_mos, pseudo_resistor
+from ..primitives.res import ResParams, res_for
 from ..tech import Polarity
 
 PORTS = ("VDD", "VSS", "IBIAS", "NBF", "PBF", "NL", "PL", "VBN1", "VBP1")
-NOT_SATURATED = ("xfnba", "xfnbb", "xfpba", "xfpbb", "xmrln", "xmrlp")  # pseudo-resistors, triode
+# pseudo-resistors and triode devices: no saturation margin by design
+NOT_SATURATED = ("xfnba", "xfnbb", "xfpba", "xfpbb", "xfbna", "xfbnb", "xfbpa", "xfbpb", "xfnla", "xfnlb",
+                 "xfpla", "xfplb", "xmrln", "xmrlp")
+R_REF = 13.3e3  # ohm: the reference branches' degeneration, 0.2 V at 15 uA (tt, 27 C, step 1)
+
+
+def _r(k: float) -> ResParams:
+    """The degeneration of a mirror device carrying k x the reference current: R_REF / k."""
+    return res_for(R_REF / k, 0.69 if k < 2 else (1.41 if k < 5 else 5.73))
+
+
+def _cap(pol: Polarity) -> MosParams:
+    return MosParams(pol, 10.0, 4.0, 30)  # 1200 um^2 of gate: ~10 pF
 
 
 @dataclass(frozen=True)
 class BiasParams:
-    """Bias devices (W per finger um, L um, fingers). Mirror ratios follow from the widths."""
+    """Bias devices (W per finger um, L um, fingers) and their poly degeneration. Mirror ratios
+    follow from the widths; each mirror device's resistor carries the reference drop (R_REF x Iref)."""
 
     mnb: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 1))  # nfet diode / mirror unit
     mpb: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 3))  # pfet diode / mirror unit
     mbn: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 0.42, 0.5, 1))  # VBN1 replica diode
     mbp: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 0.55, 0.15, 1))  # VBP1 replica diode
-    # bypass capacitors: nfet gate on the bias node, source, drain and body on VSS (inverted channel)
-    cvbn: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 20))  # on VBN1
-    cvbp: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 20))  # on VBP1
-    cnb: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 20))  # on NBIAS (= IBIAS)
-    cpb: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 20))  # on PBIAS
+    rnb: ResParams = field(default_factory=lambda: _r(1))  # under each nfet unit (MNB0, MNB1, MNB2)
+    rpb: ResParams = field(default_factory=lambda: _r(1))  # over each pfet unit (MPB0, MPB1)
+    rbn: ResParams = field(default_factory=lambda: _r(1))  # under MBN: lifts VBN1 (and IINN) by the sinks' drop
+    rbp: ResParams = field(default_factory=lambda: _r(1))  # over MBP: lowers VBP1 (and IINP) by the sources' drop
+    # bypass capacitors of the filtered lines: nfet gate on the line over VSS for the lines near VSS,
+    # pfet gate on the line under VDD for the lines near VDD (each in strong inversion)
+    cvbn: MosParams = field(default_factory=lambda: _cap(Polarity.N))  # on VBN1
+    cvbp: MosParams = field(default_factory=lambda: _cap(Polarity.P))  # on VBP1
+    cnb: MosParams = field(default_factory=lambda: _cap(Polarity.N))  # on NBF
+    cpb: MosParams = field(default_factory=lambda: _cap(Polarity.P))  # on PBF
+    cnl: MosParams = field(default_factory=lambda: _cap(Polarity.N))  # on NL
+    cpl: MosParams = field(default_factory=lambda: _cap(Polarity.P))  # on PL
     mfl: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 0.42, 1.0, 1))  # pseudo-resistor half
-    # the load lines run at 3 Iref (their branches' own noise is mirrored 10/3 times instead of 10)
-    mlns: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 9))  # NL branch's pfet source
-    mlnd: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 3))  # NL diode (MN2 / 3.33)
-    mrln: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 1.5, 1.0, 1))  # NL diode's degeneration
-    mlps: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 3))  # PL branch's nfet sink
-    mlpd: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 9))  # PL diode (MP2 / 3.33)
-    mrlp: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 9.0, 1.0, 1))  # PL diode's degeneration
+    # the load lines run at Iref: their noise is filtered (FNL, FPL), so the 3 Iref of Milestone 1 bought nothing
+    mlns: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 3))  # NL branch's pfet source
+    rlns: ResParams = field(default_factory=lambda: _r(1))
+    mlnd: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 1))  # NL diode (MN2 / 10)
+    mrln: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 0.5, 1.0, 1))  # NL diode's degeneration
+    mlps: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 1))  # PL branch's nfet sink
+    rlps: ResParams = field(default_factory=lambda: _r(1))
+    mlpd: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 3))  # PL diode (MP2 / 10)
+    mrlp: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 3.0, 1.0, 1))  # PL diode's degeneration
 
     def __post_init__(self):
         check_mos(self, ("mnb", Polarity.N), ("mpb", Polarity.P), ("mbn", Polarity.N), ("mbp", Polarity.P),
-                  ("cvbn", Polarity.N), ("cvbp", Polarity.N), ("cnb", Polarity.N), ("cpb", Polarity.N),
+                  ("cvbn", Polarity.N), ("cvbp", Polarity.P), ("cnb", Polarity.N), ("cpb", Polarity.P),
+                  ("cnl", Polarity.N), ("cpl", Polarity.P),
                   ("mfl", Polarity.P), ("mlns", Polarity.P), ("mlnd", Polarity.N), ("mrln", Polarity.N),
                   ("mlps", Polarity.N), ("mlpd", Polarity.P), ("mrlp", Polarity.P))
+        for name in ("rnb", "rpb", "rbn", "rbp", "rlns", "rlps"):
+            if not isinstance(getattr(self, name), ResParams):
+                raise TypeError(f"{name} must be ResParams, got {type(getattr(self, name)).__name__}")
+
+
+def _cap_line(p: MosParams, name: str, line: str) -> str:
+    rail = "VSS" if p.polarity is Polarity.N else "VDD"
+    return p.spice(name, rail, line, rail, rail)
 
 
 def bias(p: BiasParams | None = None, name: str = "bias") -> Circuit:
     p = p or BiasParams()
-    # the mirrors' diode lines IBIAS and PBIAS, and their filtered copies NBF and PBF
     body = [
-        p.mnb.spice("MNB0", "IBIAS", "IBIAS", "VSS", "VSS"),
-        p.mnb.spice("MNB1", "PBIAS", "NBF", "VSS", "VSS"),
-        p.mpb.spice("MPB0", "PBIAS", "PBIAS", "VDD", "VDD"),
-        p.mpb.spice("MPB1", "VBN1", "PBF", "VDD", "VDD"),
-        p.mbn.spice("MBN", "VBN1", "VBN1", "VSS", "VSS"),
-        p.mnb.spice("MNB2", "VBP1", "NBF", "VSS", "VSS"),
-        p.mbp.spice("MBP", "VBP1", "VBP1", "VDD", "VDD"),
-        p.mlns.spice("MLN1", "NL", "PBF", "VDD", "VDD"),
-        p.mlnd.spice("MLN0", "NL", "NL", "SLN", "VSS"),
+        # nfet reference diode and its mirror units, each on R_REF
+        p.mnb.spice("MNB0", "IBIAS", "IBIAS", "SNB0", "VSS"), *p.rnb.spice("RNB0", "SNB0", "VSS", "VSS"),
+        *pseudo_resistor(p.mfl, "FNB", "IBIAS", "NBF"), _cap_line(p.cnb, "CNB", "NBF"),
+        p.mnb.spice("MNB1", "PBIAS", "NBF", "SNB1", "VSS"), *p.rnb.spice("RNB1", "SNB1", "VSS", "VSS"),
+        p.mnb.spice("MNB2", "VBP0", "NBF", "SNB2", "VSS"), *p.rnb.spice("RNB2", "SNB2", "VSS", "VSS"),
+        # pfet reference diode and its mirror units
+        p.mpb.spice("MPB0", "PBIAS", "PBIAS", "SPB0", "VDD"), *p.rpb.spice("RPB0", "SPB0", "VDD", "VSS"),
+        *pseudo_resistor(p.mfl, "FPB", "PBIAS", "PBF"), _cap_line(p.cpb, "CPB", "PBF"),
+        p.mpb.spice("MPB1", "VBN0", "PBF", "SPB1", "VDD"), *p.rpb.spice("RPB1", "SPB1", "VDD", "VSS"),
+        # CG replicas: diode plus resistor, filtered onto the CG gate lines
+        p.mbn.spice("MBN", "VBN0", "VBN0", "SBN", "VSS"), *p.rbn.spice("RBN", "SBN", "VSS", "VSS"),
+        *pseudo_resistor(p.mfl, "FBN", "VBN0", "VBN1"), _cap_line(p.cvbn, "CVBN", "VBN1"),
+        p.mbp.spice("MBP", "VBP0", "VBP0", "SBP", "VDD"), *p.rbp.spice("RBP", "SBP", "VDD", "VSS"),
+        *pseudo_resistor(p.mfl, "FBP", "VBP0", "VBP1"), _cap_line(p.cvbp, "CVBP", "VBP1"),
+        # Rm load lines at 3 Iref, degenerated like the loads, filtered
+        p.mlns.spice("MLN1", "NLD", "PBF", "SLN1", "VDD"), *p.rlns.spice("RLN1", "SLN1", "VDD", "VSS"),
+        p.mlnd.spice("MLN0", "NLD", "NLD", "SLN", "VSS"),
         p.mrln.spice("MRLN", "SLN", "VDD", "VSS", "VSS"),
-        p.mlps.spice("MLP1", "PL", "NBF", "VSS", "VSS"),
-        p.mlpd.spice("MLP0", "PL", "PL", "SLP", "VDD"),
+        *pseudo_resistor(p.mfl, "FNL", "NLD", "NL"), _cap_line(p.cnl, "CNL", "NL"),
+        p.mlps.spice("MLP1", "PLD", "NBF", "SLP1", "VSS"), *p.rlps.spice("RLP1", "SLP1", "VSS", "VSS"),
+        p.mlpd.spice("MLP0", "PLD", "PLD", "SLP", "VDD"),
         p.mrlp.spice("MRLP", "SLP", "VSS", "VDD", "VDD"),
-        *pseudo_resistor(p.mfl, "FNB", "IBIAS", "NBF"),
-        *pseudo_resistor(p.mfl, "FPB", "PBIAS", "PBF"),
-        p.cvbn.spice("CVBN", "VSS", "VBN1", "VSS", "VSS"),
-        p.cvbp.spice("CVBP", "VSS", "VBP1", "VSS", "VSS"),
-        p.cnb.spice("CNB", "VSS", "NBF", "VSS", "VSS"),
-        p.cpb.spice("CPB", "VSS", "PBF", "VSS", "VSS"),
+        *pseudo_resistor(p.mfl, "FPL", "PLD", "PL"), _cap_line(p.cpl, "CPL", "PL"),
     ]
-    head = [f"{name}: mirrors from the reference current into IBIAS, replica diodes for the CG gates "
-            "(generated by heliq from BiasParams; do not edit)"]
+    head = [f"{name}: degenerated mirrors from the reference current into IBIAS, replica diodes for the CG gates, "
+            "every line filtered (generated by heliq from BiasParams; do not edit)"]
     return Circuit(name, p, PORTS, subckt_text(name, PORTS, head, body))

@@ -29,7 +29,9 @@ from dataclasses import dataclass, field
 from ..cell import Circuit, subckt_text
 from ..primitives.mim import MimParams
 from ..primitives.mos import MosParams, check_mos, pseudo_resistor
+from ..primitives.res import ResParams, res_for
 from ..tech import Polarity
+from .bias import R_REF
 
 PORTS = ("VDD", "VSS", "IN", "OUT", "VCQ", "PBIAS")
 NOT_SATURATED = ("xmt1", "xmt2", "xmtb", "xmqb", "xpr1a", "xpr1b", "xpr2a", "xpr2b")  # triode, starved, pseudo-R
@@ -40,6 +42,7 @@ class QampParams:
     """Devices of one Q-enhancement amplifier (W per finger um, L um, fingers)."""
 
     mqb: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 10))  # pfet mirror: 50 uA a stage
+    rqb: ResParams = field(default_factory=lambda: res_for(R_REF / (10 / 3), 1.41))  # MQB's degeneration (as PBF's)
     mcs: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 0.15, 1))  # CS nfet (and replica)
     mt: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 2.0, 0.15, 1))  # triode on VCQ (and replica)
     mld: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 2.2, 0.15, 1))  # pfet diode load
@@ -49,6 +52,8 @@ class QampParams:
     def __post_init__(self):
         check_mos(self, ("mqb", Polarity.P), ("mcs", Polarity.N), ("mt", Polarity.N), ("mld", Polarity.P),
                   ("mpr", Polarity.P))
+        if not isinstance(self.rqb, ResParams):
+            raise TypeError(f"rqb must be ResParams, got {type(self.rqb).__name__}")
         if not isinstance(self.cc, MimParams):
             raise TypeError(f"cc must be MimParams, got {type(self.cc).__name__}")
 
@@ -57,7 +62,7 @@ def qamp(p: QampParams | None = None, name: str = "qamp") -> Circuit:
     p = p or QampParams()
     cc = f"{p.cc.model} W={p.cc.w:g} L={p.cc.l:g} m=1"
     body = [
-        p.mqb.spice("MQB", "VBQ", "PBIAS", "VDD", "VDD"),
+        p.mqb.spice("MQB", "VBQ", "PBIAS", "SQB", "VDD"), *p.rqb.spice("RQB", "SQB", "VDD", "VSS"),
         p.mcs.spice("MRB", "VBQ", "VBQ", "SR", "VSS"),
         p.mt.spice("MTB", "SR", "VCQ", "VSS", "VSS"),
     ]
