@@ -5,6 +5,8 @@ Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its 
 `python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
 `python -m heliq qtuning`: Q by VCQ at 50 MHz, stability and dynamic range (after `biquad`).
+`python -m heliq spec`: each limit beside the customer's figure (exits 1 if one is eased), then the
+checklist of the brief, built or not.
 `python -m heliq fuzz [--n N] [--seed S] [--only prim,...]`: N random valid parameter sets per layout
 primitive signed off (views/fuzz/fuzz.md); exits 1 when any set fails.
 """
@@ -147,10 +149,13 @@ def main(argv=None) -> int:
     if a.step == "qtuning":
         return qtuning()
     if a.step == "spec":
-        from .spec import table_text
+        from .checklist import status_text
+        from .spec import pin_errors, table_text
 
         print(table_text())
-        return 0
+        print("\n== the customer's brief, item by item (spec/checklist.toml; not built: rows of UNMET.md) ==")
+        print(status_text())
+        return 1 if pin_errors() else 0
     if a.cell is None:
         ap.error(f"step {a.step} needs a cell")
     if a.step == "views":

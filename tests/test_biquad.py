@@ -107,9 +107,12 @@ def test_committed_views_follow_tuning_json(tmp_path):
 
 
 def test_every_gate_shortfall_is_in_unmet():
-    unmet = (ROOT / "UNMET.md").read_text()
+    """Each shortfall of the tuning gate is a 'figure' row of UNMET.md naming its corner in that row."""
+    from heliq.checklist import unmet_rows
+
+    rows = [r for r in unmet_rows() if r["kind"] == "figure" and r["block"] == "biquad"]
     for where, figure, _limit, _measured in tuning_gate(TUNING["corners"]):
-        assert f"| biquad | {figure}" in unmet and where.split(",")[0] in unmet, (where, figure)
+        assert any(r["figure"].startswith(figure) and where.split(",")[0] in r["figure"] for r in rows), (where, figure)
 
 
 # --- fresh simulations --------------------------------------------------------------------

@@ -51,9 +51,12 @@ def test_q_views_follow_their_json(tmp_path):
 
 
 def test_every_q_shortfall_is_in_unmet():
-    unmet = (ROOT / "UNMET.md").read_text()
+    """Each shortfall of the Q gate is a 'figure' row of UNMET.md, in the same row as its corner."""
+    from heliq.checklist import unmet_rows
+
+    rows = [r for r in unmet_rows() if r["kind"] == "figure" and r["block"] == "biquad"]
     for where, figure, _l, _m in q_gate(Q["sweeps"]):
-        assert f"| biquad | {figure} ({where})" in unmet, (where, figure)
+        assert any(r["figure"].startswith(f"{figure} ({where})") for r in rows), (where, figure)
 
 
 @needs_kit
@@ -142,11 +145,24 @@ def test_dr_gate_at_its_edges(case):
 
 
 def test_every_dr_shortfall_is_in_unmet():
+    """Each shortfall of the DR gate (three rows since issue 13) is a 'figure' row of UNMET.md with the
+    gate's limit and measured value in that row."""
     from heliq.benches.qtuning import dr_gate
+    from heliq.checklist import unmet_rows
 
-    unmet = (ROOT / "UNMET.md").read_text()
-    for where, figure, _l, measured in dr_gate(Q["dr"]):
-        assert f"| biquad | {figure}" in unmet and measured in unmet, (figure, measured)
+    rows = [r for r in unmet_rows() if r["kind"] == "figure" and r["block"] == "biquad"]
+    for where, figure, lim, measured in dr_gate(Q["dr"]):
+        assert any(r["figure"].startswith(f"{figure} (") and where in r["figure"] and r["limit"] == lim
+                   and measured in r["measured"] for r in rows), (figure, lim, measured)
+
+
+def test_every_dr_row_is_gated():
+    """The three DR settings of the committed results are the gate's rows, each with its own limit."""
+    from heliq.benches.qtuning import DR_ROWS
+
+    assert set(DR_ROWS) <= {r["label"] for r in Q["dr"]}
+    assert {k for k, _f in DR_ROWS.values()} == {"dr_min_db", "dr_q3_min_db"}
+    assert DR_ROWS["Q = 0.7"][0] == "dr_min_db" and DR_ROWS["Q = 3"][0] == "dr_q3_min_db"
 
 
 def test_dr_figures_add_up():

@@ -1,36 +1,114 @@
-"""The spec, fixed once by Milestone 1: spec/limits.toml holds spec/README.md's table, every revised
-figure stays within a factor of 2 (6 dB) of the brief's, and a crafted revision past that fails."""
+"""The spec: spec/limits.toml holds spec/README.md's tables; every limit bound to the customer's table
+(spec/brief.toml, typed once from the brief) is at least as strict as the brief's on its side of the
+window, and crafted limits just past the brief's (tests/cases/spec_pin/) fail that pin."""
+import tomllib
+
 import pytest
 
 from heliq import ROOT
 from heliq.benches.tuning import corners
-from heliq.spec import RATIO_MAX, limit, ratio_errors, revisions, toml_errors
+from heliq.spec import (Bound, Figure, binding_rows, brief_figures, brief_readme_errors, flat_limits, limit,
+                        pin_errors, table_text)
 
-CASES = ROOT / "tests" / "cases" / "spec_revision"
-
-
-def test_limits_toml_holds_the_table():
-    revs = revisions()
-    assert len(revs) >= 15
-    assert toml_errors(revs) == []
+CASES = ROOT / "tests" / "cases" / "spec_pin"
+BRIEF_IDS = {"f0_range", "q_range", "dr", "dr_stretch", "gain", "mc_gain_spread", "power", "area",
+             "cascade_ripple", "cascade_f3db"}
 
 
-def test_every_revision_within_its_bound():
-    assert ratio_errors(revisions()) == []
+def _overlay(case) -> tuple[dict, set]:
+    over = flat_limits(tomllib.loads(case.read_text()))
+    return {**flat_limits(), **over}, set(over)
 
 
-def test_customer_rows_all_present():
-    keys = {r.key for r in revisions()}
-    for k in ("biquad.f0_min_hz", "biquad.f0_max_hz", "biquad.q_min", "biquad.q_max", "biquad.dr_min_db",
-              "biquad.gain_min_db", "biquad.gain_max_db", "biquad.mc_gain_spread_3sigma_db", "biquad.power_max_w",
-              "cascade.ripple_db", "cascade.ripple_tol_db", "cascade.fc_hz", "cascade.fc_tol"):
-        assert k in keys, k
+def test_limits_are_pinned_to_the_brief():
+    assert pin_errors() == []
 
 
-@pytest.mark.parametrize("case", sorted(CASES.glob("*.md")), ids=lambda p: p.stem)
-def test_crafted_revisions(case):
-    errs = ratio_errors(revisions(case.read_text()))
+def test_brief_holds_the_customer_table():
+    """Every row of the customer's table is a figure of spec/brief.toml, DR at Q = 3 bound with the rest."""
+    figs = {f.id: f for f in brief_figures()}
+    assert set(figs) == BRIEF_IDS
+    keys = {b.key for f in figs.values() for b in f.bounds}
+    assert "biquad.dr_q3_min_db" in {b.key for b in figs["dr"].bounds}
+    assert keys <= set(flat_limits())
+    assert {f.id for f in figs.values() if f.kind == "stretch"} == {"dr_stretch", "area"}
+
+
+@pytest.mark.parametrize("case", sorted(CASES.glob("*.toml")), ids=lambda p: p.stem)
+def test_crafted_limits_against_the_pin(case):
+    lims, over = _overlay(case)
+    errs = pin_errors(lims)
     assert bool(errs) == case.stem.startswith("fail_"), errs
+    if errs:  # each error comes from a key the case changed (the committed limits pass: test above)
+        ids = {f.id for f in brief_figures() if {b.key for b in f.bounds} & over}
+        assert all(e.split(":")[0] in over | ids for e in errs), errs
+
+
+def test_the_brief_required_cases_are_there():
+    names = {p.stem for p in CASES.glob("*.toml")}
+    for n in ("fail_dr_min_51.9dB", "fail_dr_q3_51.9dB", "fail_f0_max_64.9MHz", "fail_f0_min_40.1MHz",
+              "fail_gain_window_0.51dB", "fail_q_max_2.99", "fail_power_3.01mW", "fail_mc_spread_0.51dB",
+              "pass_brief_values", "pass_dr_53dB"):
+        assert n in names, n
+
+
+@pytest.mark.parametrize("key, value, sense, ok", [
+    ("biquad.dr_min_db", 52.0, "min", True), ("biquad.dr_min_db", 51.99, "min", False),
+    ("biquad.power_max_w", 3e-3, "max", True), ("biquad.power_max_w", 3.0001e-3, "max", False),
+    ("biquad.f0_min_hz", 39.9e6, "reach_low", True), ("biquad.f0_min_hz", 40.01e6, "reach_low", False),
+    ("biquad.f0_max_hz", 65.01e6, "reach_high", True), ("biquad.f0_max_hz", 64.99e6, "reach_high", False),
+])
+def test_each_sense_on_a_crafted_figure(key, value, sense, ok):
+    """The senses by themselves: a brief figure at the committed limit's value, the limit moved past it."""
+    brief = {"biquad.dr_min_db": 52.0, "biquad.power_max_w": 3e-3, "biquad.f0_min_hz": 40e6,
+             "biquad.f0_max_hz": 65e6}[key]
+    fig = Figure("x", "figure", "x", "x", (Bound(key, brief, sense, "1"),))
+    assert (pin_errors({key: value}, [fig]) == []) == ok
+
+
+def test_a_missing_bound_key_fails():
+    lims = flat_limits()
+    del lims["biquad.dr_q3_min_db"]
+    assert any(e.startswith("biquad.dr_q3_min_db") for e in pin_errors(lims))
+
+
+@pytest.mark.parametrize("kw, msg", [(dict(sense="nokit"), "sense"), (dict(value="52"), "number")])
+def test_bound_rejects(kw, msg):
+    with pytest.raises((ValueError, TypeError), match=msg):
+        Bound(**{"key": "biquad.dr_min_db", "value": 52.0, "sense": "min", "unit": "dB", **kw})
+
+
+def test_window_must_bind_center_and_tol():
+    with pytest.raises(ValueError, match="window"):
+        Figure("x", "figure", "x", "x", (Bound("cascade.fc_hz", 50e6, "center", "Hz"),), "rel")
+    with pytest.raises(ValueError, match="kind"):
+        Figure("x", "nokit", "x", "x", (Bound("biquad.dr_min_db", 52.0, "min", "dB"),))
+
+
+def test_readme_follows_the_brief():
+    """spec/README.md's table as given and its binding rows' brief and sense columns are spec/brief.toml's."""
+    assert brief_readme_errors() == []
+    assert len(binding_rows()) == sum(len(f.bounds) for f in brief_figures())
+
+
+def test_readme_brief_edit_is_caught():
+    from heliq.spec import README
+
+    text = README.read_text().replace("| biquad.dr_q3_min_db | 52 | 52 |", "| biquad.dr_q3_min_db | 46 | 52 |")
+    assert any(e.startswith("biquad.dr_q3_min_db") for e in brief_readme_errors(text))
+    text = README.read_text().replace("| current gain | 0 ± 0.5 dB |", "| current gain | 0 ± 0.6 dB |")
+    assert any(e.startswith("gain") for e in brief_readme_errors(text))
+
+
+def test_ci_table_prints_each_limit_beside_the_brief():
+    lines = table_text().splitlines()
+    for f in brief_figures():
+        for b in f.bounds:
+            row = next(ln for ln in lines if ln.startswith(b.key + " "))
+            assert f"{limit(b.key):g}" in row and f"{b.value:g}" in row and " ok " in row, row
+    assert lines[-1] == "pin: every limit at least as strict as the brief's"
+    eased = table_text({**flat_limits(), "biquad.dr_q3_min_db": 46.0})
+    assert "EASED" in next(ln for ln in eased.splitlines() if ln.startswith("biquad.dr_q3_min_db "))
 
 
 def test_every_corner_is_the_spec_pvt():
@@ -40,7 +118,6 @@ def test_every_corner_is_the_spec_pvt():
     assert limit("pvt.corners") == ["tt", "ss", "ff", "sf", "fs"]
     assert limit("pvt.temps_c") == [-40.0, 27.0, 125.0] and limit("pvt.vdd_v") == 1.8
     assert len(corners()) == 15
-    assert RATIO_MAX == 2.0
 
 
 def test_readme_holds_every_limit_both_ways():

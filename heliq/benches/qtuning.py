@@ -110,17 +110,26 @@ def q_for(netlist: str, corner: str, temp_c: float, step: float, rows: list[dict
 
 
 DR_ROWS = {"Q by sizing (VCQ = 0)": ("dr_min_db", "DR at the Q set by sizing"),
+           "Q = 0.7": ("dr_min_db", "DR at Q = 0.7 by VCQ"),
            "Q = 3": ("dr_q3_min_db", "DR at Q = 3 by VCQ")}
 
 
 def dr_gate(drs: list[dict]) -> list[tuple[str, str, str, str]]:
-    """Shortfalls of the DR rows (spec/README.md: at the Q set by sizing, and at Q = 3)."""
+    """Shortfalls of the DR rows (spec/README.md: at the Q set by sizing, at Q = 0.7 and at Q = 3, each
+    >= its limit). A row missing from the results is a shortfall too: a missing measure never passes."""
     out = []
+    seen = {r["label"] for r in drs}
+    for label, (key, figure) in DR_ROWS.items():
+        if label not in seen:
+            out.append(("tt/27 C", figure, f">= {limit(f'biquad.{key}'):g} dB", "not measured"))
     for r in drs:
         if r["label"] not in DR_ROWS:
             continue
         key, figure = DR_ROWS[r["label"]]
         lim = limit(f"biquad.{key}")
-        if not r["dr_db"] >= lim:
-            out.append(("tt/27 C", figure, f">= {lim:g} dB", f"{r['dr_db']:.1f} dB"))
+        d = r.get("dr_db")
+        if not isinstance(d, (int, float)):
+            out.append(("tt/27 C", figure, f">= {lim:g} dB", "not measured"))
+        elif not d >= lim:  # NaN fails too
+            out.append(("tt/27 C", figure, f">= {lim:g} dB", f"{d:.1f} dB"))
     return out

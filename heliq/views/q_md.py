@@ -34,8 +34,8 @@ def q_tuning_md(data: dict, gate: list[tuple]) -> str:
         L.append("")
     L += ["## Gate (Q and DR rows)", "",
           f"Per swept corner the Q reached must cover {b['q_min']:g}..{b['q_max']:g} with no right-half-plane pole "
-          f"at any VCQ (fit and step) and power <= {b['power_max_w'] * 1e3:g} mW; DR >= {b['dr_min_db']:g} dB at the Q set by sizing and >= "
-          f"{b['dr_q3_min_db']:g} dB at Q = 3 (spec/README.md).", ""]
+          f"at any VCQ (fit and step) and power <= {b['power_max_w'] * 1e3:g} mW; DR >= {b['dr_min_db']:g} dB at the Q set by sizing and "
+          f"at Q = 0.7, >= {b['dr_q3_min_db']:g} dB at Q = 3 (spec/README.md).", ""]
     L += (["Met."] if not gate else
           ["| where | figure | limit | measured |", "|---|---|---|---|"] + [f"| {a} | {f} | {l} | {m} |"
                                                                              for a, f, l, m in gate])

@@ -1,0 +1,10 @@
+[[item]]
+id = "deliv.spec_pin"
+kind = "deliverable"
+text = "the spec pin (its proofs exist)"
+proof = ["spec/brief.toml", "tests/test_spec.py::test_limits_are_pinned_to_the_brief"]
+[[item]]
+id = "deliv.made_up"
+kind = "deliverable"
+text = "an artefact nobody made"
+proof = ["views/biquad/nokit_made_up.json"]

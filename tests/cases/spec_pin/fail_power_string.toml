@@ -1,0 +1,3 @@
+# a limit that is not a number never passes
+[biquad]
+power_max_w = "3 mW"

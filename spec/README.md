@@ -1,9 +1,19 @@
 # Heliq specification
 
 `spec/limits.toml` is the one spec file the code reads; this page is the table it follows. The customer's
-table is first, as given; then the Milestone 1 revision, made once (issue 7), each change with its reason.
-A test (`tests/test_spec.py`) holds `spec/limits.toml` to the "Milestone 1" column below and every revised
-figure to within a factor of 2 of the brief's (6 dB for a dB figure); CI prints the table.
+table is typed once, from the brief, in `spec/brief.toml` (each figure with the limits it binds and their
+sense); it is shown first, as given. Then the binding rows: each limit of `spec/limits.toml` beside the
+brief's figure, with its reading. Then the conditions, and every other limit.
+
+**No figure of the customer's table is eased.** A reading may only tighten a figure or state the
+conditions it is measured under (which corners, which settings, which band); it never moves a limit
+towards what the design reaches. A figure the design does not reach is a row of `UNMET.md` with its
+measured value, not a moved limit. `tests/test_spec.py` pins it: every limit bound to a figure of
+`spec/brief.toml` must be at least as strict as the brief's on its side of the window — a min (a floor on
+the measured figure) may only rise, a max only fall, the ends of a range the controls must reach (f0
+40–65 MHz, Q 0.7–3.0) may only move outwards (a narrower range to reach is easier), and a window
+center ± tol may only narrow. Crafted limits just past the brief's (`tests/cases/spec_pin/`) fail it.
+CI prints each limit beside the brief's figure (`python -m heliq spec`).
 
 ## The customer's table, as given
 
@@ -11,7 +21,8 @@ figure to within a factor of 2 of the brief's (6 dB for a dB figure); CI prints 
 |---|---|
 | f0, tuning range, at every corner | 40–65 MHz |
 | Q, tuned by Vcq, no right-half-plane pole | 0.7–3.0 |
-| dynamic range (1 % THD over integrated noise) | >= 52 dB (stretch 58 dB) |
+| dynamic range (1 % THD over integrated noise) | >= 52 dB |
+| dynamic range, stretch | 58 dB |
 | current gain | 0 ± 0.5 dB |
 | 3σ Monte Carlo gain spread | <= 0.5 dB |
 | power per biquad | <= 3 mW |
@@ -19,35 +30,45 @@ figure to within a factor of 2 of the brief's (6 dB for a dB figure); CI prints 
 | cascade: 4th-order 0.5 dB Chebyshev, ripple | 0.5 ± 0.2 dB |
 | cascade: −3 dB frequency | 50 MHz ± 5 % |
 
-## Milestone 1: the table, fixed
+## The binding rows: each limit beside the brief's figure
 
-Machine-read: one row per limit of `spec/limits.toml` (key), the brief's figure and the Milestone 1 figure
-in the file's units. A figure that the brief does not split has the brief's value in both columns.
+Machine-read: one row per limit of `spec/limits.toml` bound to a figure of the customer's table (key),
+the brief's number and the limit in the file's units, the sense (as `spec/brief.toml` defines it) and the
+reading: the conditions the figure is measured under. Every limit here equals the brief's number.
 
-| key | brief | Milestone 1 | unit | reading and reason |
-|---|---|---|---|---|
-| biquad.f0_min_hz | 40e6 | 40e6 | Hz | the lowest f0 the controls reach with every margin held, at every corner (below) |
-| biquad.f0_max_hz | 65e6 | 65e6 | Hz | the highest, same conditions |
-| biquad.q_min | 0.7 | 0.7 | 1 | Q by VCQ at f0 = 50 MHz, f0 re-tuned at each VCQ, at tt/27 C and the two corners where the VCQ range is narrowest |
-| biquad.q_max | 3.0 | 3.0 | 1 | as above; no right-half-plane pole at any VCQ (fit and step) |
-| biquad.dr_min_db | 52 | 52 | dB | DR at the Q set by sizing (VCQ = 0, Q 0.74–0.92 at 50 MHz): tone 10 MHz = fc/5, noise 1 kHz–75 MHz (1.5 fc), tt/27 C |
-| biquad.dr_q3_min_db | 52 | 46 | dB | DR at Q = 3 by VCQ, same conditions. Revised by 6 dB (hand analysis): the Q peak multiplies the noise density near f0 by Q/Q0 over a band f0/Q wide, so the integrated noise power grows by about Q/Q0 = 3/0.8 (+5.7 dB), and the amplifiers' own distortion comes on top |
-| biquad.dr_stretch_db | 58 | 58 | dB | at the Q set by sizing |
-| biquad.gain_min_db | -0.5 | -0.5 | dB | the current gain magnitude at 1 MHz at every corner's 40, 50 and 65 MHz settings (VCQ = 0) |
-| biquad.gain_max_db | 0.5 | 0.5 | dB | as above |
-| biquad.mc_gain_spread_3sigma_db | 0.5 | 0.5 | dB | 30-run Monte Carlo, tt/27 C |
-| biquad.power_max_w | 3e-3 | 3e-3 | W | VDD x the current from VDD at every setting, bias reference branches included (the reference current into IBIAS is taken from VDD) |
-| biquad.area_stretch_mm2 | 0.03 | 0.03 | mm² | |
-| cascade.ripple_db | 0.5 | 0.5 | dB | the 4th-order 0.5 dB Chebyshev's passband ripple |
-| cascade.ripple_tol_db | 0.2 | 0.2 | dB | |
-| cascade.fc_hz | 50e6 | 50e6 | Hz | "fc" is read as the −3 dB point (3.0 dB under the passband peak): the ripple edge is then 50/1.0928 = 45.75 MHz, and the sections are 47.18 MHz / Q 2.94 and 27.31 MHz / Q 0.705. Both readings cannot hold literally; the −3 dB one is what an anti-alias filter ahead of an ADC is specified by |
-| cascade.fc_tol | 0.05 | 0.05 | 1 | |
+**Why DR at Q = 3 is 52 dB, not 46.** Milestone 1 (issue 7) set `biquad.dr_q3_min_db` to 46 dB, using
+the brief's revision clause (a limit may move by 2×, 6 dB for a dB figure) on a hand analysis: the Q peak
+multiplies the noise density near f0 by Q/Q0 over a band f0/Q wide, so the integrated noise grows by
+about Q/Q0 = 3/0.8 (+5.7 dB), with the amplifiers' distortion on top. That analysis says how hard the
+figure is; it does not decide the figure. The brief's rule decides, and in this project the customer's
+table is never eased, whatever the revision clause allows: DR is >= 52 dB at every Q setting the benches
+gate (the Q set by sizing, Q = 0.7 and Q = 3), and what is not reached stands in `UNMET.md` with its
+measured value. The 2× / 6 dB revision check is gone; the pin check above replaced it.
 
-## Milestone 1: the conditions
+| key | brief | limit | unit | sense | reading |
+|---|---|---|---|---|---|
+| biquad.f0_min_hz | 40e6 | 40e6 | Hz | reach_low | the lowest f0 the controls reach with every margin held, at every corner (below) |
+| biquad.f0_max_hz | 65e6 | 65e6 | Hz | reach_high | the highest, same conditions |
+| biquad.q_min | 0.7 | 0.7 | 1 | reach_low | Q by VCQ at f0 = 50 MHz, f0 re-tuned at each VCQ, at tt/27 C and the two corners where the VCQ range is narrowest |
+| biquad.q_max | 3.0 | 3.0 | 1 | reach_high | as above; no right-half-plane pole at any VCQ (fit and step) |
+| biquad.dr_min_db | 52 | 52 | dB | min | DR at the Q set by sizing (VCQ = 0, Q 0.74–0.92 at 50 MHz) and at the Q = 0.7 setting by VCQ: tone 10 MHz = fc/5, noise 1 kHz–75 MHz (1.5 fc), tt/27 C |
+| biquad.dr_q3_min_db | 52 | 52 | dB | min | DR at Q = 3 by VCQ, same conditions: the brief's figure (the customer's table is never eased; see above) |
+| biquad.dr_stretch_db | 58 | 58 | dB | min | at the Q set by sizing; stretch: printed, gates nothing |
+| biquad.gain_min_db | -0.5 | -0.5 | dB | min | the current gain magnitude at 1 MHz at every corner's 40, 50 and 65 MHz settings (VCQ = 0) |
+| biquad.gain_max_db | 0.5 | 0.5 | dB | max | as above |
+| biquad.mc_gain_spread_3sigma_db | 0.5 | 0.5 | dB | max | 30-run Monte Carlo, tt/27 C |
+| biquad.power_max_w | 3e-3 | 3e-3 | W | max | VDD x the current from VDD at every setting, bias reference branches included (the reference current into IBIAS is taken from VDD): a tightening |
+| biquad.area_stretch_mm2 | 0.03 | 0.03 | mm² | max | the laid-out biquad's bounding box; stretch |
+| cascade.ripple_db | 0.5 | 0.5 | dB | center | the 4th-order 0.5 dB Chebyshev's passband ripple: the window 0.3–0.7 dB |
+| cascade.ripple_tol_db | 0.2 | 0.2 | dB | tol | |
+| cascade.fc_hz | 50e6 | 50e6 | Hz | center | "fc" is read as the −3 dB point (3.0 dB under the passband peak): the ripple edge is then 50/1.0928 = 45.75 MHz, and the sections are 47.18 MHz / Q 2.94 and 27.31 MHz / Q 0.705. Both readings cannot hold literally; the −3 dB one is the brief's own row and what an anti-alias filter ahead of an ADC is specified by. The window 47.5–52.5 MHz |
+| cascade.fc_tol | 0.05 | 0.05 | 1 | tol | |
+
+## The conditions (fixed in Milestone 1; each states where a figure is measured, none eases it)
 
 - **Every corner** is the 15 PVT points: process tt, ss, ff, sf, fs × −40, 27, 125 °C at VDD = 1.8 V
   (`pvt.corners`, `pvt.temps_c`, `pvt.vdd_v`). Supply ±5 % and the kit's capacitance corners (hh/ll) are
-  not in Milestone 1: f0 is tuned in closed loop and the tuning range holds 4.7–10 MHz of margin at
+  owed, not dropped: f0 is tuned in closed loop and the tuning range holds 4.7–10 MHz of margin at
   both ends (views/biquad/tuning.md), which such shifts use first; they are rows of UNMET.md until measured.
 - **Cascade section 2** (27.3 MHz, Q 0.705) is a second instance of the biquad generator with larger
   capacitors (about (50/27.3)² = 3.4 times C2 and C3), not the central biquad's tuning range; the central

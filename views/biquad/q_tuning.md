@@ -98,13 +98,14 @@ Narrowest range (lowest Q at VCQ = VDD, tt/27 C aside): ff/125 C, sf/-40 C.
 
 ## Gate (Q and DR rows)
 
-Per swept corner the Q reached must cover 0.7..3 with no right-half-plane pole at any VCQ (fit and step) and power <= 3 mW; DR >= 52 dB at the Q set by sizing and >= 46 dB at Q = 3 (spec/README.md).
+Per swept corner the Q reached must cover 0.7..3 with no right-half-plane pole at any VCQ (fit and step) and power <= 3 mW; DR >= 52 dB at the Q set by sizing and at Q = 0.7, >= 52 dB at Q = 3 (spec/README.md).
 
 | where | figure | limit | measured |
 |---|---|---|---|
 | ff/125 C | Q by VCQ, high end | >= 3 | 2.595 |
 | tt/27 C | DR at the Q set by sizing | >= 52 dB | 47.7 dB |
-| tt/27 C | DR at Q = 3 by VCQ | >= 46 dB | 33.6 dB |
+| tt/27 C | DR at Q = 0.7 by VCQ | >= 52 dB | 47.6 dB |
+| tt/27 C | DR at Q = 3 by VCQ | >= 52 dB | 33.6 dB |
 
 ## Dynamic range, tt/27 C
 

@@ -1,0 +1,3 @@
+# UNMET
+| id | kind | block | figure | limit | measured | why |
+|---|---|---|---|---|---|---|
