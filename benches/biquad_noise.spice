@@ -1,9 +1,16 @@
-* biquad noise bench: the output current noise at one setting, integrated over the band.
+* biquad noise bench: the output current noise density at one setting, swept past the band.
 * The runner (heliq/benches/dr.py) writes setup.spice (.lib, .temp, .param vdd iref vcn vcp vcq von vop,
-* .csparam nstart nstop npd) and biquad.spice beside this deck. Outputs held at von / vop (no re-solve).
+* .csparam nstart nstop npd ftail0 ftail1 ntail) and biquad.spice beside this deck. Outputs held at von / vop (no re-solve).
 * The output current (into IOUTN plus into IOUTP) is made a voltage by two CCVS of 1 V/A in series.
-* Written: noise_meas.txt (onoise_total: A rms from nstart to nstop) and noise1.raw (ASCII: the
-* output noise density, A/sqrt(Hz), in all and per device and noise source: the noise summary).
+* The sweep (dec npd from nstart to nstop) runs one grid point past the band's top: a dec sweep
+* never lands on its stop, so the runner integrates the density over the band with its ends
+* interpolated onto the band edges.
+* A second run (lin, ntail points from ftail0 = the band's top to ftail1 = the sweep's last point)
+* gives ngspice's integral over the part of the sweep past the band.
+* Written: noise1.raw (ASCII: the output noise density, A/sqrt(Hz), in all and per device and noise
+* source: the noise summary) and noise_meas.txt (onoise_total: ngspice's own integral, A rms, over the
+* whole sweep; onoise_tail: over the tail past the band; together they cross-check the runner's
+* integral over the band).
 .include setup.spice
 .include biquad.spice
 
@@ -28,5 +35,10 @@ write noise1.raw
 setplot noise2
 let tot = onoise_total
 echo "onoise_total $&tot" > noise_meas.txt
+destroy all
+noise v(nout) IINN lin $&ntail $&ftail0 $&ftail1 1
+setplot noise2
+let tail = onoise_total
+echo "onoise_tail $&tail" >> noise_meas.txt
 .endc
 .end

@@ -3,8 +3,10 @@
 * vop amp ftone, .csparam tstep tstart tstop ftone) and biquad.spice beside this deck. The input is
 * amp peak in all, half into IINN and half into IINP, in phase. Outputs held at von / vop.
 * The output current is made a voltage by two CCVS of 1 V/A in series (nout).
-* Written: four.txt (ngspice's Fourier table of v(nout) over the last period of the tone; the
-* data kept span the last two periods).
+* The output is interpolated onto the tstep grid (option interp): a uniform grid from tstart + tstep
+* to tstop, a whole number of tone periods, for the runner's own DFT.
+* Written: four.txt (ngspice's Fourier table of v(nout) over the last period of the tone) and
+* tran_out.txt (wrdata: time, v(nout) over the periods kept, tstart to tstop).
 .include setup.spice
 .include biquad.spice
 
@@ -23,7 +25,9 @@ HO nout hn VOP 1
 
 .control
 set nfreqs=10
+option interp
 tran $&tstep $&tstop $&tstart
 fourier $&ftone v(nout) > four.txt
+wrdata tran_out.txt v(nout)
 .endc
 .end

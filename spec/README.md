@@ -107,6 +107,14 @@ in both directions: a limit changed without its row here fails it.
 | biquad.dr.bisection_steps | `12` | a fixed count: the bracket narrows to 2^-12 of its log width |
 | biquad.dr.thd_settle_periods | `10` | tone periods simulated before the one that fourier analyses |
 | biquad.dr.thd_points_per_period | `200` |  |
+| biquad.dr.thd_dft_periods | `2` | tone periods kept after the settling ones: the project's DFT runs over them all |
+| biquad.dr.thd_dft_tol_db | `0.3` | fourier against the project's DFT: fundamental and THD, each within this |
+| biquad.dr.noise_cross_rel_tol | `0.02` | the band and sweep integrals against ngspice's onoise_total over the same spans |
+| biquad.dr.noise_tail_points | `10` | lin points of ngspice's run over the sweep's tail past noise_f_hi_hz |
+| biquad.dr.noise_check_f_hz | `[1000000.0, 30000000.0]` | the noise density checked against a composition of devices alone |
+| biquad.dr.noise_check_cover | `0.9` | the devices composed carry at least this share of the density's power |
+| biquad.dr.noise_check_rel_tol | `0.25` | composition against the bench's density (amplitude): a factor 2 in power fails |
+| biquad.dr.noise_check_id_rel_tol | `0.01` | a device alone at the bench's terminal voltages carries the bench's current |
 | biquad.qtuning.vcq_points | `19` | 0 .. VDD, both rails included |
 | biquad.qtuning.q_rel_tol | `0.02` | the Q = 0.7 and Q = 3 settings of the DR bench: within 2 % |
 | biquad.qtuning.q_iterations | `4` |  |
