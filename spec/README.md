@@ -144,6 +144,11 @@ in both directions: a limit changed without its row here fails it.
 | biquad.bench.step_dt_s | `5e-11` |  |
 | biquad.bench.step_t_stop_s | `1.6e-07` |  |
 | biquad.bench.step_t0_s | `5e-09` |  |
+| biquad.interface.drive_ratio | `10.0` | IINN takes, IINP gives, drive_ratio x Iref: what a driving identical stage's MP5 / MN5 carry |
+| biquad.interface.f0_rel_tol | `0.01` | two-stage bench: stage 2's f0 against the single-stage bench at the same setting |
+| biquad.interface.q_rel_tol | `0.02` | stage 2's Q against the single stage's |
+| biquad.interface.gain_tol_db | `0.1` | stage 2's gain at 1 MHz against the single stage's |
+| biquad.interface.hold_solves | `3` | stage 2's outputs re-held at its inputs' DC and the op re-solved, a fixed count |
 | pvt.corners | `["tt", "ss", "ff", "sf", "fs"]` |  |
 | pvt.temps_c | `[-40.0, 27.0, 125.0]` |  |
 | pvt.vdd_v | `1.8` |  |
