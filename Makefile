@@ -14,11 +14,11 @@ GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 N ?= 100
 FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning fuzz test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning dr interface fuzz test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png devices biquad qtuning $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, fuzz
+all: report png devices biquad qtuning dr interface $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, DR, interface, fuzz
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -72,6 +72,14 @@ Q_VIEWS := $(addprefix views/biquad/,q_tuning.json q_tuning.md plots/q_tuning.pn
 $(Q_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
 	$(PY) -m heliq qtuning
 qtuning: $(Q_VIEWS) ## Q by VCQ at 50 MHz (3 corners), stability of every point, dynamic range at tt/27 C
+DR_VIEWS := $(addprefix views/biquad/,dr.json dr.md)
+$(DR_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
+	$(PY) -m heliq dr
+dr: $(DR_VIEWS) ## dynamic range at the Q set by sizing at the DR corners (noise, 1 % THD, top devices)
+IF_VIEWS := $(addprefix views/biquad/,interface.json interface.md)
+$(IF_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
+	$(PY) -m heliq interface
+interface: $(IF_VIEWS) ## two-stage chain at every corner and setting, power-up transients of the bias lines
 
 $(FUZZ_VIEWS) &: $(STAMP) $(GEN_SRC) $(wildcard flow/*)
 	$(PY) -m heliq fuzz --n 100

@@ -51,14 +51,14 @@ VOP iop 0 {vpset}
 .control
 set wr_singlescale
 op
-let hold = 0
-while hold < nhold
+* (a fixed count by repeat: a vector made by let lives in the plot of the last analysis, so a
+* while-loop counter is lost at the next op)
+repeat $&nhold
   let vn = v(b_iinn)
   let vp = v(b_iinp)
   alter von dc = $&vn
   alter vop dc = $&vp
   op
-  let hold = hold + 1
 end
 let a = v(vcn)
 let b = v(vcp)

@@ -22,8 +22,9 @@ IREF vdd ibias {iref}
 VCN vcn 0 0
 VCP vcp 0 0
 VCQ vcq 0 0
-IINN 0 iinn dc {iinn} ac 0.5
-IINP 0 iinp dc {iinp} ac 0.5
+* the driver model: an identical stage's output DC into each input (set per point, then re-set)
+IINN 0 iinn dc 0 ac 0.5
+IINP 0 iinp dc 0 ac 0.5
 VON ion 0 0.3
 VOP iop 0 1.5
 * the interface levels as a starting guess (setup.spice: vnset, vpset): the op of a stage fed DC by
@@ -41,21 +42,33 @@ while k < npt
   let c = vcq_l[k]
   let vn = von_l[k]
   let vp = vop_l[k]
+  let jn = jn_l[k]
+  let jp = jp_l[k]
+  alter iinn dc = $&jn
+  alter iinp dc = $&jp
   alter vcn dc = $&a
   alter vcp dc = $&b
   alter vcq dc = $&c
   alter von dc = $&vn
   alter vop dc = $&vp
   op
-  let hold = 0
-  while hold < nhold
+  * re-hold the outputs at the inputs' DC and re-set the driver model to the stage's own output DC
+  * (the mean of the last input and output: the output DC falls by what the input DC rises, so the
+  * mean lands on the fixed point); a fixed count by repeat (a let-vector lives in the plot of the
+  * last analysis, so a while-loop counter would be lost at the next op)
+  repeat $&nhold
     let vn = v(iinn)
     let vp = v(iinp)
+    let jn = (@iinn[dc] + i(von)) / 2
+    let jp = (@iinp[dc] + i(vop)) / 2
     alter von dc = $&vn
     alter vop dc = $&vp
+    alter iinn dc = $&jn
+    alter iinp dc = $&jp
     op
-    let hold = hold + 1
   end
+  let jn = @iinn[dc]
+  let jp = @iinp[dc]
   let p = -i(vdd) * v(vdd)
   let vn = v(iinn)
   let vp = v(iinp)
@@ -63,8 +76,6 @@ while k < npt
   let hp = v(iop)
   let cn = -i(von)
   let cp = -i(vop)
-  let jn = @iinn[dc]
-  let jp = @iinp[dc]
   echo "pt $&k $&a $&b $&p $&vn $&vp $&cn $&cp $&hn $&hp $&jn $&jp" >> op.txt
   foreach d $devs
     let m = @m.{$d}[vds] - @m.{$d}[vdsat]

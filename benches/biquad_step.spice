@@ -24,14 +24,14 @@ X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
 .control
 set wr_singlescale
 op
-let hold = 0
-while hold < nhold
+* (a fixed count by repeat: a vector made by let lives in the plot of the last analysis, so a
+* while-loop counter is lost at the next op)
+repeat $&nhold
   let vn = v(iinn)
   let vp = v(iinp)
   alter von dc = $&vn
   alter vop dc = $&vp
   op
-  let hold = hold + 1
 end
 tran $&tstep $&tstop
 let y = -(i(von) + i(vop))

@@ -5,6 +5,8 @@ Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its 
 `python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
 `python -m heliq qtuning`: Q by VCQ at 50 MHz, stability and dynamic range (after `biquad`).
+`python -m heliq dr`: the dynamic range at the Q set by sizing at the DR corners (after `biquad`).
+`python -m heliq interface`: the two-stage chain at every corner and setting, the power-up transients.
 `python -m heliq spec`: each limit beside the customer's figure (exits 1 if one is eased), then the
 checklist of the brief, built or not.
 `python -m heliq fuzz [--n N] [--seed S] [--only prim,...]`: N random valid parameter sets per layout
@@ -128,9 +130,33 @@ def qtuning() -> int:
     return 0
 
 
+def dr() -> int:
+    from .benches.drflow import VIEWS as BQ, flow
+
+    gate = flow()
+    for f in ("dr.json", "dr.md"):
+        print(f"wrote {(BQ / f).relative_to(ROOT)}")
+    for g in gate:
+        print("biquad DR gate: " + " | ".join(g))
+    print(f"biquad DR gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
+    return 0
+
+
+def interface() -> int:
+    from .benches.iflow import VIEWS as BQ, flow
+
+    gate = flow()
+    for f in ("interface.json", "interface.md"):
+        print(f"wrote {(BQ / f).relative_to(ROOT)}")
+    for g in gate:
+        print("biquad interface gate: " + " | ".join(g))
+    print(f"biquad interface gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
-    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "spec", "fuzz"])
+    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "dr", "interface", "spec", "fuzz"])
     ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
     ap.add_argument("--netlist-only", action="store_true", help="biquad: write the netlist alone")
     ap.add_argument("--n", type=int, default=100, help="fuzz: parameter sets per primitive")
@@ -148,6 +174,10 @@ def main(argv=None) -> int:
         return biquad(a.netlist_only)
     if a.step == "qtuning":
         return qtuning()
+    if a.step == "dr":
+        return dr()
+    if a.step == "interface":
+        return interface()
     if a.step == "spec":
         from .checklist import status_text
         from .spec import pin_errors, table_text

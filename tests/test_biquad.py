@@ -92,7 +92,7 @@ def test_operating_points_cover_the_spec():
         assert len(at) == 3 and ("tt", 27.0) in at
     keys = {"corner", "temp_c", "vdd_v", "v", "i", "iout_v", "f0_hz", "q", "gain_db", "power_w"}
     for p in OPS["points"]:
-        assert keys <= set(p) and set(p["v"]) == {"VCN", "VCP", "VCQ"} and set(p["i"]) == {"IBIAS"}
+        assert keys <= set(p) and set(p["v"]) == {"VCN", "VCP", "VCQ"} and set(p["i"]) == {"IBIAS", "IINN", "IINP"}
         assert set(p["iout_v"]) == {"IOUTN", "IOUTP"} and p["vdd_v"] == limit("pvt.vdd_v")
         assert all(math.isfinite(x) for x in (p["f0_hz"], p["q"], p["gain_db"], p["power_w"]))
 

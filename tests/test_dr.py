@@ -11,7 +11,7 @@ import pytest
 
 from conftest import needs_kit
 from heliq import ROOT
-from heliq.benches.biquad import Control
+from heliq.benches.biquad import Control, control_of
 from heliq.benches.dr import (Spectrum, Thd, band_errors, band_integral, cross_errors, db_apart, device_of, dft,
                               read_wrdata, run_noise, run_thd, sweep_end, thd_errors)
 from heliq.benches.noise_check import composition_errors, leaves, run_noise_check
@@ -26,8 +26,7 @@ D = limit("biquad.dr")
 def _setting():
     """tt/27 C at VCQ = 0: the control of the current design's sweep row."""
     r = next(x for x in Q["sweeps"]["tt/27 C"] if x["vcq"] == 0)
-    return r["i"]["IBIAS"], Control(r["v"]["VCN"], r["v"]["VCP"], r["iout_v"]["IOUTN"], r["iout_v"]["IOUTP"],
-                                    r["v"]["VCQ"])
+    return r["i"]["IBIAS"], control_of(r)
 
 
 # ---------------------------------------------------------------- the band, without the kit

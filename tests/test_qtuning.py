@@ -11,7 +11,7 @@ import pytest
 
 from conftest import needs_kit
 from heliq import ROOT
-from heliq.benches.biquad import Control, run_points, run_step
+from heliq.benches.biquad import Control, control_of, run_points, run_step
 from heliq.benches.dr import run_noise
 from heliq.benches.qflow import VIEWS, write_q_views
 from heliq.benches.qtuning import q_gate
@@ -25,7 +25,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def _control(r) -> Control:
-    return Control(r["v"]["VCN"], r["v"]["VCP"], r["iout_v"]["IOUTN"], r["iout_v"]["IOUTP"], r["v"]["VCQ"])
+    return control_of(r)
 
 
 @pytest.mark.parametrize("case", sorted((CASES / "q_gate").glob("*.json")), ids=lambda p: p.stem)

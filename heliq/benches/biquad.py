@@ -30,12 +30,14 @@ BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad"  # as the deck
 TRIODE = ("xmpr", "xmnr", "xmrn2", "xmrp2") + QAMP_NOT_SATURATED + BIAS_NOT_SATURATED
 MOSCAP = "xc"  # instance-name prefix of MOS capacitors (Vds = 0 by design)
 GAIN_AT_HZ = 1e6
+DRIVE_REL_TOL = 0.005  # the re-set driver DC against the output DC it copies (a convergence check)
 
 
 def driver_dc(i_ref: float) -> tuple[float, float]:
-    """The interface (spec [biquad.interface]): the DC a driving identical stage gives, as (into IINN,
-    into IINP): its MP5 sources drive_ratio x Iref into IINN, its MN5 sinks as much from IINP. The
-    benches model that driver with two named DC sources."""
+    """The interface's nominal DC (spec [biquad.interface]) as (into IINN, into IINP): a driving
+    identical stage's MP5 sources about drive_ratio x Iref into IINN, its MN5 sinks as much from IINP.
+    The benches model that driver with two named DC sources; the points bench starts here and re-sets
+    them to what the stage itself gives (its own output DC), which is what an identical driver gives."""
     i = limit("biquad.interface.drive_ratio") * i_ref
     return i, -i
 
@@ -57,6 +59,13 @@ class Control:
     von: float = 0.45  # V, IOUTN held here (first guess when the bench re-holds: a next stage's IINN)
     vop: float = 1.3  # V, IOUTP (a next stage's IINP)
     vcq: float = 0.0  # V, the Q-enhancement control (0: amplifiers off)
+    iinn: float | None = None  # A, DC into IINN from the driver model (None: the nominal, driver_dc)
+    iinp: float | None = None  # A, DC into IINP (negative: the driver sinks it)
+
+    def drive(self, i_ref: float) -> tuple[float, float]:
+        """The driver model's DC (into IINN, into IINP): this point's, or the nominal one."""
+        dn, dp = driver_dc(i_ref)
+        return (dn if self.iinn is None else self.iinn, dp if self.iinp is None else self.iinp)
 
 
 @dataclass(frozen=True)
@@ -143,8 +152,7 @@ def saturated_devices(netlist: str) -> list[str]:
 def _write_inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, extra: str = "") -> None:
     if not 0 < i_ref < 1e-3:
         raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
-    dn, dp = driver_dc(i_ref)
-    text = setup_spice(corner, temp_c, {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "iinn": dn, "iinp": dp})
+    text = setup_spice(corner, temp_c, {"vdd": limit("pvt.vdd_v"), "iref": i_ref})
     ac = limit("biquad.bench")
     text += (f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
              f".csparam npd={ac['points_per_decade']:d}\n") + extra
@@ -169,15 +177,27 @@ def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: l
                   f".param vnset={points[0].von:.6f} vpset={points[0].vop:.6f}\n")
     devs = saturated_devices(netlist)
     n = len(points)  # vectors one longer: ngspice makes a one-element vector a scalar that cannot be indexed
-    lines = [".control", f"let npt = {n}", f"let nhold = {3 if hold else 0}"]
-    for vec, attr in (("vcn_l", "vcn"), ("vcp_l", "vcp"), ("vcq_l", "vcq"), ("von_l", "von"), ("vop_l", "vop")):
+    lines = [".control", f"let npt = {n}", f"let nhold = {limit('biquad.interface.hold_solves') if hold else 0}"]
+    drives = [c.drive(i_ref) for c in points]
+    for vec, vals in (("vcn_l", [c.vcn for c in points]), ("vcp_l", [c.vcp for c in points]),
+                      ("vcq_l", [c.vcq for c in points]), ("von_l", [c.von for c in points]),
+                      ("vop_l", [c.vop for c in points]), ("jn_l", [d[0] for d in drives]),
+                      ("jp_l", [d[1] for d in drives])):
         lines.append(f"let {vec} = vector({n + 1})")
-        lines += [f"let {vec}[{k}] = {getattr(c, attr):.9g}" for k, c in enumerate(points)]
+        lines += [f"let {vec}[{k}] = {v:.9g}" for k, v in enumerate(vals)]
     lines += [f"set devs = ( {' '.join(devs)} )", ".endc", ""]
     (run / "points.spice").write_text("\n".join(lines))
     shutil.copy(DECK, run / DECK.name)
     run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
-    return _read(run, corner, temp_c, i_ref, points, devs)
+    pts = _read(run, corner, temp_c, i_ref, points, devs)
+    if hold:
+        for p in pts:  # the driver model landed on the stage's own output DC (the chain's fixed point)
+            for into, out in ((p.i_iinn, p.i_ioutn), (p.i_iinp, p.i_ioutp)):
+                if not abs(into + out) <= DRIVE_REL_TOL * abs(into):
+                    raise RuntimeError(f"{run}: VCN {p.vcn} VCP {p.vcp}: the driver model's {into:.4g} A did not "
+                                       f"settle on the output DC {-out:.4g} A in {limit('biquad.interface.hold_solves')} "
+                                       f"re-solves")
+    return pts
 
 
 def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
@@ -200,7 +220,7 @@ def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
         got = margins.get(k, {})
         if set(got) != want:
             raise RuntimeError(f"{op}: point {k}: margins of {sorted(want - set(got))} missing")
-        a, b, p, vn, vp, ion, iop, von, vop, jp, jn = pts[k]
+        a, b, p, vn, vp, ion, iop, von, vop, jn, jp = pts[k]
         if abs(a - c.vcn) > 2e-5 or abs(b - c.vcp) > 2e-5:  # ngspice prints 6 digits
             raise RuntimeError(f"{op}: point {k} ran at ({a}, {b}), asked ({c.vcn}, {c.vcp})")
         f = run / f"ac_{k}.txt"
@@ -208,7 +228,7 @@ def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
         if data.shape[1:] != (7,) or len(data) < 20:
             raise RuntimeError(f"{f}: expected columns frequency, re im of h, hn, hp")
         h, hn, hp = (data[:, i] + 1j * data[:, i + 1] for i in (1, 3, 5))
-        out.append(Point(corner, temp_c, c.vcn, c.vcp, c.vcq, i_ref, p, vn, vp, ion, iop, jp, jn, von, vop, got, data[:, 0],
+        out.append(Point(corner, temp_c, c.vcn, c.vcp, c.vcq, i_ref, p, vn, vp, ion, iop, jn, jp, von, vop, got, data[:, 0],
                          h, hn, hp))
     return out
 
@@ -228,7 +248,7 @@ def run_step(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control,
     """Transient response to a small input current step at one setting; f0 and Q from its fit."""
     run = fresh_dir(run_dir)
     b = limit("biquad.bench")
-    extra = (f".param vcn={c.vcn:.6f} vcp={c.vcp:.6f} vcq={c.vcq:.6f} von={c.von:.6f} vop={c.vop:.6f} istep={b['step_a']:g} "
+    extra = (f".param vcn={c.vcn:.6f} vcp={c.vcp:.6f} vcq={c.vcq:.6f} von={c.von:.6f} vop={c.vop:.6f} iinn={c.drive(i_ref)[0]:.9g} iinp={c.drive(i_ref)[1]:.9g} istep={b['step_a']:g} "
              f"t0={b['step_t0_s']:g}\n.csparam tstep={b['step_dt_s']:g}\n.csparam tstop={b['step_t_stop_s']:g}\n"
              f".csparam t0={b['step_t0_s']:g}\n.csparam nhold={2 if hold else 0}\n")
     _write_inputs(run, netlist, corner, temp_c, i_ref, extra)
@@ -241,3 +261,11 @@ def run_step(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control,
     t, y = t[sel] - t0, (y[sel] - y[sel][0]) / b["step_a"]
     f0, q, final, delay = fit_step(t, y, f_guess)
     return StepResult(f0, q, final, delay, t, y)
+
+
+def control_of(row: dict) -> Control:
+    """The setting a committed row holds (operating_points.json, tuning.json, q_tuning.json): pins
+    "v", output holds "iout_v", and the driver model's DC in "i" (IINN / IINP) where it is written."""
+    i = row.get("i", {})
+    return Control(row["v"]["VCN"], row["v"]["VCP"], row["iout_v"]["IOUTN"], row["iout_v"]["IOUTP"], row["v"]["VCQ"],
+                   i.get("IINN"), i.get("IINP"))

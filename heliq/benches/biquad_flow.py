@@ -10,7 +10,7 @@ from ..cells.biquad import BiquadParams, biquad
 from ..sizing.biquad import predict
 from ..spec import limit
 from ..views.biquad_md import headroom_md, operating_points, tuning_md, tuning_plot, write_json
-from .biquad import BENCH_TOP, Control, run_points, run_step
+from .biquad import BENCH_TOP, Control, control_of, run_points, run_step  # noqa: F401
 from .tuning import tune_all, tuning_gate
 
 VIEWS = ROOT / "views" / "biquad"
@@ -31,8 +31,6 @@ VOP iop 0 {{vop}}
 """
 
 
-def control_of(p: dict) -> Control:
-    return Control(p["v"]["VCN"], p["v"]["VCP"], p["iout_v"]["IOUTN"], p["iout_v"]["IOUTP"], p["v"]["VCQ"])
 
 
 def prediction(params: BiquadParams, p50: dict, run_dir: Path) -> dict:

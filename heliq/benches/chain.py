@@ -21,7 +21,7 @@ import numpy as np
 from .. import ROOT
 from ..runs import check_corner, fresh_dir, run_tool, setup_spice, spiceinit
 from ..spec import limit
-from .biquad import Control, Point, _gain_db, biquad_fit, driver_dc, saturated_devices
+from .biquad import Control, Point, _gain_db, biquad_fit, saturated_devices
 from .fit import Fit
 
 DECK = ROOT / "benches" / "biquad_chain.spice"
@@ -102,9 +102,10 @@ def _check_inputs(corner: str, temp_c: float, control: Control, i_ref: float, dr
 def run_chain(netlist: str, corner: str, temp_c: float, i_ref: float, control: Control, run_dir: Path,
               drive: tuple[float, float] | None = None) -> ChainResult:
     """Two stages of `netlist`'s biquad in a straight chain, at one setting, one ngspice run.
-    drive: the DC into stage 1's (IINN, IINP); None is the interface's driver_dc(i_ref) (a crafted
-    interface fault passes another)."""
-    drive = driver_dc(i_ref) if drive is None else tuple(drive)
+    drive: the DC into stage 1's (IINN, IINP); None is the control's driver model (the stage's own
+    output DC as the points bench found it, else the nominal driver_dc); a crafted interface fault
+    passes another."""
+    drive = control.drive(i_ref) if drive is None else tuple(drive)
     _check_inputs(corner, temp_c, control, i_ref, drive)
     run = fresh_dir(run_dir)
     ac = limit("biquad.bench")

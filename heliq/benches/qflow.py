@@ -38,9 +38,9 @@ def where(c, t) -> str:
 
 
 def dr_row(netlist: str, row: dict, run_dir: Path, label: str) -> dict:
-    from .biquad import Control
+    from .biquad import control_of
 
-    c = Control(row["v"]["VCN"], row["v"]["VCP"], row["iout_v"]["IOUTN"], row["iout_v"]["IOUTP"], row["v"]["VCQ"])
+    c = control_of(row)
     d = dynamic_range(netlist, "tt", 27.0, row["i"]["IBIAS"], c, run_dir)
     return {"label": label, "vcq": row["vcq"], "q": row["q"], "f0_hz": row["f0_hz"], "power_w": row["power_w"],
             "dr_db": d.dr_db, "noise_a": d.noise.total_a, "iout_rms_a": d.iout_rms_a, "amp_a": d.thd.amp_a,

@@ -41,7 +41,7 @@ def step_growth(t: np.ndarray, y: np.ndarray) -> float:
 
 def stability(netlist: str, p: Point, run_dir: Path) -> dict:
     ff = p.fit_full
-    s = run_step(netlist, p.corner, p.temp_c, p.iref_a, Control(p.vcn, p.vcp, p.v_ioutn, p.v_ioutp, p.vcq),
+    s = run_step(netlist, p.corner, p.temp_c, p.iref_a, Control(p.vcn, p.vcp, p.v_ioutn, p.v_ioutp, p.vcq, p.i_iinn, p.i_iinp),
                  run_dir, p.f0_hz, hold=False)
     return {"rhp_fit": ff.rhp, "max_real_pole_rad_s": max(q.real for q in ff.modes),
             "rhp_poles_rad_s": [[q.real, q.imag] for q in ff.modes if q.real > 0],
@@ -52,7 +52,8 @@ def q_row(netlist: str, corner: str, temp_c: float, step: float, vcq: float, run
     p = q_point(netlist, corner, temp_c, step, vcq, run_root / "tune")
     st = stability(netlist, p, run_root / "step")
     amp = {k: v for k, v in p.margins.items() if _in_amp(k)}
-    return {"vcq": vcq, "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQ": p.vcq}, "i": {"IBIAS": p.iref_a},
+    return {"vcq": vcq, "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQ": p.vcq},
+            "i": {"IBIAS": p.iref_a, "IINN": p.i_iinn, "IINP": p.i_iinp},
             "iout_v": {"IOUTN": p.v_ioutn, "IOUTP": p.v_ioutp}, "f0_hz": p.f0_hz, "q": p.q,
             "q_halves": {h: p.half_fit(h).q for h in HALVES}, "gain_db": p.gain_db, "power_w": p.power_w,
             "amp_min_margin_v": min(amp.values()) if amp else None, **st}

@@ -66,7 +66,7 @@ def ctl(c: Control, half: str) -> float:
     return c.vcp if half == "n" else c.vcn
 
 
-def _pair(vn: float, vp: float, vcq: float = 0.0, holds=(0.3, 1.5)) -> Control:
+def _pair(vn: float, vp: float, vcq: float = 0.0, holds=(0.45, 1.3)) -> Control:
     """n-half control vn (VCP), p-half control vp (VCN), at one VCQ."""
     return Control(vcn=round(vp, 5), vcp=round(vn, 5), von=holds[0], vop=holds[1], vcq=round(vcq, 5))
 
@@ -215,6 +215,10 @@ class Search:
         return dict(zip(keys, pts))
 
 
+class NoValidRange(RuntimeError):
+    """A half is valid at no point of the grid (at this corner, bias step and VCQ)."""
+
+
 def valid_runs(hs: dict[str, HalfSearch], where) -> dict[str, list | None]:
     """Per half, the valid run of the grid holding the highest f0: sets f0_min/f0_max and their
     controls, and returns the bracket [last valid, first invalid] of the low-f0 end (or None)."""
@@ -222,7 +226,7 @@ def valid_runs(hs: dict[str, HalfSearch], where) -> dict[str, list | None]:
     for half, s in hs.items():
         ok = [i for i, g in enumerate(s.grid) if g[2]]
         if not ok:
-            raise RuntimeError(f"{where.corner}/{where.temp_c:g} C step {where.step} VCQ {where.vcq}: "
+            raise NoValidRange(f"{where.corner}/{where.temp_c:g} C step {where.step} VCQ {where.vcq}: "
                                f"the {half}-half is valid nowhere")
         top = max(ok, key=lambda i: s.grid[i][1])
         # walk from the top towards falling f0 while valid and falling
@@ -245,10 +249,15 @@ def tune_corner(netlist: str, corner: str, temp_c: float, run_root: Path) -> Cor
     """The first bias step (spec order) whose range covers 40-65 MHz; if none covers, the widest."""
     targets = limit("biquad.tuning.targets_hz")
     best = None
+    nowhere = []
     for step in limit("biquad.tuning.step_order"):
         s = Search(netlist, corner, temp_c, step, Path(run_root) / f"step{step:g}")
         hs = s.grid()
-        s.edges(hs)
+        try:
+            s.edges(hs)
+        except NoValidRange as e:  # this bias step biases a half nowhere: the next step may
+            nowhere.append(str(e))
+            continue
         f_min = max(hs[h].f0_min for h in HALVES)
         f_max = min(hs[h].f0_max for h in HALVES)
         reach = [f for f in targets if f_min <= f <= f_max]
@@ -259,6 +268,8 @@ def tune_corner(netlist: str, corner: str, temp_c: float, run_root: Path) -> Cor
             return r
         if best is None or (r.f0_max_hz - r.f0_min_hz) > (best.f0_max_hz - best.f0_min_hz):
             best = r
+    if best is None:
+        raise NoValidRange("; ".join(nowhere))
     return best
 
 
@@ -268,7 +279,7 @@ def point_summary(p: Point) -> dict:
     """What the views and the gate need of one simulated setting (JSON-ready)."""
     dev, m = p.min_margin
     return {
-        "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQ": p.vcq}, "i": {"IBIAS": p.iref_a},
+        "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQ": p.vcq}, "i": {"IBIAS": p.iref_a, "IINN": p.i_iinn, "IINP": p.i_iinp},
         "iout_v": {"IOUTN": p.v_ioutn, "IOUTP": p.v_ioutp},
         "f0_hz": p.f0_hz, "q": p.q, "gain_db": p.gain_db, "power_w": p.power_w, "fit_residual": p.fit.residual,
         "min_margin_v": m, "min_margin_device": dev, "margins": dict(sorted(p.margins.items())),

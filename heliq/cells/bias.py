@@ -1,41 +1,41 @@
-"""bias: the biquad's bias network, made of mirrors from one reference current into IBIAS.
+"""bias: the biquad's bias network, made of degenerated mirrors from one reference current into IBIAS.
 
-    IBIAS -> MNB0 (nfet diode) ==FNB==> NBF, gate of MNS, MNB1, MNB2, MLP1
-    MNB1 sinks Iref from MPB0 (pfet diode, PBIAS) ==FPB==> PBF, gate of MPS, MPB1, MLN1, the qamps
-    MLN1 gives 3 Iref to MLN0 (nfet diode on MRLN, triode): NL, gate of the degenerated load MN2
-    MLP1 takes 3 Iref from MLP0 (pfet diode on MRLP, triode): PL, gate of the degenerated load MP2
-    MPB1 gives Iref to MBN (nfet diode, L of MN1): VBN1, the gate of the CG nfet MN1
-    MNB2 takes Iref from MBP (pfet diode, L of MP1): VBP1, the gate of the CG pfet MP1
-    ==F..==> : a pseudo-resistor (two back-to-back diode pfets) into a MOS bypass capacitor
+    IBIAS -> MNB0 (nfet diode on RNB0) ==FNB==> NBF, gate of MNS, MNB1, MNB2, MLP1 (each on its R)
+    MNB1 sinks Iref from MPB0 (pfet diode on RPB0, PBIAS) ==FPB==> PBF, gate of MPS, MPB1, MLN1, the qamps' MQB
+    MLN1 gives Iref to MLN0 (nfet diode on MRLN, triode): NLD ==FNL==> NL, the gate of the degenerated load MN2
+    MLP1 takes Iref from MLP0 (pfet diode on MRLP, triode): PLD ==FPL==> PL, the gate of the degenerated load MP2
+    MPB1 gives Iref to MBN (nfet diode, L of MN1, on RBN): VBN0 ==FBN==> VBN1, the gate of the CG nfet MN1
+    MNB2 takes Iref from MBP (pfet diode, L of MP1, on RBP): VBP0 ==FBP==> VBP1, the gate of the CG pfet MP1
+    ==F..==> : a pseudo-resistor (two back-to-back diode pfets) into a MOS bypass capacitor (~10 pF)
 
 Changes from Fig. 1 and why: the paper's CG gates and loads sat on external bias voltages. Here
 one reference current enters IBIAS (the bench supplies it: PTAT, Iref = 15 uA x step x T/300 K,
 step 0.8 / 1.0 / 1.25 chosen by the tuning search; the probe found fixed bias lost ~30 % of the
 tuning window from -40 to 125 C and PTAT made it nearly flat) and every bias is a mirror of it.
 The CG gate biases are replica diodes: MBN runs at a current density above MN1's, so
-VBN1 - Vgs(MN1) = Vov(MBN) - Vov(MN1) ~ 0.3 V sets IINN above the sink MNS's Vds,sat; since MBN
-and MNS are strong-inversion devices fed by the same current law, that level tracks MNS's Vds,sat
-over corners and temperature (the wide-swing cascode bias principle). MBP does the same for IINP
-below VDD.
+VBN1 - Vgs(MN1) = Vov(MBN) - Vov(MN1) + Iref x R(RBN) sets IINN above the sink MNS's Vds,sat plus
+its degeneration drop; MBN and MNS are fed by the same current law and RBN / RNS are the same kind
+of poly, so that level tracks MNS's needs over corners and temperature (the wide-swing cascode bias
+principle). MBP does the same for IINP below VDD.
 
-Bypass capacitors (nfet MOS capacitors, gate on the node): the replica diodes are high-impedance
-(1/gm ~ 10 kOhm at 15 uA) and MN1's Cgs couples the input node onto its gate, which turns the
-common-gate stage partly into a follower: measured at tt/27, vcn 1.2 / vcp 0.6, Q 1.38 without
-a capacitor on VBN1 / VBP1 and 0.73 with 1 pF (0.72 with 3 pF or more; the step response then
-agrees with the AC fit). The mirror gates NBIAS / PBIAS get the same, against signal coupled
-through the mirrors' Cgd and against the mirrors' noise (the probe gained 5.5 dB of DR so).
-
-Filters: the lines NBF and PBF sit behind pseudo-resistors from their diodes, so their capacitors
-low-pass them far below the 1 kHz noise band. At tt/27 C, Q 0.83, the reference diodes and
-mirrors (MNB0, MNB1, MPB0) gave 292, 227 and 112 nA rms of the 457 nA output noise unfiltered;
-with every mirror on filtered lines the output noise fell to 212 nA and the DR rose from 43.8 to
-50.5 dB. But a line held by a capacitor alone lets the Cgd of a device whose drain swings move it:
-the Rm loads MP2 / MN2 (drains on N1 / N3) then raised the gain error from -0.27 to -0.42 dB
-(ff/125 C, n-half at 60 MHz), and the CG gates VBN1 / VBP1 behind a filter (MN1's Cgs couples 9 %
-of the input node onto a 3 pF capacitor at 1 MHz) to -0.55 dB. So the loads MP2 and MN2 take diode-held
-lines of their own (PL, NL: degenerated like the loads, see rm_stage), the CG gates their diodes,
-and the sinks, sources and amplifiers (whose drains sit on nodes that hardly swing) the filtered
-NBF and PBF. Four reference branches of Iref and two of 3 Iref count in the power.
+Quiet bias (Milestone 2; measured at tt/27 C, Q by sizing, the landed Milestone 1 core): the bias
+lines carried ~58 % of the output noise power (301 nA rms, DR 47.7 dB). Two changes, both from kit
+devices only:
+- Every line is filtered: each diode's line reaches its gates through a pseudo-resistor (GOhm) into
+  ~10 pF of MOS capacitance (nfet gate over VSS for the lines near VSS, pfet gate under VDD for
+  those near VDD, each in strong inversion). A line held by a small capacitor alone lets the Cgd of
+  a device whose drain swings (MP2 / MN2 on N1 / N3) or the Cgs of the CG devices move it: with
+  3 pF the gain error grew to -0.42 / -0.55 dB (Milestone 1); the error falls as Cgd / C_line, and
+  with 10 pF it stays within ~0.05 dB. The filtered lines' DC points are proven by a power-up
+  transient (benches/biquad_powerup.spice): a pseudo-resistor-held line can converge to a wrong
+  point in `.op`.
+- Every mirror device on NBF / PBF, the sinks MNS / MPS included, sits on a res_high_po resistor of
+  R_REF / k (k: its current in units of Iref), the reference diodes too, so the ratios hold and
+  each device's noise current falls by about (1 + gm R)^2 towards the resistor's 4kT/R. R_REF gives
+  0.15 V at 15 uA: 0.2 V (R_REF = 13.3 kOhm) left MPB1 and MNB1 at -10 / +1 mV of margin at ff/125 C
+  (PTAT current in a fixed resistor, 0.27 V there).
+With the filtered lines, the Rm load lines NL / PL run at Iref (3 Iref in Milestone 1, to dilute
+their noise, which the filters now remove). Six reference branches of Iref count in the power.
 """
 from __future__ import annotations
 
@@ -50,7 +50,7 @@ PORTS = ("VDD", "VSS", "IBIAS", "NBF", "PBF", "NL", "PL", "VBN1", "VBP1")
 # pseudo-resistors and triode devices: no saturation margin by design
 NOT_SATURATED = ("xfnba", "xfnbb", "xfpba", "xfpbb", "xfbna", "xfbnb", "xfbpa", "xfbpb", "xfnla", "xfnlb",
                  "xfpla", "xfplb", "xmrln", "xmrlp")
-R_REF = 13.3e3  # ohm: the reference branches' degeneration, 0.2 V at 15 uA (tt, 27 C, step 1)
+R_REF = 10.0e3  # ohm: the reference branches' degeneration, 0.15 V at 15 uA (tt, 27 C, step 1)
 
 
 def _r(k: float) -> ResParams:

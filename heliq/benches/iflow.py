@@ -1,0 +1,104 @@
+"""`python -m heliq interface`: the biquad driving an identical biquad, and its bias lines at power-up;
+views/biquad/interface.json and interface.md.
+
+- The two-stage bench (benches/biquad_chain.spice) at every corner of spec [pvt] and every setting of
+  the tuning search (40, 50, 65 MHz), stage 1 fed the driver model's DC that the points bench found
+  (operating point "i"): every saturated device of both stages at margin >= biquad.margin_min_v; at the
+  corners of spec [biquad.interface] figure_corners also stage 2's f0, Q and gain against the single
+  stage's at the same setting (the tuning search's point).
+- The power-up transient (benches/biquad_powerup.spice) at the corners of [biquad.powerup] corners, the
+  50 MHz setting: every pseudo-resistor-held line settles where `.op` put it.
+"""
+from __future__ import annotations
+
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import ROOT
+from ..cells.biquad import BiquadParams, biquad
+from ..spec import limit
+from .biquad import control_of
+from .chain import chain_figures, chain_gate, run_chain
+
+VIEWS = ROOT / "views" / "biquad"
+RUNS = ROOT / "build" / "runs" / "interface"
+
+
+def _key(f: float) -> str:
+    return f"{f:.0f}"
+
+
+def figure_corners() -> list[tuple[str, float]]:
+    return [(c, float(t)) for c, t in limit("biquad.interface.figure_corners")]
+
+
+def chain_row(net: str, s: dict, f: float, run_dir: Path) -> dict:
+    p = s["points"][_key(f)]
+    r = run_chain(net, s["corner"], s["temp_c"], p["i"]["IBIAS"], control_of(p), run_dir)
+    c = chain_figures(r)
+    single = {"f0_hz": p["f0_hz"], "q": p["q"], "gain_db": p["gain_db"]}
+    dev, m = min(c["margins"].items(), key=lambda kv: kv[1])
+    return {"corner": s["corner"], "temp_c": s["temp_c"], "setting_hz": f, "single": single,
+            "stage1": c["stage1"], "stage2": c["stage2"], "min_margin_v": m, "min_margin_device": dev,
+            "drive_a": [r.drive_n, r.drive_p], "link_a": [r.link_n, r.link_p], "gate_input": c}
+
+
+def row_gate(row: dict) -> list[tuple[str, str, str, str]]:
+    """The chain gate of one row: margins everywhere; stage 2's figures at the figure corners."""
+    g = chain_gate(row["gate_input"], row["single"])
+    at = f"{row['setting_hz'] / 1e6:g} MHz setting"
+    figs = (row["corner"], row["temp_c"]) in figure_corners()
+    return [(f"{w}, {at}", fig, lim, meas) for w, fig, lim, meas in g if figs or ", stage 2" not in w]
+
+
+def interface_gate(data: dict) -> list[tuple[str, str, str, str]]:
+    """Every row's shortfalls, a corner or setting missing from the chain runs, and the power-up's."""
+    out = []
+    want = {(c, float(t), f) for c in limit("pvt.corners") for t in limit("pvt.temps_c")
+            for f in limit("biquad.tuning.targets_hz")}
+    have = {(r["corner"], r["temp_c"], r["setting_hz"]) for r in data.get("chain", [])}
+    for c, t, f in sorted(want - have):
+        out.append((f"{c}/{t:g} C, {f / 1e6:g} MHz setting", "two-stage chain", "simulated", "missing"))
+    for r in data.get("chain", []):
+        out += row_gate(r)
+    if "powerup" in data:
+        from .powerup import powerup_gate
+
+        for r in data["powerup"]:
+            out += [(f"{r['corner']}/{r['temp_c']:g} C", *g[1:]) for g in powerup_gate(r)]
+    return out
+
+
+def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
+    from ..runs import jobs
+
+    net = biquad(params or BiquadParams()).netlist
+    tuning = json.loads((views / "tuning.json").read_text())
+    work = [(s, f) for s in tuning["corners"] for f in limit("biquad.tuning.targets_hz") if _key(f) in s["points"]]
+    with ThreadPoolExecutor(jobs()) as ex:
+        rows = list(ex.map(lambda sf: chain_row(net, sf[0], sf[1], runs / "chain" /
+                                                f"{sf[0]['corner']}_{sf[0]['temp_c']:g}C_{sf[1] / 1e6:g}MHz"), work))
+    data = {"chain": rows, "powerup": powerup_rows(net, tuning, runs / "powerup")}
+    from ..views.biquad_md import write_json
+
+    write_json(views / "interface.json", data)
+    return write_interface_views(data, views)
+
+
+def powerup_rows(net: str, tuning: dict, run_root: Path) -> list[dict]:
+    from .drflow import setting
+    from .powerup import powerup_row
+
+    cs = [(c, float(t)) for c, t in limit("biquad.powerup.corners")]
+    with ThreadPoolExecutor(len(cs)) as ex:
+        return list(ex.map(lambda ct: powerup_row(net, ct[0], ct[1], setting(tuning, *ct),
+                                                  run_root / f"{ct[0]}_{ct[1]:g}C"), cs))
+
+
+def write_interface_views(data: dict, views: Path = VIEWS) -> list[tuple]:
+    from ..views.interface_md import interface_md
+
+    gate = interface_gate(data)
+    (views / "interface.md").write_text(interface_md(data, gate))
+    return gate

@@ -51,13 +51,13 @@ measured value. The 2× / 6 dB revision check is gone; the pin check above repla
 | biquad.f0_max_hz | 65e6 | 65e6 | Hz | reach_high | the highest, same conditions |
 | biquad.q_min | 0.7 | 0.7 | 1 | reach_low | Q by VCQ at f0 = 50 MHz, f0 re-tuned at each VCQ, at tt/27 C and the two corners where the VCQ range is narrowest |
 | biquad.q_max | 3.0 | 3.0 | 1 | reach_high | as above; no right-half-plane pole at any VCQ (fit and step) |
-| biquad.dr_min_db | 52 | 52 | dB | min | DR at the Q set by sizing (VCQ = 0, Q 0.74–0.92 at 50 MHz) and at the Q = 0.7 setting by VCQ: tone 10 MHz = fc/5, noise 1 kHz–75 MHz (1.5 fc), tt/27 C |
+| biquad.dr_min_db | 52 | 52 | dB | min | DR at the Q set by sizing (VCQ = 0, the 50 MHz setting) at tt/27 C, ff/125 C, ss/−40 C and sf/−40 C (`biquad.dr.corners`: typical, both extremes, the least power), and at the Q = 0.7 setting by VCQ at tt/27 C: tone 10 MHz = fc/5, noise integrated over exactly 1 kHz–75 MHz (1.5 fc) |
 | biquad.dr_q3_min_db | 52 | 52 | dB | min | DR at Q = 3 by VCQ, same conditions: the brief's figure (the customer's table is never eased; see above) |
 | biquad.dr_stretch_db | 58 | 58 | dB | min | at the Q set by sizing; stretch: printed, gates nothing |
 | biquad.gain_min_db | -0.5 | -0.5 | dB | min | the current gain magnitude at 1 MHz at every corner's 40, 50 and 65 MHz settings (VCQ = 0) |
 | biquad.gain_max_db | 0.5 | 0.5 | dB | max | as above |
 | biquad.mc_gain_spread_3sigma_db | 0.5 | 0.5 | dB | max | 30-run Monte Carlo, tt/27 C |
-| biquad.power_max_w | 3e-3 | 3e-3 | W | max | VDD x the current from VDD at every setting, bias reference branches included (the reference current into IBIAS is taken from VDD): a tightening |
+| biquad.power_max_w | 3e-3 | 3e-3 | W | max | VDD x the current from VDD at every corner, setting and VCQ, bias reference branches included (the reference current into IBIAS is taken from VDD), the stage running inside a chain (its inputs fed the interface's DC): a tightening |
 | biquad.area_stretch_mm2 | 0.03 | 0.03 | mm² | max | the laid-out biquad's bounding box; stretch |
 | cascade.ripple_db | 0.5 | 0.5 | dB | center | the 4th-order 0.5 dB Chebyshev's passband ripple: the window 0.3–0.7 dB |
 | cascade.ripple_tol_db | 0.2 | 0.2 | dB | tol | |
@@ -73,7 +73,25 @@ measured value. The 2× / 6 dB revision check is gone; the pin check above repla
 - **Cascade section 2** (27.3 MHz, Q 0.705) is a second instance of the biquad generator with larger
   capacitors (about (50/27.3)² = 3.4 times C2 and C3), not the central biquad's tuning range; the central
   biquad covers section 1 (47.2 MHz, Q 2.94) inside 40–65 MHz and Q 0.7–3.0.
-- **Power** counts every branch the cell and its bias draw from VDD, the reference current included.
+- **Power** counts every branch the cell and its bias draw from VDD, the reference current included,
+  as the stage runs inside a chain of identical stages (see the interface below).
+- **The interface (Milestone 2)**: a biquad drives an identical biquad in a straight chain, IOUTN →
+  next IINN and IOUTP → next IINP. The DC each pin takes or gives is part of the design: IINN takes
+  from its driver the DC an identical stage's IOUTN sources (its MP5, about `biquad.interface.drive_ratio`
+  × Iref = 150 µA at tt/27 C, step 1), IINP gives its driver as much (an identical stage's MN5 sinks it);
+  IOUTN / IOUTP give that DC into a next stage's IINN (0.4–0.7 V) / IINP (1.0–1.4 V). The sinks MNS / MPS
+  are sized for it (they take the incoming DC besides the CG and Gm3 currents). The single-stage benches
+  model the driver by two named DC sources set to the stage's own output DC (found by the points bench,
+  written in `operating_points.json` as `i.IINN` / `i.IINP`) and hold each output at the DC voltage of
+  the input it would drive; the two-stage bench (`benches/biquad_chain.spice`) checks that stage 2 of a
+  chain keeps the single-stage f0, Q and gain (`biquad.interface.*_tol`) with every margin held.
+  Why this connection (numbers in views/biquad/interface.md and the closing note of issue 13): a crossed
+  chain (IOUTN → next IINP) saves the incoming DC in the sinks but puts MP5's drain 0.8 V above MP3's;
+  matching them needs a cascode on MP3 whose L = 0.15 µm output conductance costs 0.4–1.0 dB of n-half
+  gain, and MP3's drain at the IINP level left no headroom at ss/−40 C (the stage collapsed). A split
+  output (half of each Gm5 to each next input, zero DC at the pins) left 53 µA of DC at IOUTP from the
+  two drain levels. The straight chain matches Gm3 and Gm5 by construction (both drains at the IINN
+  level) and costs the incoming DC once per half.
 - **Q by sizing**: at VCQ = 0 (the amplifiers off) the Q at the 50 MHz setting lies within
   `biquad.q_sizing_min`..`q_sizing_max` (0.7–1.0) at every corner; VCQ trims it from there.
 
@@ -101,6 +119,7 @@ in both directions: a limit changed without its row here fails it.
 | biquad.dr.noise_f_lo_hz | `1000.0` | output noise integrated over 1 kHz .. 1.5 fc |
 | biquad.dr.noise_f_hi_hz | `75000000.0` |  |
 | biquad.dr.noise_points_per_decade | `20` |  |
+| biquad.dr.corners | `[["tt", 27.0], ["ff", 125.0], ["ss", -40.0], ["sf", -40.0]]` | DR at the sizing Q: typical, both extremes, and sf/-40 C (the least power) |
 | biquad.dr.thd_max | `0.01` | the distortion that sets the largest signal |
 | biquad.dr.amp_lo_a | `1e-06` | bisection bracket of the input amplitude (A peak, in all) |
 | biquad.dr.amp_hi_a | `0.002` |  |
@@ -148,7 +167,8 @@ in both directions: a limit changed without its row here fails it.
 | biquad.interface.f0_rel_tol | `0.01` | two-stage bench: stage 2's f0 against the single-stage bench at the same setting |
 | biquad.interface.q_rel_tol | `0.02` | stage 2's Q against the single stage's |
 | biquad.interface.gain_tol_db | `0.1` | stage 2's gain at 1 MHz against the single stage's |
-| biquad.interface.hold_solves | `3` | stage 2's outputs re-held at its inputs' DC and the op re-solved, a fixed count |
+| biquad.interface.hold_solves | `5` | outputs re-held at the inputs' DC (the points bench also re-sets the driver model to the stage's own output DC) and the op re-solved, a fixed count |
+| biquad.interface.figure_corners | `[["tt", 27.0], ["ss", -40.0], ["ff", 125.0]]` | where stage 2's figures are held to the single stage's (margins: every corner) |
 | pvt.corners | `["tt", "ss", "ff", "sf", "fs"]` |  |
 | pvt.temps_c | `[-40.0, 27.0, 125.0]` |  |
 | pvt.vdd_v | `1.8` |  |
