@@ -144,6 +144,21 @@ in both directions: a limit changed without its row here fails it.
 | biquad.bench.step_dt_s | `5e-11` |  |
 | biquad.bench.step_t_stop_s | `1.6e-07` |  |
 | biquad.bench.step_t0_s | `5e-09` |  |
+| biquad.powerup.settle_tol_v | `0.005` | every bias line / high-impedance node: the power-up transient's settled value against the .op (issue 13, item 4) |
+| biquad.powerup.ramp_s | `1e-05` | VDD and every source from it ramp linearly from 0 over this time |
+| biquad.powerup.t_stop_s | `300.0` | simulated time of the power-up transient |
+| biquad.powerup.steps_min | `300` | largest time step = t_stop_s / steps_min |
+| biquad.powerup.method | `"gear"` | integration method of the power-up transient |
+| biquad.powerup.reltol | `1e-05` | ngspice reltol for its .op and transient |
+| biquad.powerup.gmin | `1e-12` | ngspice's default, written out: it carries more than the pseudo-resistors below ~100 C and sets the lines' simulated power-up time |
+| biquad.powerup.settle_window_frac | `0.1` | settled: over the last 10 % of t_stop each node moves by at most |
+| biquad.powerup.settle_drift_frac | `0.1` | this fraction of settle_tol_v, and so does the geometric tail of the last two windows |
+| biquad.powerup.settle_floor_v | `0.0001` | a last-window move below this: no tail estimated (solver resolution) |
+| biquad.powerup.corners | `["tt", "ss"]` | the power-up test's corners, paired with temps_c, each at its f0_nominal_hz setting |
+| biquad.powerup.temps_c | `[27.0, -40.0]` |  |
+| biquad.powerup.check_method | `"trap"` | independent check: the same power-up integrated by trap |
+| biquad.powerup.check_tol_v | `0.0005` | settled values against gear's, .op values against benches/oppoint.spice's |
+| biquad.powerup.check_settle_rel | `0.2` | the slowest node's power-up time against gear's |
 | pvt.corners | `["tt", "ss", "ff", "sf", "fs"]` |  |
 | pvt.temps_c | `[-40.0, 27.0, 125.0]` |  |
 | pvt.vdd_v | `1.8` |  |
