@@ -86,15 +86,21 @@ def tt50(test_dir):
 def test_chain_keeps_the_single_stage_figures(tt50):
     single, chain = tt50
     assert chain_gate(chain, single) == []
-    # the bench is what it says: the driver model's DC into stage 1, each stage's power its own
-    assert (chain.drive_n, chain.drive_p) == pytest.approx(driver_dc(chain.iref_a), rel=1e-4)
+    # the bench is what it says: the driver model's DC into stage 1 (the stage's own output DC, as the
+    # points bench found it: near the nominal drive_ratio x Iref), each stage's power its own
+    c = control_of(_p50())
+    assert (chain.drive_n, chain.drive_p) == pytest.approx((c.iinn, c.iinp), rel=1e-6)
+    assert (chain.drive_n, chain.drive_p) == pytest.approx(driver_dc(chain.iref_a), rel=0.05)
+    # and stage 1 hands stage 2 the DC it was fed: the chain's fixed point
+    assert (chain.link_n, chain.link_p) == pytest.approx((chain.drive_n, chain.drive_p), rel=0.01)
     assert all(s.power_w > 0 for s in chain.stages) and len(chain.devices) == 2 * len(single.margins)
     # stage 1's transfer is the current INTO stage 2: opposite in sign to the current into its outputs
     assert chain.stages[0].h[0].real < 0 < single.h[0].real
 
 
 def _milestone1_sinks() -> BiquadParams:
-    """MNS / MPS sized 2 I as in Milestone 1: fingers x 2/3, their degeneration x 3/2."""
+    """MNS / MPS sized as in Milestone 1, for no driver DC: fingers x 2/3 (1.8 I of the 2.7 I they must
+    take), their degeneration x 3/2."""
     p = BiquadParams()
     rm = p.rm
     assert rm.mns.nf % 3 == 0 and rm.mps.nf % 3 == 0

@@ -8,7 +8,9 @@ import pytest
 
 from heliq import ROOT
 from heliq.benches.biquad_flow import VIEWS
-from heliq.benches.qtuning import DR_ROWS, dr_gate, q_gate
+from heliq.benches.drflow import dr_corners_gate
+from heliq.benches.iflow import interface_gate
+from heliq.benches.qtuning import DR_ROWS, dr_gate, q_gate, top_power_gate
 from heliq.benches.tuning import tuning_gate
 from heliq.checklist import Item, figure_row_errors, items, kept_files, missing, status_text, unmet_errors, unmet_rows
 from heliq.spec import brief_figures, flat_limits
@@ -21,11 +23,17 @@ GATE_IDS = {"f0,min": "fig.f0_range", "f0,max": "fig.f0_range", "setting": "fig.
             "Q by sizing": "fig.q_range", "gain": "fig.gain", "power": "fig.power", "Q by VCQ, low end": "fig.q_range",
             "Q by VCQ, high end": "fig.q_range", "RHP pole (fit)": "fig.q_range", "RHP pole (step)": "fig.q_range",
             "DR at the Q set by sizing": "fig.dr_sizing_q", "DR at Q = 0.7 by VCQ": "fig.dr_q07",
-            "DR at Q = 3 by VCQ": "fig.dr_q3"}
+            "DR at Q = 3 by VCQ": "fig.dr_q3", "interface DC": "fig.interface"}
+DRJ = json.loads((VIEWS / "dr.json").read_text())
+IFJ = json.loads((VIEWS / "interface.json").read_text())
 
 
-def _shortfalls(q=Q):
-    return tuning_gate(TUNING["corners"]) + q_gate(q["sweeps"]) + dr_gate(q["dr"])
+def _shortfalls(q=Q, with_ids=False):
+    """Every gate's shortfalls over the committed results (with the checklist item each belongs to)."""
+    out = [(*g, GATE_IDS[g[1]]) for g in tuning_gate(TUNING["corners"]) + q_gate(q["sweeps"]) + dr_gate(q["dr"])
+           + top_power_gate(q["top"]) + dr_corners_gate(DRJ["rows"])]
+    out += [(*g, "fig.interface") for g in interface_gate(IFJ)]
+    return out if with_ids else [g[:4] for g in out]
 
 
 def test_checklist_is_well_formed():
@@ -52,15 +60,15 @@ def test_every_figure_row_is_a_current_shortfall():
     assert figure_row_errors(rows, _shortfalls()) == []
     for r in rows:
         if r["kind"] == "figure":
-            ids = {GATE_IDS[f] for _w, f, _l, _m in _shortfalls() if r["figure"].startswith(f"{f} (")}
+            ids = {i for _w, f, _l, _m, i in _shortfalls(with_ids=True) if r["figure"].startswith(f"{f} (")}
             assert ids & set(r["ids"]), (r["id"], r["figure"], ids)
 
 
 def test_every_shortfall_is_a_figure_row_of_its_item():
     rows = [r for r in unmet_rows() if r["kind"] == "figure"]
-    for where, fig, _l, _m in _shortfalls():
+    for where, fig, _l, _m, gid in _shortfalls(with_ids=True):
         assert any(r["figure"].startswith(f"{fig} (") and where.split(",")[0] in r["figure"]
-                   and GATE_IDS[fig] in r["ids"] for r in rows), (where, fig)
+                   and gid in r["ids"] for r in rows), (where, fig)
 
 
 def test_a_figure_row_met_by_the_committed_results_is_stale():

@@ -170,3 +170,23 @@ def test_dr_figures_add_up():
     for r in Q["dr"]:
         assert r["dr_db"] == pytest.approx(20 * math.log10(r["iout_rms_a"] / r["noise_a"]), abs=1e-6)
         assert r["thd"] <= limit("biquad.dr.thd_max")
+
+
+@pytest.mark.parametrize("case", sorted((CASES / "top_power").glob("*.json")), ids=lambda p: p.stem)
+def test_power_at_vcq_max_gate_at_its_edges(case):
+    """Power at VCQ = VDD at every corner (the amplifiers' largest current): 3.00 mW passes, 3.01 mW
+    fails, a corner or a value missing fails (never read as 0 W)."""
+    from heliq.benches.qtuning import top_power_gate
+
+    c = json.loads(case.read_text())
+    assert sorted({g[1] for g in top_power_gate(c["top"])}) == sorted(c["expect_fail"]), c["what"]
+
+
+def test_power_at_vcq_max_every_corner():
+    """The committed top rows cover all 15 corners, and every shortfall is a row of UNMET.md."""
+    from heliq.benches.qtuning import top_power_gate
+
+    assert len(Q["top"]) == 15
+    unmet = (ROOT / "UNMET.md").read_text()
+    for where, figure, _l, _m in top_power_gate(Q["top"]):
+        assert f"| {figure} ({where}" in unmet, (where, figure)

@@ -30,7 +30,7 @@ BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad"  # as the deck
 TRIODE = ("xmpr", "xmnr", "xmrn2", "xmrp2") + QAMP_NOT_SATURATED + BIAS_NOT_SATURATED
 MOSCAP = "xc"  # instance-name prefix of MOS capacitors (Vds = 0 by design)
 GAIN_AT_HZ = 1e6
-DRIVE_REL_TOL = 0.005  # the re-set driver DC against the output DC it copies (a convergence check)
+DRIVE_REL_TOL = limit("biquad.interface.drive_rel_tol")  # the re-set driver DC against the output DC it copies
 
 
 def driver_dc(i_ref: float) -> tuple[float, float]:
@@ -124,6 +124,17 @@ class Point:
         """|Iout/Iin| at 1 MHz."""
         return _gain_db(self.freq, self.h)
 
+    def half_drive_error(self, half: str) -> float:
+        """How far the driver model's DC into the half's input is from the half's output DC that it
+        copies, relative (0: the chain's fixed point; the points bench re-sets it
+        biquad.interface.hold_solves times). n: IINN against IOUTN, p: IINP against IOUTP."""
+        into, out = (self.i_iinn, self.i_ioutn) if half == "n" else (self.i_iinp, self.i_ioutp)
+        return abs(into + out) / max(abs(into), 1e-12)
+
+    @property
+    def drive_error(self) -> float:
+        return max(self.half_drive_error(h) for h in "np")
+
     @property
     def min_margin(self) -> tuple[str, float]:
         k = min(self.margins, key=self.margins.get)
@@ -149,10 +160,15 @@ def saturated_devices(netlist: str) -> list[str]:
             if leaf(path) not in TRIODE and not leaf(path).startswith(MOSCAP) and nodes[0] != nodes[1]]
 
 
+def bench_options() -> str:
+    """The simulator options every biquad bench shares (spec biquad.bench.reltol)."""
+    return f".options reltol={limit('biquad.bench.reltol'):g}\n"
+
+
 def _write_inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, extra: str = "") -> None:
     if not 0 < i_ref < 1e-3:
         raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
-    text = setup_spice(corner, temp_c, {"vdd": limit("pvt.vdd_v"), "iref": i_ref})
+    text = setup_spice(corner, temp_c, {"vdd": limit("pvt.vdd_v"), "iref": i_ref}) + bench_options()
     ac = limit("biquad.bench")
     text += (f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
              f".csparam npd={ac['points_per_decade']:d}\n") + extra
@@ -189,15 +205,7 @@ def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: l
     (run / "points.spice").write_text("\n".join(lines))
     shutil.copy(DECK, run / DECK.name)
     run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
-    pts = _read(run, corner, temp_c, i_ref, points, devs)
-    if hold:
-        for p in pts:  # the driver model landed on the stage's own output DC (the chain's fixed point)
-            for into, out in ((p.i_iinn, p.i_ioutn), (p.i_iinp, p.i_ioutp)):
-                if not abs(into + out) <= DRIVE_REL_TOL * abs(into):
-                    raise RuntimeError(f"{run}: VCN {p.vcn} VCP {p.vcp}: the driver model's {into:.4g} A did not "
-                                       f"settle on the output DC {-out:.4g} A in {limit('biquad.interface.hold_solves')} "
-                                       f"re-solves")
-    return pts
+    return _read(run, corner, temp_c, i_ref, points, devs)
 
 
 def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:

@@ -21,7 +21,7 @@ import numpy as np
 from .. import ROOT
 from ..runs import check_corner, fresh_dir, run_tool, setup_spice, spiceinit
 from ..spec import limit
-from .biquad import Control, Point, _gain_db, biquad_fit, saturated_devices
+from .biquad import Control, Point, _gain_db, bench_options, biquad_fit, saturated_devices
 from .fit import Fit
 
 DECK = ROOT / "benches" / "biquad_chain.spice"
@@ -112,7 +112,7 @@ def run_chain(netlist: str, corner: str, temp_c: float, i_ref: float, control: C
     pars = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "iinn": drive[0], "iinp": drive[1], "vcn": control.vcn,
             "vcp": control.vcp, "vcq": control.vcq, "vnset": control.von, "vpset": control.vop}
     (run / "setup.spice").write_text(
-        setup_spice(corner, temp_c, pars) + f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
+        setup_spice(corner, temp_c, pars) + bench_options() + f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
         f".csparam npd={ac['points_per_decade']:d}\n")
     (run / "biquad.spice").write_text(netlist)
     spiceinit(run)

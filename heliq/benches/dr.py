@@ -21,7 +21,7 @@ import numpy as np
 from .. import ROOT
 from ..runs import fresh_dir, read_ascii_raw, read_measures, run_tool, setup_spice, spiceinit
 from ..spec import limit
-from .biquad import Control
+from .biquad import Control, bench_options
 
 NOISE_DECK = ROOT / "benches" / "biquad_noise.spice"
 THD_DECK = ROOT / "benches" / "biquad_thd.spice"
@@ -31,7 +31,7 @@ def _inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, c
             csparams: dict) -> None:
     pars = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
             "vop": c.vop, "iinn": c.drive(i_ref)[0], "iinp": c.drive(i_ref)[1], **extra}
-    text = setup_spice(corner, temp_c, pars) + "".join(f".csparam {k}={v:.10g}\n" for k, v in csparams.items())
+    text = setup_spice(corner, temp_c, pars) + bench_options() + "".join(f".csparam {k}={v:.10g}\n" for k, v in csparams.items())
     (run / "setup.spice").write_text(text)
     (run / "biquad.spice").write_text(netlist)
     spiceinit(run)

@@ -20,6 +20,7 @@ from ..cells.biquad import BiquadParams, biquad
 from ..spec import limit
 from .biquad import control_of
 from .chain import chain_figures, chain_gate, run_chain
+from .powerup import powerup_gate
 
 VIEWS = ROOT / "views" / "biquad"
 RUNS = ROOT / "build" / "runs" / "interface"
@@ -62,12 +63,43 @@ def interface_gate(data: dict) -> list[tuple[str, str, str, str]]:
         out.append((f"{c}/{t:g} C, {f / 1e6:g} MHz setting", "two-stage chain", "simulated", "missing"))
     for r in data.get("chain", []):
         out += row_gate(r)
-    if "powerup" in data:
-        from .powerup import powerup_gate
-
-        for r in data["powerup"]:
-            out += [(f"{r['corner']}/{r['temp_c']:g} C", *g[1:]) for g in powerup_gate(r)]
+    want_pu = set(powerup_corners())
+    have_pu = {(r["corner"], r["temp_c"]) for r in data.get("powerup", [])}
+    for c, t in sorted(want_pu - have_pu):
+        out.append((f"{c}/{t:g} C", "power-up transient", "simulated", "missing"))
+    for r in data.get("powerup", []):
+        out += [(f"{r['corner']}/{r['temp_c']:g} C", "power-up", f"within {limit('biquad.powerup.settle_tol_v') * 1e3:g} mV "
+                 "of the .op, settled", e) for e in powerup_gate(_result(r))]
     return out
+
+
+def powerup_corners() -> list[tuple[str, float]]:
+    return [(c, float(t)) for c, t in zip(limit("biquad.powerup.corners"), limit("biquad.powerup.temps_c"))]
+
+
+def _result(r: dict):
+    """A PowerupResult again from its JSON row (the gate reads the committed results)."""
+    from .powerup import NodeResult, PowerupResult
+
+    nodes = {n: NodeResult(n, v["op_v"], v["tran_v"], tuple(v["checks_v"]), v["settle_s"]) for n, v in r["nodes"].items()}
+    return PowerupResult(r["corner"], r["temp_c"], None, r["iref_a"], r["iinn_a"], r["iinp_a"], tuple(r["expected"]),
+                         r["t_stop_s"], r["t_end_s"], r["cpu_s"], nodes)
+
+
+def powerup_row(net: str, corner: str, temp_c: float, p: dict, run_dir: Path) -> dict:
+    """The power-up transient at one setting of tuning.json, its inputs fed the driver model's DC."""
+    from .powerup import run_powerup
+
+    c = control_of(p)
+    dn, dp = c.drive(p["i"]["IBIAS"])
+    res = run_powerup(net, corner, temp_c, p["i"]["IBIAS"], c, run_dir, iinn_a=dn, iinp_a=dp)
+    w = res.worst
+    return {"corner": corner, "temp_c": temp_c, "iref_a": res.iref_a, "iinn_a": res.iinn_a, "iinp_a": res.iinp_a,
+            "expected": list(res.expected), "t_stop_s": res.t_stop_s, "t_end_s": res.t_end_s, "cpu_s": res.cpu_s,
+            "nodes": {n: {"op_v": v.op_v, "tran_v": v.tran_v, "checks_v": list(v.checks_v), "settle_s": v.settle_s}
+                      for n, v in res.nodes.items()},
+            "n_nodes": len(res.expected), "worst_node": w.node, "worst_v": w.diff_v, "worst_drift_v": w.drift_v,
+            "slowest_node": res.slowest.node, "slowest_s": res.slowest.settle_s}
 
 
 def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
@@ -88,9 +120,8 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
 
 def powerup_rows(net: str, tuning: dict, run_root: Path) -> list[dict]:
     from .drflow import setting
-    from .powerup import powerup_row
 
-    cs = [(c, float(t)) for c, t in limit("biquad.powerup.corners")]
+    cs = powerup_corners()
     with ThreadPoolExecutor(len(cs)) as ex:
         return list(ex.map(lambda ct: powerup_row(net, ct[0], ct[1], setting(tuning, *ct),
                                                   run_root / f"{ct[0]}_{ct[1]:g}C"), cs))

@@ -14,7 +14,7 @@ from ..cells.biquad import BiquadParams, biquad
 from ..spec import limit
 from ..views.biquad_md import write_json
 from .dr import dynamic_range
-from .qtuning import dr_gate, q_for, q_gate, q_row, q_sweep
+from .qtuning import dr_gate, q_for, q_gate, q_row, q_sweep, top_power_gate
 from .tuning import corners
 
 VIEWS = ROOT / "views" / "biquad"
@@ -79,7 +79,7 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
 def write_q_views(data: dict, views: Path = VIEWS) -> list[tuple]:
     from ..views.q_md import q_plot, q_tuning_md
 
-    gate = q_gate(data["sweeps"]) + dr_gate(data["dr"])
+    gate = q_gate(data["sweeps"]) + dr_gate(data["dr"]) + top_power_gate(data["top"])
     (views / "q_tuning.md").write_text(q_tuning_md(data, gate))
     q_plot(data, views / "plots" / "q_tuning.png")
     return gate

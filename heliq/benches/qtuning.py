@@ -88,6 +88,22 @@ def q_gate(sweeps: dict[str, list[dict]]) -> list[tuple[str, str, str, str]]:
     return out
 
 
+def top_power_gate(top: list[dict]) -> list[tuple[str, str, str, str]]:
+    """Power at VCQ = VDD (the amplifiers' largest current) at every corner of spec [pvt]: the
+    biquad.power_max_w row at its worst VCQ; a corner missing is a shortfall."""
+    lim = limit("biquad.power_max_w")
+    got = {(r.get("corner"), r.get("temp_c")): r.get("power_w") for r in top}
+    out = []
+    for c in limit("pvt.corners"):
+        for t in limit("pvt.temps_c"):
+            p = got.get((c, float(t)))
+            if not isinstance(p, (int, float)):
+                out.append((f"{c}/{t:g} C", "power", f"<= {lim * 1e3:g} mW", "not measured at VCQ = VDD"))
+            elif not p <= lim:
+                out.append((f"{c}/{t:g} C", "power", f"<= {lim * 1e3:g} mW", f"VCQ {limit('pvt.vdd_v'):.2f}: {p * 1e3:.3f} mW"))
+    return out
+
+
 def q_for(netlist: str, corner: str, temp_c: float, step: float, rows: list[dict], q_target: float,
           run_root: Path) -> dict:
     """The row whose Q is q_target (relative tolerance of spec [biquad.qtuning]): secant steps on VCQ

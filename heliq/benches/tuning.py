@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from ..spec import limit
-from .biquad import Control, Point, iref, run_points
+from .biquad import DRIVE_REL_TOL, Control, Point, iref, run_points
 
 HALVES = ("n", "p")
 HALF_DEVICES = {"n": ("xmns", "xmn1", "xmp2", "xmp3", "xmp5"), "p": ("xmps", "xmp1", "xmn2", "xmn3", "xmn5")}
@@ -59,7 +59,8 @@ def half_valid(pt: Point, half: str, check_gain: bool = True) -> bool:
     except ValueError:
         return False
     gain_ok = not check_gain or t["gain_min_db"] <= pt.half_gain_db(half) <= t["gain_max_db"]
-    return half_margin(pt, half) >= t["margin_min_v"] and gain_ok and 0 < f.q < 50 and 1e6 < f.f0_hz < 1e9
+    return (half_margin(pt, half) >= t["margin_min_v"] and gain_ok and 0 < f.q < 50 and 1e6 < f.f0_hz < 1e9
+            and pt.half_drive_error(half) <= DRIVE_REL_TOL)
 
 
 def ctl(c: Control, half: str) -> float:
@@ -283,6 +284,7 @@ def point_summary(p: Point) -> dict:
         "iout_v": {"IOUTN": p.v_ioutn, "IOUTP": p.v_ioutp},
         "f0_hz": p.f0_hz, "q": p.q, "gain_db": p.gain_db, "power_w": p.power_w, "fit_residual": p.fit.residual,
         "min_margin_v": m, "min_margin_device": dev, "margins": dict(sorted(p.margins.items())),
+        "drive_error": p.drive_error,
         "halves": {h: {"f0_hz": p.half_fit(h).f0_hz, "q": p.half_fit(h).q, "gain_db": p.half_gain_db(h)}
                    for h in HALVES},
     }
@@ -339,6 +341,9 @@ def tuning_gate(summaries: list[dict]) -> list[tuple[str, str, str, str]]:
             if not p["min_margin_v"] >= b["margin_min_v"]:
                 out.append((at, "margin", f">= {b['margin_min_v'] * 1e3:g} mV",
                             f"{p['min_margin_v'] * 1e3:.1f} mV ({p['min_margin_device']})"))
+            if not p.get("drive_error", 1.0) <= DRIVE_REL_TOL:
+                out.append((at, "interface DC", f"driver model within {DRIVE_REL_TOL:.1%} of the output DC",
+                            f"{p.get('drive_error', 'missing')}"))
             if not p["power_w"] <= b["power_max_w"]:
                 out.append((at, "power", f"<= {b['power_max_w'] * 1e3:g} mW", f"{p['power_w'] * 1e3:.3f} mW"))
             if f"{f:.0f}" == nom and not b["q_sizing_min"] <= p["q"] <= b["q_sizing_max"]:

@@ -73,8 +73,10 @@ class BiasParams:
     mbp: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 0.55, 0.15, 1))  # VBP1 replica diode
     rnb: ResParams = field(default_factory=lambda: _r(1))  # under each nfet unit (MNB0, MNB1, MNB2)
     rpb: ResParams = field(default_factory=lambda: _r(1))  # over each pfet unit (MPB0, MPB1)
-    rbn: ResParams = field(default_factory=lambda: _r(1))  # under MBN: lifts VBN1 (and IINN) by the sinks' drop
-    rbp: ResParams = field(default_factory=lambda: _r(1))  # over MBP: lowers VBP1 (and IINP) by the sources' drop
+    # under MBN / over MBP: lift IINN (lower IINP) by 0.6 of the sinks' drop: the full drop left MPB1
+    # (which feeds MBN) at -1 mV of margin at ss/125 C, and the sinks have 110 mV to spare there
+    rbn: ResParams = field(default_factory=lambda: _r(1 / 0.6))
+    rbp: ResParams = field(default_factory=lambda: _r(1 / 0.6))
     # bypass capacitors of the filtered lines: nfet gate on the line over VSS for the lines near VSS,
     # pfet gate on the line under VDD for the lines near VDD (each in strong inversion)
     cvbn: MosParams = field(default_factory=lambda: _cap(Polarity.N))  # on VBN1

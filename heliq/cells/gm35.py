@@ -10,7 +10,11 @@ n-half only and the nfet pair into the p-half only, so each half has its own Gm3
 control: VCP tunes the n-half through MPR, VCN the p-half through MNR (the paper ties Vcp = -Vcn;
 here they are independent pins and the tuning search sets both per corner: holding either fixed
 reached at most 3/15 corners in the probe). The output is split the same way: OUTN (MP5) and OUTP
-(MN5) each carry one half's output current; a load sums them (the next stage's IINN and IINP).
+(MN5) each carry one half's output current; a load sums them. In a chain (biquad: the interface) OUTN
+drives the next stage's IINN and OUTP its IINP: MP5's drain then sits at the IINN level as MP3's does,
+MN5's at the IINP level as MN3's, so Gm5 matches Gm3 in DC and AC alike (a crossed chain put MP5's
+drain 0.8 V above MP3's and needed a cascode on MP3 whose L = 0.15 um output conductance cost
++0.4 .. +1.0 dB of n-half gain).
 MP3/MP5 are L = 0.15 um pfets with body tied to N4 (own n-well): |Vth| 0.69 V instead of ~1.0 V
 at L >= 0.25 um, which is what lets N1 ~ VDD - V(MPR) - Vsg(MP3) stay above IINN + Vds,sat(MN1).
 Current gain is Gm5/Gm3 per half (eq. 4): MP5 = MP3 and MN5 = MN3 give 0 dB.

@@ -39,10 +39,15 @@ def interface_md(data: dict, gate: list[tuple]) -> str:
           "VDD and the reference current ramp up from 0 together (`benches/biquad_powerup.spice`); every node a "
           "pseudo-resistor holds must settle where `.op` put it, within "
           f"{limit('biquad.powerup.settle_tol_v') * 1e3:g} mV.", "",
-          "| corner | nodes | worst tran - op (mV) | node | drift over the last stretch (mV) |", "|---|---|---|---|---|"]
+          "| corner | nodes | worst tran - op (mV) | node | drift over the last window (mV) | slowest node | "
+          "within tolerance from (s) |", "|---|---|---|---|---|---|---|"]
     for r in data.get("powerup", []):
-        L.append(f"| {r['corner']}/{r['temp_c']:g} C | {r['n_nodes']} | {r['worst_v'] * 1e3:+.2f} | {r['worst_node']} | "
-                 f"{r['worst_drift_v'] * 1e3:.3f} |")
+        L.append(f"| {r['corner']}/{r['temp_c']:g} C | {r['n_nodes']} | {r['worst_v'] * 1e3:+.3f} | {r['worst_node']} | "
+                 f"{r['worst_drift_v'] * 1e3:.4f} | {r['slowest_node']} | {r['slowest_s']:.3g} |")
+    L += ["", "The simulated power-up time is set by ngspice's gmin (1e-12 S across each junction) more than by the "
+          "pseudo-resistors: with a smaller gmin the filtered lines take far longer to come up. The transient proves "
+          "the `.op` is the DC point the circuit powers up to, not how fast a chip gets there (a start-up bypass of "
+          "the filters is later work)."]
     L += ["", "## Gate", ""]
     L += (["Met."] if not gate else
           ["| where | figure | limit | measured |", "|---|---|---|---|"] +

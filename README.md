@@ -18,8 +18,10 @@ at once (HELIQ_JOBS); the default is `nproc`, one ngspice thread per run, so a 2
 Nothing else is installed by hand: the machine image has the tools (KLayout, Magic, netgen,
 ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other targets; `make devices`
 regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist and tuning views and
-`make qtuning` its Q-by-VCQ, stability and dynamic-range views (`make` does all of them when their
-sources change; the searches take ~12 min on 8 cores). `make fuzz N=100` draws N random valid parameter
+`make qtuning` its Q-by-VCQ, stability and dynamic-range views, `make dr` the dynamic range at the Q set
+by sizing at four corners and `make interface` the two-stage chain at every corner and setting and the
+power-up transients of the bias lines (`make` does all of them when their sources change; the searches
+take ~12 min on 8 cores). `make fuzz N=100` draws N random valid parameter
 sets of every layout primitive (fixed seed) and signs each off: KLayout and Magic DRC, NPC, vias,
 latch-up, LVS and, for guard rings, the ring check; it writes `views/fuzz/fuzz.md` and keeps the first
 failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 sets of each.
@@ -29,22 +31,23 @@ failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 s
 | path | what |
 |---|---|
 | `heliq/tech.py` | layers with GDS numbers, the design-rule table (with SKY130 rule IDs), model names |
-| `heliq/primitives/` | own device drawers: finger rows with tap columns (`row`), MOSFET (one drawer, two polarities), interdigitated pair with dummies (`pair`), guard rings (`ring`), tap rows, MIM, via stacks |
+| `heliq/primitives/` | own device drawers: finger rows with tap columns (`row`), MOSFET (one drawer, two polarities), interdigitated pair with dummies (`pair`), guard rings (`ring`), tap rows, MIM, via stacks; the poly resistor (`res`, res_high_po: netlist view, its drawer comes with the biquad layout) |
 | `heliq/cells/` | cells; each returns one `Cell` with pins, netlist and layout from one frozen parameter object (the biquad's `bias`, `rm_stage`, `gm35` and `biquad` are netlist-level `Circuit`s until their layout is drawn) |
 | `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, via redundancy, latch-up distance, ring continuity, extraction + LVS, RC extraction + re-simulation |
 | `heliq/fuzz/` | random valid parameter sets per primitive (`gen`), their sign-off on arrays with every marker charged to its set (`array`, `run`), the report and the regression cases |
 | `heliq/runs.py` | one run folder per tool run, the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
 | `heliq/sizing/` | the paper's equations (`paper`), Chebyshev sections (`chebyshev`), ngspice op points and the paper's node sums (`oppoint`), gm/Id tables and lookup (`devices`) |
-| `heliq/benches/` | bench runners (`biquad`: op, AC, step; `fit`: rational and step fits), the tuning search (`tuning`) and the biquad flow |
+| `heliq/benches/` | bench runners (`biquad`: op, AC, step, the driver model of the interface; `fit`: rational and step fits; `dr`: noise over exactly the band, 1 % THD with the project's DFT; `noise_check`: the noise density composed from devices simulated alone; `chain`: two stages in series; `powerup`: the bias lines powered up from 0 V), the tuning search (`tuning`) and the flows (`biquad_flow`, `qflow`, `drflow`, `iflow`) |
 | `heliq/views/` | writers of the human-read views (markdown tables, plots) |
 | `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
 | `benches/` | ngspice benches (control scripts) |
 | `spec/limits.toml` | every limit of the project |
-| `spec/README.md` | the customer's table and its Milestone 1 revision (with reasons), which `limits.toml` follows |
+| `spec/README.md` | the customer's table (typed once in `spec/brief.toml`), each limit beside it (none eased), the conditions and the interface, which `limits.toml` follows |
+| `spec/checklist.toml` | every deliverable, row, view and planted fault of the customer's brief with the artefact or test that proves it built (`heliq/checklist.py`) |
 | `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
 | `views/fuzz/` | the fuzz report: sets tried, clean, areas, latch-up distance on the largest set, first failure (`make fuzz`) |
 | `views/devices/` | gm/Id tables of nfet_01v8 / pfet_01v8 at every corner (`make devices`), and what they hold |
-| `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQ, stability, dynamic range (`make qtuning`) |
-| `UNMET.md` | the one list of figures not yet met (CI prints it) |
+| `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQ, stability, dynamic range (`make qtuning`); `dr.md` / `.json`: DR at the sizing Q at four corners (`make dr`); `interface.md` / `.json`: the two-stage chain and the power-up transients (`make interface`) |
+| `UNMET.md` | the one list of what is not met: figures short of their limit, items of the brief not built, stretch rows (CI prints it) |
 
 Generated output (GDS, extraction, waveforms, logs, pictures) goes to `build/` and is never committed.

@@ -159,6 +159,7 @@ in both directions: a limit changed without its row here fails it.
 | biquad.bench.full_f_hi_hz | `1000000000.0` |  |
 | biquad.bench.full_den_order | `8` |  |
 | biquad.bench.full_num_order | `7` |  |
+| biquad.bench.reltol | `0.0001` | ngspice reltol of every biquad bench: the default 1e-3 leaves ~1 mV on the filtered lines, which moved f0 by 0.5 % at sf/125 C |
 | biquad.bench.step_a | `2e-06` | input current step of the transient check (1.3 % of the bias) |
 | biquad.bench.step_dt_s | `5e-11` |  |
 | biquad.bench.step_t_stop_s | `1.6e-07` |  |
@@ -168,6 +169,7 @@ in both directions: a limit changed without its row here fails it.
 | biquad.interface.q_rel_tol | `0.02` | stage 2's Q against the single stage's |
 | biquad.interface.gain_tol_db | `0.1` | stage 2's gain at 1 MHz against the single stage's |
 | biquad.interface.hold_solves | `5` | outputs re-held at the inputs' DC (the points bench also re-sets the driver model to the stage's own output DC) and the op re-solved, a fixed count |
+| biquad.interface.drive_rel_tol | `0.005` | the points bench's driver model against the output DC it copies: a point off by more is not settled (invalid) |
 | biquad.interface.figure_corners | `[["tt", 27.0], ["ss", -40.0], ["ff", 125.0]]` | where stage 2's figures are held to the single stage's (margins: every corner) |
 | biquad.powerup.settle_tol_v | `0.005` | every bias line / high-impedance node: the power-up transient's settled value against the .op (issue 13, item 4) |
 | biquad.powerup.ramp_s | `1e-05` | VDD and every source from it ramp linearly from 0 over this time |
