@@ -20,8 +20,9 @@ IREF vdd ibias {iref}
 VCN vcn 0 {vcn}
 VCP vcp 0 {vcp}
 VCQ vcq 0 {vcq}
-IINN 0 iinn dc 0
-IINP 0 iinp dc 0
+IINN 0 iinn dc {iinn}
+IINP 0 iinp dc {iinp}
+.nodeset v(iinn)={von} v(iinp)={vop}
 VON ion 0 {von}
 VOP iop 0 {vop}
 X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad

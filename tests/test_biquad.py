@@ -159,16 +159,22 @@ def test_f0_cross_checked_by_step_and_phase(test_dir):
 @needs_kit
 def test_power_from_device_currents(test_dir):
     """The reported power (VDD x the VDD source's current, biquad_points.spice) against the op-point
-    reader on another deck: VDD x (every transistor whose source sits on VDD, plus the reference)."""
+    reader on another deck: VDD x (every transistor whose source sits on VDD or on a poly resistor
+    from VDD, plus the reference), the inputs fed the driver model's DC written with the point."""
     from heliq.benches.biquad_flow import OP_BENCH
+    from heliq.benches.noise_check import leaves
     from heliq.sizing.oppoint import run_op
 
     p = next(q for q in _points("tt", 27.0) if q["setting_hz"] == limit("biquad.f0_nominal_hz"))
     c = control_of(p)
-    ops = run_op(biquad().netlist + OP_BENCH, "tt", 27.0, test_dir / "biquad" / "power",
+    net = biquad().netlist
+    ops = run_op(net + OP_BENCH, "tt", 27.0, test_dir / "biquad" / "power",
                  {"vdd": limit("pvt.vdd_v"), "iref": p["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq,
-                  "von": c.von, "vop": c.vop})
-    from_vdd = sum(o.id for o in ops.values() if o.nodes[2] == "vdd") + p["i"]["IBIAS"]
+                  "von": c.von, "vop": c.vop, "iinn": c.iinn, "iinp": c.iinp})
+    on_vdd = {"vdd"} | {n for lf in leaves(net).values() if "res_" in lf.model and "vdd" in lf.nodes[:2]
+                        for n in lf.nodes[:2] if n != "vdd"}
+    assert len(on_vdd) > 5  # the degenerated pfet mirrors' sources
+    from_vdd = sum(o.id for o in ops.values() if o.nodes[2] in on_vdd) + p["i"]["IBIAS"]
     assert limit("pvt.vdd_v") * from_vdd == pytest.approx(p["power_w"], rel=0.01)
 
 

@@ -1,5 +1,5 @@
 """Q-enhancement: the Q and RHP gates at their edges, Q from the AC fit against the transient step at
-three VCQ points, the noise bench against a composition of separate simulations, the planted fault
+three VCQ points (the noise bench against a composition of devices simulated alone: tests/test_dr.py), the planted fault
 (CM x 4 gives an RHP pole and fails the Q row), and the committed Q views against their JSON."""
 import dataclasses
 import json
@@ -71,45 +71,6 @@ def test_q_against_step_response(test_dir, k):
     chk = limit("biquad.checks")
     assert s.q == pytest.approx(r["q"], rel=chk["step_q_rel"])
     assert s.f0_hz == pytest.approx(r["f0_hz"], rel=chk["step_f0_rel"])
-
-
-@needs_kit
-def test_noise_density_against_composition(test_dir):
-    """At tt/27 C, VCQ = 0, 10 MHz: the noise bench's share of the dominant device (MNS) against that
-    device's own drain-current noise, simulated alone at its op point (another deck), times the
-    n-half's transfer from IINN to the output (the AC bench)."""
-    r = next(x for x in TT if x["vcq"] == 0)
-    c = _control(r)
-    net = biquad().netlist
-    nz = run_noise(net, "tt", 27.0, r["i"]["IBIAS"], c, test_dir / "q" / "noise")
-    key = next(k for k in nz.components if k.endswith("xrm.xmns.msky130_fd_pr__nfet_01v8"))
-    f = 10e6
-    in_bench = float(np.interp(f, nz.freq, nz.components[key]))
-    # the device alone: same instance line, same Vgs / Vds from the op point
-    from heliq.benches.biquad_flow import OP_BENCH
-    from heliq.sizing.oppoint import run_op
-
-    ops = run_op(net + OP_BENCH, "tt", 27.0, test_dir / "q" / "op",
-                 {"vdd": limit("pvt.vdd_v"), "iref": r["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
-                  "vop": c.vop})
-    mns = ops["x1.xrm.xmns"]
-    line = next(ln for ln in net.splitlines() if ln.startswith("XMNS "))
-    run = test_dir / "q" / "alone"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    shutil.copy(CASES / "noise_one_device.spice", run / "deck.spice")
-    (run / "setup.spice").write_text(setup_spice("tt", 27.0, {"vgs": mns.vgs, "vds": mns.vds}))
-    (run / "device.spice").write_text("XD d g 0 0 " + " ".join(line.split()[5:]) + "\n")
-    spiceinit(run)
-    run_tool(["ngspice", "-b", "deck.spice"], run, "ngspice.log")
-    raw = read_ascii_raw(run / "noise1.raw")
-    alone = float(np.interp(f, np.asarray(raw["frequency"]), np.asarray(raw["onoise_spectrum"])))
-    (pt,) = run_points(net, "tt", 27.0, r["i"]["IBIAS"], [c], test_dir / "q" / "ac", hold=False)
-    hn = abs(np.interp(f, pt.freq, pt.hn))
-    assert in_bench == pytest.approx(alone * hn, rel=0.10)
-    # and the band integral is the integral of the bench's own density
-    assert nz.total_a == pytest.approx(math.sqrt(np.trapezoid(nz.density ** 2, nz.freq)), rel=0.02)
 
 
 @needs_kit

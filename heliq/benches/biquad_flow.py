@@ -23,8 +23,8 @@ IREF vdd ibias {{iref}}
 VCN vcn 0 {{vcn}}
 VCP vcp 0 {{vcp}}
 VCQ vcq 0 {{vcq}}
-IINN 0 iinn 0
-IINP 0 iinp 0
+IINN 0 iinn {{iinn}}
+IINP 0 iinp {{iinp}}
 VON ion 0 {{von}}
 VOP iop 0 {{vop}}
 {BENCH_TOP}
@@ -37,7 +37,7 @@ def prediction(params: BiquadParams, p50: dict, run_dir: Path) -> dict:
     """The paper's f0 and Q per half from op-point values, beside the AC fit of that half."""
     c = control_of(p50)
     pars = {"vdd": limit("pvt.vdd_v"), "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
-            "vop": c.vop}
+            "vop": c.vop, "iinn": c.drive(p50["i"]["IBIAS"])[0], "iinp": c.drive(p50["i"]["IBIAS"])[1]}
     q = predict(params, "tt", 27.0, OP_BENCH, run_dir / "op", pars)
     (pt,) = run_points(biquad(params).netlist, "tt", 27.0, p50["i"]["IBIAS"], [c], run_dir / "ac", hold=False)
     out = {}

@@ -268,12 +268,15 @@ def read_fourier(path: Path) -> tuple[float, list[float]]:
 
 
 def thd_errors(t: Thd) -> list[str]:
-    """fourier against the DFT: fundamental and THD each within thd_dft_tol_db."""
-    tol = limit("biquad.dr.thd_dft_tol_db")
+    """fourier against the DFT: fundamental and THD each within thd_dft_tol_db; THD only where either
+    reading is above thd_dft_floor x thd_max (below it both are the solver's residue: at 1 uA the
+    THD is ~3e-6 and the two differ by 0.3 dB of nothing)."""
+    d = limit("biquad.dr")
+    tol = d["thd_dft_tol_db"]
     errs = []
     if db_apart(t.h1_a, t.dft.h1_a) > tol:
         errs.append(f"fundamental: fourier {t.h1_a:.6g} A, DFT {t.dft.h1_a:.6g} A (> {tol} dB apart)")
-    if db_apart(t.thd, t.dft.thd) > tol:
+    if max(t.thd, t.dft.thd) > d["thd_dft_floor"] * d["thd_max"] and db_apart(t.thd, t.dft.thd) > tol:
         errs.append(f"THD: fourier {t.thd:.6g}, DFT {t.dft.thd:.6g} (> {tol} dB apart)")
     return errs
 

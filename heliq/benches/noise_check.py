@@ -21,7 +21,7 @@ from pathlib import Path
 from .. import ROOT
 from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
 from ..spec import limit
-from .biquad import BENCH_TOP, Control
+from .biquad import BENCH_TOP, Control, bench_options
 from .dr import Noise, device_of, run_noise
 
 CIRCUIT_DECK = ROOT / "benches" / "biquad_noise_check.spice"
@@ -206,7 +206,7 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
     run = fresh_dir(run_dir / "circuit")
     (run / "setup.spice").write_text(setup_spice(corner, temp_c, {
         "vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
-        "vop": c.vop}))
+        "vop": c.vop, "iinn": c.drive(i_ref)[0], "iinp": c.drive(i_ref)[1]}) + bench_options())
     (run / "biquad.spice").write_text(netlist)
     inj = []
     for k, lf in enumerate(ls):

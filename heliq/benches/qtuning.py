@@ -25,6 +25,8 @@ def q_point(netlist: str, corner: str, temp_c: float, step: float, vcq: float, r
     s = Search(netlist, corner, temp_c, step, run_root, vcq=vcq, check_gain=False)
     hs = s.grid()
     valid_runs(hs, s)
+    if not all(hs[h].f0_min <= f for h in hs):
+        s.edges(hs)  # the grid's low end sits above f: refine it (f0 falls steeply near the edge)
     sol = s.target(hs, [f])
     return s.settle({f: (sol[f]["n"], sol[f]["p"])})[f]
 

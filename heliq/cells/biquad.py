@@ -23,6 +23,17 @@ sizing (C3 = 6.3 pF on both halves) gave Q ~0.6 at 50 MHz; C3 is 8.9 pF on the n
 corners. f0 falls as 1/sqrt(C3), so MNR is 16 um wide (4 um at first): the p-half's top end at
 ss/-40 C rose from ~64 to ~70 MHz.
 
+Milestone 2 (the interface, quiet bias, I1 = 0.7 I): C3 is 7.04 pF on the n-half and 6.40 pF on the
+p-half (22 and 20 units of 0.32 pF) and MN3 = MN5 are 240 um, chosen for the dynamic range at the Q
+set by sizing (measured at each DR corner's 50 MHz setting, 10 MHz tone):
+- the distortion is dynamic and falls as C3 rises (the input nodes swing less): C3 6.3 pF on both
+  halves gave 49.4-50.1 dB, 7.6 pF 52.7-54.7 dB, but Q 1.07 at ss/-40 C (the window is 0.7-1.0);
+- the halves' HD2 are of opposite sign and cancel in the sum when equal: with MN3 = MN5 = 160 um the
+  p-half's was 3.1 % against the n-half's 2.0 % (tt/27 C, 70 uA peak in); 240 um brought it to 1.8 %
+  and the sum's THD from 0.92 to 0.53 %; 120 um made it 3.9 %;
+- C3 7.04 / 6.40 pF puts both halves' Q under 1.0 at ss/-40 C (the highest-Q corner) and gave
+  52.4-52.6 dB at the four DR corners (views/biquad/dr.md holds the committed figures).
+
 No Cj (the probe joined the halves with ~10 pF): with the CG gates bypassed (see bias) each half
 is a clean biquad of its own, tuned by its own control, and the halves sum at the output. A 10 pF
 Cj added a differential mode between the halves (a pole pair near 30 MHz, Q ~0.9, tt/27 C) that
@@ -42,6 +53,7 @@ from .rm_stage import RmStageParams, rm_stage
 
 PORTS = ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQ", "IBIAS")
 UNIT = MimParams(25.0, 25.0)  # 1.265 pF
+C3_UNIT = MimParams(12.5, 12.5)  # 0.320 pF: C3 in finer steps (it sets Q and, with it, the dynamic range)
 
 
 @dataclass(frozen=True)
@@ -67,8 +79,8 @@ class BiquadParams:
     gm: Gm35Params = field(default_factory=Gm35Params)  # Gm3/Gm5 stages
     bias: BiasParams = field(default_factory=BiasParams)  # mirrors and replica biases
     c2: MimBank = field(default_factory=lambda: MimBank(UNIT, 1))  # on N1 and on N3, each to VSS
-    c3n: MimBank = field(default_factory=lambda: MimBank(UNIT, 5))  # on IINN to VSS: with MN1, the n-half's Q
-    c3p: MimBank = field(default_factory=lambda: MimBank(UNIT, 5))  # on IINP to VSS: with MP1, the p-half's Q
+    c3n: MimBank = field(default_factory=lambda: MimBank(C3_UNIT, 22))  # on IINN to VSS: with MN1, the n-half's Q
+    c3p: MimBank = field(default_factory=lambda: MimBank(C3_UNIT, 20))  # on IINP to VSS: with MP1, the p-half's Q
     cj: MimBank | None = None  # IINN (top) to IINP (bottom); None: the halves run independent
     qenh: QEnhParams | None = field(default_factory=QEnhParams)  # Q-enhancement; None: none (VCQ unused)
 

@@ -38,8 +38,8 @@ class Gm35Params:
     mp3: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 0.15, 14))  # Gm3 pfet, body = N4
     mp5: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 0.15, 14))  # Gm5 pfet, body = N4
     mnr: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 4.0, 0.15, 4))  # triode, gate VCN
-    mn3: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 0.5, 16))  # Gm3 nfet
-    mn5: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 0.5, 16))  # Gm5 nfet
+    mn3: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 0.5, 24))  # Gm3 nfet
+    mn5: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 0.5, 24))  # Gm5 nfet
 
     def __post_init__(self):
         check_mos(self, ("mpr", Polarity.P), ("mp3", Polarity.P), ("mp5", Polarity.P), ("mnr", Polarity.N),

@@ -5,10 +5,10 @@ from ..spec import limit
 
 
 def _dev(path: str) -> str:
-    """x1.xrm.xmns -> rm_stage MNS (the cell instance and the device)."""
+    """xrm.xmns -> rm_stage MNS (the cell instance and the device)."""
     cells = {"xrm": "rm_stage", "xgm": "gm35", "xbias": "bias", "xqn": "qamp_n", "xqp": "qamp_p"}
-    t = path.split(".")
-    return f"{cells.get(t[1], t[1])} {t[-1][1:].upper()}" if len(t) >= 3 else path
+    t = [x for x in path.split(".") if x != "x1"]
+    return f"{cells.get(t[0], t[0])} {t[-1][1:].upper()}" if len(t) >= 2 else path
 
 
 def dr_md(data: dict, gate: list[tuple]) -> str:

@@ -127,6 +127,7 @@ in both directions: a limit changed without its row here fails it.
 | biquad.dr.thd_settle_periods | `10` | tone periods simulated before the one that fourier analyses |
 | biquad.dr.thd_points_per_period | `200` |  |
 | biquad.dr.thd_dft_periods | `2` | tone periods kept after the settling ones: the project's DFT runs over them all |
+| biquad.dr.thd_dft_floor | `0.01` | THD readings compared only above this fraction of thd_max (below: solver residue) |
 | biquad.dr.thd_dft_tol_db | `0.3` | fourier against the project's DFT: fundamental and THD, each within this |
 | biquad.dr.noise_cross_rel_tol | `0.02` | the band and sweep integrals against ngspice's onoise_total over the same spans |
 | biquad.dr.noise_tail_points | `10` | lin points of ngspice's run over the sweep's tail past noise_f_hi_hz |
