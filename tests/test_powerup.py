@@ -144,13 +144,15 @@ def test_values_checked_by_another_integration_and_another_op_deck(test_dir):
     c, i = setting("tt", 27.0)
     vdd = limit("pvt.vdd_v")
     ops = run_op(NETLIST + OP_BENCH, "tt", 27.0, test_dir / "powerup" / "oppoint",
-                 {"vdd": vdd, "iref": i, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von, "vop": c.vop})
+                 {"vdd": vdd, "iref": i, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von, "vop": c.vop,
+                  "iinn": c.drive(i)[0], "iinp": c.drive(i)[1]})
     seen = {}
     for o in ops.values():
         gate, src = o.nodes[1], o.nodes[2]
         if gate in g.nodes and src in ("0", "vdd"):
             seen[gate] = abs(o.vgs) if src == "0" else vdd - abs(o.vgs)
-    assert {"ibias", "x1.nbf", "x1.pbf", "x1.vbn1", "x1.vbp1", "x1.xbias.pbias"} <= set(seen)
+    # every filtered line has its MOS bypass capacitor's gate on it and its source on a rail
+    assert {"x1.nbf", "x1.pbf", "x1.vbn1", "x1.vbp1", "x1.nl", "x1.pl"} <= set(seen)
     for n, v in seen.items():
         assert g.nodes[n].op_v == pytest.approx(v, abs=S["check_tol_v"]), n
 

@@ -185,10 +185,10 @@ def check_times(t_stop: float) -> tuple[float, float]:
 
 
 def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, run_dir: Path,
-                iinn_a: float = 0.0, iinp_a: float = 0.0, extra: str = "", t_stop: float | None = None,
+                iinn_a: float | None = None, iinp_a: float | None = None, extra: str = "", t_stop: float | None = None,
                 method: str | None = None, steps_min: int | None = None) -> PowerupResult:
     """The .op and the power-up transient of one setting. iinn_a / iinp_a: DC current into IINN /
-    IINP (A, ramped with VDD). extra: lines added after the netlist (crafted faults in tests).
+    IINP (A, ramped with VDD); None: the control's driver model (the interface). extra: lines added after the netlist (crafted faults in tests).
     t_stop, method, steps_min: the spec's (t_stop_s, method, steps_min) unless given (checks)."""
     s = spec()
     vdd = limit("pvt.vdd_v")
@@ -197,6 +197,9 @@ def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
         raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
     if not all(0 <= v <= vdd for v in (c.vcn, c.vcp, c.vcq, c.von, c.vop)):
         raise ValueError(f"control {c}: legal range is 0..{vdd} V for every voltage")
+    dn, dp = c.drive(i_ref)
+    iinn_a = dn if iinn_a is None else iinn_a
+    iinp_a = dp if iinp_a is None else iinp_a
     for name, i in (("iinn_a", iinn_a), ("iinp_a", iinp_a)):
         if not (isinstance(i, (int, float)) and abs(i) <= 1e-3):
             raise ValueError(f"{name}={i!r}: legal range is -1..1 mA")

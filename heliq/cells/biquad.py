@@ -62,7 +62,10 @@ class QEnhParams:
 
     amp_n: QampParams = field(default_factory=QampParams)  # on N1 (n-half)
     amp_p: QampParams = field(default_factory=QampParams)  # on N3 (p-half)
-    cm_n: MimBank = field(default_factory=lambda: MimBank(MimParams(18.0, 18.0), 1))  # Miller cap, N1 to amp_n's out
+    # Miller cap, N1 to amp_n's out: 16 um (0.53 pF; 18 um in Milestone 1): with the Milestone 2 core
+    # (C3 7.04 pF, I1 = 0.7 I) the n-half at 18 and 17 um left no 50 MHz setting at ff/-40 C, VCQ =
+    # VDD (its fit's Q went negative: unstable); 16 um keeps Q 4.5 there and 2.2 at ff/125 C
+    cm_n: MimBank = field(default_factory=lambda: MimBank(MimParams(16.0, 16.0), 1))
     cm_p: MimBank = field(default_factory=lambda: MimBank(MimParams(29.0, 29.0), 1))  # N3 to amp_p's output
 
     def __post_init__(self):

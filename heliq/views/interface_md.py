@@ -6,7 +6,7 @@ from ..spec import limit
 
 def _dev(path: str) -> str:
     t = path.split(".")
-    return f"{t[0]} {t[-2][1:].upper() if len(t) > 2 else path}"
+    return f"{t[0]} {t[-1][1:].upper()}" if len(t) > 2 else path
 
 
 def interface_md(data: dict, gate: list[tuple]) -> str:
