@@ -1,16 +1,19 @@
 * biquad bench: operating point and AC response at a list of (VCN, VCP) control points, one
 * corner, temperature and bias current per run.
 * The runner (heliq/benches/biquad.py) writes beside this deck:
-*   setup.spice   .lib corner, .temp, .param vdd iref; .csparam fstart fstop npd (AC grid)
+*   setup.spice   .lib corner, .temp, .param vdd iref vnset vpset, .options reltol; .csparam fstart
+*                 fstop npd (AC grid)
 *   biquad.spice  the netlist under test (subckt biquad and its children)
 *   points.spice  a .control block: npt, nhold, vectors vcn_l / vcp_l / vcq_l (the points), von_l / vop_l
-*                 (the output hold voltages), set devs = ( ... ) (the saturated devices whose
-*                 Vds - Vdsat is written)
-* Input: 1 A AC in all, half into IINN and half into IINP, DC 0. Outputs: IOUTN and IOUTP held by
-* sources at von_l / vop_l, then (nhold times) re-set to the DC voltage of IINN and IINP and the op
-* re-solved: what a following identical stage presents. The output current is the sum into IOUTN
-* and IOUTP.
-* Written per point k: op.txt lines "pt k vcn vcp power v(iinn) v(iinp) i(ioutn) i(ioutp)" and
+*                 (the output hold voltages), jn_l / jp_l (the driver model's DC into IINN / IINP),
+*                 set devs = ( ... ) (the saturated devices whose Vds - Vdsat is written)
+* Input: 1 A AC in all, half into IINN and half into IINP; DC from the driver model (the interface,
+* spec [biquad.interface]: an identical stage's output DC). Outputs: IOUTN and IOUTP held by sources
+* at von_l / vop_l; then, nhold times, the holds re-set to the DC voltage of IINN and IINP (what a
+* following identical stage presents), the driver DC re-set to the mean of itself and the output DC
+* it copies, and the op re-solved. The output current is the sum into IOUTN and IOUTP.
+* Written per point k: op.txt lines "pt k vcn vcp power v(iinn) v(iinp) i(ioutn) i(ioutp) von vop
+* i(iinn) i(iinp)" (the last four: where the outputs were held, the driver DC into each input) and
 * "m k device vds-vdsat"; ac_k.txt columns frequency, re, im of the output current, then re, im
 * of each half (2 x the current into IOUTN, into IOUTP: each half's gain from its half of the input).
 .include setup.spice

@@ -113,12 +113,15 @@ def _milestone1_sinks() -> BiquadParams:
 @needs_kit
 @pytest.mark.parametrize("fault", ["no_driver_dc", "milestone1_sinks"])
 def test_interface_fault_fails_the_gate(tt50, test_dir, fault):
-    """Stage 1 fed 0 A DC (so stage 2 is fed what a stage fed nothing gives), or both stages with
-    the 2 I sinks: the gate reports a margin or an f0 shortfall."""
+    """Stage 1 fed 0 A DC (so stage 2 is fed what a stage fed nothing gives), or the Milestone 1
+    chain: both stages with the sinks sized for no driver DC and stage 1 fed none (its interface
+    said DC 0): the gate reports a margin or an f0 shortfall. (The 2 I sinks with stage 1 fed the
+    nominal DC would not do: in a straight chain a stage gives (MNS - MN1) less what it takes, so
+    stage 2 lands back on the nominal point while stage 1 runs at 0.1 I; stage 1's margins hold.)"""
     single, _ = tt50
     p = _p50()
     net = biquad(_milestone1_sinks()).netlist if fault == "milestone1_sinks" else biquad().netlist
-    drive = (0.0, 0.0) if fault == "no_driver_dc" else None
+    drive = (0.0, 0.0)
     chain = run_chain(net, "tt", 27.0, p["i"]["IBIAS"], control_of(p), test_dir / "chain" / fault, drive=drive)
     got = chain_gate(chain, single)
     assert {_kind(g[1]) for g in got} & {"margin", "f0"}, got

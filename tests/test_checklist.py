@@ -72,16 +72,23 @@ def test_every_shortfall_is_a_figure_row_of_its_item():
 
 
 def test_a_figure_row_met_by_the_committed_results_is_stale():
-    """Crafted results: every DR row at 52.0 dB and Q reaching 3.0 at every corner; the DR and Q rows of
-    UNMET.md are then no shortfall and fail."""
+    """Crafted results: every DR row at 52.0 dB; the DR rows of UNMET.md are then no shortfall and fail.
+    And the other way: a crafted Q sweep whose top is 2.99 at one corner makes a Q shortfall that no
+    row of UNMET.md holds (the Q row is met by the committed results)."""
     q = copy.deepcopy(Q)
     for r in q["dr"]:
         r["dr_db"] = 52.0
-    for rows in q["sweeps"].values():
-        max(rows, key=lambda r: r["q"])["q"] = 3.0
     errs = figure_row_errors(unmet_rows(), _shortfalls(q))
-    for i in ("fig.dr_sizing_q", "fig.dr_q07", "fig.dr_q3", "fig.q_range"):
+    ids = {r["id"] for r in unmet_rows() if r["kind"] == "figure"}
+    assert ids & {"fig.dr_q07", "fig.dr_q3"}
+    for i in ids & {"fig.dr_q07", "fig.dr_q3"}:
         assert any(e.startswith(i + ":") for e in errs), (i, errs)
+    q = copy.deepcopy(Q)
+    rows = next(iter(q["sweeps"].values()))
+    for r in rows:
+        r["q"] = min(r["q"], 2.99)
+    new = [g for g in q_gate(q["sweeps"]) if g[1] == "Q by VCQ, high end"]
+    assert new and not any(r["figure"].startswith("Q by VCQ, high end (") for r in unmet_rows())
 
 
 @pytest.mark.parametrize("case", sorted(p for p in CASES.iterdir() if p.is_dir()), ids=lambda p: p.name)

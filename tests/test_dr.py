@@ -152,7 +152,9 @@ def test_noise_density_against_devices_alone(noise, test_dir):
     i_ref, c = _setting()
     ch = run_noise_check(biquad().netlist, "tt", 27.0, i_ref, c, test_dir / "dr" / "check", noise)
     assert ch.errors() == [], ch.errors()
-    assert min(ch.cover) >= D["noise_check_cover"] >= 0.8
+    # coverage of what ngspice itemises (it does not itemise the kit's poly resistors), and of the total
+    assert min(ch.cover_itemised) >= D["noise_check_cover"] >= 0.8
+    assert min(ch.cover) >= 0.75
     for k in (2.0, math.sqrt(2), 1 / math.sqrt(2)):  # a density doubled, a power doubled or halved: caught
         assert len(composition_errors(ch.freqs, ch.composed, [k * b for b in ch.bench])) == len(ch.freqs), k
 

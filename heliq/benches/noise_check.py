@@ -112,15 +112,19 @@ def _freq_block(freqs) -> list[str]:
 
 
 def _pick(noise: Noise, freqs, cover: float) -> list[str]:
-    """Devices (by the bench's breakdown) carrying >= cover of the density power at each frequency."""
+    """Devices (by the bench's breakdown) carrying >= cover of the itemised density power at each
+    frequency. ngspice's noise summary itemises the transistors but not the kit's poly resistors
+    (res_high_po's body and heads are behavioural R elements): their share of the total (up to 12 %
+    of the power at 30 MHz with the degenerated mirrors and sinks) is left to the +-noise_check_rel_tol
+    window of the comparison, so the coverage is counted against what is itemised."""
     picked: list[str] = []
     for f in freqs:
-        total = noise.density_at(f) ** 2
         power: dict[str, float] = {}
         for key in noise.components:
             dev = device_of(key, noise.components)
             if dev is not None:
                 power[dev] = power.get(dev, 0.0) + noise.density_at(f, key) ** 2
+        total = sum(power.values())
         acc = sum(power[d] for d in picked if d in power)
         for dev in sorted(power, key=lambda d: -power[d]):
             if acc >= cover * total:
@@ -139,6 +143,7 @@ class NoiseCheck:
     bench: tuple[float, ...]  # the bench's total density, A/sqrt(Hz), at each frequency
     composed: tuple[float, ...]  # sqrt(sum |Z|^2 S) over the devices, A/sqrt(Hz)
     cover: tuple[float, ...]  # the devices' power share of the bench's density (its breakdown)
+    cover_itemised: tuple[float, ...]  # their share of what the breakdown itemises (poly resistors are not)
     devices: tuple[str, ...]
     alone: dict  # device -> (S at each f, A^2/Hz)
     transfer: dict  # device -> (|Z| at each f, A/A)
@@ -259,4 +264,7 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
     bench = tuple(noise.density_at(f) for f in freqs)
     cover = tuple(sum(noise.density_at(f, key) ** 2 for key in noise.components
                       if device_of(key, noise.components) in devs) / noise.density_at(f) ** 2 for f in freqs)
-    return NoiseCheck(freqs, bench, composed, cover, tuple(devs), alone, transfer, id_rel)
+    itemised = tuple(sum(noise.density_at(f, key) ** 2 for key in noise.components
+                         if device_of(key, noise.components) is not None) for f in freqs)
+    cover_itemised = tuple(c * noise.density_at(f) ** 2 / t for c, f, t in zip(cover, freqs, itemised))
+    return NoiseCheck(freqs, bench, composed, cover, cover_itemised, tuple(devs), alone, transfer, id_rel)

@@ -47,8 +47,10 @@ def operating_points(summaries: list[dict]) -> dict:
         add(s, lo)
         add(s, hi)
     return {"subckt": "biquad", "ports": list(PORTS),
-            "input": "AC current, half into IINN and half into IINP (DC 0 into each)",
-            "output": "sum of the currents into IOUTN and IOUTP, each held at iout_v",
+            "input": "AC current, half into IINN and half into IINP; DC into each from the driver model "
+                     "(i.IINN / i.IINP: an identical stage's output DC, spec [biquad.interface])",
+            "output": "sum of the currents into IOUTN and IOUTP, each held at iout_v (the DC of the input it "
+                      "would drive: IOUTN -> a next IINN, IOUTP -> a next IINP)",
             "f0_q": "second-order rational fit of the AC response, 1 to 150 MHz",
             "gain": "|Iout/Iin| at 1 MHz", "power": "VDD x the current from VDD, reference branch included",
             "points": pts}

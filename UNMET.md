@@ -9,15 +9,13 @@ every `figure` row is a shortfall of a gate over the committed results.
 
 | id | kind | block | figure | limit | measured | why |
 |---|---|---|---|---|---|---|
-| fig.q_range | figure | biquad | Q by VCQ, high end (ff/125 C) | >= 3.0 at f0 = 50 MHz | 2.60 at VCQ = 1.8 V | the amplifiers' top gain falls at hot, fast corners (their triode degeneration stays resistive at VCQ = VDD); tt/27 C reaches 4.14 and sf/-40 C 3.08; a stronger amplifier (triode 3 um) pushed other corners out of the 50 MHz range (views/biquad/q_tuning.md) |
-| fig.dr_sizing_q | figure | biquad | DR at the Q set by sizing (tt/27 C, 10 MHz tone) | >= 52 dB | 47.7 dB | noise 301 nA rms, led by the Rm load lines' reference branches (MLP1 130, MLN1 105 nA), the sink MNS (104) and the CG replica MBN (97); HD3 0.88 % sets the 1 % THD point (73 uA rms out) |
-| fig.dr_q07 | figure | biquad | DR at Q = 0.7 by VCQ (tt/27 C, 10 MHz tone) | >= 52 dB | 47.6 dB | gated since issue 13 (ungated before): noise 282 nA rms, led by MLP1 124, MNS 98, MBN 95 and MLN1 91 nA; HD3 0.91 % sets the 1 % THD point (68 uA rms out) at VCQ 0.939 V, 2.12 mW |
-| fig.dr_q3 | figure | biquad | DR at Q = 3 by VCQ (tt/27 C, 10 MHz tone) | >= 52 dB | 33.6 dB | the Q peak doubles the noise (606 nA) and the amplifiers add HD2 (0.82 % at 29 uA rms out); needs complementary or linearised amplifiers, or Q set by sizing for the cascade's Q 2.94 section. The limit is the brief's 52 dB again (Milestone 1's 46 dB eased the customer's table: spec/README.md) |
+| fig.dr_q07 | figure | biquad | DR at Q = 0.7 by VCQ (tt/27 C, 10 MHz tone) | >= 52 dB | 47.7 dB | Q by sizing is 0.91 at tt/27 C, so Q = 0.7 sits on the amplifiers' turn-on dip (VCQ 0.92 V), where their half-on CS stages add HD2 (0.96 % at 38 uA rms out) while the noise stays that of the quiet core (158 nA); the same core at VCQ = 0 gives 52.4 dB. Needs the amplifier redesign of issue 14 (linear, or off until they add Q) |
+| fig.dr_q3 | figure | biquad | DR at Q = 3 by VCQ (tt/27 C, 10 MHz tone) | >= 52 dB | 37.6 dB | the customer's figure (not eased); the quiet core leaves the amplifiers as the whole gap: noise 392 nA led by the p-half amplifier's CS devices (189, 117 nA) and MN3 (128 nA, the Q peak), HD2 0.83 % at 30 uA rms out from the single-ended CS stages (Milestone 1: 33.6 dB). Issue 14 redesigns the amplifiers |
 | fig.mc_gain_spread, bench.mc | not built | biquad | 3σ MC gain spread | <= 0.5 dB | not measured | the 30-run Monte Carlo bench is later work (issue 17) |
 | fig.f0_supply_c | not built | biquad | f0 range at supply ±5 % and the capacitance corners | 40–65 MHz | not measured | Milestone 1 fixes "every corner" as the 15 PVT points at 1.8 V (spec/README.md); these come next (issue 17) |
 | layout.biquad, signoff.biquad_drc_lvs, signoff.biquad_pex | not built | biquad | layout: DRC, LVS, f0/Q after extraction | clean; PEX limits | not built | the biquad is a netlist (bias, rm_stage, gm35, qamp are Circuits); its layout needs the primitives of issue 9 (blocks: issue 18; top, sign-off and re-simulation: issue 19) |
 | fig.cascade_ripple, fig.cascade_f3db | not built | cascade | ripple; −3 dB frequency | 0.5 ± 0.2 dB; 50 MHz ± 5 % | not built | the cascade and its tuning script are later work (issue 16) |
-| stretch.dr_58 | stretch | biquad | DR stretch (the Q set by sizing, tt/27 C) | >= 58 dB | 47.7 dB | stretch: printed, gates nothing; 10.3 dB short (see the DR rows) |
+| stretch.dr_58 | stretch | biquad | DR stretch (the Q set by sizing) | >= 58 dB | 52.4 dB (tt/27 C; 52.4-52.6 dB at the four DR corners) | stretch: printed, gates nothing; 5.6 dB short (views/biquad/dr.md) |
 | stretch.area | stretch | biquad | area stretch | <= 0.03 mm² | not measured | the biquad is not laid out (issues 18, 19) |
 | bench.ci_check | not built | biquad | CI: the short form of every bench held against the spec at typical and two extreme corners, and a short Monte Carlo | built | not built | CI re-simulates five committed points against the JSON, not against the spec (issue 15) |
 | script.cascade_tuning | not built | cascade | tuning script: controls per corner for the 4th-order 0.5 dB Chebyshev at fc = 50 MHz | built | not built | issue 16 |
