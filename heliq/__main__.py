@@ -104,54 +104,40 @@ def devices() -> int:
 
 
 def biquad(netlist_only: bool) -> int:
-    from .benches.biquad_flow import VIEWS as BQ, flow, write_netlist
+    from .benches.biquad_flow import write_netlist
 
     print(f"wrote {write_netlist().relative_to(ROOT)}")
     if netlist_only:
         return 0
-    gate = flow()
-    for f in ("operating_points.json", "tuning.json", "tuning.md", "headroom.md", "plots/tuning.png"):
-        print(f"wrote {(BQ / f).relative_to(ROOT)}")
+    return _flow("biquad_flow", ("operating_points.json", "tuning.json", "tuning.md", "headroom.md",
+                                 "plots/tuning.png"), "tuning")
+
+
+def _flow(module: str, files: tuple[str, ...], label: str) -> int:
+    """Run a biquad flow (heliq.benches.<module>.flow), list the views it wrote and its gate's
+    shortfalls (each must be a row of UNMET.md)."""
+    import importlib
+
+    m = importlib.import_module(f".benches.{module}", __package__)
+    gate = m.flow()
+    for f in files:
+        print(f"wrote {(m.VIEWS / f).relative_to(ROOT)}")
     for g in gate:
-        print("biquad tuning gate: " + " | ".join(g))
-    print(f"biquad tuning gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
+        print(f"biquad {label} gate: " + " | ".join(g))
+    print(f"biquad {label} gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
     return 0
 
 
 def qtuning() -> int:
-    from .benches.qflow import VIEWS as BQ, flow
-
-    gate = flow()
-    for f in ("q_tuning.json", "q_tuning.md", "plots/q_tuning.png"):
-        print(f"wrote {(BQ / f).relative_to(ROOT)}")
-    for g in gate:
-        print("biquad Q/DR gate: " + " | ".join(g))
-    print(f"biquad Q/DR gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
-    return 0
+    return _flow("qflow", ("q_tuning.json", "q_tuning.md", "plots/q_tuning.png"), "Q/DR")
 
 
 def dr() -> int:
-    from .benches.drflow import VIEWS as BQ, flow
-
-    gate = flow()
-    for f in ("dr.json", "dr.md"):
-        print(f"wrote {(BQ / f).relative_to(ROOT)}")
-    for g in gate:
-        print("biquad DR gate: " + " | ".join(g))
-    print(f"biquad DR gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
-    return 0
+    return _flow("drflow", ("dr.json", "dr.md"), "DR")
 
 
 def interface() -> int:
-    from .benches.iflow import VIEWS as BQ, flow
-
-    gate = flow()
-    for f in ("interface.json", "interface.md"):
-        print(f"wrote {(BQ / f).relative_to(ROOT)}")
-    for g in gate:
-        print("biquad interface gate: " + " | ".join(g))
-    print(f"biquad interface gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
-    return 0
+    return _flow("iflow", ("interface.json", "interface.md"), "interface")
 
 
 def main(argv=None) -> int:

@@ -68,8 +68,36 @@ class Control:
         return (dn if self.iinn is None else self.iinn, dp if self.iinp is None else self.iinp)
 
 
+class Response:
+    """The figures of a simulated transfer `h` over `freq` with its devices' `margins`: f0 and Q by
+    a second-order rational fit (spec [biquad.bench] fit_*), |h| at 1 MHz, the least margin. A
+    setting of the points bench and a stage inside the chain report them alike."""
+
+    @functools.cached_property
+    def fit(self) -> Fit:
+        return biquad_fit(self.freq, self.h)
+
+    @property
+    def f0_hz(self) -> float:
+        return self.fit.f0_hz
+
+    @property
+    def q(self) -> float:
+        return self.fit.q
+
+    @property
+    def gain_db(self) -> float:
+        """|Iout/Iin| at 1 MHz."""
+        return _gain_db(self.freq, self.h)
+
+    @property
+    def min_margin(self) -> tuple[str, float]:
+        k = min(self.margins, key=self.margins.get)
+        return k, self.margins[k]
+
+
 @dataclass(frozen=True)
-class Point:
+class Point(Response):
     """One control setting simulated: op values, margins, the AC response and its fits."""
 
     corner: str
@@ -94,11 +122,6 @@ class Point:
     hp: np.ndarray = field(repr=False)  # p-half: IOUTP current per ampere into IINP
 
     @functools.cached_property
-    def fit(self) -> Fit:
-        """The biquad's figure: a second-order rational fit (spec [biquad.bench] fit_*)."""
-        return biquad_fit(self.freq, self.h)
-
-    @functools.cached_property
     def fit_full(self) -> Fit:
         """High-order rational fit: every pole that weighs in the response (stability)."""
         b = limit("biquad.bench")
@@ -111,19 +134,6 @@ class Point:
     def half_gain_db(self, half: str) -> float:
         return _gain_db(self.freq, self.hn if half == "n" else self.hp)
 
-    @property
-    def f0_hz(self) -> float:
-        return self.fit.f0_hz
-
-    @property
-    def q(self) -> float:
-        return self.fit.q
-
-    @property
-    def gain_db(self) -> float:
-        """|Iout/Iin| at 1 MHz."""
-        return _gain_db(self.freq, self.h)
-
     def half_drive_error(self, half: str) -> float:
         """How far the driver model's DC into the half's input is from the half's output DC that it
         copies, relative (0: the chain's fixed point; the points bench re-sets it
@@ -135,10 +145,6 @@ class Point:
     def drive_error(self) -> float:
         return max(self.half_drive_error(h) for h in "np")
 
-    @property
-    def min_margin(self) -> tuple[str, float]:
-        k = min(self.margins, key=self.margins.get)
-        return k, self.margins[k]
 
 
 def _gain_db(freq, h) -> float:

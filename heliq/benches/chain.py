@@ -9,7 +9,6 @@ Q are the same figures. Stage 2's transfer is the single-stage bench's, with sta
 """
 from __future__ import annotations
 
-import functools
 import math
 import shutil
 from collections.abc import Mapping
@@ -21,8 +20,7 @@ import numpy as np
 from .. import ROOT
 from ..runs import check_corner, fresh_dir, run_tool, setup_spice, spiceinit
 from ..spec import limit
-from .biquad import Control, Point, _gain_db, bench_options, biquad_fit, saturated_devices
-from .fit import Fit
+from .biquad import Control, Point, Response, bench_options, saturated_devices
 
 DECK = ROOT / "benches" / "biquad_chain.spice"
 STAGES = ("x1", "x2")  # instance names of stage 1 and stage 2 in the deck
@@ -31,7 +29,7 @@ OP_FIELDS = ("vcn", "vcp", "vcq", "p1", "p2", "v1n", "v1p", "v2n", "v2p", "isn",
 
 
 @dataclass(frozen=True)
-class Stage:
+class Stage(Response):
     """One stage inside the chain: its power, input DC voltages, margins and transfer."""
 
     power_w: float  # VDD x the current of the stage's own VDD source (its reference current included)
@@ -42,28 +40,6 @@ class Stage:
     h: np.ndarray = field(repr=False)
     hn: np.ndarray = field(repr=False)
     hp: np.ndarray = field(repr=False)
-
-    @functools.cached_property
-    def fit(self) -> Fit:
-        return biquad_fit(self.freq, self.h)
-
-    @property
-    def f0_hz(self) -> float:
-        return self.fit.f0_hz
-
-    @property
-    def q(self) -> float:
-        return self.fit.q
-
-    @property
-    def gain_db(self) -> float:
-        """|transfer| at 1 MHz."""
-        return _gain_db(self.freq, self.h)
-
-    @property
-    def min_margin(self) -> tuple[str, float]:
-        k = min(self.margins, key=self.margins.get)
-        return k, self.margins[k]
 
 
 @dataclass(frozen=True)

@@ -20,6 +20,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
+from ..sizing.oppoint import logical_lines
 from ..spec import limit
 from .biquad import BENCH_TOP, Control, bench_options
 from .dr import Noise, device_of, run_noise
@@ -53,16 +54,8 @@ class Leaf:
 
 
 def _lines(text: str) -> list[str]:
-    out: list[str] = []
-    for raw in text.splitlines():
-        ln = raw.strip()
-        if not ln or ln.startswith("*"):
-            continue
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln)
-    return out
+    """The netlist's logical lines (continuations joined, comments dropped)."""
+    return logical_lines(text, None)
 
 
 def leaves(netlist: str, top: str = BENCH_TOP) -> dict[str, Leaf]:

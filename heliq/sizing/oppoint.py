@@ -65,7 +65,7 @@ class DeviceOp:
 
 # ---------------------------------------------------------------- netlist walk
 
-def _logical_lines(text: str, base: Path | None) -> list[str]:
+def logical_lines(text: str, base: Path | None) -> list[str]:
     out: list[str] = []
     for raw in text.splitlines():
         ln = raw.strip()
@@ -79,7 +79,7 @@ def _logical_lines(text: str, base: Path | None) -> list[str]:
             f = Path(ln.split(None, 1)[1].strip().strip("'\""))
             if not f.is_absolute():
                 f = (base or Path.cwd()) / f
-            out += _logical_lines(f.read_text(), f.parent)
+            out += logical_lines(f.read_text(), f.parent)
             continue
         out.append(ln)
     return out
@@ -88,7 +88,7 @@ def _logical_lines(text: str, base: Path | None) -> list[str]:
 def transistors(text: str, base: Path | None = None) -> list[tuple[str, str, tuple[str, ...]]]:
     """Every nfet_01v8 / pfet_01v8 instance of the top level, subcircuits expanded:
     [(path, model, (d, g, s, b))], lower case as ngspice names them."""
-    lines = _logical_lines(text, base)
+    lines = logical_lines(text, base)
     subckts: dict[str, tuple[list[str], list[str]]] = {}
     top: list[str] = []
     cur = None
@@ -150,7 +150,7 @@ def run_op(netlist: str | Path, corner: str, temp_c: float, run_dir: Path,
         raise ValueError("the netlist holds no sky130_fd_pr__nfet_01v8 / pfet_01v8 instance")
     run = fresh_dir(run_dir)
     (run / "setup.spice").write_text(setup)
-    text = "\n".join(ln for ln in _logical_lines(netlist, base) if ln.lower() not in (".end",))
+    text = "\n".join(ln for ln in logical_lines(netlist, base) if ln.lower() not in (".end",))
     (run / "circuit.spice").write_text(text + "\n")
     saves = [f"@m.{path}.m{model}[{p}]" for path, model, _ in fets for p in READ]
     (run / "saves.spice").write_text("".join(f".save {s}\n" for s in saves))
