@@ -126,7 +126,7 @@ def biquad(p: BiquadParams | None = None, name: str = "biquad") -> Circuit:
             "Interface (a straight chain: IOUTN -> next IINN, IOUTP -> next IINP; spec [biquad.interface]):",
             "  IINN takes DC from its driver: an identical stage's IOUTN sources about 10 x Iref (MP5) into it;",
             "  IINP gives DC to its driver: an identical stage's IOUTP sinks about 10 x Iref (MN5) from it;",
-            "  IOUTN sources, IOUTP sinks that DC into / from a next stage's IINN (~0.4-0.6 V) / IINP (~1.1-1.4 V).",
+            "  IOUTN sources, IOUTP sinks that DC into / from a next stage's IINN (0.28-0.60 V) / IINP (1.15-1.51 V).",
             "  The AC input current goes half into IINN and half into IINP; the output current is the sum of",
             "  the currents out of IOUTN and IOUTP. The first stage of a chain is fed that DC by its driver.",
             "VCN tunes the p-half, VCP the n-half, VCQ the Q-enhancement amplifiers on N1 and N3 (off at 0 V).",

@@ -79,7 +79,7 @@ measured value. The 2× / 6 dB revision check is gone; the pin check above repla
   next IINN and IOUTP → next IINP. The DC each pin takes or gives is part of the design: IINN takes
   from its driver the DC an identical stage's IOUTN sources (its MP5, about `biquad.interface.drive_ratio`
   × Iref = 150 µA at tt/27 C, step 1), IINP gives its driver as much (an identical stage's MN5 sinks it);
-  IOUTN / IOUTP give that DC into a next stage's IINN (0.4–0.7 V) / IINP (1.0–1.4 V). The sinks MNS / MPS
+  IOUTN / IOUTP give that DC into a next stage's IINN (0.28–0.60 V over the 15 corners) / IINP (1.15–1.51 V); the DC itself is 9.4–10.5 × Iref. The sinks MNS / MPS
   are sized for it (they take the incoming DC besides the CG and Gm3 currents). The single-stage benches
   model the driver by two named DC sources set to the stage's own output DC (found by the points bench,
   written in `operating_points.json` as `i.IINN` / `i.IINP`) and hold each output at the DC voltage of
