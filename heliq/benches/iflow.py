@@ -12,6 +12,7 @@ views/biquad/interface.json and interface.md.
 from __future__ import annotations
 
 import json
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -83,7 +84,7 @@ def _result(r: dict):
 
     nodes = {n: NodeResult(n, v["op_v"], v["tran_v"], tuple(v["checks_v"]), v["settle_s"]) for n, v in r["nodes"].items()}
     return PowerupResult(r["corner"], r["temp_c"], None, r["iref_a"], r["iinn_a"], r["iinp_a"], tuple(r["expected"]),
-                         r["t_stop_s"], r["t_end_s"], r["cpu_s"], nodes)
+                         r["t_stop_s"], r["t_end_s"], math.nan, nodes)  # CPU time: not a result, not committed
 
 
 def powerup_row(net: str, corner: str, temp_c: float, p: dict, run_dir: Path) -> dict:
@@ -95,7 +96,7 @@ def powerup_row(net: str, corner: str, temp_c: float, p: dict, run_dir: Path) ->
     res = run_powerup(net, corner, temp_c, p["i"]["IBIAS"], c, run_dir, iinn_a=dn, iinp_a=dp)
     w = res.worst
     return {"corner": corner, "temp_c": temp_c, "iref_a": res.iref_a, "iinn_a": res.iinn_a, "iinp_a": res.iinp_a,
-            "expected": list(res.expected), "t_stop_s": res.t_stop_s, "t_end_s": res.t_end_s, "cpu_s": res.cpu_s,
+            "expected": list(res.expected), "t_stop_s": res.t_stop_s, "t_end_s": res.t_end_s,
             "nodes": {n: {"op_v": v.op_v, "tran_v": v.tran_v, "checks_v": list(v.checks_v), "settle_s": v.settle_s}
                       for n, v in res.nodes.items()},
             "n_nodes": len(res.expected), "worst_node": w.node, "worst_v": w.diff_v, "worst_drift_v": w.drift_v,
