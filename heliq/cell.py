@@ -137,8 +137,24 @@ class Circuit:
         return "\n".join(c.subckt for c in self.subckts())
 
 
-def subckt_text(name: str, ports, header: list[str], body: list[str]) -> str:
-    """A .subckt block: comment header, port line, body lines, .ends."""
+NOT_SATURATED_TAG = "not saturated by design:"  # a header line of a .subckt: its triode / pseudo-resistor devices
+
+
+def subckt_text(name: str, ports, header: list[str], body: list[str], not_saturated: tuple[str, ...] = ()) -> str:
+    """A .subckt block: comment header, port line, body lines, .ends. not_saturated: the instance
+    names (as ngspice spells them, lower case) of the devices that carry no saturation margin by
+    design (triode, pseudo-resistors); written as a header line that the benches read."""
+    if not_saturated:
+        header = [*header, f"{NOT_SATURATED_TAG} {' '.join(not_saturated)}"]
     return "\n".join([*(f"* {h}" if h else "*" for h in header), f".subckt {name} {' '.join(ports)}", *body,
                       f".ends {name}", ""])
+
+
+def not_saturated_of(netlist: str) -> set[str]:
+    """Every device name that a .subckt header of the netlist marks as not saturated by design."""
+    out: set[str] = set()
+    for ln in netlist.splitlines():
+        if ln.startswith("* " + NOT_SATURATED_TAG):
+            out.update(ln[len("* " + NOT_SATURATED_TAG):].split())
+    return out
 

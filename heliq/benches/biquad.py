@@ -16,18 +16,18 @@ import numpy as np
 
 from .. import ROOT
 from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
+from ..cell import not_saturated_of
 from ..sizing.oppoint import transistors
 from ..cells.bias import NOT_SATURATED as BIAS_NOT_SATURATED
-from ..cells.qamp import NOT_SATURATED as QAMP_NOT_SATURATED
 from ..spec import limit
 from .fit import Fit, fit_step, rational_fit
 
 DECK = ROOT / "benches" / "biquad_points.spice"
 STEP_DECK = ROOT / "benches" / "biquad_step.spice"
 BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad"  # as the decks instance it
-# devices with no saturation margin by design: the triode degeneration (gm35, qamp), the qamp's
-# mirror (starved while the amplifier is off), the pseudo-resistors
-TRIODE = ("xmpr", "xmnr", "xmrn2", "xmrp2") + QAMP_NOT_SATURATED + BIAS_NOT_SATURATED
+# devices with no saturation margin by design: the triode degeneration (gm35), the bias's
+# pseudo-resistors; each Q-enhancement amplifier names its own in its .subckt header (cell.NOT_SATURATED_TAG)
+TRIODE = ("xmpr", "xmnr", "xmrn2", "xmrp2") + BIAS_NOT_SATURATED
 MOSCAP = "xc"  # instance-name prefix of MOS capacitors (Vds = 0 by design)
 GAIN_AT_HZ = 1e6
 DRIVE_REL_TOL = limit("biquad.interface.drive_rel_tol")  # the re-set driver DC against the output DC it copies
@@ -160,10 +160,11 @@ def saturated_devices(netlist: str) -> list[str]:
     """ngspice names of every transistor the bench instance holds, but the triode ones."""
     fets = transistors(netlist + "\n" + BENCH_TOP + "\n")
     leaf = lambda p: p.split(".")[-1]  # noqa: E731
+    triode = set(TRIODE) | not_saturated_of(netlist)
     # diode-connected devices (gate on drain) are saturated by construction; with no current (an
     # amplifier off) BSIM4's vdsat exceeds their Vds by a few mV, which means nothing
     return [f"{path}.m{model}" for path, model, nodes in fets
-            if leaf(path) not in TRIODE and not leaf(path).startswith(MOSCAP) and nodes[0] != nodes[1]]
+            if leaf(path) not in triode and not leaf(path).startswith(MOSCAP) and nodes[0] != nodes[1]]
 
 
 def bench_options() -> str:

@@ -48,7 +48,7 @@ from ..cell import Circuit, subckt_text
 from ..primitives.mim import MimBank, MimParams
 from .bias import BiasParams, bias
 from .gm35 import Gm35Params, gm35
-from .qamp import QampParams, qamp
+from .qamp import PORTS as AMP_PORTS, QampParams
 from .rm_stage import RmStageParams, rm_stage
 
 PORTS = ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQ", "IBIAS")
@@ -60,8 +60,9 @@ C3_UNIT = MimParams(12.5, 12.5)  # 0.320 pF: C3 in finer steps (it sets Q and, w
 class QEnhParams:
     """The Q-enhancement circuit of each half: an amplifier on the Rm node and its Miller capacitor."""
 
-    amp_n: QampParams = field(default_factory=QampParams)  # on N1 (n-half)
-    amp_p: QampParams = field(default_factory=QampParams)  # on N3 (p-half)
+    # each amplifier is any parameter object with circuit(name) -> Circuit of the ports AMP_PORTS
+    amp_n: object = field(default_factory=QampParams)  # on N1 (n-half)
+    amp_p: object = field(default_factory=QampParams)  # on N3 (p-half)
     # Miller cap, N1 to amp_n's out: 16 um (0.53 pF; 18 um in Milestone 1): with the Milestone 2 core
     # (C3 7.04 pF, I1 = 0.7 I) the n-half at 18 and 17 um left no 50 MHz setting at ff/-40 C, VCQ =
     # VDD (its fit's Q went negative: unstable); 16 um keeps Q 4.5 there and 2.2 at ff/125 C
@@ -69,9 +70,13 @@ class QEnhParams:
     cm_p: MimBank = field(default_factory=lambda: MimBank(MimParams(29.0, 29.0), 1))  # N3 to amp_p's output
 
     def __post_init__(self):
-        for name, cls in (("amp_n", QampParams), ("amp_p", QampParams), ("cm_n", MimBank), ("cm_p", MimBank)):
-            if not isinstance(getattr(self, name), cls):
-                raise TypeError(f"{name} must be {cls.__name__}, got {type(getattr(self, name)).__name__}")
+        for name in ("amp_n", "amp_p"):
+            if not callable(getattr(getattr(self, name), "circuit", None)):
+                raise TypeError(f"{name} must be an amplifier's parameters (with circuit(name)), got "
+                                f"{type(getattr(self, name)).__name__}")
+        for name in ("cm_n", "cm_p"):
+            if not isinstance(getattr(self, name), MimBank):
+                raise TypeError(f"{name} must be MimBank, got {type(getattr(self, name)).__name__}")
 
 
 @dataclass(frozen=True)
@@ -117,8 +122,11 @@ def biquad(p: BiquadParams | None = None, name: str = "biquad") -> Circuit:
     children = [b, r, g]
     if p.qenh is not None:
         q = p.qenh
-        an, ap = qamp(q.amp_n, "qamp_n"), qamp(q.amp_p, "qamp_p")
-        body += [f"XQN VDD VSS N1 QON VCQ PBF {an.name}", f"XQP VDD VSS N3 QOP VCQ PBF {ap.name}",
+        an, ap = q.amp_n.circuit("qamp_n"), q.amp_p.circuit("qamp_p")
+        for a in (an, ap):
+            if a.ports != AMP_PORTS:
+                raise ValueError(f"{a.name}: ports {a.ports}, every Q-enhancement amplifier has {AMP_PORTS}")
+        body += [f"XQN VDD VSS N1 QON VCQ NBF PBF {an.name}", f"XQP VDD VSS N3 QOP VCQ NBF PBF {ap.name}",
                  q.cm_n.spice("CMN", "N1", "QON"), q.cm_p.spice("CMP", "N3", "QOP")]
         children += [an, ap]
     head = [f"{name}: tunable current-mode lowpass biquad, Wu & Hsu (JSSC 1996) at 1.8 V "
