@@ -1,7 +1,7 @@
 * two-stage bench: two biquads in a straight chain (spec [biquad.interface]), one corner,
 * temperature, reference current and control setting per run.
 * The runner (heliq/benches/chain.py) writes beside this deck:
-*   setup.spice   .lib corner, .temp, .param vdd iref iinn iinp vcn vcp vcq vnset vpset;
+*   setup.spice   .lib corner, .temp, .param vdd iref iinn iinp vcn vcp vcqn vcqp vnset vpset;
 *                 .csparam fstart fstop npd (AC grid)
 *   biquad.spice  the netlist under test (subckt biquad and its children)
 *   chain.spice   a .control block: nhold (output re-solves) and set devs = ( ... ) (the saturated
@@ -15,7 +15,7 @@
 * Each stage has its own VDD source (same value) and its own reference current source (same value,
 * drawn from its stage's VDD): a stage's power is VDD x the current of its own VDD source.
 * Written: op.txt lines
-*   "op vcn vcp vcq p1 p2 v1n v1p v2n v2p isn isp ion iop von vop jn jp"
+*   "op vcn vcp vcqn vcqp p1 p2 v1n v1p v2n v2p isn isp ion iop von vop jn jp"
 *     (p: power of each stage; v1n..v2p: DC at each stage's IINN / IINP; isn, isp: DC into X2's
 *     IINN / IINP; ion, iop: DC into X2's IOUTN / IOUTP; von, vop: where they were held; jn, jp:
 *     the driver model's DC into X1's IINN / IINP)
@@ -34,14 +34,15 @@ IREF1 vdd1 ib1 {iref}
 IREF2 vdd2 ib2 {iref}
 VCN vcn 0 {vcn}
 VCP vcp 0 {vcp}
-VCQ vcq 0 {vcq}
+VCQN vcqn 0 {vcqn}
+VCQP vcqp 0 {vcqp}
 * the driver model (a driving identical stage's DC, spec [biquad.interface] drive_ratio)
 IINN 0 a_iinn dc {iinn} ac 0.5
 IINP 0 a_iinp dc {iinp} ac 0.5
-X1 vdd1 0 a_iinn a_iinp x1n x1p vcn vcp vcq ib1 biquad
+X1 vdd1 0 a_iinn a_iinp x1n x1p vcn vcp vcqn vcqp ib1 biquad
 VSN x1n b_iinn 0
 VSP x1p b_iinp 0
-X2 vdd2 0 b_iinn b_iinp ion iop vcn vcp vcq ib2 biquad
+X2 vdd2 0 b_iinn b_iinp ion iop vcn vcp vcqn vcqp ib2 biquad
 VON ion 0 {vnset}
 VOP iop 0 {vpset}
 * the interface levels as a starting guess (the op of a stage fed DC by its driver can otherwise
@@ -62,7 +63,8 @@ repeat $&nhold
 end
 let a = v(vcn)
 let b = v(vcp)
-let c = v(vcq)
+let cn = v(vcqn)
+let cp = v(vcqp)
 let p1 = -i(vdd1) * v(vdd1)
 let p2 = -i(vdd2) * v(vdd2)
 let v1n = v(a_iinn)
@@ -77,7 +79,7 @@ let hon = v(ion)
 let hop = v(iop)
 let jn = @iinn[dc]
 let jp = @iinp[dc]
-echo "op $&a $&b $&c $&p1 $&p2 $&v1n $&v1p $&v2n $&v2p $&isn $&isp $&jon $&jop $&hon $&hop $&jn $&jp" > op.txt
+echo "op $&a $&b $&cn $&cp $&p1 $&p2 $&v1n $&v1p $&v2n $&v2p $&isn $&isp $&jon $&jop $&hon $&hop $&jn $&jp" > op.txt
 foreach d $devs
   let m = @m.{$d}[vds] - @m.{$d}[vdsat]
   echo "m $d $&m" >> op.txt

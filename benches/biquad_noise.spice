@@ -1,5 +1,5 @@
 * biquad noise bench: the output current noise density at one setting, swept past the band.
-* The runner (heliq/benches/dr.py) writes setup.spice (.lib, .temp, .param vdd iref vcn vcp vcq von vop,
+* The runner (heliq/benches/dr.py) writes setup.spice (.lib, .temp, .param vdd iref vcn vcp vcqn vcqp von vop,
 * .csparam nstart nstop npd ftail0 ftail1 ntail) and biquad.spice beside this deck. Outputs held at von / vop (no re-solve).
 * The output current (into IOUTN plus into IOUTP) is made a voltage by two CCVS of 1 V/A in series.
 * The sweep (dec npd from nstart to nstop) runs one grid point past the band's top: a dec sweep
@@ -18,7 +18,8 @@ VDD vdd 0 {vdd}
 IREF vdd ibias {iref}
 VCN vcn 0 {vcn}
 VCP vcp 0 {vcp}
-VCQ vcq 0 {vcq}
+VCQN vcqn 0 {vcqn}
+VCQP vcqp 0 {vcqp}
 IINN 0 iinn dc {iinn} ac 0.5
 IINP 0 iinp dc {iinp} ac 0.5
 VON ion 0 {von}
@@ -26,7 +27,7 @@ VOP iop 0 {vop}
 * the interface levels as a starting guess: the op of a stage fed DC by its driver can otherwise
 * fall into a state with the Gm3 loop off (IOUTN is held at a next IINN, IOUTP at a next IINP)
 .nodeset v(iinn)={von} v(iinp)={vop}
-X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
+X1 vdd 0 iinn iinp ion iop vcn vcp vcqn vcqp ibias biquad
 HN hn 0 VON 1
 HO nout hn VOP 1
 

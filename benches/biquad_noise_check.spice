@@ -2,7 +2,7 @@
 * checked, and each device's transfer from a current injected across it (drain to source; a
 * resistor's two ends) to the output current, at each check frequency.
 * The runner (heliq/benches/noise_check.py) writes beside this deck:
-*   setup.spice   .lib, .temp, .param vdd iref vcn vcp vcq von vop
+*   setup.spice   .lib, .temp, .param vdd iref vcn vcp vcqn vcqp von vop
 *   biquad.spice  the netlist under test
 *   check.spice   one current source per device checked (IJ<k> a b dc 0 ac 0, on the hierarchical
 *                 nets of the device's terminals) and a .control block: nf and the vector fl (the
@@ -19,13 +19,14 @@ VDD vdd 0 {vdd}
 IREF vdd ibias {iref}
 VCN vcn 0 {vcn}
 VCP vcp 0 {vcp}
-VCQ vcq 0 {vcq}
+VCQN vcqn 0 {vcqn}
+VCQP vcqp 0 {vcqp}
 IINN 0 iinn dc {iinn}
 IINP 0 iinp dc {iinp}
 .nodeset v(iinn)={von} v(iinp)={vop}
 VON ion 0 {von}
 VOP iop 0 {vop}
-X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
+X1 vdd 0 iinn iinp ion iop vcn vcp vcqn vcqp ibias biquad
 
 .control
 op

@@ -4,7 +4,7 @@
 *   setup.spice   .lib corner, .temp, .param vdd iref vnset vpset, .options reltol; .csparam fstart
 *                 fstop npd (AC grid)
 *   biquad.spice  the netlist under test (subckt biquad and its children)
-*   points.spice  a .control block: npt, nhold, vectors vcn_l / vcp_l / vcq_l (the points), von_l / vop_l
+*   points.spice  a .control block: npt, nhold, vectors vcn_l / vcp_l / vcqn_l / vcqp_l (the points), von_l / vop_l
 *                 (the output hold voltages), jn_l / jp_l (the driver model's DC into IINN / IINP),
 *                 set devs = ( ... ) (the saturated devices whose Vds - Vdsat is written)
 * Input: 1 A AC in all, half into IINN and half into IINP; DC from the driver model (the interface,
@@ -24,7 +24,8 @@ VDD vdd 0 {vdd}
 IREF vdd ibias {iref}
 VCN vcn 0 0
 VCP vcp 0 0
-VCQ vcq 0 0
+VCQN vcqn 0 0
+VCQP vcqp 0 0
 * the driver model: an identical stage's output DC into each input (set per point, then re-set)
 IINN 0 iinn dc 0 ac 0.5
 IINP 0 iinp dc 0 ac 0.5
@@ -33,7 +34,7 @@ VOP iop 0 1.5
 * the interface levels as a starting guess (setup.spice: vnset, vpset): the op of a stage fed DC by
 * its driver can otherwise fall into a state with the Gm3 loop off
 .nodeset v(iinn)={vnset} v(iinp)={vpset}
-X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
+X1 vdd 0 iinn iinp ion iop vcn vcp vcqn vcqp ibias biquad
 
 .control
 set wr_singlescale
@@ -42,7 +43,8 @@ let k = 0
 while k < npt
   let a = vcn_l[k]
   let b = vcp_l[k]
-  let c = vcq_l[k]
+  let cn = vcqn_l[k]
+  let cp = vcqp_l[k]
   let vn = von_l[k]
   let vp = vop_l[k]
   let jn = jn_l[k]
@@ -51,7 +53,8 @@ while k < npt
   alter iinp dc = $&jp
   alter vcn dc = $&a
   alter vcp dc = $&b
-  alter vcq dc = $&c
+  alter vcqn dc = $&cn
+  alter vcqp dc = $&cp
   alter von dc = $&vn
   alter vop dc = $&vp
   op

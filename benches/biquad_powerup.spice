@@ -2,7 +2,7 @@
 * in which VDD ramps from 0 and every source that comes from the supply ramps with it; the
 * transient's settled values against the .op (heliq/benches/powerup.py gates them).
 * The runner (heliq/benches/powerup.py) writes beside this deck:
-*   setup.spice   .lib corner, .temp, .param vdd iref vcn vcp vcq von vop iinn iinp tramp, .options
+*   setup.spice   .lib corner, .temp, .param vdd iref vcn vcp vcqn vcqp von vop iinn iinp tramp, .options
 *                 (integration method and reltol of spec/limits.toml [biquad.powerup])
 *   biquad.spice  the netlist under test (subckt biquad and its children)
 *   powerup.spice the control variables: set nodes = ( ... ) (the nodes written), set waves = ( v(...) ... )
@@ -14,7 +14,7 @@
 * Sources: each holds its DC value for the .op and ramps linearly from 0 to it over tramp in the
 * transient (ngspice takes a source's dc value for op, its transient function for tran).
 *   IREF_RAMP  the reference current of biquad_points.spice (IREF) scaled by the VDD ramp
-*   VCN VCP VCQ, VON VOP (the outputs held at a following stage's input voltage), IINN IINP (the
+*   VCN VCP VCQN VCQP, VON VOP (the outputs held at a following stage's input voltage), IINN IINP (the
 *   input DC currents into the pins, 0 unless the runner is told otherwise): scaled by the ramp too.
 * Written to powerup.txt (nothing else decides the verdict), 13 digits a value: a line "node <name>"
 * before each node's values, each value a line "<key> = <value>": op (after the .op), c0, c1, ce
@@ -31,12 +31,13 @@ VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 IREF_RAMP vdd ibias dc {iref} pwl(0 0 {tramp} {iref})
 VCN vcn 0 dc {vcn} pwl(0 0 {tramp} {vcn})
 VCP vcp 0 dc {vcp} pwl(0 0 {tramp} {vcp})
-VCQ vcq 0 dc {vcq} pwl(0 0 {tramp} {vcq})
+VCQN vcqn 0 dc {vcqn} pwl(0 0 {tramp} {vcqn})
+VCQP vcqp 0 dc {vcqp} pwl(0 0 {tramp} {vcqp})
 IINN 0 iinn dc {iinn} pwl(0 0 {tramp} {iinn})
 IINP 0 iinp dc {iinp} pwl(0 0 {tramp} {iinp})
 VON ion 0 dc {von} pwl(0 0 {tramp} {von})
 VOP iop 0 dc {vop} pwl(0 0 {tramp} {vop})
-X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
+X1 vdd 0 iinn iinp ion iop vcn vcp vcqn vcqp ibias biquad
 
 .control
 set wr_singlescale

@@ -1,7 +1,7 @@
 * biquad step bench: the transient response of the output current to a small input current step,
 * at one control setting: the independent check of f0 and Q (ringing frequency and decay).
 * The runner (heliq/benches/biquad.py) writes setup.spice (.lib, .temp, .param vdd iref vcn vcp
-* vcq von vop istep t0, .csparam tstep tstop t0 nhold) and biquad.spice beside this deck.
+* vcqn vcqp von vop istep t0, .csparam tstep tstop t0 nhold) and biquad.spice beside this deck.
 * Outputs held as in biquad_points.spice (at von / vop, then nhold re-solves at IINN / IINP).
 * Written: step.txt (time, output current) and step_meas.txt (t_step: when the step starts).
 .include setup.spice
@@ -11,7 +11,8 @@ VDD vdd 0 {vdd}
 IREF vdd ibias {iref}
 VCN vcn 0 {vcn}
 VCP vcp 0 {vcp}
-VCQ vcq 0 {vcq}
+VCQN vcqn 0 {vcqn}
+VCQP vcqp 0 {vcqp}
 IINN 0 iinn dc {iinn} pulse({iinn} {iinn+istep/2} {t0} 0.1n 0.1n 1 2)
 IINP 0 iinp dc {iinp} pulse({iinp} {iinp+istep/2} {t0} 0.1n 0.1n 1 2)
 VON ion 0 {von}
@@ -19,7 +20,7 @@ VOP iop 0 {vop}
 * the interface levels as a starting guess: the op of a stage fed DC by its driver can otherwise
 * fall into a state with the Gm3 loop off (IOUTN is held at a next IINN, IOUTP at a next IINP)
 .nodeset v(iinn)={von} v(iinp)={vop}
-X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad
+X1 vdd 0 iinn iinp ion iop vcn vcp vcqn vcqp ibias biquad
 
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@ Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its 
 `python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
 `python -m heliq qtuning`: Q by VCQ at 50 MHz, stability and dynamic range (after `biquad`).
-`python -m heliq dr`: the dynamic range at the Q set by sizing at the DR corners (after `biquad`).
+`python -m heliq dr`: the dynamic range at VCQ = 0 at the DR corners (after `biquad`).
 `python -m heliq interface`: the two-stage chain at every corner and setting, the power-up transients.
 `python -m heliq spec`: each limit beside the customer's figure (exits 1 if one is eased), then the
 checklist of the brief, built or not.

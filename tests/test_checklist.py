@@ -10,7 +10,8 @@ from heliq import ROOT
 from heliq.benches.biquad_flow import VIEWS
 from heliq.benches.drflow import dr_corners_gate
 from heliq.benches.iflow import interface_gate
-from heliq.benches.qtuning import DR_ROWS, dr_gate, q_gate, top_power_gate
+from heliq.benches.qflow import gate as q_gates
+from heliq.benches.qgates import DR_ROWS, q_gate
 from heliq.benches.tuning import tuning_gate
 from heliq.checklist import Item, figure_row_errors, items, kept_files, missing, status_text, unmet_errors, unmet_rows
 from heliq.spec import brief_figures, flat_limits
@@ -22,16 +23,18 @@ Q = json.loads((VIEWS / "q_tuning.json").read_text())
 GATE_IDS = {"f0,min": "fig.f0_range", "f0,max": "fig.f0_range", "setting": "fig.f0_range", "margin": "fig.f0_range",
             "Q by sizing": "fig.q_range", "gain": "fig.gain", "power": "fig.power", "Q by VCQ, low end": "fig.q_range",
             "Q by VCQ, high end": "fig.q_range", "RHP pole (fit)": "fig.q_range", "RHP pole (step)": "fig.q_range",
-            "DR at the Q set by sizing": "fig.dr_sizing_q", "DR at Q = 0.7 by VCQ": "fig.dr_q07",
-            "DR at Q = 3 by VCQ": "fig.dr_q3", "interface DC": "fig.interface"}
+            "DR at VCQ = 0": "fig.dr_sizing_q", "DR at Q = 0.7 by VCQ": "fig.dr_q07",
+            "DR at Q = 3 by VCQ": "fig.dr_q3", "interface DC": "fig.interface", "Q by VCQ": "fig.q_range",
+            "Q monotonic in VCQ": "fig.q_range", "amplifier margin": "fig.q_range",
+            **{f"halves' Q at Q = {q:g}": "fig.q_range" for q in (0.7, 1.5, 3.0)},
+            **{f"Q of the Q = {q:g} setting": "fig.q_range" for q in (0.7, 1.5, 3.0)}}
 DRJ = json.loads((VIEWS / "dr.json").read_text())
 IFJ = json.loads((VIEWS / "interface.json").read_text())
 
 
 def _shortfalls(q=Q, with_ids=False):
     """Every gate's shortfalls over the committed results (with the checklist item each belongs to)."""
-    out = [(*g, GATE_IDS[g[1]]) for g in tuning_gate(TUNING["corners"]) + q_gate(q["sweeps"]) + dr_gate(q["dr"])
-           + top_power_gate(q["top"]) + dr_corners_gate(DRJ["rows"])]
+    out = [(*g, GATE_IDS[g[1]]) for g in tuning_gate(TUNING["corners"]) + q_gates(q) + dr_corners_gate(DRJ["rows"])]
     out += [(*g, "fig.interface") for g in interface_gate(IFJ)]
     return out if with_ids else [g[:4] for g in out]
 

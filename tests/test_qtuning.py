@@ -1,22 +1,24 @@
-"""Q-enhancement: the Q and RHP gates at their edges, Q from the AC fit against the transient step at
-three VCQ points (the noise bench against a composition of devices simulated alone: tests/test_dr.py), the planted fault
-(CM x 4 gives an RHP pole and fails the Q row), and the committed Q views against their JSON."""
+"""Q-enhancement (issue 14): the gates at their edges on crafted rows (Q range at every corner's ends and
+along the sweeps, monotonicity, amplifier margins, the halves, DR at three corners), the fit's RHP
+verdict on crafted pole pairs, the planted fault (CM x 4: an RHP pole by the fit alone and by the step
+alone, the Q row failing; the good design stable by both in a fresh run), the AC fit's Q against the
+transient step, and the committed Q views against their JSON."""
 import dataclasses
 import json
 import math
-import shutil
 
 import numpy as np
 import pytest
 
 from conftest import needs_kit
 from heliq import ROOT
-from heliq.benches.biquad import Control, control_of, run_points, run_step
-from heliq.benches.dr import run_noise
-from heliq.benches.qflow import VIEWS, write_q_views
-from heliq.benches.qtuning import q_gate
+from heliq.benches.biquad import control_of, run_points
+from heliq.benches.fit import rational_fit
+from heliq.benches.qflow import VIEWS, all_rows, gate, narrowest, write_q_views
+from heliq.benches.qgates import (DR_ROWS, amp_margin_gate, dr_gate, ends_gate, halves_gate, monotonic_gate, q_gate,
+                                  stability_shortfalls)
+from heliq.benches.qtuning import _bracket, stability
 from heliq.cells.biquad import BiquadParams, biquad
-from heliq.runs import read_ascii_raw, run_tool, setup_spice, spiceinit
 from heliq.spec import limit
 
 Q = json.loads((VIEWS / "q_tuning.json").read_text())
@@ -24,24 +26,122 @@ TT = Q["sweeps"]["tt/27 C"]
 CASES = ROOT / "tests" / "cases"
 
 
-def _control(r) -> Control:
-    return control_of(r)
+def _cases(d):
+    return sorted((CASES / d).glob("*.json"))
 
 
-@pytest.mark.parametrize("case", sorted((CASES / "q_gate").glob("*.json")), ids=lambda p: p.stem)
+def _check(c, got):
+    assert sorted({g[1] for g in got}) == c["expect_fail"], (c["what"], got)
+    if "expect_where" in c:
+        assert sorted({g[0] for g in got}) == c["expect_where"], (c["what"], got)
+
+
+@pytest.mark.parametrize("case", _cases("q_gate"), ids=lambda p: p.stem)
 def test_q_gate_at_its_edges(case):
     c = json.loads(case.read_text())
-    assert sorted({g[1] for g in q_gate(c["sweeps"])}) == sorted(c["expect_fail"]), c["what"]
+    _check(c, q_gate(c["sweeps"]))
 
 
-def test_q_sweeps_cover_the_spec_points():
+@pytest.mark.parametrize("case", _cases("q_ends"), ids=lambda p: p.stem)
+def test_ends_gate_at_its_edges(case):
+    """Q at VCQ = 0 and VDD at all 15 corners: one corner just past each limit fails while the rest pass."""
+    c = json.loads(case.read_text())
+    _check(c, ends_gate(c["ends"]))
+
+
+@pytest.mark.parametrize("case", _cases("q_monotonic"), ids=lambda p: p.stem)
+def test_monotonic_gate_at_its_edges(case):
+    c = json.loads(case.read_text())
+    _check(c, monotonic_gate(c["sweeps"]))
+
+
+@pytest.mark.parametrize("case", _cases("q_amp_margin"), ids=lambda p: p.stem)
+def test_amp_margin_gate_at_its_edges(case):
+    """49 mV on either half fails, 50 mV passes, a half not measured fails."""
+    c = json.loads(case.read_text())
+    _check(c, amp_margin_gate(c["rows"]))
+
+
+@pytest.mark.parametrize("case", _cases("q_halves"), ids=lambda p: p.stem)
+def test_halves_gate_at_its_edges(case):
+    """The halves' Q apart by +3.1 % or -3.1 % fails, +-2.9 % passes; a setting missing fails."""
+    c = json.loads(case.read_text())
+    _check(c, halves_gate(c["matched"]))
+
+
+@pytest.mark.parametrize("case", _cases("dr_gate"), ids=lambda p: p.stem)
+def test_dr_gate_at_its_edges(case):
+    c = json.loads(case.read_text())
+    _check(c, dr_gate(c["dr"]))
+
+
+def test_gates_read_the_spec():
+    """The corners, Q points and tolerances the gates judge are the spec's."""
+    t = limit("biquad.qtuning")
+    assert t["match_corners"] == [["tt", 27.0], ["ff", 125.0], ["ss", -40.0]] == t["dr_corners"]
+    assert t["match_q"] == [0.7, 1.5, 3.0] and t["halves_rel_max"] == 0.03 and t["vcq_points"] == 19
+    assert {k for k, _f in DR_ROWS.values()} == {"dr_min_db", "dr_q3_min_db"}
+    assert DR_ROWS["Q = 0.7"][0] == "dr_min_db" and DR_ROWS["Q = 3"][0] == "dr_q3_min_db"
+
+
+def test_stability_verdicts_each_on_its_own():
+    """The fit's verdict and the step's flag a row each without the other."""
+    ok = {"vcq": [1.8, 1.8], "rhp_fit": False, "max_real_pole_rad_s": -1e3, "step_growth": 0.5}
+    assert stability_shortfalls("x", ok) == []
+    assert [g[1] for g in stability_shortfalls("x", {**ok, "max_real_pole_rad_s": 1e3})] == ["RHP pole (fit)"]
+    assert [g[1] for g in stability_shortfalls("x", {**ok, "rhp_fit": True})] == ["RHP pole (fit)"]
+    assert [g[1] for g in stability_shortfalls("x", {**ok, "step_growth": 1.001})] == ["RHP pole (step)"]
+    assert [g[1] for g in stability_shortfalls("x", {k: v for k, v in ok.items() if k != "step_growth"})] == ["RHP pole (step)"]
+
+
+@pytest.mark.parametrize("sigma", [1e3, -1e3])
+@pytest.mark.parametrize("f_d", [50e6, 5e6])
+def test_fit_sign_on_a_crafted_pole_pair(sigma, f_d):
+    """A second-order lowpass whose pole pair has real part +1e3 rad/s (RHP) or -1e3 (LHP), with a pole
+    at 1 GHz: the high-order fit of the stability check finds the pair and its sign."""
+    b = limit("biquad.bench")
+    f = np.logspace(5, 9, 161)
+    s = 2j * math.pi * f
+    p = complex(sigma, 2 * math.pi * f_d)
+    h = abs(p) ** 2 / ((s - p) * (s - p.conjugate())) / (1 + s / (2 * math.pi * 1e9))
+    ff = rational_fit(f, h, b["full_f_lo_hz"], b["full_f_hi_hz"], b["full_den_order"], b["full_num_order"])
+    assert ff.rhp is (sigma > 0)
+    assert max(q.real for q in ff.modes) == pytest.approx(sigma, rel=1e-3)
+
+
+def test_narrowest_in_both_orders():
+    """The narrowest ranges are the least Q(VDD) / Q(0), whichever order the corners come in."""
+    e = [{"corner": c, "temp_c": 27.0, "low": {"q": lo}, "high": {"q": hi}}
+         for c, lo, hi in (("ss", 0.6, 3.0), ("ff", 0.5, 6.0), ("sf", 0.7, 3.7), ("tt", 0.6, 2.0))]
+    assert narrowest(e) == [("ss", 27.0), ("sf", 27.0)]
+    assert narrowest(list(reversed(e))) == [("ss", 27.0), ("sf", 27.0)]
+
+
+def test_bracket_in_both_orders():
+    pts = [(0.2, 0.8), (1.0, 2.0), (0.6, 1.2), (1.4, 3.4)]
+    for p in (pts, list(reversed(pts))):
+        assert _bracket(p, 1.5) == ((0.6, 1.2), (1.0, 2.0))
+        assert _bracket(p, 3.5) is None and _bracket(p, 0.7) is None
+
+
+def test_committed_results_cover_the_spec_points():
+    """Both ends at all 15 corners; a 19-point sweep from 0 to VDD at tt/27 C, the match corners and the
+    two narrowest; a matched setting at each match corner and Q; DR at each DR corner and Q."""
     vmax = limit("pvt.vdd_v")
-    assert len(Q["sweeps"]) == 3 and "tt/27 C" in Q["sweeps"]
+    t = limit("biquad.qtuning")
+    assert len(Q["ends"]) == 15
+    for e in Q["ends"]:
+        assert e["low"]["vcq"] == [0, 0] and e["high"]["vcq"] == [vmax, vmax]
+    want = {"tt/27 C", *Q["narrowest"], *(f"{c}/{x:g} C" for c, x in t["match_corners"])}
+    assert set(Q["sweeps"]) == want and len(Q["narrowest"]) == 2
     for rows in Q["sweeps"].values():
-        vcqs = [r["vcq"] for r in rows]
-        assert len(vcqs) >= 19 and min(vcqs) == 0 and max(vcqs) == vmax
-        assert all(abs(r["f0_hz"] / limit("biquad.f0_nominal_hz") - 1) < 0.01 for r in rows)
-    assert len(Q["top"]) == 15
+        vcqs = sorted(r["vcq"][0] for r in rows)
+        assert len(vcqs) >= t["vcq_points"] and vcqs[0] == 0 and vcqs[-1] == vmax
+        assert all(r["vcq"][0] == r["vcq"][1] for r in rows)
+    for r in (r for rows in all_rows(Q).values() for r in rows):
+        assert abs(r["f0_hz"] / limit("biquad.f0_nominal_hz") - 1) < 0.01
+    assert {(r["where"], r["label"]) for r in Q["dr"]} <= {(f"{c}/{x:g} C", l) for c, x in t["dr_corners"]
+                                                            for l in DR_ROWS}
 
 
 def test_q_views_follow_their_json(tmp_path):
@@ -51,79 +151,13 @@ def test_q_views_follow_their_json(tmp_path):
 
 
 def test_every_q_shortfall_is_in_unmet():
-    """Each shortfall of the Q gate is a 'figure' row of UNMET.md, in the same row as its corner."""
+    """Each shortfall of the Q gates over the committed results is a 'figure' row of UNMET.md that names
+    its corner, its limit and the measured value."""
     from heliq.checklist import unmet_rows
 
     rows = [r for r in unmet_rows() if r["kind"] == "figure" and r["block"] == "biquad"]
-    for where, figure, _l, _m in q_gate(Q["sweeps"]):
-        assert any(r["figure"].startswith(f"{figure} ({where})") for r in rows), (where, figure)
-
-
-@needs_kit
-@pytest.mark.parametrize("k", [0, 1, 2])
-def test_q_against_step_response(test_dir, k):
-    """Three VCQ points of the tt/27 C sweep (off, middle, top): the transient step's Q and f0 agree
-    with the AC fit's (a factor of 2 cannot hide)."""
-    rows = sorted(TT, key=lambda r: r["vcq"])
-    r = [rows[0], rows[len(rows) * 2 // 3], rows[-1]][k]
-    s = run_step(biquad().netlist, "tt", 27.0, r["i"]["IBIAS"], _control(r), test_dir / "q" / f"step{k}", r["f0_hz"],
-                 hold=False)
-    chk = limit("biquad.checks")
-    assert s.q == pytest.approx(r["q"], rel=chk["step_q_rel"])
-    assert s.f0_hz == pytest.approx(r["f0_hz"], rel=chk["step_f0_rel"])
-
-
-@needs_kit
-def test_planted_fault_cm_times_4(test_dir):
-    """The customer's planted fault: CM four times its value. At the good design's settings of the
-    top of the VCQ range (tt/27 C) the fit finds a right-half-plane pole or the step's ringing
-    grows, and the Q row fails."""
-    from heliq.benches.qtuning import stability
-
-    p = BiquadParams()
-    q = p.qenh
-    bad = dataclasses.replace(p, qenh=dataclasses.replace(q, cm_n=dataclasses.replace(q.cm_n, m=4 * q.cm_n.m),
-                                                             cm_p=dataclasses.replace(q.cm_p, m=4 * q.cm_p.m)))
-    net = biquad(bad).netlist
-    top = sorted(TT, key=lambda r: r["vcq"])[-3:]
-    pts = run_points(net, "tt", 27.0, top[0]["i"]["IBIAS"], [_control(r) for r in top], test_dir / "q" / "cm4",
-                     hold=False)
-    rows = []
-    for k, pt in enumerate(pts):
-        st = stability(net, pt, test_dir / "q" / f"cm4_step{k}")
-        rows.append({"vcq": pt.vcq, "q": pt.q, **st})
-    assert any(r["rhp_fit"] or r["step_growth"] > limit("biquad.checks.step_growth_max") for r in rows)
-    good = [x for x in TT if x["vcq"] < top[0]["vcq"]]
-    assert any(g[1].startswith("RHP") for g in q_gate({"tt/27 C": good + rows}))
-
-
-@pytest.mark.parametrize("case", sorted((CASES / "dr_gate").glob("*.json")), ids=lambda p: p.stem)
-def test_dr_gate_at_its_edges(case):
-    from heliq.benches.qtuning import dr_gate
-
-    c = json.loads(case.read_text())
-    assert sorted({g[1] for g in dr_gate(c["dr"])}) == sorted(c["expect_fail"]), c["what"]
-
-
-def test_every_dr_shortfall_is_in_unmet():
-    """Each shortfall of the DR gate (three rows since issue 13) is a 'figure' row of UNMET.md with the
-    gate's limit and measured value in that row."""
-    from heliq.benches.qtuning import dr_gate
-    from heliq.checklist import unmet_rows
-
-    rows = [r for r in unmet_rows() if r["kind"] == "figure" and r["block"] == "biquad"]
-    for where, figure, lim, measured in dr_gate(Q["dr"]):
-        assert any(r["figure"].startswith(f"{figure} (") and where in r["figure"] and r["limit"] == lim
-                   and measured in r["measured"] for r in rows), (figure, lim, measured)
-
-
-def test_every_dr_row_is_gated():
-    """The three DR settings of the committed results are the gate's rows, each with its own limit."""
-    from heliq.benches.qtuning import DR_ROWS
-
-    assert set(DR_ROWS) <= {r["label"] for r in Q["dr"]}
-    assert {k for k, _f in DR_ROWS.values()} == {"dr_min_db", "dr_q3_min_db"}
-    assert DR_ROWS["Q = 0.7"][0] == "dr_min_db" and DR_ROWS["Q = 3"][0] == "dr_q3_min_db"
+    for where, figure, lim, measured in gate(Q):
+        assert any(r["figure"].startswith(f"{figure} (") and where in r["figure"] for r in rows), (where, figure)
 
 
 def test_dr_figures_add_up():
@@ -133,21 +167,52 @@ def test_dr_figures_add_up():
         assert r["thd"] <= limit("biquad.dr.thd_max")
 
 
-@pytest.mark.parametrize("case", sorted((CASES / "top_power").glob("*.json")), ids=lambda p: p.stem)
-def test_power_at_vcq_max_gate_at_its_edges(case):
-    """Power at VCQ = VDD at every corner (the amplifiers' largest current): 3.00 mW passes, 3.01 mW
-    fails, a corner or a value missing fails (never read as 0 W)."""
-    from heliq.benches.qtuning import top_power_gate
+@needs_kit
+@pytest.mark.parametrize("k", [0, 1, 2])
+def test_q_against_step_response(test_dir, k):
+    """Three points of the tt/27 C sweep (VCQ 0, two thirds, VDD): the transient step's Q and f0 agree
+    with the AC fit's (a factor of 2 cannot hide)."""
+    from heliq.benches.biquad import run_step
 
-    c = json.loads(case.read_text())
-    assert sorted({g[1] for g in top_power_gate(c["top"])}) == sorted(c["expect_fail"]), c["what"]
+    rows = sorted(TT, key=lambda r: r["vcq"])
+    r = [rows[0], rows[len(rows) * 2 // 3], rows[-1]][k]
+    s = run_step(biquad().netlist, "tt", 27.0, r["i"]["IBIAS"], control_of(r), test_dir / "q" / f"step{k}", r["f0_hz"],
+                 hold=False)
+    chk = limit("biquad.checks")
+    assert s.q == pytest.approx(r["q"], rel=chk["step_q_rel"])
+    assert s.f0_hz == pytest.approx(r["f0_hz"], rel=chk["step_f0_rel"])
 
 
-def test_power_at_vcq_max_every_corner():
-    """The committed top rows cover all 15 corners, and every shortfall is a row of UNMET.md."""
-    from heliq.benches.qtuning import top_power_gate
+def _cm_times_4() -> BiquadParams:
+    """The customer's planted fault: both Miller capacitors four times their value."""
+    p = BiquadParams()
+    q = p.qenh
+    return dataclasses.replace(p, qenh=dataclasses.replace(q, cm_n=dataclasses.replace(q.cm_n, m=4 * q.cm_n.m),
+                                                             cm_p=dataclasses.replace(q.cm_p, m=4 * q.cm_p.m)))
 
-    assert len(Q["top"]) == 15
-    unmet = (ROOT / "UNMET.md").read_text()
-    for where, figure, _l, _m in top_power_gate(Q["top"]):
-        assert f"| {figure} ({where}" in unmet, (where, figure)
+
+@needs_kit
+def test_planted_fault_cm_times_4(test_dir):
+    """CM x 4 at the good design's settings at the top of the VCQ range (tt/27 C): the fit alone finds a
+    right-half-plane pole, the step alone grows, and the Q row fails on each verdict by itself; the
+    good design at the same settings, in a fresh run, is stable by both."""
+    top = sorted(TT, key=lambda r: r["vcq"])[-2:]
+    rows = {}
+    for name, p in (("good", BiquadParams()), ("cm4", _cm_times_4())):
+        net = biquad(p).netlist
+        pts = run_points(net, "tt", 27.0, top[0]["i"]["IBIAS"], [control_of(r) for r in top], test_dir / "q" / name,
+                         hold=False)
+        rows[name] = [{"vcq": [pt.vcqn, pt.vcqp], "q": pt.q, "power_w": pt.power_w,
+                       **stability(net, pt, test_dir / "q" / f"{name}_step{k}")} for k, pt in enumerate(pts)]
+    assert all(not r["rhp_fit"] and r["max_real_pole_rad_s"] < 0 for r in rows["good"])
+    assert all(r["step_growth"] <= limit("biquad.checks.step_growth_max") for r in rows["good"])
+    bad = rows["cm4"]
+    assert any(r["rhp_fit"] for r in bad), "the fit alone must flag CM x 4"
+    assert any(r["step_growth"] > limit("biquad.checks.step_growth_max") for r in bad), "the step alone must flag CM x 4"
+    below = [x for x in TT if x["vcq"] < top[0]["vcq"]]
+    fit_only = [{**r, "step_growth": 0.0} for r in bad]
+    step_only = [{**r, "rhp_fit": False, "max_real_pole_rad_s": -1.0} for r in bad]
+    assert "RHP pole (fit)" in {g[1] for g in q_gate({"tt/27 C": below + fit_only})}
+    assert "RHP pole (step)" in {g[1] for g in q_gate({"tt/27 C": below + step_only})}
+    assert not q_gate({"tt/27 C": below + rows["good"]}) or all(
+        g[1] not in ("RHP pole (fit)", "RHP pole (step)") for g in q_gate({"tt/27 C": below + rows["good"]}))

@@ -24,7 +24,7 @@ from .fit import Fit, fit_step, rational_fit
 
 DECK = ROOT / "benches" / "biquad_points.spice"
 STEP_DECK = ROOT / "benches" / "biquad_step.spice"
-BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp vcq ibias biquad"  # as the decks instance it
+BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp vcqn vcqp ibias biquad"  # as the decks instance it
 # devices with no saturation margin by design: the triode degeneration (gm35), the bias's
 # pseudo-resistors; each Q-enhancement amplifier names its own in its .subckt header (cell.NOT_SATURATED_TAG)
 TRIODE = ("xmpr", "xmnr", "xmrn2", "xmrp2") + BIAS_NOT_SATURATED
@@ -58,7 +58,8 @@ class Control:
     vcp: float
     von: float = 0.45  # V, IOUTN held here (first guess when the bench re-holds: a next stage's IINN)
     vop: float = 1.3  # V, IOUTP (a next stage's IINP)
-    vcq: float = 0.0  # V, the Q-enhancement control (0: amplifiers off)
+    vcqn: float = 0.0  # V, the n-half's Q-enhancement control (its amplifier on N1; 0: least gain)
+    vcqp: float = 0.0  # V, the p-half's (its amplifier on N3)
     iinn: float | None = None  # A, DC into IINN from the driver model (None: the nominal, driver_dc)
     iinp: float | None = None  # A, DC into IINP (negative: the driver sinks it)
 
@@ -104,7 +105,8 @@ class Point(Response):
     temp_c: float
     vcn: float
     vcp: float
-    vcq: float
+    vcqn: float
+    vcqp: float
     iref_a: float
     power_w: float
     v_iinn: float  # V, DC at IINN
@@ -193,7 +195,7 @@ def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: l
         raise ValueError("no control points")
     vmax = limit("pvt.vdd_v")
     for c in points:
-        if not all(0 <= v <= vmax for v in (c.vcn, c.vcp, c.von, c.vop, c.vcq)):
+        if not all(0 <= v <= vmax for v in (c.vcn, c.vcp, c.von, c.vop, c.vcqn, c.vcqp)):
             raise ValueError(f"control point {c}: legal range is 0..{vmax} V for every voltage")
     run = fresh_dir(run_dir)
     _write_inputs(run, netlist, corner, temp_c, i_ref,
@@ -203,7 +205,7 @@ def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: l
     lines = [".control", f"let npt = {n}", f"let nhold = {limit('biquad.interface.hold_solves') if hold else 0}"]
     drives = [c.drive(i_ref) for c in points]
     for vec, vals in (("vcn_l", [c.vcn for c in points]), ("vcp_l", [c.vcp for c in points]),
-                      ("vcq_l", [c.vcq for c in points]), ("von_l", [c.von for c in points]),
+                      ("vcqn_l", [c.vcqn for c in points]), ("vcqp_l", [c.vcqp for c in points]), ("von_l", [c.von for c in points]),
                       ("vop_l", [c.vop for c in points]), ("jn_l", [d[0] for d in drives]),
                       ("jp_l", [d[1] for d in drives])):
         lines.append(f"let {vec} = vector({n + 1})")
@@ -243,7 +245,7 @@ def _read(run, corner, temp_c, i_ref, points, devs) -> list[Point]:
         if data.shape[1:] != (7,) or len(data) < 20:
             raise RuntimeError(f"{f}: expected columns frequency, re im of h, hn, hp")
         h, hn, hp = (data[:, i] + 1j * data[:, i + 1] for i in (1, 3, 5))
-        out.append(Point(corner, temp_c, c.vcn, c.vcp, c.vcq, i_ref, p, vn, vp, ion, iop, jn, jp, von, vop, got, data[:, 0],
+        out.append(Point(corner, temp_c, c.vcn, c.vcp, c.vcqn, c.vcqp, i_ref, p, vn, vp, ion, iop, jn, jp, von, vop, got, data[:, 0],
                          h, hn, hp))
     return out
 
@@ -263,7 +265,7 @@ def run_step(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control,
     """Transient response to a small input current step at one setting; f0 and Q from its fit."""
     run = fresh_dir(run_dir)
     b = limit("biquad.bench")
-    extra = (f".param vcn={c.vcn:.6f} vcp={c.vcp:.6f} vcq={c.vcq:.6f} von={c.von:.6f} vop={c.vop:.6f} iinn={c.drive(i_ref)[0]:.9g} iinp={c.drive(i_ref)[1]:.9g} istep={b['step_a']:g} "
+    extra = (f".param vcn={c.vcn:.6f} vcp={c.vcp:.6f} vcqn={c.vcqn:.6f} vcqp={c.vcqp:.6f} von={c.von:.6f} vop={c.vop:.6f} iinn={c.drive(i_ref)[0]:.9g} iinp={c.drive(i_ref)[1]:.9g} istep={b['step_a']:g} "
              f"t0={b['step_t0_s']:g}\n.csparam tstep={b['step_dt_s']:g}\n.csparam tstop={b['step_t_stop_s']:g}\n"
              f".csparam t0={b['step_t0_s']:g}\n.csparam nhold={2 if hold else 0}\n")
     _write_inputs(run, netlist, corner, temp_c, i_ref, extra)
@@ -282,5 +284,5 @@ def control_of(row: dict) -> Control:
     """The setting a committed row holds (operating_points.json, tuning.json, q_tuning.json): pins
     "v", output holds "iout_v", and the driver model's DC in "i" (IINN / IINP) where it is written."""
     i = row.get("i", {})
-    return Control(row["v"]["VCN"], row["v"]["VCP"], row["iout_v"]["IOUTN"], row["iout_v"]["IOUTP"], row["v"]["VCQ"],
+    return Control(row["v"]["VCN"], row["v"]["VCP"], row["iout_v"]["IOUTN"], row["iout_v"]["IOUTP"], row["v"]["VCQN"], row["v"]["VCQP"],
                    i.get("IINN"), i.get("IINP"))

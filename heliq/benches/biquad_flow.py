@@ -22,7 +22,8 @@ VDD vdd 0 {{vdd}}
 IREF vdd ibias {{iref}}
 VCN vcn 0 {{vcn}}
 VCP vcp 0 {{vcp}}
-VCQ vcq 0 {{vcq}}
+VCQN vcqn 0 {{vcqn}}
+VCQP vcqp 0 {{vcqp}}
 IINN 0 iinn {{iinn}}
 IINP 0 iinp {{iinp}}
 VON ion 0 {{von}}
@@ -36,7 +37,7 @@ VOP iop 0 {{vop}}
 def prediction(params: BiquadParams, p50: dict, run_dir: Path) -> dict:
     """The paper's f0 and Q per half from op-point values, beside the AC fit of that half."""
     c = control_of(p50)
-    pars = {"vdd": limit("pvt.vdd_v"), "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
+    pars = {"vdd": limit("pvt.vdd_v"), "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von,
             "vop": c.vop, "iinn": c.drive(p50["i"]["IBIAS"])[0], "iinp": c.drive(p50["i"]["IBIAS"])[1]}
     q = predict(params, "tt", 27.0, OP_BENCH, run_dir / "op", pars)
     (pt,) = run_points(biquad(params).netlist, "tt", 27.0, p50["i"]["IBIAS"], [c], run_dir / "ac", hold=False)
@@ -75,6 +76,7 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
     c = biquad(params)
     write_netlist(params, views)
     summaries = tune_all(c.netlist, runs / "tune")
+    core_q(params, summaries, runs / "core")
     tt = next(s for s in summaries if (s["corner"], s["temp_c"]) == ("tt", 27.0))
     p50 = tt["points"][f"{50e6:.0f}"]
     data = {"corners": summaries, "prediction": prediction(params, p50, runs / "predict"),
@@ -83,6 +85,28 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
     gate = write_views(data, views)
     reproduce_all(params, json.loads((views / "operating_points.json").read_text()), runs / "reproduce")
     return gate
+
+
+def core_q(params: BiquadParams, summaries: list[dict], run_root: Path) -> None:
+    """The Q set by sizing at every corner: the core alone (the biquad generated without its
+    Q-enhancement circuit) re-tuned to the nominal f0 at the corner's bias step; written into each
+    summary as "core". The amplifiers run at every VCQ (issue 14), so the full biquad's Q at VCQ = 0
+    is below the sizing window by design: the window judges the core."""
+    import dataclasses
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ..runs import jobs
+    from .qtuning import q_point
+
+    net = biquad(dataclasses.replace(params, qenh=None)).netlist
+
+    def one(s):
+        p = q_point(net, s["corner"], s["temp_c"], s["step"], (0.0, 0.0), run_root / f"{s['corner']}_{s['temp_c']:g}C")
+        return {"f0_hz": p.f0_hz, "q": p.q, "q_halves": {h: p.half_fit(h).q for h in "np"}, "gain_db": p.gain_db}
+
+    with ThreadPoolExecutor(jobs()) as ex:
+        for s, c in zip(summaries, ex.map(one, summaries)):
+            s["core"] = c
 
 
 def reproduce_all(params: BiquadParams, ops: dict, run_root: Path) -> int:

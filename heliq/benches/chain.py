@@ -24,7 +24,7 @@ from .biquad import Control, Point, Response, bench_options, saturated_devices
 
 DECK = ROOT / "benches" / "biquad_chain.spice"
 STAGES = ("x1", "x2")  # instance names of stage 1 and stage 2 in the deck
-OP_FIELDS = ("vcn", "vcp", "vcq", "p1", "p2", "v1n", "v1p", "v2n", "v2p", "isn", "isp", "jon", "jop", "hon", "hop",
+OP_FIELDS = ("vcn", "vcp", "vcqn", "vcqp", "p1", "p2", "v1n", "v1p", "v2n", "v2p", "isn", "isp", "jon", "jop", "hon", "hop",
              "jn", "jp")
 
 
@@ -67,7 +67,7 @@ class ChainResult:
 def _check_inputs(corner: str, temp_c: float, control: Control, i_ref: float, drive) -> None:
     check_corner(corner, temp_c)
     vmax = limit("pvt.vdd_v")
-    if not all(0 <= v <= vmax for v in (control.vcn, control.vcp, control.vcq, control.von, control.vop)):
+    if not all(0 <= v <= vmax for v in (control.vcn, control.vcp, control.vcqn, control.vcqp, control.von, control.vop)):
         raise ValueError(f"control {control}: legal range is 0..{vmax} V for every voltage")
     if not 0 < i_ref < 1e-3:
         raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
@@ -86,7 +86,7 @@ def run_chain(netlist: str, corner: str, temp_c: float, i_ref: float, control: C
     run = fresh_dir(run_dir)
     ac = limit("biquad.bench")
     pars = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "iinn": drive[0], "iinp": drive[1], "vcn": control.vcn,
-            "vcp": control.vcp, "vcq": control.vcq, "vnset": control.von, "vpset": control.vop}
+            "vcp": control.vcp, "vcqn": control.vcqn, "vcqp": control.vcqp, "vnset": control.von, "vpset": control.vop}
     (run / "setup.spice").write_text(
         setup_spice(corner, temp_c, pars) + bench_options() + f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
         f".csparam npd={ac['points_per_decade']:d}\n")

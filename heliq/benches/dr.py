@@ -29,7 +29,7 @@ THD_DECK = ROOT / "benches" / "biquad_thd.spice"
 
 def _inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, extra: dict,
             csparams: dict) -> None:
-    pars = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
+    pars = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von,
             "vop": c.vop, "iinn": c.drive(i_ref)[0], "iinp": c.drive(i_ref)[1], **extra}
     text = setup_spice(corner, temp_c, pars) + bench_options() + "".join(f".csparam {k}={v:.10g}\n" for k, v in csparams.items())
     (run / "setup.spice").write_text(text)

@@ -1,4 +1,4 @@
-"""`python -m heliq dr`: the dynamic range at the Q set by sizing (VCQ = 0, each corner's 50 MHz
+"""`python -m heliq dr`: the dynamic range at VCQ = 0 (VCQ = 0, each corner's 50 MHz
 setting from the tuning search) at the corners of spec [biquad.dr] corners; views/biquad/dr.json
 and dr.md. Each row: DR, the noise over exactly the band and its top devices, the output at 1 % THD
 (ngspice's fourier and the project's DFT), HD2 / HD3, power, and the driver model's DC."""
@@ -48,7 +48,7 @@ def dr_row(netlist: str, p: dict, corner: str, temp_c: float, run_dir: Path) -> 
 
 
 def dr_corners_gate(rows: list[dict]) -> list[tuple[str, str, str, str]]:
-    """DR at the Q set by sizing >= biquad.dr_min_db at every corner of spec [biquad.dr] corners; a
+    """DR at VCQ = 0 >= biquad.dr_min_db at every corner of spec [biquad.dr] corners; a
     missing corner or figure is a shortfall."""
     lim = limit("biquad.dr_min_db")
     got = {(r.get("corner"), r.get("temp_c")): r for r in rows}
@@ -58,9 +58,9 @@ def dr_corners_gate(rows: list[dict]) -> list[tuple[str, str, str, str]]:
         r = got.get((c, t))
         v = None if r is None else r.get("dr_db")
         if not isinstance(v, (int, float)) or not math.isfinite(v):
-            out.append((where, "DR at the Q set by sizing", f">= {lim:g} dB", "not measured"))
+            out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", "not measured"))
         elif not v >= lim:
-            out.append((where, "DR at the Q set by sizing", f">= {lim:g} dB", f"{v:.1f} dB"))
+            out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", f"{v:.1f} dB"))
     return out
 
 

@@ -203,7 +203,7 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
     # the circuit: op voltages and currents, transfers
     run = fresh_dir(run_dir / "circuit")
     (run / "setup.spice").write_text(setup_spice(corner, temp_c, {
-        "vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von,
+        "vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von,
         "vop": c.vop, "iinn": c.drive(i_ref)[0], "iinp": c.drive(i_ref)[1]}) + bench_options())
     (run / "biquad.spice").write_text(netlist)
     inj = []

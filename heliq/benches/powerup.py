@@ -34,7 +34,7 @@ from ..tech import MODEL, Polarity
 from .biquad import BENCH_TOP, Control
 
 DECK = ROOT / "benches" / "biquad_powerup.spice"
-DRIVEN = ("vdd", "0", "vcn", "vcp", "vcq", "ion", "iop")  # rails and nets the deck's voltage sources hold
+DRIVEN = ("vdd", "0", "vcn", "vcp", "vcqn", "vcqp", "ion", "iop")  # rails and nets the deck's voltage sources hold
 NAMED_LINES = ("nbf", "pbf", "nl", "pl", "vbn1", "vbp1", "vbq", "a1", "a2")
 PSEUDO_PREFIXES = ("xf", "xpr")
 TOP = "x1"  # the biquad's instance in the deck (BENCH_TOP)
@@ -195,7 +195,7 @@ def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
     check_corner(corner, temp_c)
     if not 0 < i_ref < 1e-3:
         raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
-    if not all(0 <= v <= vdd for v in (c.vcn, c.vcp, c.vcq, c.von, c.vop)):
+    if not all(0 <= v <= vdd for v in (c.vcn, c.vcp, c.vcqn, c.vcqp, c.von, c.vop)):
         raise ValueError(f"control {c}: legal range is 0..{vdd} V for every voltage")
     dn, dp = c.drive(i_ref)
     iinn_a = dn if iinn_a is None else iinn_a
@@ -214,7 +214,7 @@ def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
         raise ValueError(f"steps_min={steps!r}: must be a whole number >= 10")
     nodes = powerup_nodes(netlist)
     run = fresh_dir(run_dir)
-    pars = {"vdd": vdd, "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von, "vop": c.vop,
+    pars = {"vdd": vdd, "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von, "vop": c.vop,
             "iinn": iinn_a, "iinp": iinp_a, "tramp": s["ramp_s"]}
     (run / "setup.spice").write_text(setup_spice(corner, temp_c, pars)
                                      + f".options method={method} reltol={s['reltol']:g} gmin={s['gmin']:g}\n")

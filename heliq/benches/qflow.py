@@ -1,6 +1,12 @@
-"""`python -m heliq qtuning`: Q by VCQ at 50 MHz (all corners at VCQ = VDD to find the two where the
-range is narrowest, then the full sweep there and at tt/27 C), the stability of every point, and the
-dynamic range at tt/27 C at Q by sizing, Q = 0.7 and Q = 3; views/biquad/q_tuning.json / .md / .png."""
+"""`python -m heliq qtuning`: Q by VCQN / VCQP at 50 MHz and its gates (issue 14), written to
+views/biquad/q_tuning.json / .md / plots/q_tuning.png:
+
+1. both ends (VCQ = 0 and VCQ = VDD, both controls) at every corner of spec [pvt];
+2. the 19-point sweep (both controls together) at tt/27 C, at the match corners (spec
+   biquad.qtuning.match_corners) and at the two corners whose range Q(VDD) / Q(0) is narrowest;
+3. at each match corner and Q of match_q, each half set to that Q by its own control (q_match);
+4. DR at Q = 0.7 and Q = 3 at each DR corner (spec biquad.qtuning.dr_corners) from those settings.
+"""
 from __future__ import annotations
 
 import json
@@ -14,7 +20,8 @@ from ..cells.biquad import BiquadParams, biquad
 from ..spec import limit
 from ..views.biquad_md import write_json
 from .dr import dynamic_range
-from .qtuning import dr_gate, q_for, q_gate, q_row, q_sweep, top_power_gate
+from .qgates import amp_margin_gate, dr_gate, ends_gate, halves_gate, monotonic_gate, q_gate
+from .qtuning import q_match, q_row
 from .tuning import corners
 
 VIEWS = ROOT / "views" / "biquad"
@@ -27,9 +34,9 @@ def _jobs() -> int:
     return jobs()
 
 
-def _steps() -> dict:
+def _steps(views: Path = VIEWS) -> dict:
     """The bias step the core's tuning chose per corner (views/biquad/tuning.json)."""
-    t = json.loads((VIEWS / "tuning.json").read_text())
+    t = json.loads((views / "tuning.json").read_text())
     return {(s["corner"], s["temp_c"]): s["step"] for s in t["corners"]}
 
 
@@ -37,49 +44,86 @@ def where(c, t) -> str:
     return f"{c}/{t:g} C"
 
 
-def dr_row(netlist: str, row: dict, run_dir: Path, label: str) -> dict:
+def _tag(c, t) -> str:
+    return f"{c}_{t:g}C"
+
+
+def dr_row(netlist: str, corner: str, temp_c: float, row: dict, run_dir: Path, label: str) -> dict:
     from .biquad import control_of
 
-    c = control_of(row)
-    d = dynamic_range(netlist, "tt", 27.0, row["i"]["IBIAS"], c, run_dir)
-    return {"label": label, "vcq": row["vcq"], "q": row["q"], "f0_hz": row["f0_hz"], "power_w": row["power_w"],
+    d = dynamic_range(netlist, corner, temp_c, row["i"]["IBIAS"], control_of(row), run_dir)
+    return {"where": where(corner, temp_c), "label": label, "vcq": row["vcq"], "q": row["q"],
+            "q_halves": row["q_halves"], "f0_hz": row["f0_hz"], "power_w": row["power_w"],
             "dr_db": d.dr_db, "noise_a": d.noise.total_a, "iout_rms_a": d.iout_rms_a, "amp_a": d.thd.amp_a,
             "thd": d.thd.thd, "h1_a": d.thd.h1_a, "harmonics_a": list(d.thd.harmonics),
             "noise_top": [[k, v] for k, v in d.noise.top(6)], "bisection": [list(s) for s in d.steps]}
 
 
+def narrowest(ends: list[dict], n: int = 2) -> list[tuple[str, float]]:
+    """The n corners (tt/27 C aside) whose Q range, Q at VCQ = VDD over Q at VCQ = 0, is narrowest."""
+    others = [e for e in ends if (e["corner"], e["temp_c"]) != ("tt", 27.0)]
+    return [(e["corner"], e["temp_c"]) for e in sorted(others, key=lambda e: e["high"]["q"] / e["low"]["q"])[:n]]
+
+
 def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
-    params = params or BiquadParams()
-    net = biquad(params).netlist
-    steps = _steps()
+    net = biquad(params or BiquadParams()).netlist
+    steps = _steps(views)
     vmax = limit("pvt.vdd_v")
+    t = limit("biquad.qtuning")
     jobs = _jobs()
+    ends_at = [(ct, v) for ct in corners() for v in (0.0, vmax)]
     with ThreadPoolExecutor(jobs) as ex:
-        tops = list(ex.map(lambda ct: (ct, q_row(net, ct[0], ct[1], steps[ct], vmax,
-                                                 runs / "top" / f"{ct[0]}_{ct[1]:g}C")), corners()))
-    others = [(ct, r) for ct, r in tops if ct != ("tt", 27.0)]
-    narrow = [ct for ct, _ in sorted(others, key=lambda x: x[1]["q"])[:2]]
-    vcqs = [round(v, 4) for v in np.linspace(0, vmax, limit("biquad.qtuning.vcq_points"))]
-    sweeps = {}
-    for ct in [("tt", 27.0)] + narrow:
-        sweeps[where(*ct)] = q_sweep(net, ct[0], ct[1], steps[ct], vcqs, runs / "sweep" / f"{ct[0]}_{ct[1]:g}C", jobs)
-    tt = sweeps[where("tt", 27.0)]
-    q07 = q_for(net, "tt", 27.0, steps[("tt", 27.0)], tt, limit("biquad.q_min"), runs / "qset")
-    q3 = q_for(net, "tt", 27.0, steps[("tt", 27.0)], tt, limit("biquad.q_max"), runs / "qset")
-    off = next(r for r in tt if r["vcq"] == 0)
-    with ThreadPoolExecutor(min(jobs, 3)) as ex:
-        drs = list(ex.map(lambda a: dr_row(net, a[0], runs / "dr" / a[1], a[2]),
-                          [(off, "off", "Q by sizing (VCQ = 0)"), (q07, "q07", "Q = 0.7"), (q3, "q3", "Q = 3")]))
-    data = {"top": [{"corner": ct[0], "temp_c": ct[1], **r} for ct, r in tops], "narrowest": [where(*c) for c in narrow],
-            "sweeps": sweeps, "q_settings": {"0.7": q07, "3": q3}, "dr": drs}
+        got = list(ex.map(lambda a: q_row(net, *a[0], steps[a[0]], (a[1], a[1]), runs / "ends" / f"{_tag(*a[0])}_{a[1]:g}"),
+                          ends_at))
+    ends = [{"corner": ct[0], "temp_c": ct[1], "low": got[2 * k], "high": got[2 * k + 1]} for k, ct in enumerate(corners())]
+    narrow = narrowest(ends)
+    swept = [("tt", 27.0)] + [tuple(c) for c in t["match_corners"] if tuple(c) != ("tt", 27.0)]
+    swept += [c for c in narrow if c not in swept]
+    vcqs = [round(float(v), 4) for v in np.linspace(0, vmax, t["vcq_points"])]
+    tasks = [(ct, v) for ct in swept for v in vcqs]
+    with ThreadPoolExecutor(jobs) as ex:
+        rows = list(ex.map(lambda a: q_row(net, *a[0], steps[a[0]], (a[1], a[1]),
+                                           runs / "sweep" / _tag(*a[0]) / f"vcq{a[1]:.3f}"), tasks))
+    sweeps = {where(*ct): [r for (c, _v), r in zip(tasks, rows) if c == ct] for ct in swept}
+    mt = [(tuple(c), q) for c in t["match_corners"] for q in t["match_q"]]
+    with ThreadPoolExecutor(jobs) as ex:
+        ms = list(ex.map(lambda a: q_match(net, *a[0], steps[a[0]], sweeps[where(*a[0])], a[1],
+                                           runs / "match" / _tag(*a[0])), mt))
+    matched: dict[str, dict] = {}
+    for (ct, q), r in zip(mt, ms):
+        matched.setdefault(where(*ct), {})[f"{q:g}"] = r
+    dt = [(tuple(c), label) for c in t["dr_corners"] for label in ("Q = 0.7", "Q = 3")]
+    dt = [(ct, label, matched.get(where(*ct), {}).get(label.split(" = ")[1])) for ct, label in dt]
+    with ThreadPoolExecutor(min(jobs, len(dt))) as ex:
+        drs = list(ex.map(lambda a: dr_row(net, *a[0], a[2], runs / "dr" / f"{_tag(*a[0])}_q{a[1][4:]}", a[1]),
+                          [a for a in dt if a[2] is not None]))
+    data = {"ends": ends, "narrowest": [where(*c) for c in narrow], "sweeps": sweeps, "matched": matched, "dr": drs}
     write_json(views / "q_tuning.json", data)
     return write_q_views(data, views)
+
+
+def all_rows(data: dict) -> dict[str, list[dict]]:
+    """Every simulated setting of the results by corner: both ends, the sweeps, the matched settings."""
+    out: dict[str, list[dict]] = {}
+    for e in data["ends"]:
+        out.setdefault(where(e["corner"], e["temp_c"]), []).extend([e["low"], e["high"]])
+    for w, rows in data["sweeps"].items():
+        out.setdefault(w, []).extend(rows)
+    for w, ms in data["matched"].items():
+        out.setdefault(w, []).extend(r for r in ms.values() if r is not None)
+    return out
+
+
+def gate(data: dict) -> list[tuple]:
+    """Every shortfall of the Q-enhancement's rows (qgates.py), over the committed results."""
+    return (ends_gate(data["ends"]) + q_gate(data["sweeps"]) + monotonic_gate(data["sweeps"])
+            + amp_margin_gate(all_rows(data)) + halves_gate(data["matched"]) + dr_gate(data["dr"]))
 
 
 def write_q_views(data: dict, views: Path = VIEWS) -> list[tuple]:
     from ..views.q_md import q_plot, q_tuning_md
 
-    gate = q_gate(data["sweeps"]) + dr_gate(data["dr"]) + top_power_gate(data["top"])
-    (views / "q_tuning.md").write_text(q_tuning_md(data, gate))
+    g = gate(data)
+    (views / "q_tuning.md").write_text(q_tuning_md(data, g))
     q_plot(data, views / "plots" / "q_tuning.png")
-    return gate
+    return g

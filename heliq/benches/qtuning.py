@@ -1,8 +1,11 @@
-"""Q by VCQ at f0 = 50 MHz, the stability of every setting, and the Q / RHP gates.
+"""Q by VCQN / VCQP at f0 = 50 MHz: one setting simulated (both halves re-tuned to 50 MHz), a sweep
+of both controls together, the per-half setting of a target Q, and the stability of every setting.
 
-At each VCQ the halves are re-tuned to 50 MHz (VCP, VCN by the tuning search's target step), and
-the biquad is simulated there: Q from the second-order fit, the poles from the high-order fit
-(conjugate-mirrored data), and a transient step response whose ringing must not grow.
+Each half has its own control: VCQN sets the gain of the amplifier on N1 (the n-half), VCQP the one
+on N3 (the p-half). At each setting the halves are re-tuned to 50 MHz (VCP, VCN by the tuning
+search's target step), and the biquad is simulated there: Q from the second-order fit (the sum's
+and each half's), the poles from the high-order fit (conjugate-mirrored data), and a transient step
+response whose ringing must not grow. The gates that judge these rows are in qgates.py.
 """
 from __future__ import annotations
 
@@ -14,12 +17,12 @@ import numpy as np
 
 from ..spec import limit
 from .biquad import Control, Point, run_step
-from .tuning import HALVES, Search, _in_amp, valid_runs
+from .tuning import HALF_AMP, HALVES, Search, valid_runs
 
 
-def q_point(netlist: str, corner: str, temp_c: float, step: float, vcq: float, run_root: Path) -> Point:
-    """The biquad at VCQ with both halves re-tuned to the nominal f0. The gain window is not a
-    condition of the search here (the amplifiers' negative capacitance moves each half's 50 MHz
+def q_point(netlist: str, corner: str, temp_c: float, step: float, vcq: tuple[float, float], run_root: Path) -> Point:
+    """The biquad at (VCQN, VCQP) with both halves re-tuned to the nominal f0. The gain window is not
+    a condition of the search here (the amplifiers' negative capacitance moves each half's 50 MHz
     setting towards weaker Gm3 and lower loop gain): each row reports its gain instead."""
     f = limit("biquad.f0_nominal_hz")
     s = Search(netlist, corner, temp_c, step, run_root, vcq=vcq, check_gain=False)
@@ -42,113 +45,82 @@ def step_growth(t: np.ndarray, y: np.ndarray) -> float:
 
 
 def stability(netlist: str, p: Point, run_dir: Path) -> dict:
+    """The fit's verdict (every pole that weighs in the response) and the step's, each on its own."""
     ff = p.fit_full
-    s = run_step(netlist, p.corner, p.temp_c, p.iref_a, Control(p.vcn, p.vcp, p.v_ioutn, p.v_ioutp, p.vcq, p.i_iinn, p.i_iinp),
-                 run_dir, p.f0_hz, hold=False)
+    c = Control(p.vcn, p.vcp, p.v_ioutn, p.v_ioutp, p.vcqn, p.vcqp, p.i_iinn, p.i_iinp)
+    s = run_step(netlist, p.corner, p.temp_c, p.iref_a, c, run_dir, p.f0_hz, hold=False)
     return {"rhp_fit": ff.rhp, "max_real_pole_rad_s": max(q.real for q in ff.modes),
             "rhp_poles_rad_s": [[q.real, q.imag] for q in ff.modes if q.real > 0],
             "step_growth": step_growth(s.t, s.y), "step_f0_hz": s.f0_hz, "step_q": s.q}
 
 
-def q_row(netlist: str, corner: str, temp_c: float, step: float, vcq: float, run_root: Path) -> dict:
+def amp_margins(p: Point) -> dict[str, tuple[str, float] | None]:
+    """Per half, the least Vds - Vdsat of its amplifier's saturated devices (name, V); None where the
+    amplifier has none (a missing measure: the margin gate fails it)."""
+    out: dict[str, tuple[str, float] | None] = {}
+    for h in HALVES:
+        m = {k: v for k, v in p.margins.items() if HALF_AMP[h] in f".{k}."}
+        out[h] = min(m.items(), key=lambda kv: kv[1]) if m else None
+    return out
+
+
+def q_row(netlist: str, corner: str, temp_c: float, step: float, vcq: tuple[float, float], run_root: Path) -> dict:
     p = q_point(netlist, corner, temp_c, step, vcq, run_root / "tune")
     st = stability(netlist, p, run_root / "step")
-    amp = {k: v for k, v in p.margins.items() if _in_amp(k)}
-    return {"vcq": vcq, "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQ": p.vcq},
+    am = amp_margins(p)
+    core_dev, core_m = min(((k, v) for k, v in p.margins.items() if not any(a in f".{k}." for a in HALF_AMP.values())),
+                           key=lambda kv: kv[1])
+    return {"vcq": [p.vcqn, p.vcqp], "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQN": p.vcqn, "VCQP": p.vcqp},
             "i": {"IBIAS": p.iref_a, "IINN": p.i_iinn, "IINP": p.i_iinp},
             "iout_v": {"IOUTN": p.v_ioutn, "IOUTP": p.v_ioutp}, "f0_hz": p.f0_hz, "q": p.q,
-            "q_halves": {h: p.half_fit(h).q for h in HALVES}, "gain_db": p.gain_db, "power_w": p.power_w,
-            "amp_min_margin_v": min(amp.values()) if amp else None, **st}
+            "q_halves": {h: p.half_fit(h).q for h in HALVES}, "f0_halves": {h: p.half_fit(h).f0_hz for h in HALVES},
+            "gain_db": p.gain_db, "power_w": p.power_w,
+            "amp_margin_v": {h: (None if v is None else v[1]) for h, v in am.items()},
+            "amp_margin_device": {h: (None if v is None else v[0]) for h, v in am.items()},
+            "core_margin_v": core_m, "core_margin_device": core_dev, **st}
 
 
 def q_sweep(netlist: str, corner: str, temp_c: float, step: float, vcqs: list[float], run_root: Path,
             jobs: int) -> list[dict]:
+    """Both controls together over vcqs (VCQN = VCQP at every point)."""
     with ThreadPoolExecutor(jobs) as ex:
-        return list(ex.map(lambda v: q_row(netlist, corner, temp_c, step, v, Path(run_root) / f"vcq{v:.3f}"), vcqs))
+        return list(ex.map(lambda v: q_row(netlist, corner, temp_c, step, (v, v), Path(run_root) / f"vcq{v:.3f}"), vcqs))
 
 
-def q_gate(sweeps: dict[str, list[dict]]) -> list[tuple[str, str, str, str]]:
-    """Shortfalls of the Q row: per corner, the Q reached by VCQ at f0 = 50 MHz must cover
-    q_min..q_max with no right-half-plane pole at any VCQ (fit and step)."""
-    b = limit("biquad")
-    out = []
-    for where, rows in sweeps.items():
-        qs = [r["q"] for r in rows]
-        if not min(qs) <= b["q_min"]:
-            out.append((where, "Q by VCQ, low end", f"<= {b['q_min']:g}", f"{min(qs):.3f}"))
-        if not max(qs) >= b["q_max"]:
-            out.append((where, "Q by VCQ, high end", f">= {b['q_max']:g}", f"{max(qs):.3f}"))
-        for r in rows:
-            if r["max_real_pole_rad_s"] > 0 or r["rhp_fit"]:
-                out.append((where, "RHP pole (fit)", "none", f"VCQ {r['vcq']:.2f}: Re {r['max_real_pole_rad_s']:.3g} rad/s"))
-            if r.get("power_w", 0.0) > b["power_max_w"]:
-                out.append((where, "power", f"<= {b['power_max_w'] * 1e3:g} mW",
-                            f"VCQ {r['vcq']:.2f}: {r['power_w'] * 1e3:.3f} mW"))
-            if r["step_growth"] > limit("biquad.checks.step_growth_max"):
-                out.append((where, "RHP pole (step)", "ringing does not grow",
-                            f"VCQ {r['vcq']:.2f}: late/early envelope {r['step_growth']:.2f}"))
-    return out
+def _bracket(pairs: list[tuple[float, float]], q_target: float) -> tuple[tuple[float, float], tuple[float, float]] | None:
+    """The two points (control, Q) of a rising curve that bracket q_target: the highest Q at or
+    below it and the lowest at or above it; None where the curve does not reach it."""
+    lo = max((p for p in pairs if p[1] <= q_target), key=lambda p: p[1], default=None)
+    hi = min((p for p in pairs if p[1] >= q_target), key=lambda p: p[1], default=None)
+    return None if lo is None or hi is None else (lo, hi)
 
 
-def top_power_gate(top: list[dict]) -> list[tuple[str, str, str, str]]:
-    """Power at VCQ = VDD (the amplifiers' largest current) at every corner of spec [pvt]: the
-    biquad.power_max_w row at its worst VCQ; a corner missing is a shortfall."""
-    lim = limit("biquad.power_max_w")
-    got = {(r.get("corner"), r.get("temp_c")): r.get("power_w") for r in top}
-    out = []
-    for c in limit("pvt.corners"):
-        for t in limit("pvt.temps_c"):
-            p = got.get((c, float(t)))
-            if not isinstance(p, (int, float)):
-                out.append((f"{c}/{t:g} C", "power", f"<= {lim * 1e3:g} mW", "not measured at VCQ = VDD"))
-            elif not p <= lim:
-                out.append((f"{c}/{t:g} C", "power", f"<= {lim * 1e3:g} mW", f"VCQ {limit('pvt.vdd_v'):.2f}: {p * 1e3:.3f} mW"))
-    return out
-
-
-def q_for(netlist: str, corner: str, temp_c: float, step: float, rows: list[dict], q_target: float,
-          run_root: Path) -> dict:
-    """The row whose Q is q_target (relative tolerance of spec [biquad.qtuning]): secant steps on VCQ
-    from the two sweep rows that bracket it on the rising branch (above the amplifiers' turn-on)."""
+def q_match(netlist: str, corner: str, temp_c: float, step: float, rows: list[dict], q_target: float,
+            run_root: Path) -> dict | None:
+    """The setting (VCQN, VCQP) at which each half's Q is q_target (spec biquad.qtuning.q_half_rel_tol):
+    per half, secant steps (on log Q) on its own control from the sweep rows that bracket the target (each
+    control moves only its own half's amplifier, so both halves step in one run). None where a half's
+    sweep does not reach the target."""
     t = limit("biquad.qtuning")
-    rows = sorted(rows, key=lambda r: r["vcq"])
-    branch = rows[min(range(len(rows)), key=lambda i: rows[i]["q"]):]  # from the dip at turn-on upwards
-    lo = max((r for r in branch if r["q"] <= q_target), key=lambda r: r["q"], default=None)
-    hi = min((r for r in branch if r["q"] >= q_target), key=lambda r: r["q"], default=None)
-    if lo is None or hi is None:
-        raise ValueError(f"Q {q_target} is not reached by VCQ at {corner}/{temp_c:g} C")
-    best = min((lo, hi), key=lambda r: abs(r["q"] / q_target - 1))
+    br = {}
+    for k, h in enumerate(HALVES):
+        b = _bracket([(r["vcq"][k], r["q_halves"][h]) for r in rows], q_target)
+        if b is None:
+            return None
+        br[h] = list(b)
+    best, x = None, {}
     for i in range(t["q_iterations"]):
-        if abs(best["q"] / q_target - 1) <= t["q_rel_tol"] or hi["vcq"] == lo["vcq"]:
+        for h in HALVES:
+            (xa, qa), (xb, qb) = br[h]
+            # on log Q: the amplifiers raise Q about geometrically with their gain
+            x[h] = xa if qb == qa else xa + math.log(q_target / qa) * (xb - xa) / math.log(qb / qa)
+        r = q_row(netlist, corner, temp_c, step, (round(x["n"], 4), round(x["p"], 4)), Path(run_root) / f"q{q_target:g}_{i}")
+        err = max(abs(r["q_halves"][h] / q_target - 1) for h in HALVES)
+        if best is None or err < best[0]:
+            best = (err, r)
+        if err <= t["q_half_rel_tol"]:
             break
-        v = lo["vcq"] + (q_target - lo["q"]) * (hi["vcq"] - lo["vcq"]) / (hi["q"] - lo["q"])
-        r = q_row(netlist, corner, temp_c, step, round(v, 4), Path(run_root) / f"q{q_target:g}_{i}")
-        lo, hi = (r, hi) if r["q"] <= q_target else (lo, r)
-        best = min((best, r), key=lambda x: abs(x["q"] / q_target - 1))
-    return best
-
-
-DR_ROWS = {"Q by sizing (VCQ = 0)": ("dr_min_db", "DR at the Q set by sizing"),
-           "Q = 0.7": ("dr_min_db", "DR at Q = 0.7 by VCQ"),
-           "Q = 3": ("dr_q3_min_db", "DR at Q = 3 by VCQ")}
-
-
-def dr_gate(drs: list[dict]) -> list[tuple[str, str, str, str]]:
-    """Shortfalls of the DR rows (spec/README.md: at the Q set by sizing, at Q = 0.7 and at Q = 3, each
-    >= its limit). A row missing from the results is a shortfall too: a missing measure never passes."""
-    out = []
-    seen = {r["label"] for r in drs}
-    for label, (key, figure) in DR_ROWS.items():
-        if label not in seen:
-            out.append(("tt/27 C", figure, f">= {limit(f'biquad.{key}'):g} dB", "not measured"))
-    for r in drs:
-        if r["label"] not in DR_ROWS:
-            continue
-        key, figure = DR_ROWS[r["label"]]
-        lim = limit(f"biquad.{key}")
-        d = r.get("dr_db")
-        if not isinstance(d, (int, float)):
-            out.append(("tt/27 C", figure, f">= {lim:g} dB", "not measured"))
-        elif not d >= lim:  # NaN fails too
-            out.append(("tt/27 C", figure, f">= {lim:g} dB", f"{d:.1f} dB"))
-    return out
+        for k, h in enumerate(HALVES):
+            pt = (r["vcq"][k], r["q_halves"][h])
+            br[h] = [pt, br[h][1]] if pt[1] <= q_target else [br[h][0], pt]
+    return best[1]

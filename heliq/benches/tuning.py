@@ -67,9 +67,10 @@ def ctl(c: Control, half: str) -> float:
     return c.vcp if half == "n" else c.vcn
 
 
-def _pair(vn: float, vp: float, vcq: float = 0.0, holds=(0.45, 1.3)) -> Control:
-    """n-half control vn (VCP), p-half control vp (VCN), at one VCQ."""
-    return Control(vcn=round(vp, 5), vcp=round(vn, 5), von=holds[0], vop=holds[1], vcq=round(vcq, 5))
+def _pair(vn: float, vp: float, vcq: tuple[float, float] = (0.0, 0.0), holds=(0.45, 1.3)) -> Control:
+    """n-half control vn (VCP), p-half control vp (VCN), at one setting vcq = (VCQN, VCQP)."""
+    return Control(vcn=round(vp, 5), vcp=round(vn, 5), von=holds[0], vop=holds[1], vcqn=round(vcq[0], 5),
+                   vcqp=round(vcq[1], 5))
 
 
 @dataclass
@@ -101,9 +102,9 @@ class CornerResult:
 class Search:
     """One corner, one bias step: a sequence of bench runs in run_root/<tag>_<n>/."""
 
-    def __init__(self, netlist: str, corner: str, temp_c: float, step: float, run_root: Path, vcq: float = 0.0,
+    def __init__(self, netlist: str, corner: str, temp_c: float, step: float, run_root: Path, vcq: tuple[float, float] = (0.0, 0.0),
                  check_gain: bool = True):
-        self.netlist, self.corner, self.temp_c, self.step, self.vcq = netlist, corner, temp_c, step, vcq
+        self.netlist, self.corner, self.temp_c, self.step, self.vcq = netlist, corner, temp_c, step, tuple(vcq)
         self.check_gain = check_gain
         self.i_ref = iref(step, temp_c)
         self.run_root = Path(run_root)
@@ -280,7 +281,7 @@ def point_summary(p: Point) -> dict:
     """What the views and the gate need of one simulated setting (JSON-ready)."""
     dev, m = p.min_margin
     return {
-        "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQ": p.vcq}, "i": {"IBIAS": p.iref_a, "IINN": p.i_iinn, "IINP": p.i_iinp},
+        "v": {"VCN": p.vcn, "VCP": p.vcp, "VCQN": p.vcqn, "VCQP": p.vcqp}, "i": {"IBIAS": p.iref_a, "IINN": p.i_iinn, "IINP": p.i_iinp},
         "iout_v": {"IOUTN": p.v_ioutn, "IOUTP": p.v_ioutp},
         "f0_hz": p.f0_hz, "q": p.q, "gain_db": p.gain_db, "power_w": p.power_w, "fit_residual": p.fit.residual,
         "min_margin_v": m, "min_margin_device": dev, "margins": dict(sorted(p.margins.items())),
@@ -322,7 +323,6 @@ def tune_all(netlist: str, run_root: Path, jobs: int | None = None) -> list[dict
 def tuning_gate(summaries: list[dict]) -> list[tuple[str, str, str, str]]:
     """Every shortfall as (corner, figure, limit, measured); empty when the tuning meets the spec."""
     b = limit("biquad")
-    nom = f"{b['f0_nominal_hz']:.0f}"
     out = []
     for s in summaries:
         where = f"{s['corner']}/{s['temp_c']:g} C"
@@ -346,6 +346,9 @@ def tuning_gate(summaries: list[dict]) -> list[tuple[str, str, str, str]]:
                             f"{p.get('drive_error', 'missing')}"))
             if not p["power_w"] <= b["power_max_w"]:
                 out.append((at, "power", f"<= {b['power_max_w'] * 1e3:g} mW", f"{p['power_w'] * 1e3:.3f} mW"))
-            if f"{f:.0f}" == nom and not b["q_sizing_min"] <= p["q"] <= b["q_sizing_max"]:
-                out.append((at, "Q by sizing", f"{b['q_sizing_min']:g}..{b['q_sizing_max']:g}", f"{p['q']:.3f}"))
+        # the Q set by sizing: the core alone at its nominal-f0 setting (biquad_flow.core_q)
+        q = s.get("core", {}).get("q")
+        if not isinstance(q, (int, float)) or not b["q_sizing_min"] <= q <= b["q_sizing_max"]:
+            out.append((f"{where}, {b['f0_nominal_hz'] / 1e6:g} MHz setting of the core alone", "Q by sizing",
+                        f"{b['q_sizing_min']:g}..{b['q_sizing_max']:g}", f"{q:.3f}" if isinstance(q, (int, float)) else "not measured"))
     return out

@@ -51,7 +51,7 @@ from .gm35 import Gm35Params, gm35
 from .qamp import PORTS as AMP_PORTS, QampParams
 from .rm_stage import RmStageParams, rm_stage
 
-PORTS = ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQ", "IBIAS")
+PORTS = ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQN", "VCQP", "IBIAS")
 UNIT = MimParams(25.0, 25.0)  # 1.265 pF
 C3_UNIT = MimParams(12.5, 12.5)  # 0.320 pF: C3 in finer steps (it sets Q and, with it, the dynamic range)
 
@@ -126,7 +126,7 @@ def biquad(p: BiquadParams | None = None, name: str = "biquad") -> Circuit:
         for a in (an, ap):
             if a.ports != AMP_PORTS:
                 raise ValueError(f"{a.name}: ports {a.ports}, every Q-enhancement amplifier has {AMP_PORTS}")
-        body += [f"XQN VDD VSS N1 QON VCQ NBF PBF {an.name}", f"XQP VDD VSS N3 QOP VCQ NBF PBF {ap.name}",
+        body += [f"XQN VDD VSS N1 QON VCQN NBF PBF {an.name}", f"XQP VDD VSS N3 QOP VCQP NBF PBF {ap.name}",
                  q.cm_n.spice("CMN", "N1", "QON"), q.cm_p.spice("CMP", "N3", "QOP")]
         children += [an, ap]
     head = [f"{name}: tunable current-mode lowpass biquad, Wu & Hsu (JSSC 1996) at 1.8 V "

@@ -65,17 +65,20 @@ def tuning_md(summaries: list[dict], gate: list[tuple], prediction: dict, step: 
          "f0 and Q: second-order rational fit of the AC response (1-150 MHz); gain: |Iout/Iin| at 1 MHz; power: "
          "VDD x current from VDD, the reference branch included. Bias: PTAT reference, "
          f"{limit('biquad.bias.iref_a') * 1e6:g} uA x step x T/300 K into IBIAS. f0,min / f0,max: the range both halves "
-         "reach with every margin and the gain held (VCP tunes the n-half, VCN the p-half).", "",
+         "reach with every margin and the gain held (VCP tunes the n-half, VCN the p-half). Every setting runs at "
+         "VCQN = VCQP = 0 (the Q-enhancement amplifiers at their least gain). Q by sizing: the core alone (the "
+         "biquad generated without its Q-enhancement circuit), re-tuned to the nominal f0.", "",
          f"| corner | step | f0,min (MHz) | f0,max (MHz) | VCN @ {nom / 1e6:g} | VCP @ {nom / 1e6:g} | f0 (MHz) | Q | "
-         "gain (dB) | power (mW) | min margin (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "gain (dB) | power (mW) | min margin (mV) | Q by sizing (core alone) |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for s in summaries:
         p = s["points"].get(_key(nom))
         row = (f"| {_where(s)} | {s['step']:g} | {s['f0_min_hz'] / 1e6:.2f} | {s['f0_max_hz'] / 1e6:.2f} | ")
         if p:
             row += (f"{p['v']['VCN']:.4f} | {p['v']['VCP']:.4f} | {p['f0_hz'] / 1e6:.2f} | {p['q']:.3f} | "
-                    f"{p['gain_db']:+.3f} | {p['power_w'] * 1e3:.3f} | {p['min_margin_v'] * 1e3:.0f} |")
+                    f"{p['gain_db']:+.3f} | {p['power_w'] * 1e3:.3f} | {p['min_margin_v'] * 1e3:.0f} | ")
         else:
-            row += "- | - | - | - | - | - | - |"
+            row += "- | - | - | - | - | - | - | "
+        row += f"{s['core']['q']:.3f} |" if "core" in s else "not measured |"
         L.append(row)
     L += ["", f"## The {lo / 1e6:g} and {hi / 1e6:g} MHz settings", "",
           "| corner | setting | VCN | VCP | f0 (MHz) | Q | gain (dB) | power (mW) | min margin (mV) |",
@@ -89,7 +92,7 @@ def tuning_md(summaries: list[dict], gate: list[tuple], prediction: dict, step: 
                          f"{p['min_margin_v'] * 1e3:.0f} |")
     L += ["", "## Gate", ""]
     L += (["Every corner meets f0,min <= 40 MHz, f0,max >= 65 MHz, gain, margin and power at every setting, and Q "
-           f"{b['q_sizing_min']:g}..{b['q_sizing_max']:g} at {nom / 1e6:g} MHz."] if not gate else
+           f"{b['q_sizing_min']:g}..{b['q_sizing_max']:g} by sizing (the core alone at {nom / 1e6:g} MHz)."] if not gate else
           ["| where | figure | limit | measured |", "|---|---|---|---|"] + [f"| {a} | {f} | {l} | {m} |" for a, f, l, m
                                                                              in gate])
     L += ["", f"## Sizing: the paper's equations against the AC fit (tt/27 C, {nom / 1e6:g} MHz setting)", "",
