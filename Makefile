@@ -14,11 +14,11 @@ GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 N ?= 100
 FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning dr interface fuzz test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface fuzz test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png devices biquad qtuning dr interface $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, DR, interface, fuzz
+all: report png devices biquad qtuning attempts dr interface $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, Q, amplifier designs, DR, interface, fuzz
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -71,11 +71,15 @@ biquad: $(BIQUAD_VIEWS) ## biquad netlist, tuning search at every corner, operat
 Q_VIEWS := $(addprefix views/biquad/,q_tuning.json q_tuning.md plots/q_tuning.png)
 $(Q_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
 	$(PY) -m heliq qtuning
-qtuning: $(Q_VIEWS) ## Q by VCQ at 50 MHz (3 corners), stability of every point, dynamic range at tt/27 C
+qtuning: $(Q_VIEWS) ## Q by VCQN/VCQP at 50 MHz (ends at 15 corners, sweeps, halves), stability, DR at Q 0.7 / 3 at 3 corners
 DR_VIEWS := $(addprefix views/biquad/,dr.json dr.md)
 $(DR_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
 	$(PY) -m heliq dr
 dr: $(DR_VIEWS) ## dynamic range at the Q set by sizing at the DR corners (noise, 1 % THD, top devices)
+ATT_VIEWS := $(addprefix views/biquad/,dr_attempts.json dr_attempts.md)
+$(ATT_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
+	$(PY) -m heliq attempts
+attempts: $(ATT_VIEWS) ## the Q-enhancement amplifier designs side by side: Q range, Q = 3, DR (tt/27 C, ff/125 C)
 IF_VIEWS := $(addprefix views/biquad/,interface.json interface.md)
 $(IF_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
 	$(PY) -m heliq interface

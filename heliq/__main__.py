@@ -4,7 +4,8 @@ Steps: views (netlist, LEF, GDS), png, drc-klayout, drc-magic, npc, vias, lvs, p
 Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its gate fails.
 `python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
-`python -m heliq qtuning`: Q by VCQ at 50 MHz, stability and dynamic range (after `biquad`).
+`python -m heliq qtuning`: Q by VCQN / VCQP at 50 MHz, stability, the halves and DR at Q 0.7 / 3 (after `biquad`).
+`python -m heliq attempts`: the Q-enhancement amplifier designs side by side (after `biquad`).
 `python -m heliq dr`: the dynamic range at VCQ = 0 at the DR corners (after `biquad`).
 `python -m heliq interface`: the two-stage chain at every corner and setting, the power-up transients.
 `python -m heliq spec`: each limit beside the customer's figure (exits 1 if one is eased), then the
@@ -132,6 +133,10 @@ def qtuning() -> int:
     return _flow("qflow", ("q_tuning.json", "q_tuning.md", "plots/q_tuning.png"), "Q/DR")
 
 
+def attempts() -> int:
+    return _flow("attempts", ("dr_attempts.json", "dr_attempts.md"), "amplifier designs")
+
+
 def dr() -> int:
     return _flow("drflow", ("dr.json", "dr.md"), "DR")
 
@@ -142,7 +147,7 @@ def interface() -> int:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
-    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "dr", "interface", "spec", "fuzz"])
+    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "attempts", "dr", "interface", "spec", "fuzz"])
     ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
     ap.add_argument("--netlist-only", action="store_true", help="biquad: write the netlist alone")
     ap.add_argument("--n", type=int, default=100, help="fuzz: parameter sets per primitive")
@@ -160,6 +165,8 @@ def main(argv=None) -> int:
         return biquad(a.netlist_only)
     if a.step == "qtuning":
         return qtuning()
+    if a.step == "attempts":
+        return attempts()
     if a.step == "dr":
         return dr()
     if a.step == "interface":

@@ -19,14 +19,14 @@ from heliq.cells.biquad import biquad
 from heliq.spec import limit
 
 CASES = ROOT / "tests" / "cases"
-Q = json.loads((ROOT / "views" / "biquad" / "q_tuning.json").read_text())
+DRJ = json.loads((ROOT / "views" / "biquad" / "dr.json").read_text())
+TT_ROW = next(r for r in DRJ["rows"] if (r["corner"], r["temp_c"]) == ("tt", 27.0))
 D = limit("biquad.dr")
 
 
 def _setting():
-    """tt/27 C at VCQ = 0: the control of the current design's sweep row."""
-    r = next(x for x in Q["sweeps"]["tt/27 C"] if x["vcq"] == 0)
-    return r["i"]["IBIAS"], control_of(r)
+    """tt/27 C at VCQ = 0, the 50 MHz setting: the control of the current design's DR row (dr.json)."""
+    return TT_ROW["i"]["IBIAS"], control_of(TT_ROW)
 
 
 # ---------------------------------------------------------------- the band, without the kit
@@ -161,11 +161,11 @@ def test_noise_density_against_devices_alone(noise, test_dir):
 
 @needs_kit
 def test_thd_dft_against_fourier(test_dir):
-    """At the design's 1 % THD amplitude (views/biquad/q_tuning.json, VCQ = 0): the DFT of the
+    """At the design's 1 % THD amplitude (views/biquad/dr.json, tt/27 C, VCQ = 0): the DFT of the
     written waveform against ngspice's fourier (run_thd raises past thd_dft_tol_db), and the
     waveform's rms against the spectrum's (Parseval: rms/peak of the fundamental is 1/sqrt 2)."""
     i_ref, c = _setting()
-    amp = next(r for r in Q["dr"] if r["vcq"] == 0)["amp_a"]
+    amp = TT_ROW["amp_a"]
     t = run_thd(biquad().netlist, "tt", 27.0, i_ref, c, amp, test_dir / "dr" / "thd")
     assert thd_errors(t) == []
     assert db_apart(t.h1_a, t.dft.h1_a) <= D["thd_dft_tol_db"] and db_apart(t.thd, t.dft.thd) <= D["thd_dft_tol_db"]

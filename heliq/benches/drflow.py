@@ -1,4 +1,4 @@
-"""`python -m heliq dr`: the dynamic range at VCQ = 0 (VCQ = 0, each corner's 50 MHz
+"""`python -m heliq dr`: the dynamic range at VCQ = 0 (VCQN = VCQP = 0, each corner's 50 MHz
 setting from the tuning search) at the corners of spec [biquad.dr] corners; views/biquad/dr.json
 and dr.md. Each row: DR, the noise over exactly the band and its top devices, the output at 1 % THD
 (ngspice's fourier and the project's DFT), HD2 / HD3, power, and the driver model's DC."""
