@@ -216,3 +216,24 @@ def test_planted_fault_cm_times_4(test_dir):
     assert "RHP pole (step)" in {g[1] for g in q_gate({"tt/27 C": below + step_only})}
     assert not q_gate({"tt/27 C": below + rows["good"]}) or all(
         g[1] not in ("RHP pole (fit)", "RHP pole (step)") for g in q_gate({"tt/27 C": below + rows["good"]}))
+
+
+@needs_kit
+def test_dr_q3_tt27_reproduced_and_held(test_dir):
+    """DR at Q = 3, tt/27 C, re-simulated from its committed setting (noise over the band, bisection for
+    1 % THD): the same DR within 0.1 dB and noise within 1 %; the fresh figure held against its limit,
+    and while it falls short, a row of UNMET.md names it."""
+    from heliq.benches.dr import dynamic_range
+    from heliq.checklist import unmet_rows
+
+    r = next(x for x in Q["dr"] if (x["where"], x["label"]) == ("tt/27 C", "Q = 3"))
+    row = next(m for m in [Q["matched"]["tt/27 C"]["3"]] if m is not None)
+    d = dynamic_range(biquad().netlist, "tt", 27.0, row["i"]["IBIAS"], control_of(row), test_dir / "q" / "dr_q3")
+    assert d.dr_db == pytest.approx(r["dr_db"], abs=0.1)
+    assert d.noise.total_a == pytest.approx(r["noise_a"], rel=0.01)
+    fresh = [{**x, "dr_db": d.dr_db} if x is r else x for x in Q["dr"]]
+    short = [g for g in dr_gate(fresh) if g[:2] == ("tt/27 C", "DR at Q = 3 by VCQ")]
+    assert bool(short) == (d.dr_db < limit("biquad.dr_q3_min_db"))
+    rows = [u for u in unmet_rows() if u["kind"] == "figure"]
+    for where, figure, _l, _m in short:
+        assert any(u["figure"].startswith(f"{figure} (") and where in u["figure"] for u in rows)

@@ -42,19 +42,19 @@ multiplies the noise density near f0 by Q/Q0 over a band f0/Q wide, so the integ
 about Q/Q0 = 3/0.8 (+5.7 dB), with the amplifiers' distortion on top. That analysis says how hard the
 figure is; it does not decide the figure. The brief's rule decides, and in this project the customer's
 table is never eased, whatever the revision clause allows: DR is >= 52 dB at every Q setting the benches
-gate (the Q set by sizing, Q = 0.7 and Q = 3), and what is not reached stands in `UNMET.md` with its
+gate (VCQ = 0, Q = 0.7 and Q = 3), and what is not reached stands in `UNMET.md` with its
 measured value. The 2× / 6 dB revision check is gone; the pin check above replaced it.
 
 | key | brief | limit | unit | sense | reading |
 |---|---|---|---|---|---|
 | biquad.f0_min_hz | 40e6 | 40e6 | Hz | reach_low | the lowest f0 the controls reach with every margin held, at every corner (below) |
 | biquad.f0_max_hz | 65e6 | 65e6 | Hz | reach_high | the highest, same conditions |
-| biquad.q_min | 0.7 | 0.7 | 1 | reach_low | Q by VCQ at f0 = 50 MHz, f0 re-tuned at each VCQ, at tt/27 C and the two corners where the VCQ range is narrowest |
-| biquad.q_max | 3.0 | 3.0 | 1 | reach_high | as above; no right-half-plane pole at any VCQ (fit and step) |
-| biquad.dr_min_db | 52 | 52 | dB | min | DR at the Q set by sizing (VCQ = 0, the 50 MHz setting) at tt/27 C, ff/125 C, ss/−40 C and sf/−40 C (`biquad.dr.corners`: typical, both extremes, the least power), and at the Q = 0.7 setting by VCQ at tt/27 C: tone 10 MHz = fc/5, noise integrated over exactly 1 kHz–75 MHz (1.5 fc) |
-| biquad.dr_q3_min_db | 52 | 52 | dB | min | DR at Q = 3 by VCQ, same conditions: the brief's figure (the customer's table is never eased; see above) |
-| biquad.dr_stretch_db | 58 | 58 | dB | min | at the Q set by sizing; stretch: printed, gates nothing |
-| biquad.gain_min_db | -0.5 | -0.5 | dB | min | the current gain magnitude at 1 MHz at every corner's 40, 50 and 65 MHz settings (VCQ = 0) |
+| biquad.q_min | 0.7 | 0.7 | 1 | reach_low | Q by the Q controls (VCQN, VCQP) at f0 = 50 MHz, f0 re-tuned at every setting: at VCQ = 0 at every corner (15), and along the 19-point sweeps (tt/27 C, the match corners, the two corners where Q(VDD)/Q(0) is narrowest) |
+| biquad.q_max | 3.0 | 3.0 | 1 | reach_high | as above, at VCQ = VDD; no right-half-plane pole at any setting (the fit and the step, each a verdict of its own); Q non-decreasing in VCQ, every amplifier device saturated, the halves' Q within 3 % at Q 0.7, 1.5, 3 (issue 14) |
+| biquad.dr_min_db | 52 | 52 | dB | min | DR at VCQ = 0 (VCQN = VCQP = 0, the 50 MHz setting) at tt/27 C, ff/125 C, ss/−40 C and sf/−40 C (`biquad.dr.corners`: typical, both extremes, the least power), and at the Q = 0.7 setting (each half set to it by its own control) at tt/27 C, ff/125 C and ss/−40 C (`biquad.qtuning.dr_corners`): tone 10 MHz = fc/5, noise integrated over exactly 1 kHz–75 MHz (1.5 fc) |
+| biquad.dr_q3_min_db | 52 | 52 | dB | min | DR at Q = 3 by VCQN / VCQP, same conditions and corners: the brief's figure (the customer's table is never eased; see above) |
+| biquad.dr_stretch_db | 58 | 58 | dB | min | at VCQ = 0; stretch: printed, gates nothing |
+| biquad.gain_min_db | -0.5 | -0.5 | dB | min | the current gain magnitude at 1 MHz at every corner's 40, 50 and 65 MHz settings (VCQN = VCQP = 0) |
 | biquad.gain_max_db | 0.5 | 0.5 | dB | max | as above |
 | biquad.mc_gain_spread_3sigma_db | 0.5 | 0.5 | dB | max | 30-run Monte Carlo, tt/27 C |
 | biquad.power_max_w | 3e-3 | 3e-3 | W | max | VDD x the current from VDD at every corner, setting and VCQ, bias reference branches included (the reference current into IBIAS is taken from VDD), the stage running inside a chain (its inputs fed the interface's DC): a tightening |
@@ -92,8 +92,19 @@ measured value. The 2× / 6 dB revision check is gone; the pin check above repla
   output (half of each Gm5 to each next input, zero DC at the pins) left 53 µA of DC at IOUTP from the
   two drain levels. The straight chain matches Gm3 and Gm5 by construction (both drains at the IINN
   level) and costs the incoming DC once per half.
-- **Q by sizing**: at VCQ = 0 (the amplifiers off) the Q at the 50 MHz setting lies within
-  `biquad.q_sizing_min`..`q_sizing_max` (0.7–1.0) at every corner; VCQ trims it from there.
+- **Q by sizing**: the core alone (the biquad generated without its Q-enhancement circuit) at its
+  50 MHz setting has its Q within `biquad.q_sizing_min`..`q_sizing_max` (0.7–1.0) at every corner.
+  Until issue 14 this was read at VCQ = 0 with the amplifiers off; the amplifiers now run at every
+  VCQ (issue 14 gates their margins at every setting, and a Q(VCQ) that dips while they turn on
+  cannot be tuned), so the full biquad's Q at VCQ = 0 sits below the window by design and the window
+  judges the core it was written for. The limits are unchanged.
+- **Two Q controls (issue 14)**: VCQN sets the gain of the amplifier on N1 (the n-half), VCQP the one
+  on N3 (the p-half). The halves' Rm nodes differ (N1 is loaded by the pfet load MP2 and N3 by the
+  nfet MN2), and the ratio of their Q to the amplifier's gain moves with corner, so one control does
+  not hold them within 3 % at every corner and Q (the landed design had n 2.65 / p 5.45 at tt/27 C,
+  VCQ = VDD; the amplifier probe of the notes +22 % at ff/125 C). The halves are independent for
+  signal, as f0 already is per half (VCP, VCN), so each half's Q is set by its own control; the
+  benches set both, and the cascade's tuning script will. The Q row's sweeps move both together.
 
 ## Every other limit and bench setting
 
@@ -135,9 +146,17 @@ in both directions: a limit changed without its row here fails it.
 | biquad.dr.noise_check_cover | `0.9` | the devices composed carry at least this share of the density's power |
 | biquad.dr.noise_check_rel_tol | `0.25` | composition against the bench's density (amplitude): a factor 2 in power fails |
 | biquad.dr.noise_check_id_rel_tol | `0.01` | a device alone at the bench's terminal voltages carries the bench's current |
-| biquad.qtuning.vcq_points | `19` | 0 .. VDD, both rails included |
-| biquad.qtuning.q_rel_tol | `0.02` | the Q = 0.7 and Q = 3 settings of the DR bench: within 2 % |
-| biquad.qtuning.q_iterations | `4` |  |
+| biquad.qtuning.vcq_points | `19` | 0 .. VDD, both rails included: Q non-decreasing from each point to the next |
+| biquad.qtuning.q_rel_tol | `0.02` | a matched setting (Q 0.7, 1.5, 3): the sum's Q within 2 % of the target |
+| biquad.qtuning.q_half_rel_tol | `0.01` | each half's Q within 1 % of it (secant steps on the half's own control) |
+| biquad.qtuning.q_iterations | `4` | secant steps per matched setting |
+| biquad.qtuning.halves_rel_max | `0.03` | at each matched setting the n-half's Q within 3 % of the p-half's (issue 14, item 3) |
+| biquad.qtuning.match_q | `[0.7, 1.5, 3.0]` | the Q settings where the halves are held together |
+| biquad.qtuning.match_corners | `[["tt", 27.0], ["ff", 125.0], ["ss", -40.0]]` | typical and both extremes |
+| biquad.qtuning.dr_corners | `[["tt", 27.0], ["ff", 125.0], ["ss", -40.0]]` | DR at Q = 0.7 and Q = 3 (issue 14, item 4) |
+| biquad.attempts.corners | `[["tt", 27.0], ["ff", 125.0]]` | the amplifier designs side by side: typical and the hot fast corner |
+| biquad.attempts.vcq_points | `10` | both controls together, 0 .. VDD: the bracket of the Q = 3 setting |
+| biquad.attempts.jobs_per_design | `2` | ngspice runs of one design's sweep at once |
 | biquad.tuning.targets_hz | `[40000000.0, 50000000.0, 65000000.0]` |  |
 | biquad.tuning.step_order | `[1.0, 0.8, 1.25]` | bias steps tried, in this order; the first covering 40-65 MHz wins |
 | biquad.tuning.vcp_lo_v | `0.0` | grid of both controls (point k: VCP for the n-half, VCN for the p-half) |
