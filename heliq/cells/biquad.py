@@ -48,7 +48,8 @@ from ..cell import Circuit, subckt_text
 from ..primitives.mim import MimBank, MimParams
 from .bias import BiasParams, bias
 from .gm35 import Gm35Params, gm35
-from .qamp import PORTS as AMP_PORTS, QampParams
+from .qamp import PORTS as AMP_PORTS
+from .qamp_dpt import AMP_N, AMP_P
 from .rm_stage import RmStageParams, rm_stage
 
 PORTS = ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQN", "VCQP", "IBIAS")
@@ -60,14 +61,14 @@ C3_UNIT = MimParams(12.5, 12.5)  # 0.320 pF: C3 in finer steps (it sets Q and, w
 class QEnhParams:
     """The Q-enhancement circuit of each half: an amplifier on the Rm node and its Miller capacitor."""
 
-    # each amplifier is any parameter object with circuit(name) -> Circuit of the ports AMP_PORTS
-    amp_n: object = field(default_factory=QampParams)  # on N1 (n-half)
-    amp_p: object = field(default_factory=QampParams)  # on N3 (p-half)
-    # Miller cap, N1 to amp_n's out: 16 um (0.53 pF; 18 um in Milestone 1): with the Milestone 2 core
-    # (C3 7.04 pF, I1 = 0.7 I) the n-half at 18 and 17 um left no 50 MHz setting at ff/-40 C, VCQ =
-    # VDD (its fit's Q went negative: unstable); 16 um keeps Q 4.5 there and 2.2 at ff/125 C
-    cm_n: MimBank = field(default_factory=lambda: MimBank(MimParams(16.0, 16.0), 1))
-    cm_p: MimBank = field(default_factory=lambda: MimBank(MimParams(29.0, 29.0), 1))  # N3 to amp_p's output
+    # each amplifier is any parameter object with circuit(name) -> Circuit of the ports AMP_PORTS; the
+    # designs tried for issue 14 stand side by side in heliq/cells/attempts.py (views/biquad/dr_attempts.md)
+    amp_n: object = field(default_factory=lambda: AMP_N)  # on N1 (n-half): the differential-pair amplifier
+    amp_p: object = field(default_factory=lambda: AMP_P)  # on N3 (p-half): the same, twice the pair's current
+    # Miller caps (see qamp_dpt for the steps): N1 to amp_n's out 0.895 pF, N3 to amp_p's out 2.74 pF
+    # (the N3 amplifier damps more at VCQ = 0 and needs more CM for the same Q at VCQ = VDD)
+    cm_n: MimBank = field(default_factory=lambda: MimBank(MimParams(21.0, 21.0), 1))
+    cm_p: MimBank = field(default_factory=lambda: MimBank(MimParams(26.0, 26.0), 2))
 
     def __post_init__(self):
         for name in ("amp_n", "amp_p"):
