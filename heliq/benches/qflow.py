@@ -10,6 +10,7 @@ views/biquad/q_tuning.json / .md / plots/q_tuning.png:
 from __future__ import annotations
 
 import json
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,7 +23,7 @@ from ..views.biquad_md import write_json
 from .dr import dynamic_range
 from .qgates import amp_margin_gate, dr_gate, ends_gate, halves_gate, monotonic_gate, q_gate
 from .qtuning import q_match, q_row
-from .tuning import corners
+from .tuning import HALF_AMP, corners
 
 VIEWS = ROOT / "views" / "biquad"
 RUNS = ROOT / "build" / "runs" / "qtuning"
@@ -52,7 +53,10 @@ def dr_row(netlist: str, corner: str, temp_c: float, row: dict, run_dir: Path, l
     from .biquad import control_of
 
     d = dynamic_range(netlist, corner, temp_c, row["i"]["IBIAS"], control_of(row), run_dir)
+    groups = {g: math.sqrt(sum(v * v for k, v in d.noise.by_device.items() if HALF_AMP.get(g, "") in f".{k}."))
+              for g in ("n", "p")}
     return {"where": where(corner, temp_c), "label": label, "vcq": row["vcq"], "q": row["q"],
+            "noise_amp_a": groups,  # rms over the band of each half's amplifier devices together
             "q_halves": row["q_halves"], "f0_hz": row["f0_hz"], "power_w": row["power_w"],
             "dr_db": d.dr_db, "noise_a": d.noise.total_a, "iout_rms_a": d.iout_rms_a, "amp_a": d.thd.amp_a,
             "thd": d.thd.thd, "h1_a": d.thd.h1_a, "harmonics_a": list(d.thd.harmonics),

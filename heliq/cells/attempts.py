@@ -10,13 +10,29 @@ from __future__ import annotations
 from ..primitives.mim import MimBank, MimParams
 from .biquad import BiquadParams, QEnhParams
 from .qamp import QampParams
+from .qamp_cs import QampSteerParams
+from .qamp_dpt import AMP_N, AMP_P
+from .qamp_lcs import QampLcsParams
 
 # the landed Milestone 2 amplifier: two AC-coupled nfet CS stages on VCQ triode degeneration, off at VCQ = 0
 REFERENCE = BiquadParams(qenh=QEnhParams(QampParams(), QampParams(), MimBank(MimParams(16.0, 16.0), 1),
                                          MimBank(MimParams(29.0, 29.0), 1)))
 
+# A: the chosen design (the biquad's default): a linearised differential pair, gain by a poly || triode
+# degeneration, poly load, follower; per-half sizing and CM (heliq/cells/qamp_dpt.py)
+DESIGN_A = BiquadParams(qenh=QEnhParams(AMP_N, AMP_P, MimBank(MimParams(21.0, 21.0), 1), MimBank(MimParams(26.0, 26.0), 2)))
+# B: a degenerated pair whose signal current a VCQ-steered Gilbert quad splits (heliq/cells/qamp_cs.py)
+DESIGN_B = BiquadParams(qenh=QEnhParams(QampSteerParams(), QampSteerParams(), MimBank(MimParams(24.85, 24.85), 1),
+                                        MimBank(MimParams(23.83, 23.83), 2)))
+# C: the paper's two CS stages, poly || triode degeneration, follower, complementary (heliq/cells/qamp_lcs.py)
+DESIGN_C = BiquadParams(qenh=QEnhParams(QampLcsParams.pfet(), QampLcsParams(), MimBank(MimParams(24.85, 24.85), 2),
+                                        MimBank(MimParams(28.135, 28.135), 2)))
+
 DESIGNS: dict[str, BiquadParams] = {
     "reference: two-stage CS (Milestone 2)": REFERENCE,
+    "A: differential pair, poly || triode degeneration (chosen)": DESIGN_A,
+    "B: degenerated pair, current-steering quad": DESIGN_B,
+    "C: two-stage CS, poly || triode, complementary": DESIGN_C,
 }
 
 ABOUT: dict[str, tuple[str, str]] = {
@@ -26,6 +42,60 @@ ABOUT: dict[str, tuple[str, str]] = {
         "triode, so at VCQ = 0 the stages carry no current and the amplifier is off.",
         "the single-ended CS stages' square law (HD2) and their input devices' noise; the amplifier turns on "
         "through a dip of Q with its CS devices out of saturation, and the halves differ widely at one VCQ."),
+    "A: differential pair, poly || triode degeneration (chosen)": (
+        "An AC-coupled nfet differential pair, non-inverting from the far drain, with a poly load and an nfet "
+        "follower (the low output impedance CM needs); each source on its own mirror sink, so the element between "
+        "the sources carries signal only. That element is a fixed poly resistor (it alone sets a low gain at "
+        "VCQ = 0: the follower's output resistance in series with CM then damps the node, Q below 0.7 with the "
+        "amplifier on) in parallel with an nfet triode whose gate follows VCQ through a poly divider, bootstrapped "
+        "from both sources so the pair's common-mode swing does not modulate it. Wide pair devices in weak "
+        "inversion on PTAT current hold gm, and with it the top gain, nearly flat over corners. Why: a pair is "
+        "linear over a larger swing than a CS stage at the same current, its HD2 cancels in the pair, and the "
+        "degeneration makes the gain a resistance ratio; the per-half sizing (twice the current on N3, whose noise "
+        "reaches the output about twice as strongly) and per-half CM balance the halves.",
+        "noise: the N3 amplifier's pair is the largest single source at Q = 3, next to the core's MN3 and MN1 "
+        "whose noise the Q peak raises; distortion: HD3 of the core and the amplifiers at the 1 % point. The top "
+        "Q at the hot corners (fs/125 C) has the least room: the triode's overdrive falls with the PTAT drop of "
+        "the replica's resistor."),
+    "B: degenerated pair, current-steering quad": (
+        "An nfet pair with a fixed poly resistor between its sources (gain set by a resistor ratio) whose signal "
+        "current a cross-coupled Gilbert quad splits between the load and a dummy load; the quad's gates come from "
+        "two matched poly dividers, one from VCQ and one from VSS, so the split follows a resistor ratio times VCQ "
+        "and the gain runs from slightly negative at VCQ = 0 to its top at VDD, monotonic by construction; the "
+        "load carries the same DC at every VCQ, so the follower's level does not move. Why: a corner-robust, "
+        "monotonic gain law with the amplifier always on.",
+        "noise: the pair, its two sinks and the quad while it splits the current all reach the load whatever the "
+        "split, and the dividers' thermal noise sits on the quad's gates; distortion: the pair's linear range "
+        "against its bias current; headroom: the stack (sink, pair, quad, load, follower) leaves little room at "
+        "125 C."),
+    "C: two-stage CS, poly || triode, complementary": (
+        "The paper's structure kept: two inverting common-source stages make the positive gain, each degenerated "
+        "by a fixed poly resistor in parallel with the VCQ triode (always on: the replica that biases the "
+        "AC-coupled gates follows the same degeneration), poly loads, a source follower into CM; a pfet-input "
+        "amplifier on N1 and an nfet-input one on N3 so the halves' HD2 partly cancel. Why: the customer names "
+        "this structure, and it is the least change from the landed amplifier.",
+        "noise: the degeneration resistors and triodes at ~40 uA a stage are noisy (the amplifiers' devices lead "
+        "at Q = 3); distortion: a degenerated CS stage is linear over about I x R, and the gain range multiplies "
+        "the headroom it needs at 1.8 V; the top gain rests on the triode's resistance, so Q at VDD spreads "
+        "widely with corner (it falls short of 3 at ff/125 C)."),
 }
 
-ANALYSIS = ""
+ANALYSIS = (
+    "The figures above say where the gap is for each design at each corner: the noise the limit would need at the "
+    "design's own 1 % THD output, and how much of the noise its amplifiers carry. Three ways were weighed.\n\n"
+    "1. Quieter amplifiers at the same power: the amplifiers' noise power falls about as 1 / current in weak "
+    "inversion, and the biquad has little power to spare at the hot corners (the power row binds at 125 C, where "
+    "the PTAT bias runs hottest). Where the core's own noise at Q = 3 (its devices' noise raised "
+    "by the Q peak) is already above what the limit needs, no amplifier, however quiet, reaches it at that "
+    "distortion.\n\n"
+    "2. More signal at 1 % THD: the distortion at Q = 3 is HD3 of the core's input and Gm stages at the swing the "
+    "Q peak gives N1 and N3; the notes' probe with ideal linear amplifiers on the same kind of core shows the "
+    "ceiling of this core at Q = 3 lies near the limit. Raising it needs more current in the core (DR rises "
+    "about as 10 log of the power, with C scaled to hold f0: area), which the power row does not leave.\n\n"
+    "3. A fully differential (balanced) biquad: the halves' HD2 and the amplifiers' even-order terms cancel, and "
+    "the signal doubles for sqrt 2 of the noise, but it doubles the power at equal noise per half; a "
+    "pseudo-differential pair of these biquads gained only a few dB at equal power in the notes' probe.\n\n"
+    "So the limit at Q = 3 within the power row is out of reach of these amplifier designs on this core; the row stays in "
+    "UNMET.md with the best figure, and a path to it is more power (or a relaxed power row, which the customer's "
+    "table does not allow), or a new core with less noise at its Q peak."
+)

@@ -21,6 +21,12 @@ def _monotonic(rows: list[dict]) -> str:
     return "yes" if not falls else "no: falls " + ", ".join(f"{a:.2f}->{b:.2f} V" for a, b in falls)
 
 
+def best_at(results: list[dict], where: str) -> dict | None:
+    """The result with the greatest DR at Q = 3 at one corner (None where no design reached Q = 3)."""
+    return max((r for r in results if r["dr"] is not None and r["where"] == where), key=lambda r: r["dr"]["dr_db"],
+               default=None)
+
+
 def attempts_md(data: dict) -> str:
     from ..cells.attempts import ABOUT
 
@@ -61,14 +67,25 @@ def attempts_md(data: dict) -> str:
                      f"noise at {need * 1e9:.0f} nA rms ({d['noise_a'] / need:.2f} x lower than measured), or at its "
                      f"noise ({d['noise_a'] * 1e9:.0f} nA) {d['noise_a'] * 10 ** (lim / 20) * 1e6:.1f} uA rms at 1 % THD "
                      f"({10 ** ((lim - d['dr_db']) / 20):.2f} x).")
+            amp = d.get("noise_amp_a")
+            if amp:
+                a2 = sum(v * v for v in amp.values())
+                rest = math.sqrt(max(d["noise_a"] ** 2 - a2, 0.0))
+                L.append(f"  The amplifiers' devices carry {math.sqrt(a2) * 1e9:.0f} nA of it (N1 side "
+                         f"{amp['n'] * 1e9:.0f}, N3 side {amp['p'] * 1e9:.0f} nA); without them (the core, its bias and "
+                         f"the resistors) {rest * 1e9:.0f} nA, which at the same distortion would give "
+                         f"{20 * math.log10(d['iout_rms_a'] / rest):.1f} dB" + (
+                             f": the core's own noise at Q = 3 is already above the {need * 1e9:.0f} nA that 52 dB needs."
+                             if rest >= need else
+                             f"; 52 dB then needs the amplifiers' noise power {a2 / max(need ** 2 - rest ** 2, 1e-30):.1f} x "
+                             "lower (their current that many times, in weak inversion)."))
         L.append("")
-    best = max((r for r in data["results"] if r["dr"] is not None and r["where"] == "tt/27 C"),
-               key=lambda r: r["dr"]["dr_db"], default=None)
+    best = best_at(data["results"], "tt/27 C")
     if best is not None:
         L += ["## The best figure", "",
               f"{best['design']}: {best['dr']['dr_db']:.1f} dB at Q = 3, tt/27 C ({lim - best['dr']['dr_db']:.1f} dB short "
               f"of {lim:g} dB).", ""]
     from ..cells.attempts import ANALYSIS
 
-    L += ["## Analysis: what would reach 52 dB at Q = 3", "", ANALYSIS, ""]
+    L += [f"## Analysis: what would reach {lim:g} dB at Q = 3", "", ANALYSIS, ""]
     return "\n".join(L)

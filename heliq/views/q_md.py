@@ -50,12 +50,12 @@ def q_tuning_md(data: dict, gate: list[tuple]) -> str:
     for w, rows in data["sweeps"].items():
         qs = [r["q"] for r in rows]
         L += [f"## Sweep at {w}: Q {min(qs):.3f} .. {max(qs):.3f}", "", *ROW_HEAD, *(_row(r) for r in rows), ""]
-    L += ["## The halves set apart (each half to the target Q by its own control)", "", *ROW_HEAD]
+    L += ["## The halves set apart (each half to the target Q by its own control)", "",
+          "| corner | target Q " + ROW_HEAD[0], "|---|---" + ROW_HEAD[1]]
     for w, ms in data["matched"].items():
         for q, r in ms.items():
-            L.append(_row(r) if r is not None else f"| {w}, Q = {q}: not reached | | | | | | | | | | | | |")
-    L += ["", "Settings by corner, in the order of the table: " + "; ".join(
-        f"{w}: Q = {', '.join(ms)}" for w, ms in data["matched"].items()) + ".", ""]
+            L.append(f"| {w} | {q} " + (_row(r) if r is not None else "| not reached | | | | | | | | | | | | |"))
+    L.append("")
     L += ["## Gate", "",
           f"Q must cover {b['q_min']:g}..{b['q_max']:g} at every corner (both ends) and at every swept corner, "
           f"with no right-half-plane pole (fit, step) and power <= {b['power_max_w'] * 1e3:g} mW at every setting; "

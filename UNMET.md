@@ -9,8 +9,7 @@ every `figure` row is a shortfall of a gate over the committed results.
 
 | id | kind | block | figure | limit | measured | why |
 |---|---|---|---|---|---|---|
-| fig.dr_q07 | figure | biquad | DR at Q = 0.7 by VCQ (tt/27 C, 10 MHz tone) | >= 52 dB | 47.7 dB | Q by sizing is 0.91 at tt/27 C, so Q = 0.7 sits on the amplifiers' turn-on dip (VCQ 0.92 V), where their half-on CS stages add HD2 (0.96 % at 38 uA rms out) while the noise stays that of the quiet core (158 nA); the same core at VCQ = 0 gives 52.4 dB. Needs the amplifier redesign of issue 14 (linear, or off until they add Q) |
-| fig.dr_q3 | figure | biquad | DR at Q = 3 by VCQ (tt/27 C, 10 MHz tone) | >= 52 dB | 37.6 dB | the customer's figure (not eased); the quiet core leaves the amplifiers as the whole gap: noise 392 nA led by the p-half amplifier's CS devices (189, 117 nA) and MN3 (128 nA, the Q peak), HD2 0.83 % at 30 uA rms out from the single-ended CS stages (Milestone 1: 33.6 dB). Issue 14 redesigns the amplifiers |
+| fig.dr_q3 | figure | biquad | DR at Q = 3 by VCQ (tt/27 C, ff/125 C, ss/-40 C; 10 MHz tone) | >= 52 dB | 46.7 / 47.5 / 45.5 dB | the customer's figure (not eased); best of three recorded amplifier designs and the reference (views/biquad/dr_attempts.md: A the differential pair, chosen; B the current-steering pair; C the linearised two-stage CS). Noise at Q = 3 is 383 nA at tt/27 C (the N3 amplifier's pair 123 + 102 nA, the core's MN3 and MN1 121 / 106 nA, both raised by the Q peak) against ~280 nA with ideal amplifiers, and 1 % THD at 82.8 uA rms (HD3 0.84 %) against ~110 uA; the analysis of what would reach 52 dB is in dr_attempts.md |
 | fig.mc_gain_spread, bench.mc | not built | biquad | 3σ MC gain spread | <= 0.5 dB | not measured | the 30-run Monte Carlo bench is later work (issue 17) |
 | fig.f0_supply_c | not built | biquad | f0 range at supply ±5 % and the capacitance corners | 40–65 MHz | not measured | Milestone 1 fixes "every corner" as the 15 PVT points at 1.8 V (spec/README.md); these come next (issue 17) |
 | layout.biquad, signoff.biquad_drc_lvs, signoff.biquad_pex | not built | biquad | layout: DRC, LVS, f0/Q after extraction | clean; PEX limits | not built | the biquad is a netlist (bias, rm_stage, gm35, qamp are Circuits); its layout needs the primitives of issue 9 (blocks: issue 18; top, sign-off and re-simulation: issue 19) |
