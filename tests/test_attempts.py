@@ -8,7 +8,7 @@ from heliq.benches.attempts import VIEWS, designs, write_attempts_views
 from heliq.cells.attempts import ABOUT, REFERENCE
 from heliq.cells.biquad import BiquadParams
 from heliq.spec import limit
-from heliq.views.attempts_md import _least_margin, best_at
+from heliq.views.attempts_md import _least_margin, best_at, reached
 
 A = json.loads((VIEWS / "dr_attempts.json").read_text())
 
@@ -26,9 +26,7 @@ def test_three_designs_recorded():
     for r in A["results"]:
         vs = sorted(x["vcq"][0] for x in r["sweep"])
         assert len(vs) == a["vcq_points"] and vs[0] == 0 and vs[-1] == limit("pvt.vdd_v")
-        if r["dr"] is not None:
-            assert abs(r["dr"]["q"] / limit("biquad.q_max") - 1) <= limit("biquad.qtuning.q_rel_tol")
-    assert sum(r["dr"] is not None for r in A["results"] if r["where"] == "tt/27 C") >= 3
+    assert sum(reached(r["dr"]) for r in A["results"] if r["where"] == "tt/27 C") >= 3
 
 
 def test_attempts_view_follows_its_json(tmp_path):
@@ -48,9 +46,10 @@ def test_least_margin_in_both_orders():
 
 
 def test_best_design_in_both_orders():
-    res = [{"design": n, "where": "tt/27 C", "dr": {"dr_db": d}} for n, d in (("a", 44.0), ("b", 46.5), ("c", 45.0))]
-    res.append({"design": "d", "where": "ff/125 C", "dr": {"dr_db": 49.0}})
+    res = [{"design": n, "where": "tt/27 C", "dr": {"dr_db": d, "q": 3.0}} for n, d in (("a", 44.0), ("b", 46.5), ("c", 45.0))]
+    res.append({"design": "d", "where": "ff/125 C", "dr": {"dr_db": 49.0, "q": 3.0}})
     res.append({"design": "e", "where": "tt/27 C", "dr": None})
+    res.append({"design": "f", "where": "tt/27 C", "dr": {"dr_db": 50.0, "q": 2.9}})  # Q = 3 not reached: not counted
     for rs in (res, list(reversed(res))):
         assert best_at(rs, "tt/27 C")["design"] == "b"
     assert best_at(res, "ss/-40 C") is None

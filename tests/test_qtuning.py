@@ -36,43 +36,18 @@ def _check(c, got):
         assert sorted({g[0] for g in got}) == c["expect_where"], (c["what"], got)
 
 
-@pytest.mark.parametrize("case", _cases("q_gate"), ids=lambda p: p.stem)
-def test_q_gate_at_its_edges(case):
+# each gate on its crafted cases (tests/cases/<folder>/): one item just past each limit, of each kind, fails
+# while the rest pass; the ends at all 15 corners, 49 mV against 50 mV of amplifier margin, the halves
+# +3.1 % / -3.1 % against +-2.9 %, Q falling by 1e-4, DR 51.99 dB at one corner, a value missing
+GATES = {"q_gate": (q_gate, "sweeps"), "q_ends": (ends_gate, "ends"), "q_monotonic": (monotonic_gate, "sweeps"),
+         "q_amp_margin": (amp_margin_gate, "rows"), "q_halves": (halves_gate, "matched"), "dr_gate": (dr_gate, "dr")}
+
+
+@pytest.mark.parametrize("case", [p for d in GATES for p in _cases(d)], ids=lambda p: f"{p.parent.name}/{p.stem}")
+def test_gate_at_its_edges(case):
     c = json.loads(case.read_text())
-    _check(c, q_gate(c["sweeps"]))
-
-
-@pytest.mark.parametrize("case", _cases("q_ends"), ids=lambda p: p.stem)
-def test_ends_gate_at_its_edges(case):
-    """Q at VCQ = 0 and VDD at all 15 corners: one corner just past each limit fails while the rest pass."""
-    c = json.loads(case.read_text())
-    _check(c, ends_gate(c["ends"]))
-
-
-@pytest.mark.parametrize("case", _cases("q_monotonic"), ids=lambda p: p.stem)
-def test_monotonic_gate_at_its_edges(case):
-    c = json.loads(case.read_text())
-    _check(c, monotonic_gate(c["sweeps"]))
-
-
-@pytest.mark.parametrize("case", _cases("q_amp_margin"), ids=lambda p: p.stem)
-def test_amp_margin_gate_at_its_edges(case):
-    """49 mV on either half fails, 50 mV passes, a half not measured fails."""
-    c = json.loads(case.read_text())
-    _check(c, amp_margin_gate(c["rows"]))
-
-
-@pytest.mark.parametrize("case", _cases("q_halves"), ids=lambda p: p.stem)
-def test_halves_gate_at_its_edges(case):
-    """The halves' Q apart by +3.1 % or -3.1 % fails, +-2.9 % passes; a setting missing fails."""
-    c = json.loads(case.read_text())
-    _check(c, halves_gate(c["matched"]))
-
-
-@pytest.mark.parametrize("case", _cases("dr_gate"), ids=lambda p: p.stem)
-def test_dr_gate_at_its_edges(case):
-    c = json.loads(case.read_text())
-    _check(c, dr_gate(c["dr"]))
+    fn, key = GATES[case.parent.name]
+    _check(c, fn(c[key]))
 
 
 def test_gates_read_the_spec():

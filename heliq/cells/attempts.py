@@ -20,7 +20,7 @@ REFERENCE = BiquadParams(qenh=QEnhParams(QampParams(), QampParams(), MimBank(Mim
 
 # A: the chosen design (the biquad's default): a linearised differential pair, gain by a poly || triode
 # degeneration, poly load, follower; per-half sizing and CM (heliq/cells/qamp_dpt.py)
-DESIGN_A = BiquadParams(qenh=QEnhParams(AMP_N, AMP_P, MimBank(MimParams(21.0, 21.0), 1), MimBank(MimParams(26.0, 26.0), 2)))
+DESIGN_A = BiquadParams(qenh=QEnhParams(AMP_N, AMP_P, MimBank(MimParams(23.0, 23.0), 1), MimBank(MimParams(26.0, 26.0), 2)))
 # B: a degenerated pair whose signal current a VCQ-steered Gilbert quad splits (heliq/cells/qamp_cs.py)
 DESIGN_B = BiquadParams(qenh=QEnhParams(QampSteerParams(), QampSteerParams(), MimBank(MimParams(24.85, 24.85), 1),
                                         MimBank(MimParams(23.83, 23.83), 2)))

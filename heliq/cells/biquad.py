@@ -65,9 +65,9 @@ class QEnhParams:
     # designs tried for issue 14 stand side by side in heliq/cells/attempts.py (views/biquad/dr_attempts.md)
     amp_n: object = field(default_factory=lambda: AMP_N)  # on N1 (n-half): the differential-pair amplifier
     amp_p: object = field(default_factory=lambda: AMP_P)  # on N3 (p-half): the same, twice the pair's current
-    # Miller caps (see qamp_dpt for the steps): N1 to amp_n's out 0.895 pF, N3 to amp_p's out 2.74 pF
-    # (the N3 amplifier damps more at VCQ = 0 and needs more CM for the same Q at VCQ = VDD)
-    cm_n: MimBank = field(default_factory=lambda: MimBank(MimParams(21.0, 21.0), 1))
+    # Miller caps (see qamp_dpt for the steps): N1 to amp_n's out 1.07 pF, N3 to amp_p's out 2.74 pF
+    # (the N3 amplifier's node needs more CM for the same Q at VCQ = VDD)
+    cm_n: MimBank = field(default_factory=lambda: MimBank(MimParams(23.0, 23.0), 1))
     cm_p: MimBank = field(default_factory=lambda: MimBank(MimParams(26.0, 26.0), 2))
 
     def __post_init__(self):

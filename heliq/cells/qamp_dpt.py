@@ -48,7 +48,10 @@ unless named, each amplifier's power without the bench's reference):
 - RL's drop ~0.4 V and a follower of 10/0.5 x2 (L 0.5: lower Vth than 0.3): the follower's sink kept
   50 mV at fs/125 C with a 10/0.3 follower, ~80 mV with this one (amplifier alone: +30 mV).
 - CM 0.895 pF (N1, 21 x 21 um) / 2.74 pF (N3, two 26 x 26 um units): CM 1.07 / 1.58 pF gave halves' Q 8.5 / 3.1 at VCQ =
-  1.8 V; 0.81 / 1.96 pF gave 4.2 / 3.7 (tt/27) and 2.98 / 2.71 (ff/125 C).
+  1.8 V; 0.81 / 1.96 pF gave 4.2 / 3.7 (tt/27) and 2.98 / 2.71 (ff/125 C). Then the halves at VCQ = 0
+  (see AMP_P): CM_n 1.07 pF (23 x 23 um) lowers the n-half's Q there to ~0.59-0.63, away from the
+  0.7 edge at the cold corners (0.69 at ss/-40 C with 0.895 pF), and the N3 amplifier's fixed
+  resistor of 9 kOhm brings the p-half onto it.
 """
 from __future__ import annotations
 
@@ -160,9 +163,13 @@ def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
 
 
 # The N3 (p-half) amplifier: twice the pair's current and width (the N3 side's noise reaches the output
-# ~1.8x more strongly than the N1 side's), half the load, a wider triode and the fixed resistor halved,
-# so its gain(VCQ) matches the N1 amplifier's.
+# ~1.8x more strongly than the N1 side's), half the load, a wider triode, and a fixed resistor of 9 kOhm
+# that puts the p-half's Q at VCQ = 0 on the n-half's (its larger CM damps more at the same gain):
+# with 50 kOhm the halves sat at 0.65 / 0.42 (tt/27 C), their HD2 no longer cancelled (DR at VCQ = 0
+# 45.0 dB, HD2 0.99 % at 27 uA rms) and a chain's stage 2 moved the sum's Q by up to +6.5 %; 9 kOhm
+# with CM_n 1.07 pF gave 0.594 / 0.596 and 53.3 dB there (tt/27 C; 0.58 / 0.58 at ff/125 C, 0.63 /
+# 0.62 at ss/-40 C).
 AMP_N = QampDptParams()
 AMP_P = QampDptParams(mp=MosParams(Polarity.N, 10.0, 0.3, 8), kp=4, rl=res_for(6.7e3, 1.41),
-                      rd=res_for(50e3, 0.69, 1), cc=MimParams(25.0, 25.0), mt=MosParams(Polarity.N, 8.0, 0.5, 1),
+                      rd=res_for(9e3, 0.69, 1), cc=MimParams(25.0, 25.0), mt=MosParams(Polarity.N, 8.0, 0.5, 1),
                       cp=MimParams(8.0, 8.0))

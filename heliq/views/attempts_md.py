@@ -21,9 +21,14 @@ def _monotonic(rows: list[dict]) -> str:
     return "yes" if not falls else "no: falls " + ", ".join(f"{a:.2f}->{b:.2f} V" for a, b in falls)
 
 
+def reached(d: dict | None) -> bool:
+    """A DR row measured at Q = 3 within spec biquad.qtuning.q_rel_tol (the secant may stop short)."""
+    return d is not None and abs(d["q"] / limit("biquad.q_max") - 1) <= limit("biquad.qtuning.q_rel_tol")
+
+
 def best_at(results: list[dict], where: str) -> dict | None:
     """The result with the greatest DR at Q = 3 at one corner (None where no design reached Q = 3)."""
-    return max((r for r in results if r["dr"] is not None and r["where"] == where), key=lambda r: r["dr"]["dr_db"],
+    return max((r for r in results if reached(r["dr"]) and r["where"] == where), key=lambda r: r["dr"]["dr_db"],
                default=None)
 
 
@@ -51,6 +56,8 @@ def attempts_md(data: dict) -> str:
         if d is None:
             L.append(head + "Q = 3 not reached | | | | | | | |")
             continue
+        if not reached(d):
+            head += f"(Q = 3 not reached within {limit('biquad.qtuning.q_rel_tol'):.0%}: the nearest) "
         h = d["harmonics_a"]
         top = ", ".join(f"{k} {v * 1e9:.0f}" for k, v in d["noise_top"][:3])
         L.append(head + f"{d['vcq'][0]:.3f} | {d['q']:.3f} ({d['q_halves']['n']:.2f} / {d['q_halves']['p']:.2f}) | "
