@@ -61,7 +61,7 @@ def test_biquad_ports():
     text = (VIEWS / "biquad.spice").read_text()
     line = next(ln for ln in text.splitlines() if ln.startswith(".subckt biquad "))
     assert tuple(line.split()[2:]) == PORTS == tuple(OPS["ports"])
-    assert PORTS == ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQ", "IBIAS")
+    assert PORTS == ("VDD", "VSS", "IINN", "IINP", "IOUTN", "IOUTP", "VCN", "VCP", "VCQN", "VCQP", "IBIAS")
 
 
 @pytest.mark.parametrize("kw, exc, msg", [
@@ -92,7 +92,7 @@ def test_operating_points_cover_the_spec():
         assert len(at) == 3 and ("tt", 27.0) in at
     keys = {"corner", "temp_c", "vdd_v", "v", "i", "iout_v", "f0_hz", "q", "gain_db", "power_w"}
     for p in OPS["points"]:
-        assert keys <= set(p) and set(p["v"]) == {"VCN", "VCP", "VCQ"} and set(p["i"]) == {"IBIAS", "IINN", "IINP"}
+        assert keys <= set(p) and set(p["v"]) == {"VCN", "VCP", "VCQN", "VCQP"} and set(p["i"]) == {"IBIAS", "IINN", "IINP"}
         assert set(p["iout_v"]) == {"IOUTN", "IOUTP"} and p["vdd_v"] == limit("pvt.vdd_v")
         assert all(math.isfinite(x) for x in (p["f0_hz"], p["q"], p["gain_db"], p["power_w"]))
 

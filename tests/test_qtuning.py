@@ -202,7 +202,7 @@ def test_dr_q3_tt27_reproduced_and_held(test_dir):
     from heliq.checklist import unmet_rows
 
     r = next(x for x in Q["dr"] if (x["where"], x["label"]) == ("tt/27 C", "Q = 3"))
-    row = next(m for m in [Q["matched"]["tt/27 C"]["3"]] if m is not None)
+    row = Q["matched"]["tt/27 C"]["3"]
     d = dynamic_range(biquad().netlist, "tt", 27.0, row["i"]["IBIAS"], control_of(row), test_dir / "q" / "dr_q3")
     assert d.dr_db == pytest.approx(r["dr_db"], abs=0.1)
     assert d.noise.total_a == pytest.approx(r["noise_a"], rel=0.01)
