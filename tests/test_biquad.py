@@ -169,7 +169,7 @@ def test_power_from_device_currents(test_dir):
     c = control_of(p)
     net = biquad().netlist
     ops = run_op(net + OP_BENCH, "tt", 27.0, test_dir / "biquad" / "power",
-                 {"vdd": limit("pvt.vdd_v"), "iref": p["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq,
+                 {"vdd": limit("pvt.vdd_v"), "iref": p["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp,
                   "von": c.von, "vop": c.vop, "iinn": c.iinn, "iinp": c.iinp})
     on_vdd = {"vdd"} | {n for lf in leaves(net).values() if "res_" in lf.model and "vdd" in lf.nodes[:2]
                         for n in lf.nodes[:2] if n != "vdd"}

@@ -70,6 +70,11 @@ def measure(name: str, params: BiquadParams, corner: str, temp_c: float, step: f
     return {"design": name, "where": where(corner, temp_c), "sweep": rows, "q3": q3, "dr": dr}
 
 
+def _slug(name: str) -> str:
+    """A run-folder name for a design: its letter or word before the colon."""
+    return name.split(":")[0].strip().lower().replace(" ", "_")
+
+
 def flow(views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
     from ..runs import jobs
 
@@ -78,7 +83,7 @@ def flow(views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
     a = limit("biquad.attempts")
     tasks = [(n, p, tuple(ct)) for n, p in ds.items() for ct in a["corners"]]
     with ThreadPoolExecutor(max(1, jobs() // a["jobs_per_design"])) as ex:
-        res = list(ex.map(lambda t: measure(t[0], t[1], *t[2], steps[t[2]], runs / t[0] / _tag(*t[2])), tasks))
+        res = list(ex.map(lambda t: measure(t[0], t[1], *t[2], steps[t[2]], runs / _slug(t[0]) / _tag(*t[2])), tasks))
     data = {"designs": list(ds), "results": res}
     write_json(views / "dr_attempts.json", data)
     return write_attempts_views(data, views)

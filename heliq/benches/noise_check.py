@@ -1,8 +1,9 @@
 """The noise bench checked by a second method: at the check frequencies, the bench's output density
 against a composition from the dominant devices, each simulated apart from the bench.
 
-For each device (those carrying at least noise_check_cover of the bench's density power at each
-check frequency, by the bench's own breakdown, which only chooses them):
+For each device (the transistors carrying at least noise_check_cover of the itemised density power
+at each check frequency, by the bench's own breakdown, which only chooses them; and every kit poly
+resistor, which the bench's breakdown does not itemise):
   S_k(f)  its noise current alone, terminals held at the circuit's op voltages (benches/
           noise_device_alone.spice): a transistor's drain current, a resistor's end current;
   Z_k(f)  its transfer to the output: an AC run of the circuit with a current injected across it
@@ -135,7 +136,7 @@ class NoiseCheck:
     freqs: tuple[float, ...]
     bench: tuple[float, ...]  # the bench's total density, A/sqrt(Hz), at each frequency
     composed: tuple[float, ...]  # sqrt(sum |Z|^2 S) over the devices, A/sqrt(Hz)
-    cover: tuple[float, ...]  # the devices' power share of the bench's density (its breakdown)
+    cover: tuple[float, ...]  # share of the bench's density power: the picked devices (its breakdown) + the resistors (composed)
     cover_itemised: tuple[float, ...]  # their share of what the breakdown itemises (poly resistors are not)
     devices: tuple[str, ...]
     alone: dict  # device -> (S at each f, A^2/Hz)
@@ -191,11 +192,15 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
     freqs = tuple(float(f) for f in d["noise_check_f_hz"])
     run_dir = Path(run_dir)
     noise = noise or run_noise(netlist, corner, temp_c, i_ref, c, run_dir / "noise")
-    devs = _pick(noise, freqs, d["noise_check_cover"])
+    picked = _pick(noise, freqs, d["noise_check_cover"])
     leaf = leaves(netlist)
-    missing = [x for x in devs if "x1." + x not in leaf]
+    missing = [x for x in picked if "x1." + x not in leaf]
     if missing:
         raise RuntimeError(f"noise components with no device in the netlist: {missing}")
+    # every kit poly resistor too: the bench's summary does not itemise them, so the composition
+    # counts their noise itself (each alone, times its injected transfer)
+    res = sorted(k[3:] for k, lf in leaf.items() if "__res_" in lf.model)
+    devs = picked + [r for r in res if r not in picked]
     ls = [leaf["x1." + x] for x in devs]
     fets = [lf.bsim for lf in ls if lf.bsim]
     nodes = sorted({n for lf in ls for n in lf.nodes if n != "0"})
@@ -255,9 +260,13 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
             id_rel[dev] = abs(ia / ib - 1)
     composed = tuple(math.sqrt(sum(transfer[x][i] ** 2 * alone[x][i] for x in devs)) for i in range(len(freqs)))
     bench = tuple(noise.density_at(f) for f in freqs)
-    cover = tuple(sum(noise.density_at(f, key) ** 2 for key in noise.components
-                      if device_of(key, noise.components) in devs) / noise.density_at(f) ** 2 for f in freqs)
+    share = tuple(sum(noise.density_at(f, key) ** 2 for key in noise.components
+                      if device_of(key, noise.components) in picked) / noise.density_at(f) ** 2 for f in freqs)
     itemised = tuple(sum(noise.density_at(f, key) ** 2 for key in noise.components
                          if device_of(key, noise.components) is not None) for f in freqs)
-    cover_itemised = tuple(c * noise.density_at(f) ** 2 / t for c, f, t in zip(cover, freqs, itemised))
+    cover_itemised = tuple(c * noise.density_at(f) ** 2 / t for c, f, t in zip(share, freqs, itemised))
+    # of the bench's density power: the picked devices by the bench's breakdown, the resistors by
+    # the composition (which the bench does not itemise)
+    cover = tuple(c + sum(transfer[x][i] ** 2 * alone[x][i] for x in res) / bench[i] ** 2
+                  for i, c in enumerate(share))
     return NoiseCheck(freqs, bench, composed, cover, cover_itemised, tuple(devs), alone, transfer, id_rel)

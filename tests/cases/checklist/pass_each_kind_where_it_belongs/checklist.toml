@@ -14,7 +14,7 @@ id = "fig.dr_made_up"
 kind = "figure"
 text = "a built figure item, measured short"
 keys = ["biquad.dr_min_db"]
-proof = ["views/biquad/q_tuning.json", "tests/test_qtuning.py::test_dr_gate_at_its_edges"]
+proof = ["views/biquad/q_tuning.json", "tests/test_qtuning.py::test_gate_at_its_edges"]
 
 [[item]]
 id = "stretch.made_up"
