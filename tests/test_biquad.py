@@ -159,8 +159,11 @@ def test_f0_cross_checked_by_step_and_phase(test_dir):
 @needs_kit
 def test_power_from_device_currents(test_dir):
     """The reported power (VDD x the VDD source's current, biquad_points.spice) against the op-point
-    reader on another deck: VDD x (every transistor whose source sits on VDD or on a poly resistor
-    from VDD, plus the reference), the inputs fed the driver model's DC written with the point."""
+    reader on another deck: VDD x (every transistor whose source or drain sits on VDD or on a poly
+    resistor from VDD, plus the reference), the inputs fed the driver model's DC written with the
+    point. The drains count since issue 14: the amplifiers' pair and follower draw from VDD through
+    nfet drains and a poly load. (The VCQ dividers' ~1 uA from VDD into the control source is left
+    out: under the 1 % window.)"""
     from heliq.benches.biquad_flow import OP_BENCH
     from heliq.benches.noise_check import leaves
     from heliq.sizing.oppoint import run_op
@@ -174,7 +177,8 @@ def test_power_from_device_currents(test_dir):
     on_vdd = {"vdd"} | {n for lf in leaves(net).values() if "res_" in lf.model and "vdd" in lf.nodes[:2]
                         for n in lf.nodes[:2] if n != "vdd"}
     assert len(on_vdd) > 5  # the degenerated pfet mirrors' sources
-    from_vdd = sum(o.id for o in ops.values() if o.nodes[2] in on_vdd) + p["i"]["IBIAS"]
+    assert not [o.path for o in ops.values() if o.nodes[0] in on_vdd and o.nodes[2] in on_vdd and o.id > 1e-9]
+    from_vdd = sum(o.id for o in ops.values() if o.nodes[2] in on_vdd or o.nodes[0] in on_vdd) + p["i"]["IBIAS"]
     assert limit("pvt.vdd_v") * from_vdd == pytest.approx(p["power_w"], rel=0.01)
 
 
