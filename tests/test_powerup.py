@@ -65,9 +65,9 @@ def test_nodes_of_the_committed_netlist():
     for line in ("nbf", "pbf", "nl", "pl", "vbn1", "vbp1", "ibias", "pbias", "fnbw", "fpbw", "sln", "slp"):
         assert line in leaf, line
     for q in ("xqn", "xqp"):
-        for n in ("vbq", "a1", "a2", "pr1w", "pr2w"):
+        for n in ("vb", "a", "b", "pr1w", "pr2w", "vg"):  # the replica line, the pair's gates, the VCQ divider
             assert f"x1.{q}.{n}" in nodes
-    assert not {"vdd", "0", "vcn", "vcp", "vcq", "ion", "iop"} & set(nodes)
+    assert not {"vdd", "0", "vcn", "vcp", "vcqn", "vcqp", "ion", "iop"} & set(nodes)
 
 
 def test_nodes_follow_the_netlist_not_a_list():
@@ -144,7 +144,7 @@ def test_values_checked_by_another_integration_and_another_op_deck(test_dir):
     c, i = setting("tt", 27.0)
     vdd = limit("pvt.vdd_v")
     ops = run_op(NETLIST + OP_BENCH, "tt", 27.0, test_dir / "powerup" / "oppoint",
-                 {"vdd": vdd, "iref": i, "vcn": c.vcn, "vcp": c.vcp, "vcq": c.vcq, "von": c.von, "vop": c.vop,
+                 {"vdd": vdd, "iref": i, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von, "vop": c.vop,
                   "iinn": c.drive(i)[0], "iinp": c.drive(i)[1]})
     seen = {}
     for o in ops.values():
