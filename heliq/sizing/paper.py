@@ -1,4 +1,5 @@
-"""Wu & Hsu's design equations (JSSC 1996, `../shared/seeds/000_23cfb5d35d134fb4.txt`), SI units.
+"""Wu & Hsu's design equations ("The Design of CMOS Continuous-Time VHF Current and Voltage-Mode Lowpass Filters with
+Q-Enhancement Circuits", JSSC 1996, section II: the current-mode biquad), SI units.
 
 Node names follow the paper's Fig. 1/Fig. 2: node 1 (and 3, merged for signal) is the Rm output
 that drives the Gm gates, node 2 the input (CG sources, Gm3 drains), 4/5 the Gm sources on the

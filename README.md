@@ -15,7 +15,7 @@ make test   # set-up, then the tests: parameters, geometry, sign-off gates, dama
 Parallelism: `make NPROC=2` limits both make's parallel jobs and the tool runs each Python step starts
 at once (HELIQ_JOBS); the default is `nproc`, one ngspice thread per run, so a 2-core machine runs two.
 
-Nothing else is installed by hand: the machine image has the tools (KLayout, Magic, netgen,
+Nothing else needs installing: the machine image has the tools (KLayout, Magic, netgen,
 ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other targets; `make devices`
 regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist and tuning views and
 `make qtuning` its Q by the two Q controls (VCQN for the n-half, VCQP for the p-half) at every corner, stability,
@@ -43,7 +43,7 @@ failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 s
 | `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
 | `benches/` | ngspice benches (control scripts) |
 | `spec/limits.toml` | every limit of the project |
-| `spec/README.md` | the customer's table (typed once in `spec/brief.toml`), each limit beside it (none eased), the conditions and the interface, which `limits.toml` follows |
+| `spec/README.md` | the customer's table (held once in `spec/brief.toml`), each limit beside it (none eased), the conditions and the interface, which `limits.toml` follows |
 | `spec/checklist.toml` | every deliverable, row, view and planted fault of the customer's brief with the artefact or test that proves it built (`heliq/checklist.py`) |
 | `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
 | `views/fuzz/` | the fuzz report: sets tried, clean, areas, latch-up distance on the largest set, first failure (`make fuzz`) |

@@ -1,7 +1,7 @@
 # Heliq specification
 
 `spec/limits.toml` is the one spec file the code reads; this page is the table it follows. The customer's
-table is typed once, from the brief, in `spec/brief.toml` (each figure with the limits it binds and their
+table is held once, as the brief gives it, in `spec/brief.toml` (each figure with the limits it binds and their
 sense); it is shown first, as given. Then the binding rows: each limit of `spec/limits.toml` beside the
 brief's figure, with its reading. Then the conditions, and every other limit.
 
