@@ -212,3 +212,11 @@ def test_dr_q3_tt27_reproduced_and_held(test_dir):
     rows = [u for u in unmet_rows() if u["kind"] == "figure"]
     for where, figure, _l, _m in short:
         assert any(u["figure"].startswith(f"{figure} (") and where in u["figure"] for u in rows)
+
+
+def test_committed_results_meet_every_q_gate_but_dr_at_q3():
+    """The committed Q results pass the monotonicity, margin, halves, ends and sweep gates outright;
+    what falls short is DR at Q = 3 only (a row of UNMET.md)."""
+    assert monotonic_gate(Q["sweeps"]) == [] and amp_margin_gate(all_rows(Q)) == []
+    assert halves_gate(Q["matched"]) == [] and ends_gate(Q["ends"]) == [] and q_gate(Q["sweeps"]) == []
+    assert {g[1] for g in gate(Q)} <= {"DR at Q = 3 by VCQ"}
