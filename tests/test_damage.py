@@ -98,7 +98,7 @@ def test_lvs_case_files_differ_from_the_netlist_as_named():
     """The crafted schematics stay one change away from today's committed netlist."""
     ref = (ROOT / "views" / "gm_stage" / "gm_stage.spice").read_text().splitlines()
     for case in CASES.glob("*.spice"):
-        lines = [ln for ln in case.read_text().splitlines() if not ln.startswith("* Test case")]
+        lines = [ln for ln in case.read_text().splitlines() if not ln.startswith("* Deliberate test bug")]
         extra = [ln for ln in lines if ln not in ref]
         missing = [ln for ln in ref if ln not in lines]
         assert len(extra) == 1 and len(missing) <= 1, (case.name, extra, missing)
