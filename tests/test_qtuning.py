@@ -189,8 +189,7 @@ def test_planted_fault_cm_times_4(test_dir):
     step_only = [{**r, "rhp_fit": False, "max_real_pole_rad_s": -1.0} for r in bad]
     assert "RHP pole (fit)" in {g[1] for g in q_gate({"tt/27 C": below + fit_only})}
     assert "RHP pole (step)" in {g[1] for g in q_gate({"tt/27 C": below + step_only})}
-    assert not q_gate({"tt/27 C": below + rows["good"]}) or all(
-        g[1] not in ("RHP pole (fit)", "RHP pole (step)") for g in q_gate({"tt/27 C": below + rows["good"]}))
+    assert not {"RHP pole (fit)", "RHP pole (step)"} & {g[1] for g in q_gate({"tt/27 C": below + rows["good"]})}
 
 
 @needs_kit

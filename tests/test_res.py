@@ -1,5 +1,5 @@
 """The poly resistor's parameter object (res_high_po): impossible values raise with the legal range,
-and its nominal value (the kit model's equations, typed in heliq/primitives/res.py) against the kit
+and its nominal value (the kit model's equations, as heliq/primitives/res.py writes them) against the kit
 model itself in ngspice (an op with 0.1 V across it) at tt/27 C."""
 import pytest
 

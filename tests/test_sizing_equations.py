@@ -1,5 +1,5 @@
 """The paper's equations, the Chebyshev sections and the node sums, each against a value it did
-not compute itself: the customer's text (Wu & Hsu 1996, the probe note), or a hand derivation
+not compute itself: the customer's text (Wu & Hsu 1996, the probe note), or a closed-form derivation
 written in the test."""
 import math
 
@@ -32,7 +32,7 @@ def test_f0_q_full_reduces_to_simplified():
     a = paper.f0_q(2.4e-3, 5.25e-3, 3.6e-12, 2.43e-12)
     b = paper.f0_q_simplified(2.4e-3, 5.25e-3, 3.6e-12, 2.43e-12)
     assert a == pytest.approx(b, rel=1e-12)
-    # and C4 = C5 = 27.4 fF (the paper's values) lowers f0 by about 1.3 %: hand value
+    # and C4 = C5 = 27.4 fF (the paper's values) lowers f0 by about 1.3 %: a closed-form value
     # A = 3.6274 * 2.4574 + 2.43 * 0.0274 = 8.9810 pF^2, w0 = sqrt(1.26e-5 / 8.9810e-24) = 1.18446e9
     f0, _ = paper.f0_q(2.4e-3, 5.25e-3, 3.6e-12, 2.43e-12, 0.0274e-12, 0.0274e-12)
     assert f0 == pytest.approx(1.18446e9 / (2 * math.pi), rel=1e-4)
@@ -57,7 +57,7 @@ def test_chebyshev_minus3db():
 
 
 def test_fm_qm_hand_case():
-    # Hand derivation, eqs. (16)/(17) at Q = 1: fM = f0 sqrt(1 - 1/2) = f0 / sqrt(2) = 70.711 MHz
+    # Closed-form derivation, eqs. (16)/(17) at Q = 1: fM = f0 sqrt(1 - 1/2) = f0 / sqrt(2) = 70.711 MHz
     # for f0 = 100 MHz; QM = 1 / sqrt(1 - 1/4) = 2 / sqrt(3) = 1.15470.
     fm, qm = paper.fm_qm(100e6, 1.0)
     assert fm == pytest.approx(70.7107e6, rel=1e-5)
@@ -95,7 +95,7 @@ def test_bad_input_raises(call, msg):
         call()
 
 
-# --- the node sums on a hand-made case ----------------------------------------------------
+# --- the node sums on a crafted case ----------------------------------------------------
 
 def _op(name, gm=0.0, gds=0.0, cgs=0.0, cgd=0.0, cdb=0.0, csb=0.0):
     f = 1e-15

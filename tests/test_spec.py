@@ -1,5 +1,5 @@
 """The spec: spec/limits.toml holds spec/README.md's tables; every limit bound to the customer's table
-(spec/brief.toml, typed once from the brief) is at least as strict as the brief's on its side of the
+(spec/brief.toml, the brief's figures held once) is at least as strict as the brief's on its side of the
 window, and crafted limits just past the brief's (tests/cases/spec_pin/) fail that pin."""
 import tomllib
 

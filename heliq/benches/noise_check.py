@@ -108,9 +108,9 @@ def _freq_block(freqs) -> list[str]:
 def _pick(noise: Noise, freqs, cover: float) -> list[str]:
     """Devices (by the bench's breakdown) carrying >= cover of the itemised density power at each
     frequency. ngspice's noise summary itemises the transistors but not the kit's poly resistors
-    (res_high_po's body and heads are behavioural R elements): their share of the total (up to 12 %
-    of the power at 30 MHz with the degenerated mirrors and sinks) is left to the +-noise_check_rel_tol
-    window of the comparison, so the coverage is counted against what is itemised."""
+    (res_high_po's body and heads are behavioural R elements), so the coverage is counted against
+    what is itemised; run_noise_check composes every poly resistor besides (~22 % of the power at
+    30 MHz with the Q-enhancement amplifiers' resistors, tt/27 C, VCQ = 0)."""
     picked: list[str] = []
     for f in freqs:
         power: dict[str, float] = {}

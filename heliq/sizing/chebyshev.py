@@ -1,6 +1,6 @@
 """Chebyshev type I lowpass cascades as second-order sections (f0, Q), from scipy's analog poles.
 
-No coefficient is typed in: the poles come from `scipy.signal.cheby1(..., analog=True)` and the
+No coefficient is written as a literal: the poles come from `scipy.signal.cheby1(..., analog=True)` and the
 -3 dB point from the magnitude of that same prototype.
 """
 from __future__ import annotations

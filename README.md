@@ -22,7 +22,7 @@ regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist
 the halves matched and the dynamic range at Q 0.7 and 3, `make attempts` the Q-enhancement amplifier designs side
 by side (`views/biquad/dr_attempts.md`), `make dr` the dynamic range at VCQ = 0 at four corners and `make interface` the two-stage chain at every corner and setting and the
 power-up transients of the bias lines (`make` does all of them when their sources change; on 8 cores
-the tuning search takes ~12 min, the Q tuning ~30 min, the attempts ~15 min). `make fuzz N=100` draws N random valid parameter
+the tuning search takes ~12 min, then the Q tuning, the attempts, DR and interface together ~45 min). `make fuzz N=100` draws N random valid parameter
 sets of every layout primitive (fixed seed) and signs each off: KLayout and Magic DRC, NPC, vias,
 latch-up, LVS and, for guard rings, the ring check; it writes `views/fuzz/fuzz.md` and keeps the first
 failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 sets of each.
