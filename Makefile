@@ -14,11 +14,11 @@ GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 N ?= 100
 FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface fuzz test clean
+.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface startup fuzz test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png devices biquad qtuning attempts dr interface $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, Q, amplifier designs, DR, interface, fuzz
+all: report png devices biquad qtuning attempts dr interface startup $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, Q, amplifier designs, DR, interface, start-up, fuzz
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
@@ -84,6 +84,10 @@ IF_VIEWS := $(addprefix views/biquad/,interface.json interface.md)
 $(IF_VIEWS) &: views/biquad/tuning.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
 	$(PY) -m heliq interface
 interface: $(IF_VIEWS) ## two-stage chain at every corner and setting, power-up transients of the bias lines
+SU_VIEWS := $(addprefix views/biquad/,startup.json startup.md plots/startup.png)
+$(SU_VIEWS) &: views/biquad/tuning.json views/biquad/dr.json $(wildcard benches/biquad_*.spice) $(GEN_SRC)
+	$(PY) -m heliq startup
+startup: $(SU_VIEWS) ## start-up within 100 us of power-up: 15 corners x 4 ramps, time constants, drift under signal, filter designs
 
 $(FUZZ_VIEWS) &: $(STAMP) $(GEN_SRC) $(wildcard flow/*)
 	$(PY) -m heliq fuzz --n 100

@@ -8,6 +8,8 @@ Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its 
 `python -m heliq attempts`: the Q-enhancement amplifier designs side by side (after `biquad`).
 `python -m heliq dr`: the dynamic range at VCQ = 0 at the DR corners (after `biquad`).
 `python -m heliq interface`: the two-stage chain at every corner and setting, the power-up transients.
+`python -m heliq startup`: start-up after power-up at every corner and ramp, the lines' time constants,
+drift under signal, the bias-line filter designs side by side (after `biquad` and `dr`).
 `python -m heliq spec`: each limit beside the customer's figure (exits 1 if one is eased), then the
 checklist of the brief, built or not.
 `python -m heliq fuzz [--n N] [--seed S] [--only prim,...]`: N random valid parameter sets per layout
@@ -124,7 +126,7 @@ def _flow(module: str, files: tuple[str, ...], label: str) -> int:
     for f in files:
         print(f"wrote {(m.VIEWS / f).relative_to(ROOT)}")
     for g in gate:
-        print(f"biquad {label} gate: " + " | ".join(g))
+        print(f"biquad {label} gate: " + (g if isinstance(g, str) else " | ".join(g)))
     print(f"biquad {label} gate: {len(gate)} shortfalls (each must be a row of UNMET.md)")
     return 0
 
@@ -145,9 +147,13 @@ def interface() -> int:
     return _flow("iflow", ("interface.json", "interface.md"), "interface")
 
 
+def startup() -> int:
+    return _flow("suflow", ("startup.json", "startup.md", "plots/startup.png"), "start-up")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
-    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "attempts", "dr", "interface", "spec", "fuzz"])
+    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "attempts", "dr", "interface", "startup", "spec", "fuzz"])
     ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
     ap.add_argument("--netlist-only", action="store_true", help="biquad: write the netlist alone")
     ap.add_argument("--n", type=int, default=100, help="fuzz: parameter sets per primitive")
@@ -171,6 +177,8 @@ def main(argv=None) -> int:
         return dr()
     if a.step == "interface":
         return interface()
+    if a.step == "startup":
+        return startup()
     if a.step == "spec":
         from .checklist import status_text
         from .spec import pin_errors, table_text

@@ -182,6 +182,7 @@ MODEL = {
     Polarity.P: "sky130_fd_pr__pfet_01v8",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "res_high_po": "sky130_fd_pr__res_high_po",
+    "res_xhigh_po": "sky130_fd_pr__res_xhigh_po",
 }
 MIM_CAP_PER_AREA = 2.0e-15  # F/um^2, sky130_fd_pr__cap_mim_m3_1 (kit model, area term)
 MIM_EDGE_GROW = 0.15  # um, the model adds this to W and L: C = 2 fF/um^2 (W+0.15)(L+0.15)

@@ -7,6 +7,7 @@ that must fail."""
 import json
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -14,6 +15,7 @@ from conftest import needs_kit
 from heliq import ROOT
 from heliq.benches.biquad import Control
 from heliq.benches.powerup import NodeResult, PowerupResult, powerup_gate, powerup_nodes, run_powerup, setting
+from heliq.runs import fresh_dir
 from heliq.spec import limit
 
 CASES = ROOT / "tests" / "cases" / "powerup"
@@ -62,10 +64,10 @@ def test_crafted_cases_sit_at_the_limits():
 def test_nodes_of_the_committed_netlist():
     nodes = powerup_nodes(NETLIST)
     leaf = {n.split(".")[-1] for n in nodes}
-    for line in ("nbf", "pbf", "nl", "pl", "vbn1", "vbp1", "ibias", "pbias", "fnbw", "fpbw", "sln", "slp"):
+    for line in ("nbf", "pbf", "nl", "pl", "vbn1", "vbp1", "ibias", "pbias", "nld", "pld", "sln", "slp"):
         assert line in leaf, line
     for q in ("xqn", "xqp"):
-        for n in ("vb", "a", "b", "pr1w", "pr2w", "vg"):  # the replica line, the pair's gates, the VCQ divider
+        for n in ("a", "b", "vg"):  # the pair's gates (each on its resistor from VB), the VCQ divider
             assert f"x1.{q}.{n}" in nodes
     assert not {"vdd", "0", "vcn", "vcp", "vcqn", "vcqp", "ion", "iop"} & set(nodes)
 
@@ -161,14 +163,14 @@ def test_values_checked_by_another_integration_and_another_op_deck(test_dir):
 
 def _op_fault(sign: int) -> str:
     """A current into (out of) NBF in the .op only: its dc value; the transient sees its PWL, 0."""
-    return f"IFAULT_OP_ONLY 0 x1.nbf dc {sign * 10}f pwl(0 0 1 0)\n"
+    return f"IFAULT_OP_ONLY 0 x1.nbf dc {sign * 10}n pwl(0 0 1 0)\n"
 
 
 @needs_kit
 @pytest.mark.parametrize("sign", [+1, -1], ids=["op_high", "op_low"])
 def test_fault_op_off_its_dc_point_fails(test_dir, sign):
-    """10 fA into a TOhm line in the .op alone moves its op ~20 mV while the transient settles at the
-    true DC point: the gate must fail on that line, on the side the fault pushed it."""
+    """10 nA into NBF (0.8 MOhm from its diode) in the .op alone moves its op ~8 mV while the transient
+    settles at the true DC point: the gate must fail on that line, on the side the fault pushed it."""
     c, i = setting("tt", 27.0)
     r = run_powerup(NETLIST, "tt", 27.0, i, c, test_dir / "powerup" / f"fault_op{sign:+d}", extra=_op_fault(sign))
     errs = powerup_gate(r)
@@ -182,11 +184,17 @@ def test_fault_op_off_its_dc_point_fails(test_dir, sign):
 
 @needs_kit
 def test_fault_line_too_slow_for_the_run_fails(test_dir):
-    """A netlist variant whose NBF capacitor is 20 times larger: its pseudo-resistor cannot charge it
-    within the run, so the transient disagrees with the op and has not settled."""
+    """A netlist variant with the issue-14 pseudo-resistor filters back (tests/cases/startup/
+    pseudo_filters.patch, a deliberate test bug) and NBF's capacitor 20 times larger: its pseudo-resistor
+    cannot charge it within the run, so the transient disagrees with the op and has not settled."""
+    d = fresh_dir(test_dir / "powerup" / "fault_slow_netlist")
+    (d / "biquad.spice").write_text(NETLIST)
+    subprocess.run(["patch", "-s", "biquad.spice", str(ROOT / "tests" / "cases" / "startup" / "pseudo_filters.patch")],
+                   cwd=d, check=True)
     pat = re.compile(r"^(X\S+ VSS NBF VSS VSS sky130_fd_pr__nfet_01v8 .*)$", re.M)
-    assert len(pat.findall(NETLIST)) == 1, "the MOS capacitor on NBF"
-    net = pat.sub(r"\1 m=20", NETLIST)
+    bad = (d / "biquad.spice").read_text()
+    assert len(pat.findall(bad)) == 1, "the MOS capacitor on NBF"
+    net = pat.sub(r"\1 m=20", bad)
     c, i = setting("tt", 27.0)
     r = run_powerup(net, "tt", 27.0, i, c, test_dir / "powerup" / "fault_slow")
     errs = powerup_gate(r)

@@ -21,6 +21,8 @@ from heliq.tech import Polarity
     (dict(kr=True), ValueError, "legal range"), (dict(rl=1e3), TypeError, "rl must be ResParams"),
     (dict(cc=None), TypeError, "cc must be MimParams"), (dict(cp=3.0), TypeError, "cp must be MimParams or None"),
     (dict(mp=MosParams(Polarity.P, 10.0, 0.3, 4)), ValueError, "mp"),
+    (dict(rb=1e6), TypeError, "rb must be XResParams or MosParams"),
+    (dict(rb=MosParams(Polarity.N, 0.42, 1.0, 1)), ValueError, "rb: a pseudo-resistor is made of pfets"),
 ])
 def test_dpt_rejects(kw, err, msg):
     with pytest.raises(err, match=msg):

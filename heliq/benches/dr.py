@@ -21,6 +21,7 @@ import numpy as np
 from .. import ROOT
 from ..runs import fresh_dir, read_ascii_raw, read_measures, run_tool, setup_spice, spiceinit
 from ..spec import limit
+from .resnoise import with_body_noise
 from .biquad import Control, bench_options
 
 NOISE_DECK = ROOT / "benches" / "biquad_noise.spice"
@@ -159,7 +160,8 @@ def run_noise(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control
     d = limit("biquad.dr")
     f_lo, f_hi, npd = d["noise_f_lo_hz"], d["noise_f_hi_hz"], d["noise_points_per_decade"]
     f_last, stop = sweep_end(f_lo, f_hi, npd)
-    _inputs(run, netlist, corner, temp_c, i_ref, c, {},
+    # the res_xhigh_po bodies' thermal noise, which the kit model lacks, is added in this copy (resnoise)
+    _inputs(run, with_body_noise(netlist), corner, temp_c, i_ref, c, {},
             {"nstart": f_lo, "nstop": stop, "npd": npd, "ftail0": f_hi, "ftail1": f_last,
              "ntail": d["noise_tail_points"]})
     shutil.copy(NOISE_DECK, run / NOISE_DECK.name)

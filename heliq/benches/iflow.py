@@ -7,7 +7,8 @@ views/biquad/interface.json and interface.md.
   corners of spec [biquad.interface] figure_corners also stage 2's f0, Q and gain against the single
   stage's at the same setting (the tuning search's point).
 - The power-up transient (benches/biquad_powerup.spice) at the corners of [biquad.powerup] corners, the
-  50 MHz setting: every pseudo-resistor-held line settles where `.op` put it.
+  50 MHz setting: every filtered line and high-impedance gate settles where `.op` put it (how soon:
+  `make startup`, heliq/benches/suflow.py).
 """
 from __future__ import annotations
 

@@ -5,7 +5,9 @@ For each device (the transistors carrying at least noise_check_cover of the item
 at each check frequency, by the bench's own breakdown, which only chooses them; and every kit poly
 resistor, which the bench's breakdown does not itemise):
   S_k(f)  its noise current alone, terminals held at the circuit's op voltages (benches/
-          noise_device_alone.spice): a transistor's drain current, a resistor's end current;
+          noise_device_alone.spice): a transistor's drain current, a resistor's end current (a
+          res_xhigh_po's with its body's thermal noise added as the noise bench adds it,
+          heliq/benches/resnoise.py);
   Z_k(f)  its transfer to the output: an AC run of the circuit with a current injected across it
           (drain to source, or end to end) and nothing else excited (benches/biquad_noise_check.spice).
 The composition sqrt(sum_k |Z_k|^2 S_k) must lie within noise_check_rel_tol of the bench's density:
@@ -25,6 +27,7 @@ from ..sizing.oppoint import logical_lines
 from ..spec import limit
 from .biquad import BENCH_TOP, Control, bench_options
 from .dr import Noise, device_of, run_noise
+from .resnoise import with_body_noise
 
 CIRCUIT_DECK = ROOT / "benches" / "biquad_noise_check.spice"
 ALONE_DECK = ROOT / "benches" / "noise_device_alone.spice"
@@ -234,7 +237,8 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
         ts = [f"t{k}_{j}" for j in range(len(lf.nodes))]
         # terminal 1 (a gate, a resistor's second end) carries ac 1: the noise analysis's input source
         body += [f"VT{k}_{j} {t} 0 dc {v[n]:.10g}" + (" ac 1" if j == 1 else "") for j, (t, n) in enumerate(zip(ts, lf.nodes))]
-        body.append(f"XD{k} {' '.join(ts)} {lf.model} {' '.join(lf.params)}")
+        # a res_xhigh_po's body noise is added as in the noise bench (resnoise: the kit model has none)
+        body += with_body_noise(f"XD{k} {' '.join(ts)} {lf.model} {' '.join(lf.params)}").splitlines()
         body.append(f"HO{k} o{k} 0 VT{k}_{lf.pair[0]} 1")
         if lf.bsim:
             afets.append(f"m.xd{k}.m{lf.model}")

@@ -1,8 +1,10 @@
 """Runner and gate of benches/biquad_powerup.spice: every bias line and high-impedance node of the
 biquad at its `.op` value against a transient in which VDD ramps from 0 (issue 13, item 4).
 
-A line held by a pseudo-resistor (GOhm-TOhm into pF) has a DC point that the solver may miss in
-`.op`; the power-up transient is what the chip does. Settled transient values must equal the
+A filtered line (a resistor into pF; with the issue-14 pseudo-resistors GOhm-TOhm) has a DC point that
+the solver may miss in `.op`; the power-up transient is what the chip does. This bench proves the
+`.op` is where the lines end up (300 s); how soon they get there is the start-up bench's
+(heliq/benches/startup.py, issue 24). Settled transient values must equal the
 `.op` within spec/limits.toml `biquad.powerup.settle_tol_v`, and the run must prove it settled:
 over the last `settle_window_frac` of the simulated time every node moves by at most
 `settle_drift_frac` of the tolerance, and the geometric tail of the last two windows (what the
@@ -11,7 +13,8 @@ node would still move if it kept decaying at the rate of those windows) stays wi
 Which nodes: derived from the netlist text, for any design that instances the bias cell --
 every net of the bias instance(s), every net a pseudo-resistor touches (a device named XF* / XPR*,
 or a diode-connected pfet with its body on its source off the rails), every high-impedance net
-(no drain or source of a device but pseudo-resistors on it), and the named lines that exist
+(no transistor's drain or source on it but a pseudo-resistor's: gates, bodies, resistor ends and
+capacitor plates only), and the named lines that exist
 (NBF PBF NL PL VBN1 VBP1 and the qamps' VBQ A1 A2). Rails and the nets the bench's voltage sources
 drive are left out.
 """

@@ -3,8 +3,8 @@ through a triode device between the pair's sources (Wu & Hsu, JSSC 1996, section
 wideband voltage amplifier with a Miller capacitor CM on the Rm node; CM lives in the biquad).
 
     IN --CC--> A = gate of M1                      VDD ---RL--- O1 (--CP-- VSS)
-               A <--PR1-- VB                                    |
-    VB --PR2--> B = gate of M2 (held by the MOS cap XCB)        M2 (drain O1, gate B, source S2)
+               A <--RB1-- VB                                    |
+    VB --RB2--> B = gate of M2 (held by the MOS cap XCB)        M2 (drain O1, gate B, source S2)
     M1: drain VDD, gate A, source S1                            MF (nfet follower): gate O1, source OUT
     S1 -- MS1 (mirror sink on RS1) -- VSS                       OUT -- MFS (mirror sink on RFS) -- VSS
     S2 -- MS2 (mirror sink on RS2) -- VSS
@@ -17,7 +17,9 @@ What and why:
 - Non-inverting: a rise at A raises M1's current and lowers M2's, so O1 (M2's drain) rises. The
   input is AC-coupled (CC) and both gates sit at VB from a replica diode MR whose source rides on RR,
   so the pair's sources sit at a fixed level above the sinks' need at every corner (the probes'
-  DC-coupled inputs were dead at ss/-40 C). The bias paths are pseudo-resistors (GOhm).
+  DC-coupled inputs were dead at ss/-40 C). The gates' bias paths RB1 / RB2 are res_xhigh_po of
+  1 MOhm (issue 24: pseudo-resistors of GOhm left the gates off their bias for seconds after power-up;
+  1 MOhm into CC puts the input's high-pass corner near 0.2 MHz, far below f0).
 - Each source has its own mirror sink, so the element between the sources carries signal only
   (no DC): its resistance sets the transconductance 1 / (2 / gm + R_deg) and the gain
   RL / (2 / gm + R_deg), and noise on VG (which modulates MT) reaches the output only through
@@ -60,13 +62,14 @@ from dataclasses import dataclass, field
 from ..cell import Circuit, subckt_text
 from ..primitives.mim import MimParams
 from ..primitives.mos import MosParams, check_mos, pseudo_resistor
-from ..primitives.res import ResParams, res_for
+from ..primitives.res import ResParams, XResParams, res_for, xres_for
 from ..tech import Polarity
 from .bias import R_REF
 from .qamp import PORTS
 
-# triode by design (MT), pseudo-resistors (PR1, PR2: two diode pfets each)
-NOT_SATURATED = ("xmt", "xpr1a", "xpr1b", "xpr2a", "xpr2b")
+# triode by design (MT); pseudo-resistor gate biases (RB1, RB2 as two diode pfets each), when used
+NOT_SATURATED = ("xmt",)
+PSEUDO = ("xrb1a", "xrb1b", "xrb2a", "xrb2b")
 UNIT_N_W = 6.0  # um: the NBIAS mirror unit (nfet 6/1 x1, Iref on R_REF)
 UNIT_P_W = 30.0  # um: the PBIAS mirror unit (pfet 10/1 x3, Iref on R_REF)
 
@@ -100,13 +103,19 @@ class QampDptParams:
     mr: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 0.3, 2))
     kr: int = 1  # replica branch carries kr x Iref (PBIAS mirror: kr x 10/1 x3 on R_REF / kr)
     rr: ResParams = field(default_factory=lambda: res_for(28e3, 0.69))  # under the replica: the sources' level
-    mpr: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 0.42, 1.0, 1))  # pseudo-resistor half
+    # the gates' bias resistors (A and B to VB): res_xhigh_po, or a pfet pseudo-resistor's half (the issue-14 design)
+    rb: XResParams | MosParams = field(default_factory=lambda: xres_for(1e6))
     cc: MimParams = field(default_factory=lambda: MimParams(20.0, 20.0))  # AC coupling IN to A
     mcb: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 10.0, 2.0, 2))  # MOS cap on B
 
     def __post_init__(self):
         check_mos(self, ("mp", Polarity.N), ("mt", Polarity.N), ("mf", Polarity.N), ("mr", Polarity.N),
-                  ("mpr", Polarity.P), ("mcb", Polarity.N))
+                  ("mcb", Polarity.N))
+        if isinstance(self.rb, MosParams):
+            if self.rb.polarity is not Polarity.P:
+                raise ValueError("rb: a pseudo-resistor is made of pfets")
+        elif not isinstance(self.rb, XResParams):
+            raise TypeError(f"rb must be XResParams or MosParams (a pseudo-resistor half), got {type(self.rb).__name__}")
         for name in ("rl", "rd", "rg", "rr"):
             if not isinstance(getattr(self, name), ResParams):
                 raise TypeError(f"{name} must be ResParams, got {type(getattr(self, name)).__name__}")
@@ -128,6 +137,12 @@ def _mim(name: str, p: MimParams, a: str, b: str) -> str:
     return f"X{name} {a} {b} {p.model} W={p.w:g} L={p.l:g} m=1"
 
 
+def _gate_bias(p: QampDptParams, name: str, a: str, b: str) -> list[str]:
+    if isinstance(p.rb, XResParams):
+        return p.rb.spice(name, a, b, "VSS")
+    return pseudo_resistor(p.rb, name, a, b)
+
+
 def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
     p = p or QampDptParams()
     mqb = MosParams(Polarity.P, 10.0, 1.0, 3 * p.kr)
@@ -137,8 +152,8 @@ def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
         p.mr.spice("MR", "VB", "VB", "SR", "VSS"), *p.rr.spice("RR", "SR", "VSS", "VSS"),
         # input coupling and gate biases
         _mim("CC", p.cc, "IN", "A"),
-        *pseudo_resistor(p.mpr, "PR1", "A", "VB"),
-        *pseudo_resistor(p.mpr, "PR2", "B", "VB"),
+        *_gate_bias(p, "RB1", "A", "VB"),
+        *_gate_bias(p, "RB2", "B", "VB"),
         p.mcb.spice("CB", "VSS", "B", "VSS", "VSS"),
         # the pair, its sinks, the load
         p.mp.spice("M1", "VDD", "A", "S1", "VSS"),
@@ -159,7 +174,8 @@ def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
         body.append(_mim("CP", p.cp, "O1", "VSS"))
     head = [f"{name}: Q-enhancement amplifier, AC-coupled nfet differential pair with a poly + VCQ-triode "
             "degeneration, poly load and nfet follower (generated by heliq from QampDptParams; do not edit)"]
-    return Circuit(name, p, PORTS, subckt_text(name, PORTS, head, body, NOT_SATURATED))
+    pseudo = PSEUDO if isinstance(p.rb, MosParams) else ()
+    return Circuit(name, p, PORTS, subckt_text(name, PORTS, head, body, NOT_SATURATED + pseudo))
 
 
 # The N3 (p-half) amplifier: twice the pair's current and width (the N3 side's noise reaches the output

@@ -36,18 +36,16 @@ def interface_md(data: dict, gate: list[tuple]) -> str:
                  f"{r['stage2']['power_w'] * 1e3:.3f} | {r['drive_a'][0] * 1e6:.1f} / {r['link_a'][0] * 1e6:.1f} | "
                  f"{r['min_margin_v'] * 1e3:.0f} ({_dev(r['min_margin_device'])}) |")
     L += ["", "## Power-up transients", "",
-          "VDD and the reference current ramp up from 0 together (`benches/biquad_powerup.spice`); every node a "
-          "pseudo-resistor holds must settle where `.op` put it, within "
+          "VDD and the reference current ramp up from 0 together (`benches/biquad_powerup.spice`); every filtered "
+          "line and high-impedance gate must settle where `.op` put it, within "
           f"{limit('biquad.powerup.settle_tol_v') * 1e3:g} mV.", "",
           "| corner | nodes | worst tran - op (mV) | node | drift over the last window (mV) | slowest node | "
           "within tolerance from (s) |", "|---|---|---|---|---|---|---|"]
     for r in data.get("powerup", []):
         L.append(f"| {r['corner']}/{r['temp_c']:g} C | {r['n_nodes']} | {r['worst_v'] * 1e3:+.3f} | {r['worst_node']} | "
                  f"{r['worst_drift_v'] * 1e3:.4f} | {r['slowest_node']} | {r['slowest_s']:.3g} |")
-    L += ["", "The simulated power-up time is set by ngspice's gmin (1e-12 S across each junction) more than by the "
-          "pseudo-resistors: with a smaller gmin the filtered lines take far longer to come up. The transient proves "
-          "the `.op` is the DC point the circuit powers up to, not how fast a chip gets there (a start-up bypass of "
-          "the filters is later work)."]
+    L += ["", "The transient proves the `.op` is the DC point the circuit powers up to; how soon the lines get there "
+          "(within 100 us of VDD reaching 1.71 V, every corner and ramp) is views/biquad/startup.md (`make startup`)."]
     L += ["", "## Gate", ""]
     L += (["Met."] if not gate else
           ["| where | figure | limit | measured |", "|---|---|---|---|"] +

@@ -105,6 +105,18 @@ measured value. The 2× / 6 dB revision check is gone; the pin check above repla
   VCQ = VDD; the amplifier probe of the notes +22 % at ff/125 C). The halves are independent for
   signal, as f0 already is per half (VCP, VCN), so each half's Q is set by its own control; the
   benches set both, and the cascade's tuning script will. The Q row's sweeps move both together.
+- **Start-up (issue 24)**: the project's own row, never eased later: every bias line, every AC-coupled
+  gate and each output's DC current within 1 mV (lines, gates) and 0.5 % (currents) of their settled
+  (`.op`) values no later than 100 µs after VDD reaches 1.71 V (VDD − 5 %), for linear supply ramps of
+  1 µs, 10 µs, 100 µs and 1 ms from 0 V, with the reference current, the controls, the input DC and the
+  output hold voltages ramping with VDD, at every corner (`[biquad.startup]`, `make startup`,
+  views/biquad/startup.md). Why: a filter ahead of an ADC is used as soon as its supply is up; the
+  landed design's lines, held by pseudo-resistors, came up in ~200 s in ngspice (set by its gmin) and
+  in silicon by the pseudo-resistors' leakage, seconds to hours, and nothing in the spec said so. 1 mV
+  on a line moves a sink or load current by well under 1 %, inside the tuning loop's reach; 100 µs is
+  far below any ADC's own power-up calibration. Under the 1 % THD tone no line or gate may move by
+  more than 2 mV over 10 time constants of the slowest line (`drift_tol_v`): a line that rectifies the
+  signal would shift the operating point while the filter is in use.
 
 ## Every other limit and bench setting
 
@@ -197,7 +209,7 @@ in both directions: a limit changed without its row here fails it.
 | biquad.powerup.steps_min | `300` | largest time step = t_stop_s / steps_min |
 | biquad.powerup.method | `"gear"` | integration method of the power-up transient |
 | biquad.powerup.reltol | `1e-05` | ngspice reltol for its .op and transient |
-| biquad.powerup.gmin | `1e-12` | ngspice's default, written out: it carries more than the pseudo-resistors below ~100 C and sets the lines' simulated power-up time |
+| biquad.powerup.gmin | `1e-12` | ngspice's default, written out (with the issue-14 pseudo-resistor filters it set the lines' simulated power-up time; the res_xhigh_po filters of issue 24 carry far more) |
 | biquad.powerup.settle_window_frac | `0.1` | settled: over the last 10 % of t_stop each node moves by at most |
 | biquad.powerup.settle_drift_frac | `0.1` | this fraction of settle_tol_v, and so does the geometric tail of the last two windows |
 | biquad.powerup.settle_floor_v | `0.0001` | a last-window move below this: no tail estimated (solver resolution) |
@@ -206,6 +218,26 @@ in both directions: a limit changed without its row here fails it.
 | biquad.powerup.check_method | `"trap"` | independent check: the same power-up integrated by trap |
 | biquad.powerup.check_tol_v | `0.0005` | settled values against gear's, .op values against benches/oppoint.spice's |
 | biquad.powerup.check_settle_rel | `0.2` | the slowest node's power-up time against gear's |
+| biquad.startup.vdd_ready_v | `1.71` | the deadline counts from when VDD first reaches this (VDD - 5 %) |
+| biquad.startup.deadline_s | `0.0001` | every line, gate and output current in its band no later than this after vdd_ready_v (issue 24) |
+| biquad.startup.line_tol_v | `0.001` | every bias line and AC-coupled gate within this of its settled (.op) value |
+| biquad.startup.current_rel_tol | `0.005` | each output's DC current (IOUTN, IOUTP) within this of its settled (.op) value |
+| biquad.startup.ramps_s | `[1e-06, 1e-05, 0.0001, 0.001]` | linear VDD ramps from 0; the reference, controls and held pins ramp with it |
+| biquad.startup.hold_s | `0.0005` | simulated time past the ramp's end (the band must hold to the end) |
+| biquad.startup.tmax_s | `2e-07` | largest time step |
+| biquad.startup.ramp_steps_min | `50` | and at most ramp / this during a short ramp |
+| biquad.startup.ci_corners | `[["tt", 27.0], ["ss", -40.0], ["ff", 125.0]]` | the test's runs (typical, both extremes), each at its f0_nominal_hz setting |
+| biquad.startup.ci_ramps_s | `[1e-05, 0.001]` | the test's ramps (make startup runs every ramp at every corner) |
+| biquad.startup.tau_f_start_hz | `10.0` | the lines' time constants from their impedance at the op point (benches/biquad_tau.spice): sweep start |
+| biquad.startup.tau_f_stop_hz | `100000000.0` | sweep stop |
+| biquad.startup.tau_points_per_decade | `40` |  |
+| biquad.startup.tail_ratio | `10.0` | the transient's tail: from 10 x its band into its band, ln(10) time constants |
+| biquad.startup.tau_rel_tol | `0.25` | the slowest trace's tail against the slowest line's time constant (a factor of 2 cannot pass) |
+| biquad.startup.drift_tol_v | `0.002` | under the 1 % THD tone every line and gate's mean within this of its no-signal value |
+| biquad.startup.drift_tau_count | `10` | the drift run lasts this many time constants of the slowest line |
+| biquad.startup.drift_avg_periods | `50` | the mean is taken over this many tone periods at the end |
+| biquad.startup.drift_points_per_period | `40` | largest step of the drift run: a tone period over this |
+| biquad.startup.drift_corners | `[["tt", 27.0], ["ss", -40.0]]` | typical and one extreme (the slowest lines) |
 | pvt.corners | `["tt", "ss", "ff", "sf", "fs"]` |  |
 | pvt.temps_c | `[-40.0, 27.0, 125.0]` |  |
 | pvt.vdd_v | `1.8` |  |
