@@ -264,3 +264,21 @@ def test_worst_run_in_either_order(order):
         rows.reverse()
     assert worst_run(rows)["k"] == "b"
     assert worst_run(rows + [{"slowest_s": None, "k": "never"}])["k"] == "never"
+
+
+def test_designs_recorded_and_the_chosen_dr_as_the_dr_view():
+    """At least two designs with their numbers; the chosen design's DR at tt/27 C (startup flow) within
+    0.05 dB of views/biquad/dr.json's (the DR flow's own run of the same netlist and setting), and at
+    least limit where the issue asks it kept."""
+    from heliq.cells.bias_attempts import CHOSEN_NAME, DESIGNS
+
+    v = view()
+    assert [d["name"] for d in v["designs"]] == list(DESIGNS) and len(DESIGNS) >= 2
+    ch = next(d for d in v["designs"] if d["name"] == CHOSEN_NAME)
+    dr = next(r for r in json.loads((ROOT / "views" / "biquad" / "dr.json").read_text())["rows"]
+              if (r["corner"], r["temp_c"]) == ("tt", 27.0))
+    assert ch["dr_db"] == pytest.approx(dr["dr_db"], abs=0.05)
+    assert ch["noise_a"] == pytest.approx(dr["noise_a"], rel=0.01)
+    for d in v["designs"]:
+        runs = {(r["corner"], r["temp_c"], r["ramp_s"]) for r in d["startup"]}
+        assert runs == {(c, float(t), r) for c, t in S["ci_corners"] for r in S["ci_ramps_s"]}, d["name"]

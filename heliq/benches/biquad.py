@@ -25,8 +25,8 @@ from .fit import Fit, fit_step, rational_fit
 DECK = ROOT / "benches" / "biquad_points.spice"
 STEP_DECK = ROOT / "benches" / "biquad_step.spice"
 BENCH_TOP = "X1 vdd 0 iinn iinp ion iop vcn vcp vcqn vcqp ibias biquad"  # as the decks instance it
-# devices with no saturation margin by design: the triode degeneration (gm35), the bias's
-# pseudo-resistors; each Q-enhancement amplifier names its own in its .subckt header (cell.NOT_SATURATED_TAG)
+# devices with no saturation margin by design: the triode degeneration (gm35, the bias load lines); a
+# cell names its own (pseudo-resistors, triodes) in its .subckt header (cell.NOT_SATURATED_TAG)
 TRIODE = ("xmpr", "xmnr", "xmrn2", "xmrp2") + BIAS_NOT_SATURATED
 MOSCAP = "xc"  # instance-name prefix of MOS capacitors (Vds = 0 by design)
 GAIN_AT_HZ = 1e6

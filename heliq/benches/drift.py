@@ -19,10 +19,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import check_corner, fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
 from ..spec import limit
 from .biquad import Control, bench_options
-from .powerup import powerup_nodes
+from .powerup import check_setting, powerup_nodes
 from .startup import StartupResult
 
 TAU_DECK = ROOT / "benches" / "biquad_tau.spice"
@@ -34,13 +34,22 @@ def spec() -> dict:
     return limit("biquad.startup")
 
 
-def _pins(corner: str, temp_c: float, i_ref: float, c: Control, extra: dict | None = None) -> dict:
-    check_corner(corner, temp_c)
-    if not 0 < i_ref < 1e-3:
-        raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
+def _prepare(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, run_dir: Path, deck: Path,
+             control: list[str], extra: dict | None = None) -> Path:
+    """A fresh run folder with setup.spice (the setting's pins and `extra` as .params), biquad.spice,
+    <deck stem without 'biquad_'>.spice (the control lines) and the deck; ngspice run in it."""
+    check_setting(corner, temp_c, i_ref, c)
     iinn, iinp = c.drive(i_ref)
-    return {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp,
+    pins = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp,
             "von": c.von, "vop": c.vop, "iinn": iinn, "iinp": iinp, **(extra or {})}
+    run = fresh_dir(run_dir)
+    (run / "setup.spice").write_text(setup_spice(corner, temp_c, pins) + bench_options())
+    (run / "biquad.spice").write_text(netlist + "\n")
+    (run / f"{deck.stem.removeprefix('biquad_')}.spice").write_text("\n".join(control) + "\n")
+    spiceinit(run)
+    shutil.copy(deck, run / deck.name)
+    run_tool(["ngspice", "-b", deck.name], run, "ngspice.log")
+    return run
 
 
 def _kv(path: Path, tag: str) -> dict[str, float]:
@@ -74,18 +83,12 @@ def run_tau(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, 
             lines: tuple[str, ...] = LINES) -> dict[str, float]:
     """Each line's time constant (s) at the op point; raises on a line with no measure."""
     s = spec()
-    run = fresh_dir(run_dir)
-    (run / "setup.spice").write_text(setup_spice(corner, temp_c, _pins(corner, temp_c, i_ref, c)) + bench_options())
-    (run / "biquad.spice").write_text(netlist + "\n")
     nets = [f"x1.{n}" if "." not in n else n for n in lines]
-    (run / "tau.spice").write_text("\n".join(
-        [f"IJ{k} 0 {n} dc 0 ac 0" for k, n in enumerate(nets, 1)]
-        + [".control", f"set ks = ( {' '.join(str(k) for k in range(1, len(nets) + 1))} )",
-           f"set lines = ( {' '.join(nets)} )", f"let fstart = {s['tau_f_start_hz']:g}",
-           f"let fstop = {s['tau_f_stop_hz']:g}", f"let npd = {s['tau_points_per_decade']}", ".endc", ""]))
-    spiceinit(run)
-    shutil.copy(TAU_DECK, run / TAU_DECK.name)
-    run_tool(["ngspice", "-b", TAU_DECK.name], run, "ngspice.log")
+    run = _prepare(netlist, corner, temp_c, i_ref, c, run_dir, TAU_DECK,
+                   [f"IJ{k} 0 {n} dc 0 ac 0" for k, n in enumerate(nets, 1)]
+                   + [".control", f"set ks = ( {' '.join(str(k) for k in range(1, len(nets) + 1))} )",
+                      f"set lines = ( {' '.join(nets)} )", f"let fstart = {s['tau_f_start_hz']:g}",
+                      f"let fstop = {s['tau_f_stop_hz']:g}", f"let npd = {s['tau_points_per_decade']}", ".endc"])
     if not (run / "tau.txt").exists():
         raise RuntimeError(f"{run}: the bench wrote no tau.txt")
     f3 = _kv(run / "tau.txt", "f3")
@@ -182,16 +185,10 @@ def run_drift(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control
     if not t_stop > 2 * t_avg:
         raise ValueError(f"t_stop={t_stop!r} s: must exceed twice the averaging window {t_avg:g} s")
     nodes = powerup_nodes(netlist)
-    run = fresh_dir(run_dir)
-    (run / "setup.spice").write_text(setup_spice(corner, temp_c, _pins(corner, temp_c, i_ref, c, {"amp": amp_a, "ftone": ft}))
-                                     + bench_options())
-    (run / "biquad.spice").write_text(netlist + "\n")
-    (run / "drift.spice").write_text("\n".join([
-        ".control", f"set nodes = ( {' '.join(nodes)} )", f"let tstop = {t_stop:.10g}",
-        f"let tmax = {1 / ft / s['drift_points_per_period']:.10g}", f"let tavg0 = {t_stop - t_avg:.10g}", ".endc", ""]))
-    spiceinit(run)
-    shutil.copy(DRIFT_DECK, run / DRIFT_DECK.name)
-    run_tool(["ngspice", "-b", DRIFT_DECK.name], run, "ngspice.log")
+    run = _prepare(netlist, corner, temp_c, i_ref, c, run_dir, DRIFT_DECK,
+                   [".control", f"set nodes = ( {' '.join(nodes)} )", f"let tstop = {t_stop:.10g}",
+                    f"let tmax = {1 / ft / s['drift_points_per_period']:.10g}", f"let tavg0 = {t_stop - t_avg:.10g}",
+                    ".endc"], {"amp": amp_a, "ftone": ft})
     if not (run / "drift.txt").exists():
         raise RuntimeError(f"{run}: the bench wrote no drift.txt")
     return Drift(corner, temp_c, amp_a, t_stop, t_last(run / "drift.txt"), tuple(nodes), _kv(run / "drift.txt", "op"),

@@ -180,6 +180,17 @@ def powerup_gate(res: PowerupResult) -> list[str]:
 
 # ------------------------------------------------------------------ the run
 
+def check_setting(corner: str, temp_c: float, i_ref: float, c: Control) -> None:
+    """A corner of the kit, a reference current and every pin voltage of the control within their legal
+    ranges (raises with the range); the transient benches of the bias lines share it."""
+    vdd = limit("pvt.vdd_v")
+    check_corner(corner, temp_c)
+    if not 0 < i_ref < 1e-3:
+        raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
+    if not all(0 <= v <= vdd for v in (c.vcn, c.vcp, c.vcqn, c.vcqp, c.von, c.vop)):
+        raise ValueError(f"control {c}: legal range is 0..{vdd} V for every voltage")
+
+
 def check_times(t_stop: float) -> tuple[float, float]:
     w = spec()["settle_window_frac"]
     if not 0 < w < 0.5:
@@ -195,11 +206,7 @@ def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
     t_stop, method, steps_min: the spec's (t_stop_s, method, steps_min) unless given (checks)."""
     s = spec()
     vdd = limit("pvt.vdd_v")
-    check_corner(corner, temp_c)
-    if not 0 < i_ref < 1e-3:
-        raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
-    if not all(0 <= v <= vdd for v in (c.vcn, c.vcp, c.vcqn, c.vcqp, c.von, c.vop)):
-        raise ValueError(f"control {c}: legal range is 0..{vdd} V for every voltage")
+    check_setting(corner, temp_c, i_ref, c)
     dn, dp = c.drive(i_ref)
     iinn_a = dn if iinn_a is None else iinn_a
     iinp_a = dp if iinp_a is None else iinp_a

@@ -23,10 +23,10 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import check_corner, fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
 from ..spec import limit
 from .biquad import Control, bench_options
-from .powerup import powerup_nodes
+from .powerup import check_setting, powerup_nodes
 
 DECK = ROOT / "benches" / "biquad_startup.spice"
 CURRENTS = ("von", "vop")  # the output hold sources: their currents are IOUTN's and IOUTP's DC
@@ -146,11 +146,7 @@ def run_startup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
     netlist (crafted faults in tests)."""
     s = spec()
     vdd = limit("pvt.vdd_v")
-    check_corner(corner, temp_c)
-    if not 0 < i_ref < 1e-3:
-        raise ValueError(f"iref={i_ref!r} A: legal range is 0..1 mA")
-    if not all(0 <= v <= vdd for v in (c.vcn, c.vcp, c.vcqn, c.vcqp, c.von, c.vop)):
-        raise ValueError(f"control {c}: legal range is 0..{vdd} V for every voltage")
+    check_setting(corner, temp_c, i_ref, c)
     if not (isinstance(ramp_s, (int, float)) and 1e-7 <= ramp_s <= 1e-2):
         raise ValueError(f"ramp_s={ramp_s!r}: legal range is 0.1 us..10 ms")
     if not s["hold_s"] > s["deadline_s"] + ramp_s * (1 - s["vdd_ready_v"] / vdd):

@@ -19,10 +19,10 @@ DL = 0.247  # um, the kit's body length offset
 
 
 @dataclass(frozen=True)
-class ResParams:
-    """One high-sheet poly resistor: n equal segments of w x l in series (a meander in the layout)."""
+class _PolyRes:
+    """n equal segments of w x l in series (a meander in the layout) of one kit poly resistor."""
 
-    w: float  # um, body width; one of RES_HIGH_PO_WIDTHS
+    w: float  # um, body width; one of RES_HIGH_PO_WIDTHS (the kit's widths of both resistors)
     l: float  # um, body length of one segment; 0.5..200, 5 nm grid
     n: int = 1  # segments in series; 1..50
 
@@ -35,6 +35,21 @@ class ResParams:
 
     @property
     def model(self) -> str:
+        raise NotImplementedError
+
+    def spice(self, name: str, a: str, b: str, body: str) -> list[str]:
+        """Instance lines: segments in series from a to b, body (substrate or well) on `body`."""
+        nodes = [a] + [f"{name}_{k}" for k in range(1, self.n)] + [b]
+        return [f"X{name}{'' if self.n == 1 else k} {nodes[k]} {nodes[k + 1]} {body} {self.model} "
+                f"w={self.w:g} l={self.l:g}" for k in range(self.n)]
+
+
+@dataclass(frozen=True)
+class ResParams(_PolyRes):
+    """One high-sheet poly resistor (res_high_po)."""
+
+    @property
+    def model(self) -> str:
         return MODEL["res_high_po"]
 
     @property
@@ -42,12 +57,6 @@ class ResParams:
         """Nominal resistance by the kit model's equations (tt, 30 C), all segments."""
         weff = self.w + DW
         return self.n * (SHEET_OHM * (self.l + DL) / weff + HEAD_OHM_SQ / (weff + 0.1558))
-
-    def spice(self, name: str, a: str, b: str, body: str) -> list[str]:
-        """Instance lines: segments in series from a to b, body (substrate or well) on `body`."""
-        nodes = [a] + [f"{name}_{k}" for k in range(1, self.n)] + [b]
-        return [f"X{name}{'' if self.n == 1 else k} {nodes[k]} {nodes[k + 1]} {body} {self.model} "
-                f"w={self.w:g} l={self.l:g}" for k in range(self.n)]
 
 
 def res_for(ohms: float, w: float, n: int = 1) -> ResParams:
@@ -73,20 +82,9 @@ def _x_weff(w: float) -> float:
 
 
 @dataclass(frozen=True)
-class XResParams:
-    """One extra-high-sheet poly resistor (res_xhigh_po): n equal segments of w x l in series. Used
-    where a bias line needs MOhm in little area (the start-up filters of issue 24)."""
-
-    w: float  # um, body width; one of RES_HIGH_PO_WIDTHS (the kit's res_xhigh_po widths)
-    l: float  # um, body length of one segment; 0.5..200, 5 nm grid
-    n: int = 1  # segments in series; 1..50
-
-    def __post_init__(self):
-        if self.w not in RES_HIGH_PO_WIDTHS:
-            raise ValueError(f"w={self.w!r} um: legal values are {RES_HIGH_PO_WIDTHS}")
-        check_length("l", self.l, *RES_L_RANGE)
-        if not isinstance(self.n, int) or isinstance(self.n, bool) or not 1 <= self.n <= 50:
-            raise ValueError(f"n={self.n!r}: legal range is integers 1..50")
+class XResParams(_PolyRes):
+    """One extra-high-sheet poly resistor (res_xhigh_po). Used where a bias line needs MOhm in little
+    area (the start-up filters of issue 24)."""
 
     @property
     def model(self) -> str:
@@ -98,12 +96,6 @@ class XResParams:
         we = _x_weff(self.w)
         head = 188.2 / (we + 1.41)
         return self.n * (XSHEET_OHM * (self.l + X_DL) / we + 2 * head)
-
-    def spice(self, name: str, a: str, b: str, body: str) -> list[str]:
-        """Instance lines: segments in series from a to b, body (substrate or well) on `body`."""
-        nodes = [a] + [f"{name}_{k}" for k in range(1, self.n)] + [b]
-        return [f"X{name}{'' if self.n == 1 else k} {nodes[k]} {nodes[k + 1]} {body} {self.model} "
-                f"w={self.w:g} l={self.l:g}" for k in range(self.n)]
 
 
 def xres_for(ohms: float, w: float = 0.35, n: int = 1) -> XResParams:

@@ -111,9 +111,10 @@ def startup_plot(data: dict, path: Path) -> Path:
     ax.axvline(s["deadline_s"] * 1e6, color="r", lw=0.7, ls=":")
     lim = 20 * p["band"] * scale
     ax.set_ylim(-lim, lim)
+    ax.set_xlim(-0.5 * s["deadline_s"] * 1e6, 4 * s["deadline_s"] * 1e6)
     ax.set_xlabel(f"time after VDD reached {s['vdd_ready_v']:g} V (us)")
     ax.set_ylabel(f"{p['name']} minus its op ({unit})")
     ax.grid(lw=0.3)
-    ax.set_title(f"biquad start-up: the slowest trace of the worst run ({p['run']}); dashed: band, dotted: deadline",
-                 fontsize=8)
+    ax.set_title(f"biquad start-up, the slowest trace of the worst run ({p['run']})\n"
+                 "dashed: its band; dotted: the deadline", fontsize=8)
     return save_png(fig, path)

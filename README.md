@@ -20,8 +20,10 @@ ngspice 45) and the kit in `$PDK_ROOT` (sky130A). `make help` lists the other ta
 regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist and tuning views and
 `make qtuning` its Q by the two Q controls (VCQN for the n-half, VCQP for the p-half) at every corner, stability,
 the halves matched and the dynamic range at Q 0.7 and 3, `make attempts` the Q-enhancement amplifier designs side
-by side (`views/biquad/dr_attempts.md`), `make dr` the dynamic range at VCQ = 0 at four corners and `make interface` the two-stage chain at every corner and setting and the
-power-up transients of the bias lines (`make` does all of them when their sources change; on 8 cores
+by side (`views/biquad/dr_attempts.md`), `make dr` the dynamic range at VCQ = 0 at four corners, `make interface` the two-stage chain at every corner and setting and the
+power-up transients of the bias lines, and `make startup` the start-up after power-up (every corner, four supply
+ramps, the lines' time constants, drift under signal, the bias-filter designs side by side; after `make dr`)
+(`make` does all of them when their sources change; on 8 cores
 the tuning search takes ~12 min, then the Q tuning, the attempts, DR and interface together ~45 min). `make fuzz N=100` draws N random valid parameter
 sets of every layout primitive (fixed seed) and signs each off: KLayout and Magic DRC, NPC, vias,
 latch-up, LVS and, for guard rings, the ring check; it writes `views/fuzz/fuzz.md` and keeps the first
@@ -48,7 +50,7 @@ failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 s
 | `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
 | `views/fuzz/` | the fuzz report: sets tried, clean, areas, latch-up distance on the largest set, first failure (`make fuzz`) |
 | `views/devices/` | gm/Id tables of nfet_01v8 / pfet_01v8 at every corner (`make devices`), and what they hold |
-| `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQN / VCQP at every corner, monotonicity, amplifier margins, the halves, stability, DR at Q 0.7 and 3 (`make qtuning`); `dr_attempts.md` / `.json`: the amplifier designs of issue 14 (`make attempts`); `dr.md` / `.json`: DR at VCQ = 0 (the 50 MHz setting) at four corners (`make dr`); `interface.md` / `.json`: the two-stage chain and the power-up transients (`make interface`) |
+| `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQN / VCQP at every corner, monotonicity, amplifier margins, the halves, stability, DR at Q 0.7 and 3 (`make qtuning`); `dr_attempts.md` / `.json`: the amplifier designs of issue 14 (`make attempts`); `dr.md` / `.json`: DR at VCQ = 0 (the 50 MHz setting) at four corners (`make dr`); `interface.md` / `.json`: the two-stage chain and the power-up transients (`make interface`); `startup.md` / `.json`: start-up within 100 us of power-up at every corner and ramp, drift under signal, the bias-filter designs (`make startup`) |
 | `UNMET.md` | the one list of what is not met: figures short of their limit, items of the brief not built, stretch rows (CI prints it) |
 
 Generated output (GDS, extraction, waveforms, logs, pictures) goes to `build/` and is never committed.
