@@ -120,3 +120,19 @@ def jobs() -> int:
             raise ValueError(f"HELIQ_JOBS={v!r}: must be a whole number >= 1")
         return int(v)
     return max(1, len(os.sched_getaffinity(0)))
+
+
+def source_hash(root: Path | None = None) -> str:
+    """The commit the sources are at, '-dirty' added when a file under heliq/, benches/ or spec/ differs
+    from it (a view names the run that made it); 'unknown' outside a git checkout."""
+    from . import ROOT
+
+    root = root or ROOT
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "heliq", "benches", "spec"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("-dirty" if dirty else "")

@@ -282,3 +282,12 @@ def test_designs_recorded_and_the_chosen_dr_as_the_dr_view():
     for d in v["designs"]:
         runs = {(r["corner"], r["temp_c"], r["ramp_s"]) for r in d["startup"]}
         assert runs == {(c, float(t), r) for c, t in S["ci_corners"] for r in S["ci_ramps_s"]}, d["name"]
+
+
+def test_view_names_the_run_that_made_it():
+    """make startup from committed sources: the view's source hash is clean and a commit of this history."""
+    run = view()["run"]
+    assert run["target"] == "make startup"
+    assert not run["source"].endswith("-dirty") and run["source"] != "unknown", run
+    ok = subprocess.run(["git", "merge-base", "--is-ancestor", run["source"], "HEAD"], cwd=ROOT)
+    assert ok.returncode == 0, run

@@ -158,7 +158,10 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
     net = biquad(params or BiquadParams()).netlist
     rows, extra = chosen_runs(net, runs)
     drifts = drift_rows(net, extra["tau"], runs)
-    data = {"chosen": rows, "tau": extra["tau"], "plot": extra["plot"], "drift": drifts, "designs": design_rows(runs)}
+    from ..runs import source_hash
+
+    data = {"run": {"target": "make startup", "source": source_hash()}, "chosen": rows, "tau": extra["tau"],
+            "plot": extra["plot"], "drift": drifts, "designs": design_rows(runs)}
     write_json(views / "startup.json", data)
     return write_startup_views(data, views)
 
