@@ -184,7 +184,7 @@ def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
 # with 50 kOhm the halves sat at 0.65 / 0.42 (tt/27 C), their HD2 no longer cancelled (DR at VCQ = 0
 # 45.0 dB, HD2 0.99 % at 27 uA rms) and a chain's stage 2 moved the sum's Q by up to +6.5 %; 9 kOhm
 # with CM_n 1.07 pF gave 0.594 / 0.596 and 53.3 dB there (tt/27 C; 0.58 / 0.58 at ff/125 C, 0.63 /
-# 0.62 at ss/-40 C).
+# 0.62 at ss/-40 C; issue 14, with the pseudo-resistor bias: views/biquad/dr.md holds the figures now).
 AMP_N = QampDptParams()
 AMP_P = QampDptParams(mp=MosParams(Polarity.N, 10.0, 0.3, 8), kp=4, rl=res_for(6.7e3, 1.41),
                       rd=res_for(9e3, 0.69, 1), cc=MimParams(25.0, 25.0), mt=MosParams(Polarity.N, 8.0, 0.5, 1),

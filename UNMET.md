@@ -9,12 +9,12 @@ every `figure` row is a shortfall of a gate over the committed results.
 
 | id | kind | block | figure | limit | measured | why |
 |---|---|---|---|---|---|---|
-| fig.dr_q3 | figure | biquad | DR at Q = 3 by VCQ (tt/27 C, ff/125 C, ss/-40 C; 10 MHz tone) | >= 52 dB | 46.9 / 47.7 / 45.6 dB | the customer's figure (not eased). Best of three recorded amplifier designs besides the reference (views/biquad/dr_attempts.md: A the differential pair, chosen, 46.9 dB at tt/27 C; B the current-steering pair 40.8 dB; C the linearised two-stage CS 42.1 dB; the Milestone 2 reference 37.6 dB). At tt/27 C the noise is 392 nA (the amplifiers' devices 138 nA on N1, 199 nA on N3; the core's MN3 / MN1 121 / 106 nA, raised by the Q peak) and 1 % THD falls at 86.7 uA rms (HD3 0.83 %): 52 dB needs 1.8 x less noise at that output, and without the amplifiers' noise the core alone would give 49 dB. Out of reach within 3 mW with these amplifiers on this core: the analysis is in dr_attempts.md |
+| fig.dr_q3 | figure | biquad | DR at Q = 3 by VCQ (tt/27 C, ff/125 C, ss/-40 C; 10 MHz tone) | >= 52 dB | 46.8 / 47.6 / 45.4 dB | the customer's figure (not eased). Best of three recorded amplifier designs besides the reference (views/biquad/dr_attempts.md: A the differential pair, chosen, 46.8 dB at tt/27 C; B the current-steering pair 40.8 dB; C the linearised two-stage CS 42.1 dB; the Milestone 2 reference 37.5 dB). At tt/27 C the noise is 397 nA (the amplifiers' devices 137 nA on N1, 199 nA on N3; the core's MN3 / MN1 120 / 106 nA, raised by the Q peak) and 1 % THD falls at 86.6 uA rms (HD3 0.84 %): 52 dB needs 1.8 x less noise at that output, and without the amplifiers' noise the core alone would give 49 dB. The start-up filters of issue 24 (res_xhigh_po, their thermal noise counted) cost ~0.1 dB here (46.9 dB before). Out of reach within 3 mW with these amplifiers on this core: the analysis is in dr_attempts.md |
 | fig.mc_gain_spread, bench.mc | not built | biquad | 3σ MC gain spread | <= 0.5 dB | not measured | the 30-run Monte Carlo bench is later work (issue 17) |
 | fig.f0_supply_c | not built | biquad | f0 range at supply ±5 % and the capacitance corners | 40–65 MHz | not measured | Milestone 1 fixes "every corner" as the 15 PVT points at 1.8 V (spec/README.md); these come next (issue 17) |
 | layout.biquad, signoff.biquad_drc_lvs, signoff.biquad_pex | not built | biquad | layout: DRC, LVS, f0/Q after extraction | clean; PEX limits | not built | the biquad is a netlist (bias, rm_stage, gm35, qamp are Circuits); its layout needs the primitives of issue 9 (blocks: issue 18; top, sign-off and re-simulation: issue 19) |
 | fig.cascade_ripple, fig.cascade_f3db | not built | cascade | ripple; −3 dB frequency | 0.5 ± 0.2 dB; 50 MHz ± 5 % | not built | the cascade and its tuning script are later work (issue 16) |
-| stretch.dr_58 | stretch | biquad | DR stretch (VCQ = 0, the 50 MHz setting) | >= 58 dB | 53.3 dB (tt/27 C; 53.0-53.7 dB at the four DR corners) | stretch: printed, gates nothing; 4.7 dB short (views/biquad/dr.md) |
+| stretch.dr_58 | stretch | biquad | DR stretch (VCQ = 0, the 50 MHz setting) | >= 58 dB | 52.6 dB (tt/27 C; 52.3-53.0 dB at the four DR corners) | stretch: printed, gates nothing; 5.4 dB short (views/biquad/dr.md). The start-up filters of issue 24 cost 0.6 dB here: the res_xhigh_po filters' thermal noise (kT/C of the lines) and the reference diodes' flicker below the filters' ~20 kHz corner, where the pseudo-resistors passed none |
 | stretch.area | stretch | biquad | area stretch | <= 0.03 mm² | not measured | the biquad is not laid out (issues 18, 19) |
 | bench.ci_check | not built | biquad | CI: the short form of every bench held against the spec at typical and two extreme corners, and a short Monte Carlo | built | not built | CI re-simulates five committed points against the JSON, not against the spec (issue 15) |
 | script.cascade_tuning | not built | cascade | tuning script: controls per corner for the 4th-order 0.5 dB Chebyshev at fc = 50 MHz | built | not built | issue 16 |
