@@ -23,7 +23,7 @@ from heliq.tech import MODEL, Polarity
 
 OPS = json.loads((VIEWS / "operating_points.json").read_text())
 TUNING = json.loads((VIEWS / "tuning.json").read_text())
-KIT = {MODEL[Polarity.N], MODEL[Polarity.P], MODEL["mim"], MODEL["res_high_po"]}
+KIT = {MODEL[Polarity.N], MODEL[Polarity.P], MODEL["mim"], MODEL["res_high_po"], MODEL["res_xhigh_po"]}
 
 
 def _points(corner, temp_c):
