@@ -57,3 +57,39 @@ def test_committed_drift_runs():
         assert x["worst_shift_v"] == max(x["shift_v"].values(), key=abs)
         assert x["t_stop_s"] >= S["drift_tau_count"] * tau[ct] * (1 - 1e-9)
         assert x["amp_a"] == dr[ct]["amp_a"]  # the 1 % THD amplitude of the committed DR run
+
+
+@pytest.mark.parametrize("text, ok", [
+    ("f3 x1.nbf = 1.9e4\nf3 x1.pbf = 1.8e4\n", True),
+    ("f3 x1.nbf = 1.9e4\n", False),  # a line missing
+    ("f3 x1.nbf = 1.9e4\nf3 x1.pbf = Error\n", False),  # garbled
+    ("f3 x1.nbf = 1.9e4\nf3 x1.pbf = 0\n", False),  # not a frequency
+    (None, False),  # no file
+])
+def test_tau_reader_fails_on_what_it_cannot_read(tmp_path, text, ok):
+    from heliq.benches.drift import read_tau
+
+    if text is not None:
+        (tmp_path / "tau.txt").write_text(text)
+    if ok:
+        taus = read_tau(tmp_path / "tau.txt", ("nbf", "pbf"), ["x1.nbf", "x1.pbf"])
+        assert taus["pbf"] > taus["nbf"] and taus["nbf"] == pytest.approx(1 / (2 * math.pi * 1.9e4))
+    else:
+        with pytest.raises(RuntimeError):
+            read_tau(tmp_path / "tau.txt", ("nbf", "pbf"), ["x1.nbf", "x1.pbf"])
+
+
+def test_tau_check_fails_when_it_cannot_decide():
+    """No time constant, or a slowest trace whose tail cannot be measured (it never left 10 x its band):
+    the check fails, never passes."""
+    import numpy as np
+
+    from heliq.benches.drift import tau_errors
+    from heliq.benches.startup import StartupResult, Trace
+
+    t = np.linspace(0, 6e-4, 601)
+    vdd = np.minimum(t / 1e-5, 1.0) * 1.8
+    y = np.where(t < 5e-5, 0.5 + 5e-3, 0.5)  # 5 x its band, then in it: no tail to time
+    r = StartupResult("tt", 27.0, 1e-5, 5.1e-4, ("x1.nbf",), t, vdd, {"x1.nbf": Trace("x1.nbf", "v", 0.5, y)})
+    assert tau_errors({}, r)
+    assert tau_errors({"nbf": 8e-6}, r)

@@ -89,14 +89,19 @@ def run_tau(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, 
                    + [".control", f"set ks = ( {' '.join(str(k) for k in range(1, len(nets) + 1))} )",
                       f"set lines = ( {' '.join(nets)} )", f"let fstart = {s['tau_f_start_hz']:g}",
                       f"let fstop = {s['tau_f_stop_hz']:g}", f"let npd = {s['tau_points_per_decade']}", ".endc"])
-    if not (run / "tau.txt").exists():
-        raise RuntimeError(f"{run}: the bench wrote no tau.txt")
-    f3 = _kv(run / "tau.txt", "f3")
+    return read_tau(run / "tau.txt", lines, nets)
+
+
+def read_tau(path: Path, lines: tuple[str, ...], nets: list[str]) -> dict[str, float]:
+    """Each line's time constant from the bench's f3 lines; a missing file, line or value raises."""
+    if not path.exists():
+        raise RuntimeError(f"the bench wrote no {path}")
+    f3 = _kv(path, "f3")
     out = {}
     for n, net in zip(lines, nets):
         f = f3.get(net, math.nan)
         if not (math.isfinite(f) and f > 0):
-            raise RuntimeError(f"{run}: no -3 dB frequency for {net}")
+            raise RuntimeError(f"{path}: no -3 dB frequency for {net}")
         out[n] = 1 / (2 * math.pi * f)
     return out
 

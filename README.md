@@ -24,7 +24,8 @@ by side (`views/biquad/dr_attempts.md`), `make dr` the dynamic range at VCQ = 0 
 power-up transients of the bias lines, and `make startup` the start-up after power-up (every corner, four supply
 ramps, the lines' time constants, drift under signal, the bias-filter designs side by side; after `make dr`)
 (`make` does all of them when their sources change; on 8 cores
-the tuning search takes ~12 min, then the Q tuning, the attempts, DR and interface together ~45 min). `make fuzz N=100` draws N random valid parameter
+the tuning search takes ~12 min, then the Q tuning, the attempts, DR and interface together ~45 min, and the
+start-up flow 9-16 min beside them). `make fuzz N=100` draws N random valid parameter
 sets of every layout primitive (fixed seed) and signs each off: KLayout and Magic DRC, NPC, vias,
 latch-up, LVS and, for guard rings, the ring check; it writes `views/fuzz/fuzz.md` and keeps the first
 failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 sets of each.
