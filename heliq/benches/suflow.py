@@ -78,25 +78,23 @@ def chosen_runs(net: str, runs: Path) -> tuple[list[dict], dict]:
     """Every corner x ramp; the plot's trace (the slowest run's slowest trace); the tau check per corner
     on the 10 us ramp."""
     ramps = limit("biquad.startup.ramps_s")
+    tail_ramp = limit("biquad.startup.ci_ramps_s")[0]  # the ramp whose tail the tau check reads
     tasks = [(ct, ramp) for ct in pvt() for ramp in ramps]
-    keep: dict = {}
 
     def job(a):
         (c, t), ramp = a
         s, r = _one(net, c, t, ramp, runs / "chosen" / _tag(c, t) / f"ramp{ramp:g}")
-        worst = keep.get("worst")
-        key = s["slowest_s"] if s["slowest_s"] is not None else math.inf
-        if worst is None or key > worst[0]:
-            keep["worst"] = (key, trace_for_plot(r, s["slowest"]), f"{_tag(c, t)} ramp {ramp:g} s")
-        if ramp == limit("biquad.startup.ci_ramps_s")[0]:
-            keep[(c, t)] = r
-        return s
+        plot = {**trace_for_plot(r, s["slowest"]), "run": f"{_tag(c, t)} ramp {ramp:g} s"}
+        return s, plot, (r if ramp == tail_ramp else None)
 
     with ThreadPoolExecutor(_jobs()) as ex:
-        rows = list(ex.map(job, tasks))
+        got = list(ex.map(job, tasks))
+    rows = [s for s, _p, _r in got]
+    worst = max(range(len(rows)), key=lambda k: math.inf if rows[k]["slowest_s"] is None else rows[k]["slowest_s"])
+    tails = {(s["corner"], s["temp_c"]): r for s, _p, r in got if r is not None}
     with ThreadPoolExecutor(_jobs()) as ex:
-        taus = list(ex.map(lambda ct: _tau(net, ct, keep.get(ct), runs / "tau" / _tag(*ct)), pvt()))
-    return rows, {"plot": {**keep["worst"][1], "run": keep["worst"][2]}, "tau": taus}
+        taus = list(ex.map(lambda ct: _tau(net, ct, tails.get(ct), runs / "tau" / _tag(*ct)), pvt()))
+    return rows, {"plot": got[worst][1], "tau": taus}
 
 
 def _tau(net: str, ct: tuple[str, float], r: StartupResult | None, run_dir: Path) -> dict:
