@@ -97,4 +97,5 @@ def test_dr_noise_against_devices_alone_with_every_xhigh_resistor(test_dir):
         f"{a}.{r}" for a in ("xqn", "xqp") for r in ("xrb1", "xrb2")}
     # the added body noise is seen: the filters' alone densities are 4kT/R, not the kit model's
     s = ch.alone["xbias.xfnb"][0]
-    assert s == pytest.approx(4 * K_B * 300.15 / body_ohms(0.35, 108.49), rel=0.1)
+    r_fnb = next(r for n, _a, _b, r in xhigh_instances(NETLIST) if n == "XFNB")  # the netlist's own value
+    assert s == pytest.approx(4 * K_B * 300.15 / r_fnb, rel=0.1)
