@@ -14,7 +14,7 @@ GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 N ?= 100
 FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 
-.PHONY: all help venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface startup fuzz test clean
+.PHONY: all help kit venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface startup fuzz test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -23,7 +23,12 @@ all: report png devices biquad qtuning attempts dr interface startup $(FUZZ_VIEW
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
 
-$(STAMP): requirements.txt
+# The kit and tool check runs first, with the base Python, before the venv and before any view, sign-off or test:
+# every target that needs the venv waits for it (order-only), so `make` and `make test` stop on a missing kit or tool.
+kit: ## check the kit ($PDK_ROOT/$PDK = sky130A, every file the flows read) and the tools on PATH; fails naming what is missing
+	@$(PYTHON_BASE) -m heliq.kit
+
+$(STAMP): requirements.txt | kit
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -94,7 +99,7 @@ $(FUZZ_VIEWS) &: $(STAMP) $(GEN_SRC) $(wildcard flow/*)
 fuzz: $(STAMP) ## N random valid parameter sets per layout primitive, signed off (views/fuzz/fuzz.md; make fuzz N=100)
 	$(PY) -m heliq fuzz --n $(N)
 
-test: $(STAMP) ## run the tests (parameters, geometry, sign-off gates, damaged layouts)
+test: $(STAMP) ## after the kit check, run the tests (parameters, geometry, sign-off gates, damaged layouts); a skip fails
 	$(PY) -m pytest -q tests
 
 clean: ## remove build/ (keeps the venv)

@@ -27,7 +27,7 @@ from . import ROOT
 from .cell import lef_text
 from .cells.gm_stage import gm_stage
 from .signoff.steps import STEPS
-from .tech import pdk_path
+from .tech import kit_file
 
 CELLS = {"gm_stage": gm_stage}
 BUILD = ROOT / "build"
@@ -71,7 +71,7 @@ def signoff_step(step: str, cell: str) -> int:
 
 def png(cell: str) -> int:
     p = paths(cell)
-    lyp = pdk_path("libs.tech", "klayout", "tech", "sky130A.lyp")
+    lyp = kit_file("klayout_lyp")
     cmd = ["klayout", "-zz", "-r", str(ROOT / "flow" / "layout_png.py"), "-rd", f"gds={p['gds']}",
            "-rd", f"png={p['png']}", "-rd", f"lyp={lyp}"]
     subprocess.run(cmd, check=True)

@@ -11,7 +11,7 @@ import subprocess
 from pathlib import Path
 
 from .spec import limit
-from .tech import pdk_path
+from .tech import kit_file
 
 
 def run_tool(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None) -> subprocess.CompletedProcess:
@@ -34,7 +34,7 @@ def fresh_dir(path: Path) -> Path:
 
 def spiceinit(run_dir: Path) -> None:
     """The kit's spinit as .spiceinit (nf handling), one thread per ngspice run."""
-    text = pdk_path("libs.tech", "ngspice", "spinit").read_text()
+    text = kit_file("ngspice_spinit").read_text()
     (Path(run_dir) / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
@@ -51,7 +51,7 @@ def check_corner(corner: str, temp_c: float) -> None:
 def setup_spice(corner: str, temp_c: float, params: dict[str, float] | None = None) -> str:
     """.lib (the combined kit library, several times faster to load), .temp and .params for a deck."""
     check_corner(corner, temp_c)
-    lib = pdk_path("libs.tech", "combined", "sky130.lib.spice")
+    lib = kit_file("ngspice_lib")
     lines = [f".lib {lib} {corner}", f".temp {temp_c:g}"]
     lines += [f".param {k}={v:.10g}" for k, v in (params or {}).items()]
     return "\n".join(lines) + "\n"

@@ -195,12 +195,46 @@ RES_HIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RES_L_RANGE = (0.5, 200.0)
 
 
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+# The kit this project is drawn for, and every file of it that a flow reads (under $PDK_ROOT/<kit>/).
+# heliq.kit checks each of them before any view, sign-off or test runs; code reads them through kit_file().
+KIT = "sky130A"
+KIT_FILES = {
+    "klayout_drc": ("libs.tech", "klayout", "drc", "sky130A_mr.drc"),  # KLayout DRC deck (signoff.drc)
+    "klayout_lyp": ("libs.tech", "klayout", "tech", "sky130A.lyp"),  # layer colours of the layout pictures
+    "magicrc": ("libs.tech", "magic", "sky130A.magicrc"),  # Magic DRC and extraction (signoff)
+    "magic_tech": ("libs.tech", "magic", "sky130A.tech"),  # loaded by the magicrc from $PDK_ROOT
+    "magic_tcl": ("libs.tech", "magic", "sky130A.tcl"),  # sourced by the magicrc from $PDK_ROOT
+    "netgen_setup": ("libs.tech", "netgen", "sky130A_setup.tcl"),  # netgen LVS (signoff.lvs)
+    "ngspice_spinit": ("libs.tech", "ngspice", "spinit"),  # copied beside every deck (runs.spiceinit)
+    "ngspice_lib": ("libs.tech", "combined", "sky130.lib.spice"),  # the models, by corner (runs.setup_spice)
+}
 
 
-def pdk_path(*parts: str) -> Path:
-    return pdk_root() / os.environ.get("PDK", "sky130A") / Path(*parts)
+class KitError(RuntimeError):
+    """PDK_ROOT is not set, or PDK names a kit this project is not drawn for."""
+
+
+def pdk_root(env=None) -> Path:
+    """$PDK_ROOT; there is no default, as the kit's magicrc reads the same variable."""
+    root = (os.environ if env is None else env).get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set: the kit folder is unknown (the kit's magicrc reads PDK_ROOT too)")
+    return Path(root)
+
+
+def kit_name(env=None) -> str:
+    """$PDK, sky130A when unset; any other name raises."""
+    name = (os.environ if env is None else env).get("PDK", KIT)
+    if name != KIT:
+        raise KitError(f"kit {name!r} (PDK={name}) is unknown: this project is drawn for the kit {KIT!r} alone")
+    return name
+
+
+def kit_file(key: str, env=None) -> Path:
+    """One file of the kit, by its KIT_FILES key."""
+    if key not in KIT_FILES:
+        raise KeyError(f"kit file {key!r}: known files are {sorted(KIT_FILES)}")
+    return pdk_root(env) / kit_name(env) / Path(*KIT_FILES[key])
 
 
 def on_grid(v: float) -> bool:

@@ -1,4 +1,9 @@
-"""Shared fixtures: one good gm_stage built once per session into build/test/ (its own run folder)."""
+"""Shared fixtures: one good gm_stage built once per session into build/test/ (its own run folder).
+
+Before the first test the session runs the kit and tool check (heliq.kit) and ends with exit 3, naming what is
+missing, when it fails: no test is skipped for want of a kit. After the last test, a skipped or xfailed test fails
+the session: nothing here may be skipped.
+"""
 from __future__ import annotations
 
 import shutil
@@ -9,16 +14,49 @@ import pytest
 from heliq import ROOT
 from heliq.cells.gm_stage import gm_stage
 
-TOOLS = ("klayout", "magic", "netgen", "ngspice")
+KIT_EXIT = 3  # the session's exit status when the kit check fails
+
+# Marks a test that runs a tool or reads the kit. It skips nothing: the session does not start without them.
+needs_kit = pytest.mark.needs_kit
 
 
-def kit_present() -> bool:
-    from heliq.tech import pdk_path
-
-    return pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc").exists() and all(shutil.which(t) for t in TOOLS)
+def pytest_configure(config):
+    config.addinivalue_line("markers", "needs_kit: runs a field tool or reads the kit (checked before any test)")
 
 
-needs_kit = pytest.mark.skipif(not kit_present(), reason="nokit")
+def pytest_sessionstart(session):
+    from heliq.kit import problems
+
+    missing = problems()
+    if missing:
+        pytest.exit("kit check FAILED, no test ran:\n" + "\n".join(f"kit check FAILED: {m}" for m in missing),
+                    returncode=KIT_EXIT)
+
+
+_NOT_RUN: list[str] = []
+
+
+def _not_run(report) -> None:
+    """A skipped test or module, or one marked xfail (failing or not), is recorded as not run."""
+    if hasattr(report, "wasxfail"):
+        _NOT_RUN.append(f"{report.nodeid}: marked xfail ({report.outcome})")
+    elif report.skipped:
+        why = report.longrepr[2] if isinstance(report.longrepr, tuple) else str(report.longrepr)
+        _NOT_RUN.append(f"{report.nodeid}: skipped: {why}")
+
+
+pytest_runtest_logreport = _not_run
+pytest_collectreport = _not_run
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if _NOT_RUN and session.exitstatus in (pytest.ExitCode.OK, pytest.ExitCode.NO_TESTS_COLLECTED):
+        session.exitstatus = pytest.ExitCode.TESTS_FAILED
+
+
+def pytest_terminal_summary(terminalreporter):
+    for line in _NOT_RUN:
+        terminalreporter.write_line(f"NOT RUN, counted as a failure: {line}", red=True)
 
 
 def fresh_build_dir(name: str) -> Path:

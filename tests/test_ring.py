@@ -315,7 +315,5 @@ def test_ring_check_raises_when_the_tool_writes_no_json(good, ring_dir, monkeypa
     (fake / "flow" / "ring_check.py").write_text("# writes nothing\n")
     monkeypatch.setattr(ring_mod, "ROOT", fake)
     c, gds, _ = good["p"]
-    if not shutil.which("klayout"):
-        pytest.skip("nokit")
     with pytest.raises(RuntimeError, match="wrote no result"):
         ring_mod.ring_check(gds, c.name, ring_dir / "no_json", P, c.anchors["inner"], W_MIN)

@@ -5,11 +5,11 @@ from __future__ import annotations
 from pathlib import Path
 
 from ..runs import fresh_dir, run_tool  # noqa: F401  (the runners import them from here)
-from ..tech import pdk_path
+from ..tech import kit_file
 
 
 def magicrc() -> Path:
-    return pdk_path("libs.tech", "magic", "sky130A.magicrc")
+    return kit_file("magicrc")
 
 
 def magic_cmd(script: Path) -> list[str]:

@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ROOT
-from ..tech import pdk_path, rule, Layer
+from ..tech import kit_file, rule, Layer
 from . import check_gds, fresh_dir, magic_cmd, run_tool
 
 
@@ -51,7 +51,7 @@ def _klayout(deck: Path, gds: Path, cell: str, run_dir: Path, extra: dict[str, s
 
 
 def klayout_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
-    deck = pdk_path("libs.tech", "klayout", "drc", "sky130A_mr.drc")
+    deck = kit_file("klayout_drc")
     return _klayout(deck, gds, cell, run_dir, {"feol": "true", "beol": "true", "offgrid": "true", "thr": "1"},
                     "klayout sky130A_mr.drc")
 

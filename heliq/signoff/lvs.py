@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ROOT
-from ..tech import pdk_path
+from ..tech import kit_file
 from . import check_gds, fresh_dir, magic_cmd, run_tool
 
 
@@ -76,7 +76,7 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Pa
     js = run_dir / "lvs.json"
     if js.exists():
         js.unlink()
-    setup = pdk_path("libs.tech", "netgen", "sky130A_setup.tcl")
+    setup = kit_file("netgen_setup")
     run_tool(["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {cell}",
               f"{Path(schematic_spice).resolve()} {cell}", str(setup), str(out), "-json"], run_dir, "netgen.log")
     if not js.exists():  # netgen exits 0 always

@@ -1,0 +1,18 @@
+"""Planted case (tests/test_kit.py): three tests pass and one skips; the session must fail."""
+import pytest
+
+
+def test_pass_a():
+    assert True
+
+
+def test_pass_b():
+    assert True
+
+
+def test_planted_skip_among_passes():
+    pytest.skip("planted skip among passes")
+
+
+def test_pass_c():
+    assert True

@@ -1,0 +1,9 @@
+"""Planted case (tests/test_kit.py): the control, two tests that pass; the session must exit 0."""
+
+
+def test_first():
+    assert 1 + 1 == 2
+
+
+def test_second():
+    assert "a" < "b"
