@@ -12,9 +12,8 @@ from __future__ import annotations
 import os
 import shutil
 import sys
-from pathlib import Path
 
-from .tech import KIT_FILES, KitError, kit_name, pdk_root
+from .tech import KIT_FILES, KitError, kit_file, kit_name, pdk_root
 
 # Every tool a flow or test runs, with what it does here.
 TOOLS = {
@@ -41,8 +40,8 @@ def problems(env=None) -> list[str]:
         elif not kit_dir.is_dir():
             out.append(f"kit {name} is missing: no folder {kit_dir} (PDK_ROOT={root})")
         else:
-            for key, parts in KIT_FILES.items():
-                f = kit_dir / Path(*parts)
+            for key in KIT_FILES:
+                f = kit_file(key, env)
                 if not f.is_file():
                     out.append(f"kit file {f} is missing ({key})")
                 elif f.stat().st_size == 0:
@@ -52,13 +51,6 @@ def problems(env=None) -> list[str]:
         if shutil.which(tool, path=path) is None:
             out.append(f"tool {tool} is not on PATH (it runs {use})")
     return out
-
-
-def check(env=None) -> None:
-    """Raise KitError naming everything missing."""
-    p = problems(env)
-    if p:
-        raise KitError("; ".join(p))
 
 
 def found(env=None) -> str:

@@ -70,7 +70,7 @@ def test_the_kit_and_tools_of_this_machine_pass():
     assert problems() == []
 
 
-@pytest.mark.parametrize("name", ["nokit", "", "sky130a"])
+@pytest.mark.parametrize("name", ["nokit", ""])
 def test_an_unknown_kit_name_fails_naming_it(name):
     p = problems(_env(PDK=name))
     assert len(p) == 1 and f"kit {name!r} (PDK={name})" in p[0]

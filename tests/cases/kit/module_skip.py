@@ -1,7 +1,10 @@
-"""Planted case (tests/test_kit.py): a module that skips itself at collection; the session must fail."""
+"""Deliberate test bug (run by tests/test_kit.py, never collected by the suite).
+
+A module that skips itself at collection; the session must fail.
+"""
 import pytest
 
-pytest.skip("planted module skip", allow_module_level=True)
+pytest.skip("nokit", allow_module_level=True)
 
 
 def test_never_collected():

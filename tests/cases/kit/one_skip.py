@@ -1,4 +1,7 @@
-"""Planted case (tests/test_kit.py): three tests pass and one skips; the session must fail."""
+"""Deliberate test bug (run by tests/test_kit.py, never collected by the suite).
+
+Three tests pass and one skips; the session must fail.
+"""
 import pytest
 
 
@@ -11,7 +14,7 @@ def test_pass_b():
 
 
 def test_planted_skip_among_passes():
-    pytest.skip("planted skip among passes")
+    pytest.skip("nokit")
 
 
 def test_pass_c():

@@ -1,4 +1,7 @@
-"""Planted case (tests/test_kit.py): the control, two tests that pass; the session must exit 0."""
+"""Planted control (run by tests/test_kit.py, never collected by the suite).
+
+The control, two tests that pass; the session must exit 0.
+"""
 
 
 def test_first():

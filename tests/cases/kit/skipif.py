@@ -1,7 +1,10 @@
-"""Planted case (tests/test_kit.py): a test marked skipif(True); the session must fail."""
+"""Deliberate test bug (run by tests/test_kit.py, never collected by the suite).
+
+A test marked skipif(True); the session must fail.
+"""
 import pytest
 
 
-@pytest.mark.skipif(True, reason="planted skipif")
+@pytest.mark.skipif(True, reason="nokit")
 def test_planted_skipif():
     assert True

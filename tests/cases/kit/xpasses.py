@@ -1,7 +1,10 @@
-"""Planted case (tests/test_kit.py): a test marked xfail that passes; the session must fail."""
+"""Deliberate test bug (run by tests/test_kit.py, never collected by the suite).
+
+A test marked xfail that passes; the session must fail.
+"""
 import pytest
 
 
-@pytest.mark.xfail(reason="planted xpass")
+@pytest.mark.xfail(reason="nokit")
 def test_planted_xpass():
     assert True

@@ -1,7 +1,8 @@
 # Planted not-run tests (tests/test_kit.py)
 
 Each file is a test module that the suite's own collection never picks up (no `test_` prefix); test_kit.py runs
-pytest on one file at a time, under tests/conftest.py, and expects the session's exit status given here.
+pytest on one file at a time, under tests/conftest.py, and expects the session's exit status given here. Each
+skip and xfail gives the reason `nokit`, the one the suite's old `needs_kit` mark gave: even that skip fails now.
 
 | file | what it holds | session must |
 |---|---|---|
