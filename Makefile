@@ -1,10 +1,12 @@
-# Heliq: `make` generates every view and signs off every cell; `make test` runs the tests.
+# Heliq: `make` writes every committed view and signs off the laid-out cells (CELLS); `make test` runs the tests.
+# The biquad and its blocks are netlists simulated in ngspice: no GDS, LEF or sign-off of them (UNMET.md).
 # The first use makes its own venv (.venv) from the pinned requirements.txt.
 SHELL := /bin/bash
 PYTHON_BASE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
+# the laid-out cells: `make` writes each one's netlist, LEF, GDS and picture and runs every sign-off step on it
 CELLS := gm_stage
 NPROC := $(shell nproc 2>/dev/null || echo 2)
 MAKEFLAGS += --jobs=$(NPROC) --output-sync=target
@@ -18,10 +20,12 @@ FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
-all: report png devices biquad qtuning attempts dr interface startup $(FUZZ_VIEWS) ## every view, every sign-off, the reports, pictures, device tables, biquad tuning, Q, amplifier designs, DR, interface, start-up, fuzz
+all: report png devices biquad qtuning attempts dr interface startup $(FUZZ_VIEWS) ## the laid-out cells' views, sign-off, reports and pictures; device tables; the biquad's netlist and simulations (tuning, Q, amplifier designs, DR, interface, start-up; not laid out); fuzz
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 14
+	@echo "CELLS, the laid-out cells that views, png, the sign-off steps and report act on: $(CELLS)."
+	@echo "The biquad and its blocks are netlists with no layout: no GDS, LEF or sign-off of them (UNMET.md)."
 
 # The kit and tool check runs first, with the base Python, before the venv and before any view, sign-off or test:
 # every target that needs the venv waits for it (order-only), so `make` and `make test` stop on a missing kit or tool.
@@ -46,8 +50,8 @@ $$(foreach s,$$(STEPS),build/$(1)/signoff/$$(s).json): build/$(1)/signoff/%.json
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
-views: $(foreach c,$(CELLS),views/$(c)/$(c).spice views/$(c)/$(c).lef build/$(c)/$(c).gds) ## SPICE netlist, LEF and GDS of every cell
-png: $(foreach c,$(CELLS),build/$(c)/$(c).png) ## PNG picture of every layout
+views: $(foreach c,$(CELLS),views/$(c)/$(c).spice views/$(c)/$(c).lef build/$(c)/$(c).gds) ## SPICE netlist, LEF and GDS of each laid-out cell (CELLS)
+png: $(foreach c,$(CELLS),build/$(c)/$(c).png) ## PNG picture of each laid-out cell (CELLS)
 $(foreach s,$(STEPS),$(eval $(s): $(foreach c,$(CELLS),build/$(c)/signoff/$(s).json)))
 drc-klayout: ## KLayout DRC, kit deck with feol, beol, offgrid
 drc-magic: ## Magic DRC, drc(full)
@@ -56,8 +60,8 @@ vias: ## own check: vias between wide wires have at least two cuts
 latchup: ## own check: largest diffusion-to-tap distance (LU.2 / LU.3)
 lvs: ## Magic extraction + netgen LVS (JSON verdict)
 pex: ## Magic RC extraction + ngspice re-simulation against the schematic
-drc: drc-klayout drc-magic npc vias latchup ## all DRC gates
-signoff: drc lvs pex ## every sign-off gate
+drc: drc-klayout drc-magic npc vias latchup ## all DRC gates of the laid-out cells
+signoff: drc lvs pex ## every sign-off gate of the laid-out cells
 
 report: signoff ## views/<cell>/signoff.md from the sign-off results
 	@for c in $(CELLS); do $(PY) -m heliq report $$c || exit 1; done
@@ -65,7 +69,7 @@ report: signoff ## views/<cell>/signoff.md from the sign-off results
 DEVICE_VIEWS := views/devices/sky130_fd_pr__nfet_01v8.npz views/devices/sky130_fd_pr__pfet_01v8.npz views/devices/tables.md
 $(DEVICE_VIEWS) &: $(STAMP) benches/device_sweep.spice heliq/sizing/devices.py heliq/views/devices_md.py spec/limits.toml
 	$(PY) -m heliq devices
-devices: $(DEVICE_VIEWS) ## gm/Id device tables (views/devices/, every corner; ~40 s on 2 cores)
+devices: $(DEVICE_VIEWS) ## gm/Id device tables (views/devices/, every corner)
 
 views/biquad/biquad.spice: $(STAMP) $(GEN_SRC)
 	$(PY) -m heliq biquad --netlist-only
@@ -96,7 +100,7 @@ startup: $(SU_VIEWS) ## start-up within 100 us of power-up: 15 corners x 4 ramps
 
 $(FUZZ_VIEWS) &: $(STAMP) $(GEN_SRC) $(wildcard flow/*)
 	$(PY) -m heliq fuzz --n 100
-fuzz: $(STAMP) ## N random valid parameter sets per layout primitive, signed off (views/fuzz/fuzz.md; make fuzz N=100)
+fuzz: $(STAMP) ## N random valid parameter sets per layout primitive, signed off in DRC and LVS (views/fuzz/fuzz.md; make fuzz N=100)
 	$(PY) -m heliq fuzz --n $(N)
 
 test: $(STAMP) ## after the kit check, run the tests (parameters, geometry, sign-off gates, damaged layouts); a skip fails

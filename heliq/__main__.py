@@ -1,8 +1,11 @@
-"""Command line: python -m heliq <step> <cell>. The Makefile chains these steps, one target per view.
+"""Command line of the Heliq generator: `python -m heliq <step> [<cell>]`. The Makefile chains these steps.
 
-Steps: views (netlist, LEF, GDS), png, drc-klayout, drc-magic, npc, vias, lvs, pex, report.
-Each sign-off step writes build/<cell>/signoff/<step>.json and exits 1 when its gate fails.
-`python -m heliq devices` (no cell) regenerates the gm/Id device tables in views/devices/.
+Layout steps, for a laid-out cell only (CELLS, the same as the Makefile's): `views` (netlist, LEF, GDS), `png`,
+the sign-off steps (drc-klayout, drc-magic, npc, vias, latchup, lvs, pex), `report`. A sign-off step writes
+build/<cell>/signoff/<step>.json for its laid-out cell and exits 1 when its gate fails. The biquad and its
+blocks are netlists (heliq/cells: Circuits) with no layout yet: no GDS, no LEF and no sign-off of them (UNMET.md).
+Netlist and simulation steps, no cell:
+`python -m heliq devices`: the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.
 `python -m heliq qtuning`: Q by VCQN / VCQP at 50 MHz, stability, the halves and DR at Q 0.7 / 3 (after `biquad`).
 `python -m heliq attempts`: the Q-enhancement amplifier designs side by side (after `biquad`).
@@ -13,7 +16,7 @@ drift under signal, the bias-line filter designs side by side (after `biquad` an
 `python -m heliq spec`: each limit beside the customer's figure (exits 1 if one is eased), then the
 checklist of the brief, built or not.
 `python -m heliq fuzz [--n N] [--seed S] [--only prim,...]`: N random valid parameter sets per layout
-primitive signed off (views/fuzz/fuzz.md); exits 1 when any set fails.
+primitive signed off in DRC and LVS (views/fuzz/fuzz.md); exits 1 when any set fails.
 """
 from __future__ import annotations
 
@@ -151,15 +154,48 @@ def startup() -> int:
     return _flow("suflow", ("startup.json", "startup.md", "plots/startup.png"), "start-up")
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__)
-    ap.add_argument("step", choices=["views", "png", *STEPS, "report", "devices", "biquad", "qtuning", "attempts", "dr", "interface", "startup", "spec", "fuzz"])
-    ap.add_argument("cell", nargs="?", choices=sorted(CELLS))
+FLOWS = ("devices", "biquad", "qtuning", "attempts", "dr", "interface", "startup", "spec", "fuzz")
+LAYOUT_STEPS = ("views", "png", *STEPS, "report")
+
+
+def parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="python -m heliq", description=__doc__,
+                                 epilog=f"laid-out cells (CELLS): {', '.join(CELLS)}",
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=[*LAYOUT_STEPS, *FLOWS])
+    ap.add_argument("cell", nargs="?", help=f"a laid-out cell, for the layout steps: {', '.join(CELLS)}")
     ap.add_argument("--netlist-only", action="store_true", help="biquad: write the netlist alone")
     ap.add_argument("--n", type=int, default=100, help="fuzz: parameter sets per primitive")
     ap.add_argument("--seed", type=int, default=None, help="fuzz: generator seed (default heliq.fuzz.gen.DEFAULT_SEED)")
     ap.add_argument("--only", default="", help="fuzz: comma-separated primitives (default: every one)")
+    return ap
+
+
+def help_prose() -> str:
+    """The prose of the help text (description, epilog, each argument's help), one paragraph each; the usage
+    line and the list of choices are left out (they are names, not claims)."""
+    ap = parser()
+    return "\n\n".join([ap.description or "", ap.epilog or "", *(a.help for a in ap._actions if a.help)])
+
+
+def parse(argv=None) -> argparse.Namespace:
+    """The arguments, or exit 2 naming what is wrong: a layout step needs a laid-out cell (a block of the
+    biquad is a netlist with no layout, and says so), a netlist or simulation step takes none."""
+    ap = parser()
     a = ap.parse_args(argv)
+    if a.step in LAYOUT_STEPS:
+        if a.cell is None:
+            ap.error(f"step {a.step} needs a laid-out cell: {', '.join(CELLS)}")
+        if a.cell not in CELLS:
+            ap.error(f"{a.cell!r} has no layout: the laid-out cells are {', '.join(CELLS)}; the biquad and its "
+                     f"blocks are netlists (heliq/cells), their layout is not built (UNMET.md)")
+    elif a.cell is not None:
+        ap.error(f"step {a.step} takes no cell (it got {a.cell!r})")
+    return a
+
+
+def main(argv=None) -> int:
+    a = parse(argv)
     if a.step == "fuzz":
         from .fuzz.flow import main as fuzz
         from .fuzz.gen import DEFAULT_SEED
@@ -187,8 +223,6 @@ def main(argv=None) -> int:
         print("\n== the customer's brief, item by item (spec/checklist.toml; not built: rows of UNMET.md) ==")
         print(status_text())
         return 1 if pin_errors() else 0
-    if a.cell is None:
-        ap.error(f"step {a.step} needs a cell")
     if a.step == "views":
         write_views(a.cell)
         return 0

@@ -1,22 +1,39 @@
 # Heliq: tunable current-mode VHF lowpass biquad on SKY130
 
-A 50 MHz anti-alias biquad with Q-enhancement (Wu & Hsu, JSSC 1996) on SKY130 at 1.8 V, built
-by a typed Python generator (netlist, GDS, LEF from one parameter object) and signed off with
-the field's tools: KLayout and Magic DRC, Magic extraction with netgen LVS, Magic RC extraction
-with ngspice re-simulation.
+A tunable current-mode lowpass biquad with Q-enhancement on SKY130 at 1.8 V, for a 50 MHz anti-alias filter,
+after Wu & Hsu, "The Design of CMOS Continuous-Time VHF Current and Voltage-Mode Lowpass Filters with Q-Enhancement
+Circuits" (Section II, the wideband current amplifier; Section III-A, the current biquad; Section III-C, the
+Q-enhancement circuit). What `make` and `make test` build today, block by block:
+
+- **The biquad** is a transistor-level netlist (`views/biquad/biquad.spice`) written by a typed Python generator
+  from frozen parameter objects, and measured in ngspice with the kit's models: f0 tuning at the 15 corners, Q by
+  its two Q controls, dynamic range, a two-stage chain, start-up after power-up (`views/biquad/`). It has no
+  layout: no GDS, no LEF, no DRC, LVS or extraction of it or of its blocks (`bias`, `rm_stage`, `gm35`, the
+  Q-enhancement amplifiers); UNMET.md lists these as not built.
+- **gm_stage** is the one laid-out cell: a test cell drawn on its own (the push-pull transconductor of the
+  paper's Section II with its triode degeneration and a MIM load, not an instance inside the biquad). `make`
+  writes its netlist, GDS and LEF from one parameter object and signs it off with KLayout and Magic DRC, the
+  project's own NPC, via and latch-up checks, Magic extraction with netgen LVS, and Magic RC extraction with an
+  ngspice re-simulation (`views/gm_stage/signoff.md`).
+- **The layout primitives** (MOSFET rows, interdigitated pair, guard ring, tap row, MIM capacitor, and gm_stage)
+  are drawn from random valid parameter sets and signed off in DRC and LVS by `make fuzz` (`views/fuzz/fuzz.md`);
+  they have no LEF and no extraction.
+
+UNMET.md is the one list of what is not met or not built, figures with their measured values among them.
 
 ## Two commands
 
 ```
-make        # set-up (venv from requirements.txt), every view, every sign-off gate, reports and pictures
-make test   # set-up, then the tests: parameters, geometry, sign-off gates, damaged layouts
+make        # set-up (venv), the committed views, the laid-out cells' layout, sign-off and report, the fuzz
+make test   # set-up, then the tests: parameters, geometry, sign-off gates, damaged layouts, simulations
 ```
 
 Parallelism: `make NPROC=2` limits both make's parallel jobs and the tool runs each Python step starts
 at once (HELIQ_JOBS); the default is `nproc`, one ngspice thread per run, so a 2-core machine runs two.
 
-Nothing else needs installing: the machine image has the tools (KLayout, Magic, netgen,
-ngspice 45) and the kit in `$PDK_ROOT` (sky130A; `PDK_ROOT` must be set, `PDK` unset or `sky130A`).
+The machine image has the tools (KLayout, Magic, netgen, ngspice 45) and the kit in `$PDK_ROOT` (sky130A;
+`PDK_ROOT` must be set, `PDK` unset or `sky130A`); the Python packages come from `requirements.txt` into the
+venv. The tests also apply patches with GNU patch, which `.ci/run` installs with apt-get when it is absent.
 
 Both commands start with `make kit`, the kit and tool check (`heliq/kit.py`, run with the base Python before
 the venv is made). It fails, one line `kit check FAILED: ...` for each thing missing, when `PDK_ROOT` is unset or
@@ -25,43 +42,56 @@ empty, or klayout, magic, netgen or ngspice is not on PATH; then no view, sign-o
 test session runs the same check before its first test (exit 3), and a test that is skipped or marked xfail
 fails the session. No command runs the tests without the kit and the tools.
 
-`make help` lists the other targets; `make devices` regenerates the committed gm/Id tables alone, `make biquad` the biquad's netlist and tuning views and
-`make qtuning` its Q by the two Q controls (VCQN for the n-half, VCQP for the p-half) at every corner, stability,
-the halves matched and the dynamic range at Q 0.7 and 3, `make attempts` the Q-enhancement amplifier designs side
-by side (`views/biquad/dr_attempts.md`), `make dr` the dynamic range at VCQ = 0 at four corners, `make interface` the two-stage chain at every corner and setting and the
-power-up transients of the bias lines, and `make startup` the start-up after power-up (every corner, four supply
-ramps, the lines' time constants, drift under signal, the bias-filter designs side by side; after `make dr`)
-(`make` does all of them when their sources change; on 8 cores
-the tuning search takes ~12 min, then the Q tuning, the attempts, DR and interface together ~45 min, and the
-start-up flow 9-16 min beside them). `make fuzz N=100` draws N random valid parameter
-sets of every layout primitive (fixed seed) and signs each off: KLayout and Magic DRC, NPC, vias,
-latch-up, LVS and, for guard rings, the ring check; it writes `views/fuzz/fuzz.md` and keeps the first
-failing set of each kind in `tests/cases/fuzz/`. `make test` runs the first 20 sets of each.
+`make help` lists every target and the laid-out cells (CELLS). The targets of the biquad's netlist and its
+simulations (no layout), each also part of `make`, which re-runs a flow only when its sources change:
+
+- `make devices`: the committed gm/Id tables alone (`views/devices/`);
+- `make biquad`: the biquad's netlist and the tuning search at every corner (`views/biquad/tuning.md`);
+- `make qtuning`: Q by the two Q controls (VCQN for the n-half, VCQP for the p-half) at every corner, stability,
+  the halves matched and the dynamic range at Q 0.7 and 3 (`views/biquad/q_tuning.md`);
+- `make attempts`: the Q-enhancement amplifier designs side by side (`views/biquad/dr_attempts.md`);
+- `make dr`: the dynamic range at VCQ = 0 at four corners (`views/biquad/dr.md`);
+- `make interface`: the two-stage chain at every corner and setting and the power-up transients of the bias lines
+  (`views/biquad/interface.md`);
+- `make startup`: the start-up after power-up (every corner, four supply ramps, the lines' time constants, drift
+  under signal, the bias-filter designs side by side; after `make dr`) (`views/biquad/startup.md`).
+
+The biquad's flows are the long part of `make`: each runs ngspice at every corner and setting it names.
+
+`make fuzz N=100` draws N random valid parameter sets of every layout primitive (fixed seed) and signs each off:
+KLayout and Magic DRC, NPC, vias, latch-up, LVS and, for guard rings, the ring check; it writes
+`views/fuzz/fuzz.md` and keeps the first failing set of each kind in `tests/cases/fuzz/`. `make test` runs the
+first 20 sets of each.
 
 ## Layout of the repository
 
 | path | what |
 |---|---|
+| `heliq/__main__.py` | the command line (`python -m heliq --help`): the laid-out cells (`CELLS`, the same as the Makefile's), the layout steps on them, the flows |
+| `heliq/claims.py` | what README.md and the help text may say, held against the command line: no layout claimed for a block that `make` does not lay out, every command and path written exists (`tests/test_claims.py`) |
+| `heliq/geom.py`, `heliq/cell.py` | rectangles and labels on named layers; the `Cell` (pins, netlist, layout from one call, its LEF text) and the netlist-level `Circuit` |
+| `heliq/spec.py`, `heliq/checklist.py` | the limits read from `spec/limits.toml`; the brief's checklist held against UNMET.md |
 | `heliq/tech.py` | layers with GDS numbers, the design-rule table (with SKY130 rule IDs), model names, the kit's files that the flows read (`KIT_FILES`, read through `kit_file`) |
 | `heliq/kit.py` | the kit and tool check that `make`, `make test` and the test session run first |
-| `heliq/primitives/` | own device drawers: finger rows with tap columns (`row`), MOSFET (one drawer, two polarities), interdigitated pair with dummies (`pair`), guard rings (`ring`), tap rows, MIM, via stacks; the poly resistor (`res`, res_high_po: netlist view, its drawer comes with the biquad layout) |
-| `heliq/cells/` | cells; each returns one `Cell` with pins, netlist and layout from one frozen parameter object (the biquad's `bias`, `rm_stage`, `gm35`, the Q-enhancement amplifiers (`qamp_dpt`, the chosen design; `qamp` the Milestone 2 reference; `qamp_lcs`, `qamp_cs` the other designs of issue 14, side by side in `attempts`) and `biquad` are netlist-level `Circuit`s until their layout is drawn) |
+| `heliq/primitives/` | own device drawers: finger rows with tap columns (`row`), MOSFET (one drawer, two polarities), interdigitated pair with dummies (`pair`), guard rings (`ring`), tap rows, MIM, via stacks; the poly resistors (`res`: res_high_po and res_xhigh_po, netlist views only, no drawer yet) |
+| `heliq/cells/` | cells, one frozen parameter object each. `gm_stage` and the fuzzed primitives' cells (`mos_cell`, `pair_cell`, `guarded`) return one `Cell` with pins, netlist and layout from the same call. The biquad's blocks are netlist-level `Circuit`s with no layout: `bias`, `rm_stage`, `gm35`, the Q-enhancement amplifiers (`qamp_dpt`, the chosen design; `qamp` the Milestone 2 reference; `qamp_lcs`, `qamp_cs` the other designs of issue 14, side by side in `attempts`) and `biquad` |
 | `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, via redundancy, latch-up distance, ring continuity, extraction + LVS, RC extraction + re-simulation |
 | `heliq/fuzz/` | random valid parameter sets per primitive (`gen`), their sign-off on arrays with every marker charged to its set (`array`, `run`), the report and the regression cases |
 | `heliq/runs.py` | one run folder per tool run, the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
 | `heliq/sizing/` | the paper's equations (`paper`), Chebyshev sections (`chebyshev`), ngspice op points and the paper's node sums (`oppoint`), gm/Id tables and lookup (`devices`) |
-| `heliq/benches/` | bench runners (`biquad`: op, AC, step, the driver model of the interface; `fit`: rational and step fits; `dr`: noise over exactly the band, 1 % THD with the project's DFT; `noise_check`: the noise density composed from devices simulated alone; `chain`: two stages in series; `powerup`: the bias lines powered up from 0 V), the tuning search (`tuning`), Q by the two Q controls (`qtuning`) and its gates (`qgates`), and the flows (`biquad_flow`, `qflow`, `attempts`, `drflow`, `iflow`) |
+| `heliq/benches/` | bench runners (`biquad`: op, AC, step, the driver model of the interface; `fit`: rational and step fits; `dr`: noise over exactly the band, 1 % THD with the project's DFT; `noise_check`: the noise density composed from devices simulated alone; `chain`: two stages in series; `powerup`: the bias lines powered up from 0 V; `startup`: start-up after power-up; `drift`: the lines' time constants and drift under signal; `resnoise`: the res_xhigh_po bodies' thermal noise), the tuning search (`tuning`), Q by the two Q controls (`qtuning`) and its gates (`qgates`), and the flows (`biquad_flow`, `qflow`, `attempts`, `drflow`, `iflow`, `suflow`) |
 | `heliq/views/` | writers of the human-read views (markdown tables, plots) |
 | `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
 | `benches/` | ngspice benches (control scripts) |
 | `spec/limits.toml` | every limit of the project |
 | `spec/README.md` | the customer's table (held once in `spec/brief.toml`), each limit beside it (none eased), the conditions and the interface, which `limits.toml` follows |
 | `spec/checklist.toml` | every deliverable, row, view and planted fault of the customer's brief with the artefact or test that proves it built (`heliq/checklist.py`) |
-| `views/<cell>/` | committed views: SPICE netlist, LEF, sign-off report |
+| `views/<cell>/` | committed views of each laid-out cell (CELLS: `gm_stage`): SPICE netlist, LEF, sign-off report (`make report`) |
 | `views/fuzz/` | the fuzz report: sets tried, clean, areas, latch-up distance on the largest set, first failure (`make fuzz`) |
 | `views/devices/` | gm/Id tables of nfet_01v8 / pfet_01v8 at every corner (`make devices`), and what they hold |
 | `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQN / VCQP at every corner, monotonicity, amplifier margins, the halves, stability, DR at Q 0.7 and 3 (`make qtuning`); `dr_attempts.md` / `.json`: the amplifier designs of issue 14 (`make attempts`); `dr.md` / `.json`: DR at VCQ = 0 (the 50 MHz setting) at four corners (`make dr`); `interface.md` / `.json`: the two-stage chain and the power-up transients (`make interface`); `startup.md` / `.json`: start-up within 100 us of power-up at every corner and ramp, drift under signal, the bias-filter designs (`make startup`) |
 | `tests/` | the tests; `tests/cases/` the project's own inputs (planted faults, crafted results), `tests/fixtures/` outside files (the c-nokit case of issue 37) |
 | `UNMET.md` | the one list of what is not met: figures short of their limit, items of the brief not built, stretch rows (CI prints it) |
 
-Generated output (GDS, extraction, waveforms, logs, pictures) goes to `build/` and is never committed.
+Generated output (GDS, extraction, waveforms, logs, layout pictures) goes to `build/` and is never committed; the
+biquad's plots in `views/biquad/plots/` are committed views.

@@ -58,7 +58,7 @@ measured value. The 2× / 6 dB revision check is gone; the pin check above repla
 | biquad.gain_max_db | 0.5 | 0.5 | dB | max | as above |
 | biquad.mc_gain_spread_3sigma_db | 0.5 | 0.5 | dB | max | 30-run Monte Carlo, tt/27 C |
 | biquad.power_max_w | 3e-3 | 3e-3 | W | max | VDD x the current from VDD at every corner, setting and VCQ, bias reference branches included (the reference current into IBIAS is taken from VDD), the stage running inside a chain (its inputs fed the interface's DC): a tightening |
-| biquad.area_stretch_mm2 | 0.03 | 0.03 | mm² | max | the laid-out biquad's bounding box; stretch |
+| biquad.area_stretch_mm2 | 0.03 | 0.03 | mm² | max | the biquad's bounding box once it is laid out (it is not yet: UNMET.md, stretch.area); stretch |
 | cascade.ripple_db | 0.5 | 0.5 | dB | center | the 4th-order 0.5 dB Chebyshev's passband ripple: the window 0.3–0.7 dB |
 | cascade.ripple_tol_db | 0.2 | 0.2 | dB | tol | |
 | cascade.fc_hz | 50e6 | 50e6 | Hz | center | "fc" is read as the −3 dB point (3.0 dB under the passband peak): the ripple edge is then 50/1.0928 = 45.75 MHz, and the sections are 47.18 MHz / Q 2.94 and 27.31 MHz / Q 0.705. Both readings cannot hold literally; the −3 dB one is the brief's own row and what an anti-alias filter ahead of an ADC is specified by. The window 47.5–52.5 MHz |
