@@ -6,7 +6,8 @@ The truth comes from the project's own command line, never from the prose:
 - every other block (BLOCKS: the biquad, its netlist-level `Circuit`s, the cascade) has no GDS, no LEF and no
   DRC, LVS or extraction from `make`; UNMET.md lists its layout as not built.
 
-Checks on a text (README.md, `make help`, `python -m heliq --help`), one sentence at a time:
+Checks (tests/test_claims.py runs them on README.md, spec/README.md, UNMET.md, the `make help` listing and the
+prose of `python -m heliq --help`; the commands and paths on every committed markdown file), one sentence at a time:
 - a sentence that names a block that is not laid out and a layout term (GDS, LEF, layout, DRC, LVS, PEX,
   extraction, sign-off) must say that it is not (not, no, none, never, without, until, nor); a sentence that
   names no block but starts with a pronoun (It, Its, They, Their, This) speaks of the blocks of the sentence before;
@@ -16,10 +17,13 @@ Checks on a text (README.md, `make help`, `python -m heliq --help`), one sentenc
   `python -m heliq ...` parses on the CLI (placeholders: <cell> each laid-out cell, <step> each sign-off step);
 - every path written in backticks exists among the files git keeps (<cell> expanded over the laid-out cells,
   <primitive> over the fuzzed primitives); a path under build/ is generated and not checked; a placeholder
-  this module does not know fails.
+  this module does not know fails;
+- README.md's first section names each laid-out cell with a layout term in a sentence that does not deny it, and
+  says that the biquad has no layout while it is not a laid-out cell (status_errors).
 Quoted titles ("...") are left out of the block and term search (the paper's title names Q-enhancement circuits).
-The checks are word searches: a sentence that claims a layout by other words (a synonym this module does not list)
-is not caught; tests/test_claims.py pins what is.
+The checks are word searches. Not caught: a sentence that claims a layout by other words (a synonym this module
+does not list), and a sentence that claims one and denies something else ("the biquad is laid out, not the
+cascade": a negation anywhere in the sentence counts); tests/test_claims.py pins what is caught.
 """
 from __future__ import annotations
 
