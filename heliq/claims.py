@@ -99,7 +99,8 @@ def blocks_named(text: str) -> set[str]:
 
 
 def layout_errors(sents: list[Sentence], laid_out: tuple[str, ...]) -> list[str]:
-    """Sentences that give a block that is not laid out a layout, or every cell one without naming which."""
+    """Sentences that give a block that is not laid out a layout, or every cell one without naming which; and,
+    once `make` lays a block out, a sentence that names it alone and denies it a layout (a stale 'not laid out')."""
     errs = []
     prev: set[str] = set()
     prev_source = ""
@@ -112,6 +113,11 @@ def layout_errors(sents: list[Sentence], laid_out: tuple[str, ...]) -> list[str]
             if named and not NEGATION.search(t):
                 errs.append(f"{s.source}: gives {', '.join(sorted(named))} a layout view or sign-off that `make` "
                             f"does not build (laid-out cells: {', '.join(laid_out)}): {s.text!r}")
+            done = blocks_named(t) & set(laid_out)
+            if done and not named and NEGATION.search(t) and not any(
+                    re.search(rf"\b{re.escape(c)}\b", t) for c in set(laid_out) - set(BLOCKS)):
+                errs.append(f"{s.source}: denies {', '.join(sorted(done))} a layout, but `make` lays it out "
+                            f"(laid-out cells: {', '.join(laid_out)}): {s.text!r}")
             q = QUANTIFIED.search(t)
             if q and not (re.search(r"\blaid[- ]out\b", t, re.I)
                           or any(re.search(rf"\b{re.escape(c)}\b", t) for c in laid_out)):

@@ -184,6 +184,8 @@ CRAFTED = [  # (text, laid-out cells, the error expected or None for a control)
     ("The biquad is not signed off in DRC and LVS.", ("gm_stage",), None),
     ("The biquad is signed off in DRC and LVS.", ("gm_stage", "biquad"), None),  # once make lays it out
     ("gm_stage is signed off in DRC and LVS.", ("gm_stage",), None),
+    ("The biquad has no layout: no GDS, no LEF.", ("gm_stage", "biquad"), "denies biquad"),  # stale, once laid out
+    ("The biquad has no layout: no GDS, no LEF.", ("gm_stage",), None),
     ("gm_stage and the biquad are signed off in DRC and LVS.", ("gm_stage",), "gives biquad"),
     ("`make views` writes the LEF of the rm_stage.", ("gm_stage",), "gives rm_stage"),
     ("The Rm stage has a guard ring in its layout.", ("gm_stage",), "gives rm_stage"),
