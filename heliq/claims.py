@@ -106,14 +106,15 @@ def layout_errors(sents: list[Sentence], laid_out: tuple[str, ...]) -> list[str]
     prev_source = ""
     for s in sents:  # the sentences of one paragraph share their source (its first line)
         t = QUOTED.sub("", s.text)
-        named = blocks_named(t) - set(laid_out)
-        if not blocks_named(t) and PRONOUN.match(t) and prev_source == s.source:
+        said = blocks_named(t)
+        named = said - set(laid_out)
+        if not said and PRONOUN.match(t) and prev_source == s.source:
             named = prev - set(laid_out)
         if LAYOUT.search(t):
             if named and not NEGATION.search(t):
                 errs.append(f"{s.source}: gives {', '.join(sorted(named))} a layout view or sign-off that `make` "
                             f"does not build (laid-out cells: {', '.join(laid_out)}): {s.text!r}")
-            done = blocks_named(t) & set(laid_out)
+            done = said & set(laid_out)
             if done and not named and NEGATION.search(t) and not any(
                     re.search(rf"\b{re.escape(c)}\b", t) for c in set(laid_out) - set(BLOCKS)):
                 errs.append(f"{s.source}: denies {', '.join(sorted(done))} a layout, but `make` lays it out "
@@ -123,7 +124,7 @@ def layout_errors(sents: list[Sentence], laid_out: tuple[str, ...]) -> list[str]
                           or any(re.search(rf"\b{re.escape(c)}\b", t) for c in laid_out)):
                 errs.append(f"{s.source}: '{q.group(0)}' with a layout term but no word of which cells "
                             f"(laid-out, or {', '.join(laid_out)}): {s.text!r}")
-        prev, prev_source = (blocks_named(t) or (prev if prev_source == s.source else set())), s.source
+        prev, prev_source = (said or (prev if prev_source == s.source else set())), s.source
     return errs
 
 

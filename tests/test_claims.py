@@ -139,7 +139,7 @@ def test_every_path_written_in_a_committed_doc_exists():
 # -- the command line refuses a block with no layout, plainly --
 
 @pytest.mark.parametrize("step", ["views", "png", *STEPS, "report"])
-@pytest.mark.parametrize("block", ["biquad", "rm_stage", "gm35", "qamp_dpt", "bias"])
+@pytest.mark.parametrize("block", [n for n, r in _cell_functions().items() if r == "Circuit"])
 def test_cli_layout_step_on_a_netlist_block_exits_2_saying_it_has_no_layout(step, block, capsys):
     with pytest.raises(SystemExit) as e:
         parse([step, block])
