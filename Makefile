@@ -16,7 +16,7 @@ GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 N ?= 100
 FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 
-.PHONY: all help kit venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface startup fuzz test clean
+.PHONY: all help kit venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface startup recheck fuzz test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -103,7 +103,10 @@ $(FUZZ_VIEWS) &: $(STAMP) $(GEN_SRC) $(wildcard flow/*)
 fuzz: $(STAMP) ## N random valid parameter sets per layout primitive, signed off in DRC and LVS (views/fuzz/fuzz.md; make fuzz N=100)
 	$(PY) -m heliq fuzz --n $(N)
 
-test: $(STAMP) ## after the kit check, run the tests (parameters, geometry, sign-off gates, damaged layouts); a skip fails
+recheck: $(STAMP) ## CI's short form: the biquad's committed figures of the spec table re-simulated at their settings, held against the committed values and the spec (make test runs it too)
+	$(PY) -m heliq recheck
+
+test: $(STAMP) ## after the kit check, run the tests (parameters, geometry, sign-off gates, damaged layouts, the short form of every bench); a skip fails
 	$(PY) -m pytest -q tests
 
 clean: ## remove build/ (keeps the venv)

@@ -13,6 +13,8 @@ Netlist and simulation steps, no cell:
 `python -m heliq interface`: the two-stage chain at every corner and setting, the power-up transients.
 `python -m heliq startup`: start-up after power-up at every corner and ramp, the lines' time constants,
 drift under signal, the bias-line filter designs side by side (after `biquad` and `dr`).
+`python -m heliq recheck`: CI's short form: every committed figure of the spec table re-simulated from its
+committed setting, held against the committed value and the spec (exits 1 on a miss; `make test` runs it too).
 `python -m heliq spec`: each limit beside the customer's figure (exits 1 if one is eased), then the
 checklist of the brief, built or not.
 `python -m heliq fuzz [--n N] [--seed S] [--only prim,...]`: N random valid parameter sets per layout
@@ -154,7 +156,21 @@ def startup() -> int:
     return _flow("suflow", ("startup.json", "startup.md", "plots/startup.png"), "start-up")
 
 
-FLOWS = ("devices", "biquad", "qtuning", "attempts", "dr", "interface", "startup", "spec", "fuzz")
+def recheck() -> int:
+    """The short form of every bench against the committed results (heliq.benches.recheck): the summary and
+    every miss; exit 1 on a miss."""
+    from .benches import recheck as r
+    from .benches.recheck_gates import misses, summary
+    from .cells.biquad import biquad as biquad_cell
+
+    res = r.load()
+    fresh = r.run(biquad_cell().netlist, res)
+    found = misses(res, r.fresh_results(res, fresh), fresh)
+    print(summary(res, fresh, found))
+    return 1 if found else 0
+
+
+FLOWS = ("devices", "biquad", "qtuning", "attempts", "dr", "interface", "startup", "recheck", "spec", "fuzz")
 LAYOUT_STEPS = ("views", "png", *STEPS, "report")
 
 
@@ -215,6 +231,8 @@ def main(argv=None) -> int:
         return interface()
     if a.step == "startup":
         return startup()
+    if a.step == "recheck":
+        return recheck()
     if a.step == "spec":
         from .checklist import status_text
         from .spec import pin_errors, table_text

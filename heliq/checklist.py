@@ -154,6 +154,66 @@ def figure_row_errors(rows: list[dict], shortfalls: list[tuple[str, str, str, st
                 r["figure"].startswith(f"{fig} (") and where.split(",")[0] in r["figure"] for where, fig, _l, _m in shortfalls)]
 
 
+CORNER = re.compile(r"\b([a-z]{2})/(-?\d+(?:\.\d+)?) C\b")
+VALUE = re.compile(r"(-?\d+(?:\.\d+)?)(?: (dB|mV|mW|MHz))?")
+
+
+def _corners(text: str) -> list[str]:
+    """The corners a cell names, in order: 'tt/27 C', ..."""
+    return [f"{c}/{float(t):g} C" for c, t in CORNER.findall(text)]
+
+
+def gate_value(measured: str) -> tuple[float, str] | None:
+    """The value a gate prints in its measured text (after the last ': ', where the setting is named
+    first): the first number and its unit, e.g. 'VCQ 1.80/1.80: 3.012 mW' -> (3.012, 'mW')."""
+    m = VALUE.search(measured.rsplit(": ", 1)[-1])
+    return None if m is None else (float(m.group(1)), m.group(2) or "")
+
+
+def row_values(row: dict) -> dict[str, tuple[float, str]] | None:
+    """A 'figure' row's measured cell read against the corners its figure cell names: one value per
+    corner, in that order, 'v1 / v2 / ... unit' (the unit once, at the end). None when it cannot be read."""
+    corners = _corners(row["figure"])
+    parts = [p.strip() for p in row["measured"].split(" / ")]
+    unit = ""
+    m = re.fullmatch(r"(-?\d+(?:\.\d+)?) (dB|mV|mW|MHz)", parts[-1]) if parts else None
+    if m:
+        parts[-1], unit = m.group(1), m.group(2)
+    if not corners or len(parts) != len(corners) or not all(re.fullmatch(r"-?\d+(?:\.\d+)?", p) for p in parts):
+        return None
+    return {c: (float(p), unit) for c, p in zip(corners, parts)}
+
+
+def figure_value_errors(rows: list[dict], shortfalls: list[tuple[str, str, str, str]]) -> list[str]:
+    """UNMET.md's 'figure' rows against the shortfalls of the gates (over fresh results, issue 39): each
+    shortfall is a row whose figure cell starts with its figure and names its corner, with the value the
+    gate prints at that corner in the row's measured cell (row_values); each corner a row names has a
+    shortfall of that figure there; a row whose measured cell cannot be read fails."""
+    by: dict[tuple[str, str], list[tuple[float, str] | None]] = {}
+    for where, fig, _l, measured in shortfalls:
+        by.setdefault((fig, where.split(",")[0]), []).append(gate_value(measured))
+    errs = []
+    figs = [r for r in rows if r["kind"] == "figure"]
+    for r in figs:
+        vals = row_values(r)
+        if vals is None:
+            errs.append(f"{r['id']}: figure row '{r['figure']}': its measured cell '{r['measured']}' does not give one "
+                        f"value per corner named (v1 / v2 / ... unit)")
+            continue
+        fig = next((f for f, _c in by if r["figure"].startswith(f"{f} (")), None)
+        for c, v in vals.items():
+            got = by.get((fig, c)) if fig else None
+            if not got:
+                errs.append(f"{r['id']}: names {c} but the gates find no shortfall of '{r['figure']}' there: stale")
+            elif v not in got:
+                errs.append(f"{r['id']}: {c} reads {v[0]:g} {v[1]}, the gate measures "
+                            f"{' or '.join(f'{g[0]:g} {g[1]}' for g in got if g)}")
+    for (fig, c), _vals in sorted(by.items()):
+        if not any(r["figure"].startswith(f"{fig} (") and c in _corners(r["figure"]) for r in figs):
+            errs.append(f"{c}: {fig} falls short and no figure row of UNMET.md names {c}")
+    return errs
+
+
 def status_text(root: Path = ROOT) -> str:
     """Per item: built, or not built and what is missing."""
     files = kept_files(root)

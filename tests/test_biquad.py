@@ -1,6 +1,6 @@
-"""The 1.8 V biquad core: netlist rules, parameter checks, the committed operating points against
-fresh bench runs, f0 against an independent transient, the tuning gate on crafted results, and
-the customer's planted fault (MN3 doubled against MN5)."""
+"""The 1.8 V biquad core: netlist rules, parameter checks, the committed operating points and their
+views, f0 against an independent transient, the tuning gate on crafted results, and the customer's
+planted fault (MN3 doubled against MN5). The committed points re-simulated: tests/test_recheck.py."""
 import dataclasses
 import json
 import math
@@ -117,23 +117,8 @@ def test_every_gate_shortfall_is_in_unmet():
 
 # --- fresh simulations --------------------------------------------------------------------
 
-@needs_kit
-@pytest.mark.parametrize("corner, temp_c", [("tt", 27.0), ("ss", -40.0), ("ff", 125.0)])
-def test_operating_points_reproduce(test_dir, corner, temp_c):
-    """Every JSON point at this corner, re-simulated at its pins (holds as written): f0 within 1 %,
-    Q within 2 %, gain within 0.1 dB."""
-    pts = _points(corner, temp_c)
-    assert pts
-    by_iref = {}
-    for p in pts:
-        by_iref.setdefault(p["i"]["IBIAS"], []).append(p)
-    for i_ref, group in by_iref.items():
-        fresh = run_points(biquad().netlist, corner, temp_c, i_ref, [control_of(p) for p in group],
-                           test_dir / "biquad" / f"repro_{corner}{temp_c:g}", hold=False)
-        for p, f in zip(group, fresh):
-            assert f.f0_hz == pytest.approx(p["f0_hz"], rel=0.01)
-            assert f.q == pytest.approx(p["q"], rel=0.02)
-            assert f.gain_db == pytest.approx(p["gain_db"], abs=0.1)
+# every committed operating point at every corner is re-simulated by the short form of every bench
+# (tests/test_recheck.py::test_check_holds_every_figure, heliq/benches/recheck.py)
 
 
 @needs_kit

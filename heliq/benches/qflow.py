@@ -49,14 +49,17 @@ def _tag(c, t) -> str:
     return f"{c}_{t:g}C"
 
 
+def amp_noise(by_device: dict[str, float]) -> dict[str, float]:
+    """Per half, the rms over the band of its amplifier's devices together (A)."""
+    return {g: math.sqrt(sum(v * v for k, v in by_device.items() if HALF_AMP[g] in f".{k}.")) for g in ("n", "p")}
+
+
 def dr_row(netlist: str, corner: str, temp_c: float, row: dict, run_dir: Path, label: str) -> dict:
     from .biquad import control_of
 
     d = dynamic_range(netlist, corner, temp_c, row["i"]["IBIAS"], control_of(row), run_dir)
-    groups = {g: math.sqrt(sum(v * v for k, v in d.noise.by_device.items() if HALF_AMP.get(g, "") in f".{k}."))
-              for g in ("n", "p")}
     return {"where": where(corner, temp_c), "label": label, "vcq": row["vcq"], "q": row["q"],
-            "noise_amp_a": groups,  # rms over the band of each half's amplifier devices together
+            "noise_amp_a": amp_noise(d.noise.by_device),  # rms over the band of each half's amplifier devices together
             "q_halves": row["q_halves"], "f0_hz": row["f0_hz"], "power_w": row["power_w"],
             "dr_db": d.dr_db, "noise_a": d.noise.total_a, "iout_rms_a": d.iout_rms_a, "amp_a": d.thd.amp_a,
             "thd": d.thd.thd, "h1_a": d.thd.h1_a, "harmonics_a": list(d.thd.harmonics),

@@ -6,8 +6,8 @@ measured); empty when the rows meet the spec. A value missing from a row is a sh
   both stable, power at both.
 - monotonic_gate: Q (the sum's and each half's) non-decreasing from each sweep point to the next.
 - amp_margin_gate: every saturated device of both amplifiers >= margin_min_v at every row.
-- halves_gate: at each matched setting the n-half's Q within halves_rel_max of the p-half's, and
-  the sum's Q within q_rel_tol of the target.
+- halves_gate: at each matched setting the n-half's Q within halves_rel_max of the p-half's, the
+  sum's Q within q_rel_tol of the target, and power within its limit.
 - dr_gate: DR at Q = 0.7 and Q = 3 at each DR corner, each against its own limit.
 """
 from __future__ import annotations
@@ -129,8 +129,8 @@ def amp_margin_gate(rows_by_where: dict[str, list[dict]]) -> list[Shortfall]:
 
 
 def halves_gate(matched: dict[str, dict[str, dict | None]]) -> list[Shortfall]:
-    """At every corner and Q of spec biquad.qtuning (match_corners x match_q): a setting exists and the
-    n-half's Q is within halves_rel_max of the p-half's (both signs)."""
+    """At every corner and Q of spec biquad.qtuning (match_corners x match_q): a setting exists, the
+    n-half's Q is within halves_rel_max of the p-half's (both signs), and its power within its limit."""
     t = limit("biquad.qtuning")
     out = []
     for c, temp in t["match_corners"]:
@@ -149,6 +149,7 @@ def halves_gate(matched: dict[str, dict[str, dict | None]]) -> list[Shortfall]:
             if not _num(s) or not abs(s / q - 1) <= t["q_rel_tol"]:
                 out.append((where, f"Q of the Q = {q:g} setting", f"within ±{t['q_rel_tol']:.0%}",
                             f"{s:.3f}" if _num(s) else "missing"))
+            out += power_shortfalls(where, r)  # a setting like any other: power at every setting and VCQ
     return out
 
 

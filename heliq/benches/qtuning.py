@@ -44,14 +44,23 @@ def step_growth(t: np.ndarray, y: np.ndarray) -> float:
     return float(late / early) if early > 0 else math.inf
 
 
-def stability(netlist: str, p: Point, run_dir: Path) -> dict:
-    """The fit's verdict (every pole that weighs in the response) and the step's, each on its own."""
+def fit_verdict(p: Point) -> dict:
+    """The fit's verdict on stability: every pole that weighs in the response (no transient run)."""
     ff = p.fit_full
+    return {"rhp_fit": ff.rhp, "max_real_pole_rad_s": max(q.real for q in ff.modes),
+            "rhp_poles_rad_s": [[q.real, q.imag] for q in ff.modes if q.real > 0]}
+
+
+def step_verdict(netlist: str, p: Point, run_dir: Path) -> dict:
+    """The step's verdict: the transient step response at the point's setting, outputs held as simulated."""
     c = Control(p.vcn, p.vcp, p.v_ioutn, p.v_ioutp, p.vcqn, p.vcqp, p.i_iinn, p.i_iinp)
     s = run_step(netlist, p.corner, p.temp_c, p.iref_a, c, run_dir, p.f0_hz, hold=False)
-    return {"rhp_fit": ff.rhp, "max_real_pole_rad_s": max(q.real for q in ff.modes),
-            "rhp_poles_rad_s": [[q.real, q.imag] for q in ff.modes if q.real > 0],
-            "step_growth": step_growth(s.t, s.y), "step_f0_hz": s.f0_hz, "step_q": s.q}
+    return {"step_growth": step_growth(s.t, s.y), "step_f0_hz": s.f0_hz, "step_q": s.q}
+
+
+def stability(netlist: str, p: Point, run_dir: Path) -> dict:
+    """The fit's verdict (every pole that weighs in the response) and the step's, each on its own."""
+    return {**fit_verdict(p), **step_verdict(netlist, p, run_dir)}
 
 
 def amp_margins(p: Point) -> dict[str, tuple[str, float] | None]:
@@ -66,7 +75,11 @@ def amp_margins(p: Point) -> dict[str, tuple[str, float] | None]:
 
 def q_row(netlist: str, corner: str, temp_c: float, step: float, vcq: tuple[float, float], run_root: Path) -> dict:
     p = q_point(netlist, corner, temp_c, step, vcq, run_root / "tune")
-    st = stability(netlist, p, run_root / "step")
+    return q_summary(p, stability(netlist, p, run_root / "step"))
+
+
+def q_summary(p: Point, st: dict) -> dict:
+    """One row of q_tuning.json from a simulated setting and its stability verdicts (st)."""
     am = amp_margins(p)
     core_dev, core_m = min(((k, v) for k, v in p.margins.items() if not any(a in f".{k}." for a in HALF_AMP.values())),
                            key=lambda kv: kv[1])

@@ -58,6 +58,33 @@ simulations (no layout), each also part of `make`, which re-runs a flow only whe
 
 The biquad's flows are the long part of `make`: each runs ngspice at every corner and setting it names.
 
+`make test` also runs the short form of every bench (`tests/test_recheck.py`; alone: `make recheck`): the
+committed figures of the spec table are re-simulated from their committed settings, with the committed netlist,
+and held against the committed values and the spec (`heliq/benches/recheck.py`, `recheck_gates.py`):
+
+- every setting in `tuning.json`, `q_tuning.json` and `dr.json`, at every corner where it is written (f0, Q, gain,
+  power, margins, interface DC, each half's f0 and Q, the fit's right-half-plane verdict), one run per corner;
+- every DR row (VCQ = 0 at four corners, Q 0.7 and 3 at three): a fresh noise run, and a fresh THD run at the
+  row's committed 1 % THD amplitude, whose THD must lie within 1 % below 1 % THD (so that amplitude is the
+  1 % THD point within about 0.6 %); DR is the fresh output over the fresh noise;
+- at tt/27 C, ff/125 C and ss/-40 C: the step at VCQ = VDD and the tuning search's grid (f0_max; the bracket
+  that the refined f0_min must lie in).
+
+Each fresh figure must lie within its tolerance (`[biquad.recheck]` in `spec/limits.toml`) of the committed one.
+The project's gates, run on the fresh figures, must find the same shortfalls as on the committed ones. Each
+shortfall must be a row of UNMET.md that names its corner and gives its fresh value. Faked committed results
+(`tests/cases/recheck/`), among them issue 39's input (DR at Q = 3, ss/-40 C, stored as 52.5 dB; the netlist
+gives 45.4 dB), must fail.
+
+The short form does not re-simulate:
+- the tuning grid and its edge bisection at the other twelve corners (there the f0 range is held against its
+  halves', and its 40 and 65 MHz settings are re-simulated);
+- the core-alone Q by sizing (`tuning.json` keeps no setting of it);
+- the DR bisection itself (`tests/test_qtuning.py` runs it once, at tt/27 C);
+- the rejected amplifier designs (`dr_attempts.json`);
+- the interface chain, power-up and start-up (`tests/test_chain.py`, `test_powerup.py` and `test_startup.py`
+  re-run them at their own corners).
+
 `make fuzz N=100` draws N random valid parameter sets of every layout primitive (fixed seed) and signs each off:
 KLayout and Magic DRC, NPC, vias, latch-up, LVS and, for guard rings, the ring check; it writes
 `views/fuzz/fuzz.md` and keeps the first failing set of each kind in `tests/cases/fuzz/`. `make test` runs the
@@ -79,7 +106,7 @@ first 20 sets of each.
 | `heliq/fuzz/` | random valid parameter sets per primitive (`gen`), their sign-off on arrays with every marker charged to its set (`array`, `run`), the report and the regression cases |
 | `heliq/runs.py` | one run folder per tool run, the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
 | `heliq/sizing/` | the paper's equations (`paper`), Chebyshev sections (`chebyshev`), ngspice op points and the paper's node sums (`oppoint`), gm/Id tables and lookup (`devices`) |
-| `heliq/benches/` | bench runners (`biquad`: op, AC, step, the driver model of the interface; `fit`: rational and step fits; `dr`: noise over exactly the band, 1 % THD with the project's DFT; `noise_check`: the noise density composed from devices simulated alone; `chain`: two stages in series; `powerup`: the bias lines powered up from 0 V; `startup`: start-up after power-up; `drift`: the lines' time constants and drift under signal; `resnoise`: the res_xhigh_po bodies' thermal noise), the tuning search (`tuning`), Q by the two Q controls (`qtuning`) and its gates (`qgates`), and the flows (`biquad_flow`, `qflow`, `attempts`, `drflow`, `iflow`, `suflow`) |
+| `heliq/benches/` | bench runners (`biquad`: op, AC, step, the driver model of the interface; `fit`: rational and step fits; `dr`: noise over exactly the band, 1 % THD with the project's DFT; `noise_check`: the noise density composed from devices simulated alone; `chain`: two stages in series; `powerup`: the bias lines powered up from 0 V; `startup`: start-up after power-up; `drift`: the lines' time constants and drift under signal; `resnoise`: the res_xhigh_po bodies' thermal noise), the tuning search (`tuning`), Q by the two Q controls (`qtuning`) and its gates (`qgates`), the flows (`biquad_flow`, `qflow`, `attempts`, `drflow`, `iflow`, `suflow`), and CI's short form of every bench (`recheck`, its verdict `recheck_gates`) |
 | `heliq/views/` | writers of the human-read views (markdown tables, plots) |
 | `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
 | `benches/` | ngspice benches (control scripts) |

@@ -16,7 +16,7 @@ every `figure` row is a shortfall of a gate over the committed results.
 | fig.cascade_ripple, fig.cascade_f3db | not built | cascade | ripple; −3 dB frequency | 0.5 ± 0.2 dB; 50 MHz ± 5 % | not built | the cascade and its tuning script are later work (issue 16) |
 | stretch.dr_58 | stretch | biquad | DR stretch (VCQ = 0, the 50 MHz setting) | >= 58 dB | 52.6 dB (tt/27 C; 52.3-53.0 dB at the four DR corners) | stretch: printed, gates nothing; 5.4 dB short (views/biquad/dr.md). The start-up filters of issue 24 cost 0.6 dB here: the res_xhigh_po filters' thermal noise (kT/C of the lines) and the reference diodes' flicker below the filters' ~20 kHz corner, where the pseudo-resistors passed none |
 | stretch.area | stretch | biquad | area stretch | <= 0.03 mm² | not measured | the biquad is not laid out (issues 18, 19) |
-| bench.ci_check | not built | biquad | CI: the short form of every bench held against the spec at typical and two extreme corners, and a short Monte Carlo | built | not built | CI re-simulates five committed points against the JSON, not against the spec (issue 15) |
+| bench.ci_mc | not built | biquad | CI: a short fixed-seed Monte Carlo | built | not built | the Monte Carlo bench itself is not built (bench.mc, issue 17); the short form of every other bench runs in CI since issue 39 (tests/test_recheck.py) |
 | script.cascade_tuning | not built | cascade | tuning script: controls per corner for the 4th-order 0.5 dB Chebyshev at fc = 50 MHz | built | not built | issue 16 |
 | cascade.transistor | not built | cascade | the cascade at transistor level: section 2 (27.3 MHz, Q 0.705) from the generator, two instances in series | built | not built | issue 16 (the interface that lets a biquad drive its own kind: issue 13) |
 | view.verilog_a | not built | biquad | Verilog-A view (OpenVAF), fitted from transistor sweeps | built | not built | issue 20 |

@@ -138,6 +138,18 @@ in both directions: a limit changed without its row here fails it.
 | biquad.checks.phase90_f0_rel | `0.05` | the -90 degree point of the AC response against the fitted f0 |
 | biquad.checks.phase90_q_rel | `0.1` | /H(f90)/ / /H(0)/ against the fitted Q |
 | biquad.checks.step_growth_max | `1.0` | ringing envelope, last third over first third of the step: > 1 grows (RHP) |
+| biquad.recheck.corners | `[["tt", 27.0], ["ff", 125.0], ["ss", -40.0]]` | CI's short form (issue 39): typical and both extremes; the step re-run at VCQ = VDD here, every other figure at every corner it is written |
+| biquad.recheck.f0_rel_tol | `0.002` | a fresh figure against the committed one, the same deck at the same setting |
+| biquad.recheck.q_rel_tol | `0.005` | as above |
+| biquad.recheck.gain_abs_db | `0.02` | as above |
+| biquad.recheck.power_rel_tol | `0.002` | as above |
+| biquad.recheck.margin_abs_v | `0.002` | as above |
+| biquad.recheck.drive_abs_tol | `0.002` | the interface-DC error (a fraction) |
+| biquad.recheck.step_growth_abs | `0.05` | the step's late / early ringing envelope (the RHP verdict is at 1.0) |
+| biquad.recheck.dr_abs_db | `0.05` | DR: the fresh output over the fresh noise |
+| biquad.recheck.noise_rel_tol | `0.005` | the noise over the band |
+| biquad.recheck.iout_rel_tol | `0.005` | the output at the committed 1 % THD amplitude |
+| biquad.recheck.dr_thd_window | `0.01` | the fresh THD at the committed amplitude within [1 - this, 1] x thd_max: the amplitude is the 1 % THD point to ~0.6 % |
 | biquad.dr.tone_hz | `10000000.0` | fc / 5 |
 | biquad.dr.noise_f_lo_hz | `1000.0` | output noise integrated over 1 kHz .. 1.5 fc |
 | biquad.dr.noise_f_hi_hz | `75000000.0` |  |
