@@ -1,29 +1,32 @@
 """CI's short form of every bench (issue 39): each figure of the spec table that the committed results
 claim, re-simulated from its committed setting, held against the committed value and against the spec.
 
-Re-simulated, at every corner the committed results hold it (`settings`):
+Re-simulated, at every corner the committed results hold it (`settings`, `dr_rows`):
 - every committed setting with an AC figure: tuning.json's 40, 50 and 65 MHz points (f0, Q, gain, power,
   least margin, interface DC, each half's f0, Q and gain), q_tuning.json's ends, sweeps and matched settings
   (f0 and Q with each half's, gain, power, amplifier and core margins, the fit's RHP verdict) and dr.json's
   settings; one points-bench run per corner (outputs and driver DC as written, benches/biquad_points.spice);
 - every DR row (dr.json at VCQ = 0, q_tuning.json at Q = 0.7 and Q = 3): the noise over the band by a fresh
-  .noise run, and the THD at the row's committed 1 % THD amplitude by a fresh .tran run. That THD must lie
-  in [1 - dr_thd_window, 1] x thd_max, so the amplitude is the 1 % THD point to within the THD's slope
-  (about 0.6 % of amplitude, 0.05 dB), and the fresh DR is the fresh output there over the fresh noise;
-- at the recheck corners (spec [biquad.recheck] corners: typical and both extremes): the step response's
-  ringing at VCQ = VDD (the step's own RHP verdict), and the tuning search's grid (tuning.json's
-  per-half grid, the top of each half's range f0_max, and the bracket its refined low end f0_min must lie in).
+  .noise run (its total, top devices and each amplifier's share), and the THD at the row's committed 1 % THD
+  amplitude by a fresh .tran run. That THD must lie in [1 - dr_thd_window, 1] x thd_max, so the amplitude
+  is the 1 % THD point to within the THD's slope (about 0.6 % of amplitude, 0.05 dB); the fresh DR is the
+  fresh output there (fourier's and the project's DFT, HD2, HD3) over the fresh noise;
+- at the recheck corners (spec [biquad.recheck] corners: typical and both extremes; `step_settings`,
+  `grid_corners`): the step response's ringing at VCQ = VDD (the step's own RHP verdict), and the tuning
+  search's grid (each half's grid, the top of its range f0_max, the bracket its refined low end must lie in).
 Held (recheck_gates.py): every fresh figure within its tolerance of the committed one; the project's gates
 over the results with every re-simulated figure replaced by its fresh value give the shortfalls they give
 over the committed results; each fresh shortfall is a 'figure' row of UNMET.md naming its corner and its
 fresh measured value.
-Not re-simulated here, and why: the grid at the other twelve corners and the edge bisection that refines
-f0_min (its value is held inside the fresh grid's bracket at the recheck corners only; at every corner the
-40 and 65 MHz settings' fresh f0, margins, gain, power and interface DC stand for the f0 range's verdict);
-the core-alone Q by sizing (tuning.json keeps no setting of it; `make biquad`
-re-finds it); the step at the other corners and VCQ (the fit's verdict is fresh at every row); the
-interface chain, power-up and start-up (project rows, re-run by tests/test_chain.py, test_powerup.py and
-test_startup.py at their corners); the DR bisection itself (tests/test_qtuning.py runs it at tt/27 C).
+Not re-simulated here, and why:
+- the grid at the other twelve corners and the edge bisection that refines f0_min: there the range is held
+  against its halves' only; at every corner the 40 and 65 MHz settings' fresh f0, margins, gain, power and
+  interface DC stand for the f0 range's verdict;
+- the core-alone Q by sizing: tuning.json keeps no setting of it (`make biquad` re-finds it);
+- the step at the other corners and VCQ: the fit's verdict is fresh at every row;
+- the DR bisection itself: tests/test_qtuning.py runs it once, at tt/27 C, Q = 3;
+- the rejected amplifier designs (dr_attempts.json), the interface chain, power-up and start-up: tests/
+  test_chain.py, test_powerup.py and test_startup.py re-run the last three at their own corners.
 """
 from __future__ import annotations
 
