@@ -337,3 +337,15 @@ def test_range_is_the_halves_highest_low_end_and_lowest_top_in_both_orders(lo, h
     assert G.range_misses("w", {**s, "f0_min_hz": 30e6, "f0_max_hz": 60e6})  # max taken for min
     assert G.range_misses("w", {**s, "f0_min_hz": 30e6})
     assert G.range_misses("w", {"halves": {"n": s["halves"]["n"]}, "f0_min_hz": 30e6, "f0_max_hz": 50e6})
+
+
+def test_a_recheck_corner_missing_from_the_results_fails():
+    res = R.load()
+    assert len(R.step_settings(res)) == len(R.grid_corners(res)) == len(TOL["corners"])
+    no_ss = copy.deepcopy(res)
+    no_ss["q"]["ends"] = [e for e in no_ss["q"]["ends"] if (e["corner"], e["temp_c"]) != ("ss", -40.0)]
+    no_ss["tuning"]["corners"] = [s for s in no_ss["tuning"]["corners"] if (s["corner"], s["temp_c"]) != ("ss", -40.0)]
+    with pytest.raises(ValueError, match="no row at \\[\\('ss', -40.0\\)\\]"):
+        R.step_settings(no_ss)
+    with pytest.raises(ValueError, match="tuning.json holds no row"):
+        R.grid_corners(no_ss)

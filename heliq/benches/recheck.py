@@ -145,14 +145,21 @@ def dr_rows(res: dict) -> list[DrRow]:
     return out
 
 
+def _at_recheck_corners(rows: list[dict], what: str) -> list[int]:
+    """The index of the row at each recheck corner (spec biquad.recheck.corners, in its order); a corner
+    with no row raises: the recheck cannot run there."""
+    at = {(r["corner"], r["temp_c"]): i for i, r in enumerate(rows)}
+    missing = [tuple(c) for c in limit("biquad.recheck.corners") if tuple(c) not in at]
+    if missing:
+        raise ValueError(f"{what} holds no row at {missing}: the recheck cannot run there")
+    return [at[tuple(c)] for c in limit("biquad.recheck.corners")]
+
+
 def step_settings(res: dict) -> list[Setting]:
     """The VCQ = VDD end at each recheck corner: the step response is re-run there."""
-    want = [tuple(c) for c in limit("biquad.recheck.corners")]
-    ends = {(e["corner"], e["temp_c"]): i for i, e in enumerate(res["q"]["ends"])}
-    missing = [c for c in want if c not in ends]
-    if missing:
-        raise ValueError(f"q_tuning.json holds no ends at {missing}: the step cannot be re-run there")
-    return [Setting("q", ("q", "ends", ends[c], "high"), *c) for c in want]
+    ends = res["q"]["ends"]
+    return [Setting("q", ("q", "ends", i, "high"), ends[i]["corner"], ends[i]["temp_c"])
+            for i in _at_recheck_corners(ends, "q_tuning.json's ends")]
 
 
 # ---------------------------------------------------------------- the runs
@@ -189,12 +196,7 @@ def _dr_job(net: str, res: dict, d: DrRow, what: str, run_dir: Path) -> dict:
 
 def grid_corners(res: dict) -> list[int]:
     """The tuning.json corners at the recheck corners: their search grid is re-run."""
-    want = [tuple(c) for c in limit("biquad.recheck.corners")]
-    at = {(s["corner"], s["temp_c"]): i for i, s in enumerate(res["tuning"]["corners"])}
-    missing = [c for c in want if c not in at]
-    if missing:
-        raise ValueError(f"tuning.json holds no corner {missing}: its grid cannot be re-run")
-    return [at[c] for c in want]
+    return _at_recheck_corners(res["tuning"]["corners"], "tuning.json")
 
 
 def _grid_job(net: str, res: dict, i: int, run_dir: Path) -> dict:
