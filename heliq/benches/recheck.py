@@ -24,7 +24,7 @@ Not re-simulated here, and why:
   interface DC stand for the f0 range's verdict;
 - the core-alone Q by sizing: tuning.json keeps no setting of it (`make biquad` re-finds it);
 - the step at the other corners and VCQ: the fit's verdict is fresh at every row;
-- the DR bisection itself: tests/test_qtuning.py runs it once, at tt/27 C, Q = 3;
+- the DR bisection itself: tests/test_drflow.py and test_qtuning.py run it at tt/27 C (VCQ = 0, Q = 3);
 - the rejected amplifier designs (dr_attempts.json), the interface chain, power-up and start-up: tests/
   test_chain.py, test_powerup.py and test_startup.py re-run the last three at their own corners.
 """

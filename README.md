@@ -80,7 +80,8 @@ The short form does not re-simulate:
 - the tuning grid and its edge bisection at the other twelve corners (there the f0 range is held against its
   halves', and its 40 and 65 MHz settings are re-simulated);
 - the core-alone Q by sizing (`tuning.json` keeps no setting of it);
-- the DR bisection itself (`tests/test_qtuning.py` runs it once, at tt/27 C);
+- the DR bisection itself (`tests/test_drflow.py` and `tests/test_qtuning.py` run it at tt/27 C, at VCQ = 0 and
+  at Q = 3);
 - the rejected amplifier designs (`dr_attempts.json`);
 - the interface chain, power-up and start-up (`tests/test_chain.py`, `test_powerup.py` and `test_startup.py`
   re-run them at their own corners).
