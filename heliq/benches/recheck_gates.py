@@ -18,6 +18,7 @@ import math
 from ..spec import limit
 from .drflow import dr_corners_gate
 from .qflow import gate as q_gates
+from .qflow import narrowest
 from .recheck import Fresh, dr_rows, get, grid_corners, settings, step_settings
 from .tuning import tuning_gate
 
@@ -217,6 +218,10 @@ def misses(res: dict, new: dict, fresh: Fresh, unmet: list[dict] | None = None) 
         out += figure_misses(label, get(res, d.path), get(new, d.path), Q_DR_FIGS if d.path[0] == "q" else VCQ0_DR_FIGS)
         out += noise_top_misses(label, get(res, d.path).get("noise_top"), get(new, d.path).get("noise_top"))
         out += thd_window_misses(label, got["thd"]["thd"])
+    # the corners whose Q range is narrowest (the sweeps were run there) follow from the ends' fresh Q
+    narrow = [f"{c}/{t:g} C" for c, t in narrowest(new["q"]["ends"])]
+    if narrow != res["q"].get("narrowest"):
+        out.append(f"narrowest Q ranges: committed at {res['q'].get('narrowest')}, fresh at {narrow}")
     fresh_short = shortfalls(new)
     out += verdict_misses(shortfalls(res), fresh_short)
     out += figure_value_errors(unmet_rows() if unmet is None else unmet, fresh_short)
