@@ -74,7 +74,8 @@ Each fresh figure must lie within its tolerance (`[biquad.recheck]` in `spec/lim
 The project's gates, run on the fresh figures, must find the same shortfalls as on the committed ones. Each
 shortfall must be a row of UNMET.md that names its corner and gives its fresh value. Faked committed results
 (`tests/cases/recheck/`), among them issue 39's input (DR at Q = 3, ss/-40 C, stored as 52.5 dB; the netlist
-gives 45.4 dB), must fail.
+gives 45.43 dB, in `views/biquad/q_tuning.json` from `make qtuning` and again in `make recheck` at commit 403b23c),
+must fail.
 
 The short form does not re-simulate:
 - the tuning grid and its edge bisection at the other twelve corners (there the f0 range is held against its
