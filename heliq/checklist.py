@@ -3,7 +3,8 @@
 An item is built when each proof path matches a file that git keeps (tracked, or new and not ignored:
 never build/) and each named test "tests/test_x.py::test_y" is a function of that file. UNMET.md lists
 every item not built; a built item is no "not built" / "stretch" row; a "figure" row is a measured
-shortfall of a built figure item, and must be a shortfall of a gate over the committed results.
+shortfall of a built figure item, and must be a shortfall of a gate over the committed results at every
+corner it names (a row stands only while its own item and corner fall short), each shortfall named by a row.
 """
 from __future__ import annotations
 
@@ -108,7 +109,7 @@ def unmet_rows(text: str | None = None) -> list[dict]:
             header = t
             if header != COLUMNS:
                 raise ValueError(f"UNMET.md's columns are {header}, want {COLUMNS}")
-        elif not all(set(c) <= {"-"} for c in t):
+        elif not all(re.fullmatch(r":?-+:?", c) for c in t):  # the |---| line; a row of empty cells is read
             if len(t) != len(COLUMNS):
                 raise ValueError(f"UNMET.md row with {len(t)} cells, want {len(COLUMNS)}: {ln}")
             r = dict(zip(COLUMNS, t))
@@ -146,14 +147,6 @@ def unmet_errors(its: list[Item], rows: list[dict], root: Path = ROOT) -> list[s
     return errs
 
 
-def figure_row_errors(rows: list[dict], shortfalls: list[tuple[str, str, str, str]]) -> list[str]:
-    """Every 'figure' row of UNMET.md is a shortfall (where, figure, limit, measured) of a gate over the
-    committed results: its figure cell starts with the gate's figure and names the gate's corner."""
-    return [f"{r['id']}: figure row '{r['figure']}' is no shortfall of a gate over the committed results: stale"
-            for r in rows if r["kind"] == "figure" and not any(
-                r["figure"].startswith(f"{fig} (") and where.split(",")[0] in r["figure"] for where, fig, _l, _m in shortfalls)]
-
-
 CORNER = re.compile(r"\b([a-z]{2})/(-?\d+(?:\.\d+)?) C\b")
 VALUE = re.compile(r"(-?\d+(?:\.\d+)?)(?: (dB|mV|mW|MHz))?")
 
@@ -184,34 +177,67 @@ def row_values(row: dict) -> dict[str, tuple[float, str]] | None:
     return {c: (float(p), unit) for c, p in zip(corners, parts)}
 
 
-def figure_value_errors(rows: list[dict], shortfalls: list[tuple[str, str, str, str]]) -> list[str]:
-    """UNMET.md's 'figure' rows against the shortfalls of the gates (over fresh results, issue 39): each
-    shortfall is a row whose figure cell starts with its figure and names its corner, with the value the
-    gate prints at that corner in the row's measured cell (row_values); each corner a row names has a
-    shortfall of that figure there; a row whose measured cell cannot be read fails."""
-    by: dict[tuple[str, str], list[tuple[float, str] | None]] = {}
+def _short_at(shortfalls: list[tuple[str, str, str, str]]) -> dict[tuple[str, str], list[str]]:
+    """The shortfalls (where, figure, limit, measured) of the gates by (figure, corner): the corner is the
+    first part of where ('tt/27 C' of 'tt/27 C, 65 MHz setting'); the measured texts in the gates' order."""
+    by: dict[tuple[str, str], list[str]] = {}
     for where, fig, _l, measured in shortfalls:
-        by.setdefault((fig, where.split(",")[0]), []).append(gate_value(measured))
+        by.setdefault((fig, where.split(",")[0].strip()), []).append(measured)
+    return by
+
+
+def _row_figure(row: dict, by: dict[tuple[str, str], list[str]]) -> str | None:
+    """The figure of the shortfalls that a 'figure' row's figure cell starts with ('<figure> (...)'), or None."""
+    return next((f for f, _c in by if row["figure"].startswith(f"{f} (")), None)
+
+
+def corner_errors(figs: list[dict], by: dict[tuple[str, str], list[str]]) -> list[str]:
+    """A row of UNMET.md stands only while its own figure falls short at its own corners: each 'figure' row
+    (figs) names at least one corner, and every corner it names is a shortfall of its figure there (a row
+    that names a met corner beside a short one fails); each shortfall (by: _short_at) is a row of its
+    figure that names its corner."""
     errs = []
+    for r in figs:
+        cs = _corners(r["figure"])
+        if not cs:
+            errs.append(f"{r['id']}: figure row '{r['figure']}' names no corner (tt/27 C, ...): no shortfall can "
+                        f"hold it")
+        fig = _row_figure(r, by)
+        errs += [f"{r['id']}: names {c} but the gates find no shortfall of '{r['figure']}' there: stale"
+                 for c in cs if (fig, c) not in by]
+    for fig, c in sorted(by):
+        if not any(r["figure"].startswith(f"{fig} (") and c in _corners(r["figure"]) for r in figs):
+            errs.append(f"{c}: {fig} falls short and no figure row of UNMET.md names {c}")
+    return errs
+
+
+def figure_row_errors(rows: list[dict], shortfalls: list[tuple[str, str, str, str]]) -> list[str]:
+    """UNMET.md's 'figure' rows against the shortfalls (where, figure, limit, measured) of the gates over the
+    committed results, both ways (corner_errors): every corner a row names falls short, every shortfall
+    is named."""
+    return corner_errors([r for r in rows if r["kind"] == "figure"], _short_at(shortfalls))
+
+
+def figure_value_errors(rows: list[dict], shortfalls: list[tuple[str, str, str, str]]) -> list[str]:
+    """UNMET.md's 'figure' rows against the shortfalls of the gates (over fresh results, issue 39): the
+    corners both ways as figure_row_errors (corner_errors), and at each corner the value the gate prints
+    (gate_value) in the row's measured cell (row_values); a row whose measured cell cannot be read fails."""
+    by = _short_at(shortfalls)
     figs = [r for r in rows if r["kind"] == "figure"]
+    errs = []
     for r in figs:
         vals = row_values(r)
         if vals is None:
             errs.append(f"{r['id']}: figure row '{r['figure']}': its measured cell '{r['measured']}' does not give one "
                         f"value per corner named (v1 / v2 / ... unit)")
             continue
-        fig = next((f for f, _c in by if r["figure"].startswith(f"{f} (")), None)
+        fig = _row_figure(r, by)
         for c, v in vals.items():
-            got = by.get((fig, c)) if fig else None
-            if not got:
-                errs.append(f"{r['id']}: names {c} but the gates find no shortfall of '{r['figure']}' there: stale")
-            elif v not in got:
+            got = [gate_value(m) for m in by.get((fig, c), [])]
+            if got and v not in got:
                 errs.append(f"{r['id']}: {c} reads {v[0]:g} {v[1]}, the gate measures "
                             f"{' or '.join(f'{g[0]:g} {g[1]}' for g in got if g)}")
-    for (fig, c), _vals in sorted(by.items()):
-        if not any(r["figure"].startswith(f"{fig} (") and c in _corners(r["figure"]) for r in figs):
-            errs.append(f"{c}: {fig} falls short and no figure row of UNMET.md names {c}")
-    return errs
+    return errs + corner_errors(figs, by)
 
 
 def status_text(root: Path = ROOT) -> str:

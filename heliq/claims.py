@@ -137,14 +137,14 @@ def code_spans(text: str) -> list[str]:
 
 
 def make_commands(spans: list[str]) -> list[str]:
-    """The target of each `make ...` span ('all' when none is named); VAR=value words are left out."""
+    """Every target of each `make ...` span ('make a b' makes a and b; 'all' when none is named); VAR=value
+    words are left out, any other word is a target (an option such as -j2 is none and fails)."""
     out = []
     for sp in spans:
         w = sp.split()
         if not w or w[0] != "make":
             continue
-        rest = [x for x in w[1:] if not re.fullmatch(r"[A-Z_]+=\S*", x)]
-        out.append(rest[0] if rest else "all")
+        out += [x for x in w[1:] if not re.fullmatch(r"[A-Z_]+=\S*", x)] or ["all"]
     return out
 
 
@@ -179,7 +179,7 @@ def path_errors(spans: list[str], files: set[str], cells: tuple[str, ...], primi
     A path whose first part is no top-level file or folder of the project is read relative to a folder (as a
     table row names `tuning.md` under `views/biquad/`): some kept path must end with it."""
     dirs = {"/".join(f.split("/")[:k]) + "/" for f in files for k in range(1, f.count("/") + 1)}
-    top = {f.split("/")[0] for f in files} | {d.split("/")[0] + "/" for d in dirs}
+    top = {f.split("/")[0] for f in files}  # the top-level files and folders
     errs = []
     for sp in spans:
         if " " in sp or not PATH.match(sp) or sp.startswith(("build/", ".venv/")) or sp.startswith("$"):
@@ -191,7 +191,7 @@ def path_errors(spans: list[str], files: set[str], cells: tuple[str, ...], primi
             if re.search(r"<[^>]*>", v):
                 errs.append(f"{source}: path {sp!r} has a placeholder that cannot be checked")
                 continue
-            anchored = v.split("/")[0] in top or v.split("/")[0] + "/" in top
+            anchored = v.split("/")[0] in top
             rx = re.compile(("^" if anchored else "(?:^|/)") + re.escape(v).replace(r"\*", "[^/]*")
                             + ("" if v.endswith("/") else "$"))
             if not any(rx.search(f) for f in files | dirs):
@@ -202,9 +202,10 @@ def path_errors(spans: list[str], files: set[str], cells: tuple[str, ...], primi
 def makefile_cells(makefile_text: str) -> tuple[str, ...]:
     """The Makefile's CELLS (the laid-out cells); a Makefile without exactly one CELLS := line raises."""
     m = re.findall(r"^CELLS\s*:?=\s*(.*)$", makefile_text, flags=re.M)
-    if len(m) != 1 or not m[0].split():
+    cells = tuple(c for line in m for c in line.split())
+    if len(m) != 1 or not cells:
         raise ValueError(f"the Makefile must set CELLS once to the laid-out cells; found {m}")
-    return tuple(m[0].split())
+    return cells
 
 
 def help_targets(help_text: str) -> set[str]:

@@ -5,6 +5,7 @@ Shared by the sign-off runners and the sizing code; verdicts come from structure
 """
 from __future__ import annotations
 
+import math
 import os
 import shutil
 import subprocess
@@ -58,8 +59,8 @@ def setup_spice(corner: str, temp_c: float, params: dict[str, float] | None = No
 
 
 def read_measures(path: Path, names) -> dict[str, float]:
-    """key value lines written by a bench's echo; every measure must be there and numeric
-    (ngspice exits 0 when a .meas fails)."""
+    """key value lines written by a bench's echo; every measure must be there and a finite number
+    (ngspice exits 0 when a .meas fails; a nan or inf is no measure)."""
     vals = {}
     if Path(path).exists():
         for ln in Path(path).read_text().splitlines():
@@ -69,7 +70,7 @@ def read_measures(path: Path, names) -> dict[str, float]:
                     vals[t[0]] = float(t[1])
                 except ValueError:
                     pass
-    missing = [n for n in names if n not in vals]
+    missing = [n for n in names if n not in vals or not math.isfinite(vals[n])]
     if missing:
         raise RuntimeError(f"bench measures missing or failed: {missing} (in {path})")
     return vals

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import functools
+import re
 import tomllib
 from dataclasses import dataclass
 
@@ -161,7 +162,9 @@ def binding_rows(text: str | None = None) -> list[list[str]]:
             on = "binding rows" in ln
             continue
         t = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if on and len(t) == 6 and t[0] != "key" and not set(t[0]) <= {"-"}:
+        if on and len(t) == 6 and t[0] != "key" and not re.fullmatch(r":?-+:?", t[0]):  # the |---| line
+            if not t[0]:
+                raise ValueError(f"a binding row of spec/README.md with no key: {ln}")
             out.append(t)
     if not out:
         raise ValueError("no binding-rows table in the spec README")
@@ -213,16 +216,25 @@ def readme_values(text: str | None = None) -> dict:
     return vals
 
 
+def same_value(a, b) -> bool:
+    """spec/README.md's value a is spec/limits.toml's b: a number within REL of b relative to b (a 1e-13 F
+    limit is held to its own size, not to 1e-12 absolute), a bool the same bool, a string the same string,
+    a list the same length and item by item the same; a number never equals a string or a bool."""
+    if isinstance(b, list):
+        return isinstance(a, list) and len(a) == len(b) and all(same_value(x, y) for x, y in zip(a, b))
+    if isinstance(a, bool) or isinstance(b, bool):
+        return type(a) is type(b) and a == b
+    if isinstance(b, (int, float)):
+        return isinstance(a, (int, float)) and abs(float(a) - float(b)) <= REL * abs(float(b))
+    return type(a) is type(b) and a == b
+
+
 def readme_errors(text: str | None = None) -> list[str]:
-    """Differences between spec/README.md and spec/limits.toml, both ways."""
+    """Differences between spec/README.md and spec/limits.toml, both ways (same_value), in key order."""
     want, have = readme_values(text), flat_limits()
     errs = [f"{k}: in spec/limits.toml ({have[k]!r}) but not in spec/README.md" for k in sorted(set(have) - set(want))]
     errs += [f"{k}: in spec/README.md but not in spec/limits.toml" for k in sorted(set(want) - set(have))]
-    for k in sorted(set(want) & set(have)):
-        a, b = want[k], have[k]
-        same = a == b if not isinstance(b, (int, float)) or isinstance(b, bool) else \
-            abs(float(a) - float(b)) <= 1e-12 * max(1.0, abs(float(b)))
-        if not same:
-            errs.append(f"{k}: spec/limits.toml holds {b!r}, spec/README.md {a!r}")
+    errs += [f"{k}: spec/limits.toml holds {have[k]!r}, spec/README.md {want[k]!r}"
+             for k in sorted(set(want) & set(have)) if not same_value(want[k], have[k])]
     return errs
 

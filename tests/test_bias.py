@@ -4,7 +4,7 @@ heliq/cells/bias_attempts.py build what they say (filters, taps, the Q-amplifier
 import pytest
 
 from heliq.cell import not_saturated_of
-from heliq.cells.bias import FILTERS, BiasParams, bias
+from heliq.cells.bias import FILTERS, R_REF, BiasParams, bias, mirror_res
 from heliq.cells.bias_attempts import CHOSEN, CHOSEN_NAME, DESIGNS
 from heliq.cells.biquad import BiquadParams, biquad
 from heliq.primitives.mos import MosParams
@@ -59,3 +59,24 @@ def test_every_design_builds_what_it_says(name):
         w = xres_for(float(want))
         assert f"XFNB IBIAS NBF VSS sky130_fd_pr__res_xhigh_po w={w.w:g} l={w.l:g}" in net
         assert ("XMNB1 PBIAS NBF " in net) == ("chained" in name)
+
+
+@pytest.mark.parametrize("k, w", [(1, 0.69), (1 / 0.6, 0.69), (1.995, 0.69), (2, 1.41), (4.995, 1.41), (5, 5.73),
+                                  (40, 5.73)])
+def test_mirror_resistor_width_steps_at_each_edge(k, w):
+    """A mirror device of k x Iref sits on R_REF / k: 0.69 um wide below k = 2, 1.41 um below 5, 5.73 um
+    from 5 (each edge from both sides)."""
+    r = mirror_res(k)
+    assert r.w == w and r.ohms == pytest.approx(R_REF / k, rel=2e-3)
+
+
+@pytest.mark.parametrize("k", [0, -1, float("inf"), float("nan"), True, "2"])
+def test_mirror_resistor_rejects_an_impossible_current(k):
+    with pytest.raises(ValueError, match="legal range is a finite number > 0"):
+        mirror_res(k)
+
+
+def test_bias_resistors_follow_their_currents():
+    """The units and the load lines carry Iref, the replica diodes 1 / 0.6 Iref: each on its R_REF / k."""
+    p = BiasParams()
+    assert p.rnb == p.rpb == p.rlns == p.rlps == mirror_res(1) and p.rbn == p.rbp == mirror_res(1 / 0.6)

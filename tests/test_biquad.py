@@ -1,6 +1,10 @@
 """The 1.8 V biquad core: netlist rules, parameter checks, the committed operating points and their
-views, f0 against an independent transient, the tuning gate on crafted results, and the customer's
-planted fault (MN3 doubled against MN5). The committed points re-simulated: tests/test_recheck.py."""
+views, f0 against an independent transient, the tuning gate on crafted results (one figure of one corner
+just past its limit among 15 passing corners, every figure missing or garbled), `make biquad`'s own checks
+(the re-simulation's windows, the op bench's setting) and the customer's planted fault (MN3 doubled against
+MN5). The committed points re-simulated: tests/test_recheck.py; the search: test_tuning.py; the benches'
+reading and the fits: test_fit.py."""
+import copy
 import dataclasses
 import json
 import math
@@ -11,7 +15,7 @@ import pytest
 
 from conftest import needs_kit
 from heliq import ROOT
-from heliq.benches.biquad import Control, run_points, run_step
+from heliq.benches.biquad import DRIVE_REL_TOL, Control, run_points, run_step
 from heliq.benches.biquad_flow import VIEWS, control_of
 from heliq.benches.fit import phase90
 from heliq.benches.tuning import corners, tuning_gate
@@ -192,3 +196,116 @@ def test_tuning_gate_at_its_edges(case):
     c = json.loads(case.read_text())
     got = sorted({g[1] for g in tuning_gate(c["corners"])})
     assert got == sorted(c["expect_fail"]), c["what"]
+
+
+B = limit("biquad")
+PASS = json.loads((ROOT / "tests" / "cases" / "tuning_gate" / "pass_every_figure_at_its_limit.json").read_text())["corners"][0]
+
+
+def every_corner():
+    out = []
+    for c, t in corners():
+        s = copy.deepcopy(PASS)
+        s["corner"], s["temp_c"] = c, t
+        out.append(s)
+    return out
+
+
+# (figure, where in a summary, a value just past the limit)
+PAST = [("f0,min", (), "f0_min_hz", B["f0_min_hz"] * 1.0001), ("f0,max", (), "f0_max_hz", B["f0_max_hz"] * 0.9999),
+        ("gain", ("points", "40000000"), "gain_db", B["gain_min_db"] - 1e-4),
+        ("gain", ("points", "50000000"), "gain_db", B["gain_max_db"] + 1e-4),
+        ("margin", ("points", "65000000"), "min_margin_v", B["margin_min_v"] - 1e-5),
+        ("interface DC", ("points", "50000000"), "drive_error", DRIVE_REL_TOL + 1e-6),
+        ("power", ("points", "40000000"), "power_w", B["power_max_w"] * 1.0001),
+        ("Q by sizing", ("core",), "q", B["q_sizing_min"] - 1e-4), ("Q by sizing", ("core",), "q", B["q_sizing_max"] + 1e-4)]
+
+
+def _at(s, path):
+    for k in path:
+        s = s[k]
+    return s
+
+
+@pytest.mark.parametrize("k", [0, 7, 14], ids=lambda k: "corner %d" % k)
+@pytest.mark.parametrize("figure, path, key, value", PAST, ids=[f"{p[0]}={p[3]:g}" for p in PAST])
+def test_gate_one_corner_just_past_a_limit(figure, path, key, value, k):
+    """Fifteen corners at every limit pass; one figure of one corner just past its limit fails, there alone."""
+    ss = every_corner()
+    assert tuning_gate(ss) == []
+    _at(ss[k], path)[key] = value
+    got = tuning_gate(ss)
+    assert [(g[0].split(",")[0], g[1]) for g in got] == [(f"{ss[k]['corner']}/{ss[k]['temp_c']:g} C", figure)]
+
+
+MISSING = [("f0,min", (), "f0_min_hz"), ("f0,max", (), "f0_max_hz"), ("gain", ("points", "40000000"), "gain_db"),
+           ("margin", ("points", "50000000"), "min_margin_v"), ("interface DC", ("points", "65000000"), "drive_error"),
+           ("power", ("points", "40000000"), "power_w"), ("Q by sizing", ("core",), "q")]
+
+
+@pytest.mark.parametrize("garble", ["missing", None, "0.001", math.nan, math.inf, True],
+                         ids=["missing", "None", "a string", "nan", "inf", "bool"])
+@pytest.mark.parametrize("figure, path, key", MISSING, ids=[m[0] for m in MISSING])
+def test_gate_fails_a_missing_or_garbled_figure(figure, path, key, garble):
+    """A figure removed or garbled is the shortfall "not measured" (never a KeyError, never a default)."""
+    ss = every_corner()
+    row = _at(ss[3], path)
+    if garble == "missing":
+        del row[key]
+    else:
+        row[key] = garble
+    got = tuning_gate(ss)
+    assert [(g[1], g[3]) for g in got] == [(figure, "not measured")]
+    assert got[0][0].startswith(f"{ss[3]['corner']}/{ss[3]['temp_c']:g} C")
+
+
+# --- `make biquad`'s own checks on crafted figures ---------------------------------------------------------
+REPRO = [("the same", 1, 1, 0, None, True), ("f0 +0.99 %", 1.0099, 1, 0, None, True),
+         ("f0 +1.01 %", 1.0101, 1, 0, None, False), ("f0 -0.99 %", 0.9901, 1, 0, None, True),
+         ("f0 -1.01 %", 0.9899, 1, 0, None, False), ("Q +1.9 %", 1, 1.019, 0, None, True),
+         ("Q +2.1 %", 1, 1.021, 0, None, False), ("Q -1.9 %", 1, 0.981, 0, None, True),
+         ("Q -2.1 %", 1, 0.979, 0, None, False), ("gain +0.099 dB", 1, 1, 0.099, None, True),
+         ("gain +0.101 dB", 1, 1, 0.101, None, False), ("gain -0.099 dB", 1, 1, -0.099, None, True),
+         ("gain -0.101 dB", 1, 1, -0.101, None, False), ("f0 missing", 1, 1, 0, "f0_hz", False),
+         ("Q missing", 1, 1, 0, "q", False), ("gain missing", 1, 1, 0, "gain_db", False)]
+
+
+@pytest.mark.parametrize("what, f0, q, gain, missing, ok", REPRO, ids=[r[0] for r in REPRO])
+def test_reproduced_at_each_window(what, f0, q, gain, missing, ok):
+    """The re-simulation of operating_points.json: a fresh f0 within 1 %, Q within 2 %, gain within 0.1 dB
+    of the committed one, on each side; a committed figure missing is not reproduced."""
+    from types import SimpleNamespace
+
+    from heliq.benches.biquad_flow import reproduced
+
+    committed = {"f0_hz": 50e6, "q": 0.9, "gain_db": -0.2, "setting_hz": 50e6}
+    fresh = SimpleNamespace(f0_hz=50e6 * f0, q=0.9 * q, gain_db=-0.2 + gain)
+    committed.pop(missing, None)
+    assert reproduced(committed, fresh) is ok, what
+
+
+def test_op_bench_gets_the_setting_s_driver_dc():
+    from heliq.benches.biquad_flow import op_pars
+
+    row = {"v": {"VCN": 1.0, "VCP": 0.6, "VCQN": 0.1, "VCQP": 0.2}, "iout_v": {"IOUTN": 0.44, "IOUTP": 1.31},
+           "i": {"IBIAS": 1.5e-5, "IINN": 1.1e-4, "IINP": -1.2e-4}}
+    p = op_pars(row)
+    assert (p["vcn"], p["vcp"], p["vcqn"], p["vcqp"], p["von"], p["vop"]) == (1.0, 0.6, 0.1, 0.2, 0.44, 1.31)
+    assert (p["iinn"], p["iinp"], p["iref"]) == (1.1e-4, -1.2e-4, 1.5e-5)
+    del row["i"]["IINN"], row["i"]["IINP"]
+    i = limit("biquad.interface.drive_ratio") * 1.5e-5
+    assert (op_pars(row)["iinn"], op_pars(row)["iinp"]) == (i, -i)
+
+
+@pytest.mark.parametrize("gdr", [0.0, 2e-3])
+def test_corrected_f0_q_shares_the_degeneration(gdr):
+    """Eqs. (14)/(15) with gm1 + gmb1 and Gm3 degenerated by the shared gdr (Gm3 alone when gdr is 0)."""
+    from types import SimpleNamespace
+
+    from heliq.benches.biquad_flow import _corrected
+    from heliq.sizing import paper
+
+    r = SimpleNamespace(gm1=2e-3, gmb1=3e-4, gm3=4e-3, gm5=1e-3, gdr=gdr, c2=1e-12, c3=0.8e-12, c4=0.1e-12, c5=0.05e-12)
+    g3 = 4e-3 / (1 + 5e-3 / gdr) if gdr else 4e-3
+    f0, q = paper.f0_q(2.3e-3, g3, 1e-12, 0.8e-12, 0.1e-12, 0.05e-12)
+    assert _corrected(r) == {"f0_corr_hz": pytest.approx(f0, rel=1e-12), "q_corr": pytest.approx(q, rel=1e-12)}

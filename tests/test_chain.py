@@ -1,17 +1,21 @@
 """The two-stage bench (benches/biquad_chain.spice, heliq/benches/chain.py): the chain gate on
 crafted results just inside and just past each limit, a missing figure failing; at tt/27 C the
 committed 50 MHz setting kept by a biquad driven by an identical biquad; and the crafted interface
-faults (stage 1 fed no driver DC; the Milestone 1 sinks of 2 I) failing the margin or f0 gate."""
+faults (stage 1 fed no driver DC; the Milestone 1 sinks of 2 I) failing the margin or f0 gate. Without a
+simulation: the bench's parameters, its output files read back (each value where the deck printed it, a
+missing value, margin or AC point and controls off by more than the printed digits raising), each
+stage reported as itself and stage 2 judged in either order, the limit each shortfall names."""
 import dataclasses
 import json
 
+import numpy as np
 import pytest
 
 from conftest import needs_kit
 from heliq import ROOT
 from heliq.benches.biquad import Control, driver_dc, iref, run_points
 from heliq.benches.biquad_flow import VIEWS, control_of
-from heliq.benches.chain import chain_gate, run_chain
+from heliq.benches.chain import OP_FIELDS, _read, chain_gate, chain_params, run_chain
 from heliq.cells.biquad import BiquadParams, biquad
 from heliq.primitives.res import res_for
 from heliq.spec import limit
@@ -125,3 +129,114 @@ def test_interface_fault_fails_the_gate(tt50, test_dir, fault):
     chain = run_chain(net, "tt", 27.0, p["i"]["IBIAS"], control_of(p), test_dir / "chain" / fault, drive=drive)
     got = chain_gate(chain, single)
     assert {_kind(g[1]) for g in got} & {"margin", "f0"}, got
+
+
+# --- the bench's inputs and outputs on crafted text ---------------------------------------------
+
+DEVS = ["x1.xrm.xmns.msky130_fd_pr__nfet_01v8", "x1.xgm.xmp5.msky130_fd_pr__pfet_01v8",
+        "x2.xrm.xmns.msky130_fd_pr__nfet_01v8", "x2.xgm.xmp5.msky130_fd_pr__pfet_01v8"]
+CTRL = Control(0.9, 0.6, von=0.45, vop=1.3, vcqn=0.1, vcqp=0.2)
+# every op field a value of its own: (name, value) in the deck's order
+OPV = dict(zip(OP_FIELDS, (0.9, 0.6, 0.1, 0.2, 1.1e-3, 1.2e-3, 0.41, 1.31, 0.42, 1.32, 61e-6, -62e-6, 63e-6, -64e-6,
+                           0.43, 1.33, 65e-6, -66e-6)))
+
+
+def _lowpass(f0: float, q: float, gain: float = 1.0) -> tuple[np.ndarray, np.ndarray]:
+    """A second-order lowpass over the bench's sweep."""
+    b = limit("biquad.bench")
+    f = np.logspace(np.log10(b["f_start_hz"]), np.log10(b["f_stop_hz"]), 8 * b["points_per_decade"] + 1)
+    s = 1j * f / f0
+    return f, gain / (s * s + s / q + 1)
+
+
+def _write_run(d, op=None, margins=None, rows=(161, 161), cols=7, n_op=len(OP_FIELDS)):
+    """op.txt (the op line's first n_op values, margin lines) and ac_1 / ac_2.txt (50 / 51 MHz) as
+    the deck writes them."""
+    vals = {**OPV, **(op or {})}
+    lines = ["op " + " ".join(f"{vals[k]:.6g}" for k in OP_FIELDS[:n_op])] if n_op else []
+    m = {dv: 0.1 + 0.01 * k for k, dv in enumerate(DEVS)} if margins is None else margins
+    lines += [f"m {dv} {v:g}" for dv, v in m.items()]
+    (d / "op.txt").write_text("\n".join(lines) + "\n")
+    for k, (f0, n) in enumerate(zip((50e6, 51e6), rows), start=1):
+        f, h = _lowpass(f0, 0.85)
+        data = np.column_stack([f, h.real, h.imag, 2 * h.real, 2 * h.imag, 2 * h.real, 2 * h.imag])[:n, :cols]
+        np.savetxt(d / f"ac_{k}.txt", data)
+
+
+def test_chain_params_feed_each_input_its_own_drive():
+    p = chain_params(15e-6, CTRL, (61e-6, -58e-6))
+    assert (p["iinn"], p["iinp"], p["iref"], p["vdd"]) == (61e-6, -58e-6, 15e-6, limit("pvt.vdd_v"))
+    assert (p["vcn"], p["vcp"], p["vcqn"], p["vcqp"], p["vnset"], p["vpset"]) == (0.9, 0.6, 0.1, 0.2, 0.45, 1.3)
+
+
+def test_output_read_back(tmp_path):
+    """Each op field where the deck printed it, each stage's own margins, power and transfer."""
+    _write_run(tmp_path)
+    r = _read(tmp_path, "tt", 27.0, 15e-6, CTRL, DEVS)
+    assert (r.drive_n, r.drive_p, r.link_n, r.link_p, r.out_n, r.out_p, r.hold_n, r.hold_p) == \
+        (65e-6, -66e-6, 61e-6, -62e-6, 63e-6, -64e-6, 0.43, 1.33)
+    assert r.devices == ("x1.xgm.xmp5", "x1.xrm.xmns", "x2.xgm.xmp5", "x2.xrm.xmns")
+    s1, s2 = r.stages
+    assert (s1.power_w, s1.v_iinn, s1.v_iinp) == (1.1e-3, 0.41, 1.31)
+    assert (s2.power_w, s2.v_iinn, s2.v_iinp) == (1.2e-3, 0.42, 1.32)
+    assert s1.margins == {"x1.xrm.xmns": 0.1, "x1.xgm.xmp5": 0.11}
+    assert s2.margins == {"x2.xrm.xmns": 0.12, "x2.xgm.xmp5": 0.13}
+    assert s1.f0_hz == pytest.approx(50e6, rel=1e-4) and s2.f0_hz == pytest.approx(51e6, rel=1e-4)
+
+
+BAD = {"no op line": dict(n_op=0), "a missing op value": dict(n_op=len(OP_FIELDS) - 1),
+       "a missing margin": dict(margins={dv: 0.1 for dv in DEVS[1:]}),
+       "vcn 30 uV high": dict(op={"vcn": 0.90003}), "vcn 30 uV low": dict(op={"vcn": 0.89997}),
+       "vcp 30 uV high": dict(op={"vcp": 0.60003}), "vcp 30 uV low": dict(op={"vcp": 0.59997}),
+       "19 AC points": dict(rows=(161, 19)), "6 AC columns": dict(cols=6)}
+
+
+@pytest.mark.parametrize("what", list(BAD))
+def test_output_that_cannot_be_read_raises(tmp_path, what):
+    """A missing value, margin or AC point, or a run at controls more than the 6 printed digits
+    (20 uV) from those asked: the read raises, never passes."""
+    _write_run(tmp_path, **BAD[what])
+    with pytest.raises(RuntimeError):
+        _read(tmp_path, "tt", 27.0, 15e-6, CTRL, DEVS)
+
+
+@pytest.mark.parametrize("op", [{"vcn": 0.90001}, {"vcn": 0.89999}, {"vcp": 0.60001}, {"vcp": 0.59999}], ids=str)
+def test_controls_within_the_printed_digits_pass(tmp_path, op):
+    _write_run(tmp_path, op=op, rows=(161, 20))
+    assert len(_read(tmp_path, "tt", 27.0, 15e-6, CTRL, DEVS).stages[1].freq) == 20
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_stage2_is_judged_and_each_stage_reported_as_itself(tmp_path, order):
+    """Stages at 50 and 51 MHz, in either order: the figures name each stage its own; the gate holds
+    stage 2 (not stage 1) to the single stage; the row's least margin is the least of both stages."""
+    from heliq.benches.chain import chain_figures
+    from heliq.benches.iflow import chain_record
+
+    _write_run(tmp_path)
+    r = _read(tmp_path, "tt", 27.0, 15e-6, CTRL, DEVS)
+    if order:
+        r = dataclasses.replace(r, stages=r.stages[::-1])
+    c = chain_figures(r)
+    f1, f2 = (51e6, 50e6) if order else (50e6, 51e6)
+    assert c["stage1"]["f0_hz"] == pytest.approx(f1, rel=1e-4) and c["stage2"]["f0_hz"] == pytest.approx(f2, rel=1e-4)
+    assert c["margins"] == {"x1.xrm.xmns": 0.1, "x1.xgm.xmp5": 0.11, "x2.xrm.xmns": 0.12, "x2.xgm.xmp5": 0.13}
+    single = {"f0_hz": f2, "q": c["stage2"]["q"], "gain_db": c["stage2"]["gain_db"]}
+    assert chain_gate(r, single) == []
+    assert [g[1] for g in chain_gate(r, {**single, "f0_hz": f1})] == ["f0"]
+    row = chain_record({"corner": "tt", "temp_c": 27.0, "points": {"50000000": {**single, "i": {}}}}, 50e6, r)
+    assert (row["min_margin_device"], row["min_margin_v"]) == ("x1.xrm.xmns", 0.1)
+    assert row["stage2"]["f0_hz"] == pytest.approx(f2, rel=1e-4)
+
+
+def test_shortfalls_name_their_own_limit():
+    """Each figure's shortfall states its own tolerance: f0 1 %, Q 2 %, gain 0.1 dB, measured or missing."""
+    single = {"f0_hz": 50e6, "q": 0.85, "gain_db": -0.13}
+    c = json.loads((CASES / "pass_margin_51mV_everywhere.json").read_text())["chain"]
+    off = {**c, "stage2": {**c["stage2"], "f0_hz": 51e6, "q": 0.9, "gain_db": 0.0}}
+    want = {"f0": "single-stage +-1 %", "Q": "single-stage +-2 %", "gain": "single-stage +-0.1 dB"}
+    assert {g[1]: g[2] for g in chain_gate(off, single)} == want
+    gone = {**c, "stage2": {"power_w": 1e-3}}
+    assert {g[1]: g[2] for g in chain_gate(gone, single)} == want
+    zero = chain_gate(c, {**single, "f0_hz": 0.0, "q": 0.0})  # no single-stage figure to compare with
+    assert sorted(g[1] for g in zero) == ["Q", "f0"] and all(g[3].startswith("missing") for g in zero)

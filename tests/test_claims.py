@@ -201,6 +201,14 @@ CRAFTED = [  # (text, laid-out cells, the error expected or None for a control)
     ("fuzz: every layout primitive signed off in DRC", ("gm_stage",), None),
     ('Wu & Hsu, "Lowpass Filters with Q-Enhancement Circuits": gm_stage laid out.', ("gm_stage",), None),
     ("The cascade is laid out from two biquads.", ("gm_stage",), "gives biquad, cascade"),
+    # a denial beside another laid-out cell may be that cell's: any one of them named, not all
+    ("The biquad has a layout, gm_stage has no LEF.", ("gm_stage", "nocell", "biquad"), None),
+    ("The biquad has no layout.", ("gm_stage", "nocell", "biquad"), "denies biquad"),
+    ("The biquad and the cascade have no layout.", ("gm_stage", "biquad", "cascade"), "denies biquad, cascade"),
+    # 'every cell' with a layout term is told which cells by any one laid-out cell named
+    ("views: SPICE netlist, LEF and GDS of every cell (gm_stage)", ("gm_stage", "nocell"), None),
+    ("views: SPICE netlist, LEF and GDS of every cell (nocell)", ("gm_stage", "nocell"), None),
+    ("views: SPICE netlist, LEF and GDS of every cell (the core)", ("gm_stage", "nocell"), "'every cell'"),
 ]
 
 
@@ -232,6 +240,9 @@ def test_make_targets_not_listed_fail(make_help):
     assert C.make_commands(["make biquad-lef", "make NPROC=2", "make NPROC=2 test", "make fuzz N=100"]) == \
         ["biquad-lef", "all", "test", "fuzz"]
     assert "biquad-lef" not in targets
+    # every target of a span is checked, the last as well as the first; an option is no target
+    assert C.make_commands(["make test biquad-lef", "make biquad-lef test", "make -j2 test"]) == \
+        ["test", "biquad-lef", "biquad-lef", "test", "-j2", "test"]
     assert C.help_targets("") == set()
 
 
@@ -255,6 +266,25 @@ def test_paths_that_do_not_exist_fail():
                     "case: path 'views/biquad/nothing.md' is not a file the project keeps"]
     assert C.path_errors(["views/<cell>/<cell>.lef"], files, ("gm_stage", "nocell"), PRIMS, "case") == \
         ["case: path 'views/nocell/nocell.lef' is not a file the project keeps"]
+
+
+def test_code_spans_cut_comments_and_keep_every_command():
+    """Backticked spans and code-block lines, a '# comment' cut and a comment line dropped."""
+    text = ("Run `make test` first.\n```sh\nmake biquad  # the flow\n# a comment only\n"
+            "python -m heliq views gm_stage\n```\n")
+    assert C.code_spans(text) == ["make test", "make biquad", "python -m heliq views gm_stage"]
+
+
+@pytest.mark.parametrize("span, ok", [
+    ("docs/b.md", True), ("b.md", True), ("x/docs/a.md", True), ("docs/a.md", False), ("a.md", True),
+    ("docs/", True), ("x/docs/", True), ("nokit/a.md", False), ("README.md", True), ("docs/*.md", True),
+    ("x/*.md", False),
+])
+def test_a_path_under_a_top_folder_is_read_from_the_top(span, ok):
+    """A path whose first part is a top-level folder is read from the project's top (docs/a.md is not
+    x/docs/a.md); any other path is read relative to some folder."""
+    files = {"docs/b.md", "x/docs/a.md", "README.md"}
+    assert (C.path_errors([span], files, ("gm_stage",), (), "case") == []) == ok
 
 
 def test_makefile_without_one_cells_line_raises():

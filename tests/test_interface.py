@@ -1,6 +1,8 @@
 """The interface (views/biquad/interface.json, `make interface`): the two-stage chain at every corner and
 setting and the power-up transients, their gate on crafted rows, the committed view against its JSON,
-and every shortfall a row of UNMET.md. The chain bench itself and its faults: tests/test_chain.py; the
+and every shortfall a row of UNMET.md; the figures it reports (the least margin of both stages, the
+power-up node farthest from its op and the one that settles last) in either order on crafted runs and
+against the committed rows' own values. The chain bench itself and its faults: tests/test_chain.py; the
 power-up bench: tests/test_powerup.py."""
 import copy
 import json
@@ -8,7 +10,10 @@ import json
 import pytest
 
 from heliq import ROOT
-from heliq.benches.iflow import VIEWS, figure_corners, interface_gate, powerup_corners, row_gate, write_interface_views
+from heliq.benches.iflow import (VIEWS, _result, figure_corners, interface_gate, least_margin, powerup_corners,
+                                 powerup_record, row_gate, write_interface_views)
+from heliq.benches.powerup import NodeResult, PowerupResult
+from heliq.views.interface_md import interface_md
 from heliq.spec import limit
 
 IF = json.loads((VIEWS / "interface.json").read_text())
@@ -74,3 +79,55 @@ def test_every_interface_shortfall_is_in_unmet():
     unmet = (ROOT / "UNMET.md").read_text()
     for where, figure, _l, _m in interface_gate(IF):
         assert f"{figure} ({where.split(',')[0]}" in unmet, (where, figure)
+
+
+# --- the reported extremes: least margin, worst and slowest power-up node ------------------------
+
+def test_committed_rows_report_the_extremes_of_their_own_values():
+    """interface.json's reported figures are what its own values give: each chain row's least margin
+    (device and value) is the least of its margins over both stages, each power-up row is what
+    powerup_record writes from its nodes (the node farthest from its op, the one that settles last)."""
+    for r in IF["chain"]:
+        assert least_margin(r["gate_input"]["margins"]) == (r["min_margin_device"], r["min_margin_v"]), r["corner"]
+    for r in IF["powerup"]:
+        assert powerup_record(_result(r)) == r, r["corner"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_least_margin_in_either_order(order):
+    """The least of both stages, whichever stage holds it and in either order; a non-numeric margin
+    first; none raises."""
+    m = {"x1.xrm.xmns": 0.08, "x2.xrm.xmns": 0.06, "x1.xgm.xmp5": 0.2}
+    if order:
+        m = dict(reversed(list(m.items())))
+    assert least_margin(m) == ("x2.xrm.xmns", 0.06)
+    assert least_margin({**m, "x1.xrm.xmns": 0.05}) == ("x1.xrm.xmns", 0.05)
+    assert least_margin({**m, "x1.xgm.xmp5": float("nan")})[0] == "x1.xgm.xmp5"
+    with pytest.raises(ValueError):
+        least_margin({})
+
+
+def _pu(order: int) -> PowerupResult:
+    """Three nodes: NBF off its op by +1 mV, in its band from 40 us; PBF by -3 mV, from 120 us; NL by
+    +2 mV from 80 us; the order of the first two swapped by `order`."""
+    def node(n, d, st):
+        return NodeResult(n, 0.7, 0.7 + d, (0.7 + d, 0.7 + d), st)
+    a, b, c = node("x1.nbf", 1e-3, 40e-6), node("x1.pbf", -3e-3, 120e-6), node("x1.nl", 2e-3, 80e-6)
+    nodes = (a, b, c) if order else (b, a, c)
+    return PowerupResult("tt", 27.0, None, 15e-6, 1e-6, 1e-6, tuple(x.node for x in nodes), 300.0, 300.0, 1.0,
+                         {x.node: x for x in nodes})
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_powerup_row_reports_the_worst_and_the_slowest_node(order):
+    """The row of a crafted run in both orders: the worst node is PBF (|-3 mV|), the slowest PBF
+    (120 us); the row read back is the same run (the gate reads it), and the view prints those."""
+    row = powerup_record(_pu(order))
+    assert (row["worst_node"], row["worst_v"], row["slowest_node"], row["slowest_s"]) == \
+        ("x1.pbf", pytest.approx(-3e-3), "x1.pbf", 120e-6)
+    assert row["n_nodes"] == 3 and row["worst_drift_v"] == 0.0
+    assert powerup_record(_result(row)) == row
+    d = copy.deepcopy(IF)
+    d["powerup"] = [row]
+    md = interface_md(d, [])
+    assert "| tt/27 C | 3 | -3.000 | x1.pbf | 0.0000 | x1.pbf | 0.00012 |" in md

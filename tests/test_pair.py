@@ -46,10 +46,26 @@ def test_pair_longest_gate_is_legal():
     """The message's legal maximum is drawable: one unit and the dummies just fit a segment."""
     with pytest.raises(ValueError) as e:
         PairParams(N, 2.0, 9.0, 4, n_dummy=1)
+    assert f"legal range is {L_RANGE[0]}.." in str(e.value)  # from the least gate length
     l_max = float(str(e.value).rsplit("..", 1)[1].split()[0])
     p = PairParams(N, 2.0, l_max, 4, n_dummy=1)
     assert p.units_per_segment == 1
     assert len(p.segments[0].gates) * p.pitch + 0.29 <= SEG_MAX
+
+
+@pytest.mark.parametrize("nf, l, n_dummy", [(40, 1.0, 2), (42, 1.0, 2), (38, 0.5, 1), (100, 0.15, 4), (26, 3.0, 1)])
+def test_pair_segments_fewest_even_and_within_seg_max(nf, l, n_dummy):
+    """Units (two fingers of A or B, nf of them in all) split as evenly as can be, the longer segments
+    first, as few as fit SEG_MAX with both ends' dummies, none lost or doubled: the netlist's areas
+    count what is drawn."""
+    p = PairParams(N, 2.0, l, nf, "ABBA", n_dummy)
+    units = [s.gates.count("G") // 2 for s in p.segments]
+    assert sum(units) == nf and max(units) - min(units) <= 1 and units == sorted(units, reverse=True)
+    assert len(units) == -(-nf // p.units_per_segment)
+    assert all(len(s.gates) * p.pitch + 0.29 <= SEG_MAX + 1e-9 for s in p.segments)
+    # one more unit beside both ends' dummies would not fit a segment
+    assert (p.units_per_segment + 1) * 2 * p.pitch + 2 * n_dummy * p.pitch + 0.29 > SEG_MAX
+    assert "".join(c for s in p.segments for c in s.strips if c.startswith("D")) == "".join(f"D{u}" for u in p.order)
 
 
 def test_mos_l_range_from_latchup():

@@ -3,7 +3,8 @@ by a transient in which VDD ramps from 0 (benches/biquad_powerup.spice, heliq/be
 The gate on crafted results at its edges; the node list derived from the netlist; the committed
 netlist at tt/27 C and ss/-40 C; its values checked by another integration and another op deck;
 and crafted faults (an op pushed off its DC point on either side, a line too slow for the run)
-that must fail."""
+that must fail; the slowest and the worst node in either order. The node list, the settle time and
+the output read back on crafted text: tests/test_powerup_read.py."""
 import json
 import math
 import re
@@ -57,6 +58,37 @@ def test_crafted_cases_sit_at_the_limits():
     for stem, want in (("pass_drift_inside_plus", 4.9e-4), ("fail_drift_past_minus", -5.1e-4)):
         r = crafted(json.loads((CASES / f"{stem}.json").read_text()))
         assert r.nodes["x1.nbf"].drift_v == pytest.approx(want, abs=1e-9)
+
+
+def _node(n: str, diff_v: float, settle_s: float) -> NodeResult:
+    return NodeResult(n, 0.7, 0.7 + diff_v, (0.7 + diff_v, 0.7 + diff_v), settle_s)
+
+
+def _result(*nodes: NodeResult) -> PowerupResult:
+    return PowerupResult("tt", 27.0, Control(0.9, 0.6), 15e-6, 0.0, 0.0, tuple(r.node for r in nodes), 300.0, 300.0,
+                         0.0, {r.node: r for r in nodes})
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["slow_first", "slow_last"])
+def test_slowest_is_the_node_that_settles_last_in_either_order(order):
+    """The power-up time is the node that enters its band last (issue 40, item 1): 40 s and 120 s in
+    both orders; a node that never settles (inf) or has no settle time (nan) ranks first."""
+    a, b = _node("x1.nbf", 1e-3, 40.0), _node("x1.pbf", 1e-3, 120.0)
+    r = _result(*((a, b) if order else (b, a)))
+    assert r.slowest.node == "x1.pbf" and r.slowest.settle_s == 120.0
+    for bad in (math.inf, math.nan):
+        assert _result(*((a, b) if order else (b, a)), _node("x1.nl", 1e-3, bad)).slowest.node == "x1.nl"
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["worst_first", "worst_last"])
+def test_worst_is_the_node_farthest_from_its_op_in_either_order(order):
+    """interface.md's worst tran - op: the largest |diff| (-3 mV beats +1 mV, so the sign is dropped
+    only for ranking), in both orders; a non-numeric node ranks first."""
+    a, b = _node("x1.nbf", 1e-3, 40.0), _node("x1.pbf", -3e-3, 40.0)
+    r = _result(*((a, b) if order else (b, a)))
+    assert r.worst.node == "x1.pbf" and r.worst.diff_v == pytest.approx(-3e-3)
+    c = NodeResult("x1.nl", 0.7, math.nan, (0.7, 0.7), 40.0)
+    assert _result(*((a, b) if order else (b, a)), c).worst.node == "x1.nl"
 
 
 # --- which nodes --------------------------------------------------------------------------

@@ -10,6 +10,8 @@ from heliq.cell import not_saturated_of
 from heliq.cells.attempts import DESIGNS
 from heliq.cells.biquad import BiquadParams, QEnhParams, biquad
 from heliq.cells.qamp import PORTS
+from heliq.cells.bias import mirror_res
+from heliq.cells.qamp_cs import QampSteerParams
 from heliq.cells.qamp_dpt import AMP_N, NOT_SATURATED, QampDptParams
 from heliq.primitives.mim import MimParams
 from heliq.primitives.mos import MosParams
@@ -60,3 +62,19 @@ def test_halves_have_their_own_controls():
     assert lines["XQN"][1:7] == ["VDD", "VSS", "N1", "QON", "VCQN", "NBF"]
     assert lines["XQP"][1:7] == ["VDD", "VSS", "N3", "QOP", "VCQP", "NBF"]
     assert dataclasses.replace(AMP_N).circuit("y").subckt.count("\n.ends y") == 1
+
+
+def _res_line(subckt: str, name: str) -> list[str]:
+    return next(ln.split() for ln in subckt.splitlines() if ln.startswith(f"X{name} "))
+
+
+@pytest.mark.parametrize("k", [1, 2, 4, 5, 8])
+def test_amplifier_sinks_sit_on_the_mirror_resistor_of_their_current(k):
+    """Each sink and the replica's mirror on NBIAS / PBIAS: R_REF / k on the width of k's band (k on
+    both sides of the steps at 2 and 5), in both amplifier designs."""
+    want = mirror_res(k).spice("R", "a", "b", "c")[0].split()[4:]
+    dpt = QampDptParams(kp=k, kf=k, kr=k).circuit("x").subckt
+    for r in ("RS1", "RS2", "RFS", "RQB"):
+        assert _res_line(dpt, r)[4:] == want, (r, k)
+    cs = QampSteerParams(k_pair=k).circuit("y").subckt
+    assert _res_line(cs, "RS1")[4:] == _res_line(cs, "RS2")[4:] == want

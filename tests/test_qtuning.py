@@ -2,10 +2,13 @@
 along the sweeps, monotonicity, amplifier margins, the halves, DR at three corners), the fit's RHP
 verdict on crafted pole pairs, the planted fault (CM x 4: an RHP pole by the fit alone and by the step
 alone, the Q row failing; the good design stable by both in a fresh run), the AC fit's Q against the
-transient step, and the committed Q views against their JSON."""
+transient step, and the committed Q views against their JSON. On stand-ins, no simulator (issue 40): each
+row's least margins and the fit's greatest pole in both orders, the step's growth, the grid's reach, and
+q_match's stop (each half within its own tolerance, either sign), its least-error result and its brackets."""
 import dataclasses
 import json
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -17,7 +20,8 @@ from heliq.benches.fit import rational_fit
 from heliq.benches.qflow import VIEWS, all_rows, gate, narrowest, write_q_views
 from heliq.benches.qgates import (DR_ROWS, amp_margin_gate, dr_gate, ends_gate, halves_gate, monotonic_gate, q_gate,
                                   stability_shortfalls)
-from heliq.benches.qtuning import _bracket, stability
+from heliq.benches import qtuning as QT
+from heliq.benches.qtuning import _bracket, amp_margins, fit_verdict, grid_reaches, q_summary, stability, step_growth
 from heliq.cells.biquad import BiquadParams, biquad
 from heliq.spec import limit
 
@@ -97,6 +101,133 @@ def test_bracket_in_both_orders():
     for p in (pts, list(reversed(pts))):
         assert _bracket(p, 1.5) == ((0.6, 1.2), (1.0, 2.0))
         assert _bracket(p, 3.5) is None and _bracket(p, 0.7) is None
+
+
+MARGINS = {"x1.xqn.xms2": 0.13, "x1.xqn.xm1": 0.09, "x1.xqp.xms2": 0.12, "x1.xqp.xm3": 0.2, "x1.xrm.xmns": 0.11,
+           "x1.xgm.xmp5": 0.3}
+
+
+def _point(margins, modes=(complex(-1e3, 3e8),)):
+    """A stand-in for biquad.Point with what q_summary and fit_verdict read."""
+    half = {"n": SimpleNamespace(q=1.1, f0_hz=50.1e6), "p": SimpleNamespace(q=1.2, f0_hz=49.9e6)}
+    return SimpleNamespace(vcqn=0.3, vcqp=0.4, vcn=0.9, vcp=0.6, iref_a=15e-6, i_iinn=1e-4, i_iinp=-1e-4,
+                           v_ioutn=0.4, v_ioutp=1.3, f0_hz=50e6, q=1.15, gain_db=-0.1, power_w=2e-3, margins=margins,
+                           fit_full=SimpleNamespace(rhp=any(m.real > 0 for m in modes), modes=list(modes)),
+                           half_fit=half.__getitem__)
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_margins_are_each_groups_least_in_both_orders(rev):
+    """Each amplifier's least margin over its own devices (name and value), the core's over every device of
+    neither amplifier (an amplifier device lower still does not count), whichever order they come in."""
+    m = dict(reversed(MARGINS.items())) if rev else dict(MARGINS)
+    r = q_summary(_point(m), {})
+    assert r["amp_margin_v"] == {"n": 0.09, "p": 0.12}
+    assert r["amp_margin_device"] == {"n": "x1.xqn.xm1", "p": "x1.xqp.xms2"}
+    assert (r["core_margin_v"], r["core_margin_device"]) == (0.11, "x1.xrm.xmns")
+    assert (r["vcq"], r["q_halves"], r["f0_halves"]) == ([0.3, 0.4], {"n": 1.1, "p": 1.2}, {"n": 50.1e6, "p": 49.9e6})
+    no_p = {k: v for k, v in m.items() if ".xqp." not in f".{k}."}
+    assert amp_margins(_point(no_p)) == {"n": ("x1.xqn.xm1", 0.09), "p": None}
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_fit_verdict_takes_the_greatest_real_part(rev):
+    """The fit's verdict: the greatest real part of its poles, and the poles right of the axis only."""
+    modes = [complex(-5e6, 1e8), complex(2e2, 3e8), complex(-1e3, 2e8)]
+    v = fit_verdict(_point(MARGINS, modes[::-1] if rev else modes))
+    assert v == {"rhp_fit": True, "max_real_pole_rad_s": 2e2, "rhp_poles_rad_s": [[2e2, 3e8]]}
+    lhp = [complex(-5e6, 1e8), complex(-1e3, 2e8)]
+    v = fit_verdict(_point(MARGINS, lhp[::-1] if rev else lhp))
+    assert v == {"rhp_fit": False, "max_real_pole_rad_s": -1e3, "rhp_poles_rad_s": []}
+
+
+def test_step_growth_late_over_early_ringing():
+    """Ringing that dies reads below 1, ringing that grows above 1, one that dies and comes back in the
+    last third above 1; no ringing early reads as growth (inf); the settled level does not enter."""
+    t = np.linspace(0, 1e-6, 3001)
+    ring = np.sin(2 * np.pi * 20e6 * t)
+    assert step_growth(t, 1 + np.exp(-t / 2e-7) * ring) < 0.1
+    assert step_growth(t, 5 + np.exp(-t / 2e-7) * ring) == pytest.approx(step_growth(t, 1 + np.exp(-t / 2e-7) * ring))
+    assert step_growth(t, 1 + np.exp(t / 2e-7) * ring) > 10
+    back = np.where(t > 0.8e-6, 1.0, np.exp(-t / 1e-7))
+    assert step_growth(t, 1 + back * ring) > 1
+    assert step_growth(t, 1 + ring) == pytest.approx(1.0, rel=0.01)
+    assert step_growth(t, np.where(t > 0.5e-6, ring, 0.0)) == math.inf
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_grid_reaches_f_only_when_every_half_does(rev):
+    """The edges are refined unless both halves' grid low ends lie at or below f (either half short)."""
+    f = 50e6
+    for lows, ok in (((40e6, 55e6), False), ((40e6, 50e6), True), ((50e6, 50e6), True), ((40e6, math.nan), False),
+                     ((50.1e6, 49.9e6), False)):
+        lows = lows[::-1] if rev else lows
+        assert grid_reaches({h: SimpleNamespace(f0_min=x) for h, x in zip("np", lows)}, f) is ok, lows
+
+
+def _match(monkeypatch, script, below=(0.4, 1.0), above=(0.8, 2.0), q_target=1.5):
+    """q_match on a two-row sweep (both halves at Q 1.0 and 2.0) with q_row replaced: the k-th run returns
+    the halves' Q script[k]. Returns the result and the controls of each run."""
+    runs = []
+
+    def q_row(net, c, t, step, vcq, run_root):
+        runs.append(vcq)
+        return {"vcq": list(vcq), "q_halves": dict(zip("np", script[len(runs) - 1])), "k": len(runs) - 1}
+
+    monkeypatch.setattr(QT, "q_row", q_row)
+    rows = [{"vcq": [x, x], "q_halves": {"n": q, "p": q}} for x, q in (below, above)]
+    return QT.q_match("net", "tt", 27.0, 1.0, rows, q_target, ROOT / "build" / "unused"), runs
+
+
+@pytest.mark.parametrize("off", [1.015, 0.985])
+@pytest.mark.parametrize("rev", [False, True])
+def test_q_match_stops_when_both_halves_are_within_their_tolerance(monkeypatch, rev, off):
+    """The first run has one half 1.5 % above or below (inside the sum's q_rel_tol, outside the halves'
+    q_half_rel_tol), the other on target: not done; the second has both within 0.5 %: that run is the result."""
+    t = limit("biquad.qtuning")
+    assert t["q_half_rel_tol"] < 0.015 < t["q_rel_tol"]
+    first = (1.5 * off, 1.5)
+    script = [first[::-1] if rev else first, (1.5 * 1.005, 1.5 * 0.995)]
+    r, runs = _match(monkeypatch, script)
+    assert (r["k"], len(runs)) == (1, 2)
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_q_match_returns_the_least_worse_half_error_when_never_within(monkeypatch, rev):
+    """No run within tolerance: q_iterations runs, and the result is the one whose worse half is least off."""
+    pairs = [(1.5 * 1.05, 1.5), (1.5, 1.5 * 1.03), (1.5 * 0.98, 1.5 * 1.04), (1.5 * 1.06, 1.5 * 0.995)]
+    r, runs = _match(monkeypatch, [p[::-1] for p in pairs] if rev else pairs)
+    assert (r["k"], len(runs)) == (1, limit("biquad.qtuning.q_iterations"))
+
+
+def _secant(lo, hi, q):
+    (xa, qa), (xb, qb) = lo, hi
+    return xa + math.log(q / qa) * (xb - xa) / math.log(qb / qa)
+
+
+@pytest.mark.parametrize("rev", [False, True])
+def test_q_match_keeps_each_half_bracketed(monkeypatch, rev):
+    """Each run's point replaces the end of its half's bracket on its own side of the target: one half
+    lands below it, the other above; the next controls are the secant of each half's new bracket."""
+    lo, hi = (0.4, 1.0), (0.8, 2.0)
+    x0 = _secant(lo, hi, 1.5)
+    first = (1.4, 1.6)  # (below, above) the target
+    script = [first[::-1] if rev else first, (1.5, 1.5)]
+    _r, runs = _match(monkeypatch, script)
+    assert runs[0] == pytest.approx((x0, x0), abs=1e-4)
+    xs = {"below": _secant((x0, 1.4), hi, 1.5), "above": _secant(lo, (x0, 1.6), 1.5)}
+    want = (xs["above"], xs["below"]) if rev else (xs["below"], xs["above"])
+    assert runs[1] == pytest.approx(want, abs=1e-4)
+    assert x0 < xs["below"] < hi[0] and lo[0] < xs["above"] < x0
+
+
+def test_q_match_none_where_a_half_does_not_reach(monkeypatch):
+    """A half whose sweep stays below (or above) the target: no setting, and no run."""
+    monkeypatch.setattr(QT, "q_row", lambda *a: pytest.fail("no run where the sweep does not bracket the target"))
+    rows = [{"vcq": [x, x], "q_halves": {"n": qn, "p": qp}} for x, qn, qp in ((0.4, 1.0, 1.0), (0.8, 2.0, 1.4))]
+    assert QT.q_match("net", "tt", 27.0, 1.0, rows, 1.5, ROOT / "build" / "unused") is None
+    rows = [{"vcq": [x, x], "q_halves": {"n": qn, "p": qp}} for x, qn, qp in ((0.4, 1.6, 1.0), (0.8, 2.0, 2.0))]
+    assert QT.q_match("net", "tt", 27.0, 1.0, rows, 1.5, ROOT / "build" / "unused") is None
 
 
 def test_committed_results_cover_the_spec_points():

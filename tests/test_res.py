@@ -4,7 +4,7 @@ model itself in ngspice (an op with 0.1 V across it) at tt/27 C."""
 import pytest
 
 from conftest import needs_kit
-from heliq.primitives.res import ResParams, res_for
+from heliq.primitives.res import ResParams, XResParams, res_for, xres_for
 from heliq.runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
 
 
@@ -30,6 +30,16 @@ def test_res_for_lands_on_its_target():
 def test_spice_lines_in_series():
     lines = ResParams(0.69, 10.0, 3).spice("R1", "a", "b", "VSS")
     assert [ln.split()[1:3] for ln in lines] == [["a", "R1_1"], ["R1_1", "R1_2"], ["R1_2", "b"]]
+
+
+@pytest.mark.parametrize("w, weff", [(0.35, 0.35 - 0.056 - 0.0672 * 0.34), (0.69, 0.634), (1.41, 1.354),
+                                     (5.73, 5.674)])
+def test_xhigh_body_narrows_below_069_only(w, weff):
+    """res_xhigh_po's effective width: w - 0.056 um, narrowed by 0.0672 x (0.69 - w) below 0.69 um and
+    neither narrowed nor widened above it; the value and the length xres_for picks follow from it."""
+    r = XResParams(w, 20.0, 2)
+    assert r.ohms == pytest.approx(2 * (2000 * (20.0 - 0.0592) / weff + 2 * 188.2 / (weff + 1.41)), rel=1e-9)
+    assert xres_for(100e3, w, 2).ohms == pytest.approx(100e3, rel=2e-3)
 
 
 @needs_kit

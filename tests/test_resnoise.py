@@ -5,7 +5,8 @@ the noise benches (heliq/benches/resnoise.py).
   noise current within 10 % of sqrt(4kT/R); the kit model alone far below it (the tool fact the
   accounting rests on: if a kit gave the body noise, the copy would count it twice and this fails).
 - The netlist rewrite: one generator per instance inside its subcircuit, every res_xhigh_po of the
-  committed biquad found, what it cannot read refused.
+  committed biquad found, what it cannot read refused (a continuation on the line or the next, m != 1,
+  a node count it cannot place).
 - The DR bench's noise against the composition of devices simulated alone, with every res_xhigh_po
   among the composed devices (the second method, as tests/test_dr.py does for the core).
 """
@@ -48,10 +49,30 @@ def test_rewrite_adds_one_generator_per_instance():
     ("XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 m=2", "m=2 is not accounted"),
     ("XR1 A B sky130_fd_pr__res_xhigh_po w=0.35 l=100", "three nodes"),
     ("XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35", "no l="),
-])
+    ("XR1 A B VSS sky130_fd_pr__res_xhigh_po extra w=0.35 l=100", "three nodes"),
+    ("XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 +m=2", "continuation lines are not read"),
+    ("XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 +", "continuation lines are not read"),
+    ("XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100 \\\n m=2", "continuation lines are not read"),
+    ("XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100\n+ m=2", "continuation lines are not read"),
+    ("XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100\n  + m=2\nXR2 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9",
+     "continuation lines are not read"),
+], ids=["m2", "two_nodes", "no_l", "node_after_model", "plus_token", "plus_alone", "backslash", "plus_next_line", "plus_next_line_indented"])
 def test_rewrite_refuses_what_it_cannot_read(line, msg):
+    """A res_xhigh_po line whose parameters may go on past it (m= unseen) or that misreads is refused,
+    by the rewrite and by the listing alike."""
     with pytest.raises(ValueError, match=msg):
         with_body_noise(line)
+    with pytest.raises(ValueError, match=msg):
+        xhigh_instances(line)
+
+
+def test_rewrite_reads_each_line_on_its_own():
+    """A continuation after another element, or an instance as the last line, is no fault of the resistor's."""
+    net = "XR1 A B VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100\nXM1 A B C VSS sky130_fd_pr__nfet_01v8\n+ L=1 W=1\n" \
+          "XR2 B C VSS sky130_fd_pr__res_xhigh_po w=0.35 l=50"
+    assert [n for n, *_ in xhigh_instances(net)] == ["XR1", "XR2"]
+    assert [ln for ln in with_body_noise(net).splitlines() if ln.startswith("FNZ")] == ["FNZXR1 A B VNZXR1 1",
+                                                                                        "FNZXR2 B C VNZXR2 1"]
 
 
 def test_committed_biquad_has_every_filter_and_gate_resistor():

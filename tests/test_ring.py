@@ -173,6 +173,38 @@ def test_ring_around_content():
     ring_around(well, GuardRingParams(N, W_MIN, need))
 
 
+@pytest.mark.parametrize("side", ["left", "right", "bottom", "top"])
+def test_ring_around_judges_the_content_well_nearest_the_ring(side):
+    """One content n-well at one edge of a 10 um box, far from the other three: the nearest side decides
+    nwell.2a (just inside passes, one grid step closer raises), on each side."""
+    well = {"left": Rect(0, 4, 2, 6), "right": Rect(8, 4, 10, 6), "bottom": Rect(4, 0, 6, 2), "top": Rect(4, 8, 6, 10)}
+    inside = Shapes()
+    inside.add(Layer.DIFF, Rect(0, 0, 10, 10))
+    inside.add(Layer.NWELL, well[side])
+    need = round(nwell_enc(W_MIN) + rule(Layer.NWELL, "space"), 3)
+    ring_around(inside, GuardRingParams(N, W_MIN, need))
+    with pytest.raises(ValueError, match="nwell.2a needs 1.27 um"):
+        ring_around(inside, GuardRingParams(N, W_MIN, round(need - 0.005, 3)))
+
+
+PFET = MosCellParams(MosParams(P, 1.0, 0.5, 2))
+
+
+@pytest.mark.parametrize("p_space, n_space, ok", [
+    (0.505, 0.57, True), (0.505, 0.565, False),  # the n ring's own space at its least and one step below
+    (0.505, 1.0, True),  # the p ring tight, the n ring far: the n ring's space alone is judged
+    (1.0, 0.555, True),  # the p ring far: the n ring may sit at its own least
+])
+def test_pn_ring_round_a_pfet_judges_the_outer_ring_space(p_space, n_space, ok):
+    """nwell.2a from the pfet's well to the n ring's well: p_space + width + n_space against 1.27 um plus
+    the ring's well enclosure, judged on the outer (n) ring's space."""
+    if ok:
+        RingCellParams("pn", PFET, p_space=p_space, n_space=n_space)
+    else:
+        with pytest.raises(ValueError, match="n_space=0.565 um round a pfet: legal range is 0.57..50 um"):
+            RingCellParams("pn", PFET, p_space=p_space, n_space=n_space)
+
+
 # ---- sign-off on counts ---------------------------------------------------------------------------
 
 def _write(c, d):

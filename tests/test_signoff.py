@@ -47,8 +47,10 @@ def test_pex_within_limits(signoff_results):
 @pytest.mark.parametrize("case", sorted((ROOT / "tests" / "cases" / "pex_gate").glob("*.json")),
                          ids=lambda p: p.stem)
 def test_pex_gate_at_its_edges(case):
+    """Each crafted case fails exactly the named terms: '<figure> extracted' (its delta, two-sided) and
+    '<figure> schematic' (its sanity window, on the schematic figure alone)."""
     c = json.loads(case.read_text())
-    got = sorted({f.split()[0] for f in pex_failures(c["measures"])})
+    got = sorted({" ".join(f.split()[:2]) for f in pex_failures(c["measures"])})
     assert got == sorted(c["expect_fail"]), c["what"]
 
 

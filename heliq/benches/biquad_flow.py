@@ -34,12 +34,19 @@ VOP iop 0 {{vop}}
 
 
 
+def op_pars(row: dict) -> dict:
+    """The parameters of OP_BENCH at a committed setting (a tuning.json point): its pins, output
+    holds and the driver model's DC (IINN, IINP) as written, or the nominal one."""
+    c = control_of(row)
+    iinn, iinp = c.drive(row["i"]["IBIAS"])
+    return {"vdd": limit("pvt.vdd_v"), "iref": row["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn,
+            "vcqp": c.vcqp, "von": c.von, "vop": c.vop, "iinn": iinn, "iinp": iinp}
+
+
 def prediction(params: BiquadParams, p50: dict, run_dir: Path) -> dict:
     """The paper's f0 and Q per half from op-point values, beside the AC fit of that half."""
     c = control_of(p50)
-    pars = {"vdd": limit("pvt.vdd_v"), "iref": p50["i"]["IBIAS"], "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von,
-            "vop": c.vop, "iinn": c.drive(p50["i"]["IBIAS"])[0], "iinp": c.drive(p50["i"]["IBIAS"])[1]}
-    q = predict(params, "tt", 27.0, OP_BENCH, run_dir / "op", pars)
+    q = predict(params, "tt", 27.0, OP_BENCH, run_dir / "op", op_pars(p50))
     (pt,) = run_points(biquad(params).netlist, "tt", 27.0, p50["i"]["IBIAS"], [c], run_dir / "ac", hold=False)
     out = {}
     for h, r in q.items():
@@ -125,18 +132,25 @@ def reproduce_all(params: BiquadParams, ops: dict, run_root: Path) -> int:
         (corner, temp_c, i_ref), pts = item
         fresh = run_points(net, corner, temp_c, i_ref, [control_of(p) for p in pts],
                            run_root / f"{corner}_{temp_c:g}C", hold=False)
-        bad = []
-        for p, f in zip(pts, fresh):
-            if not (abs(f.f0_hz / p["f0_hz"] - 1) <= 0.01 and abs(f.q / p["q"] - 1) <= 0.02
-                    and abs(f.gain_db - p["gain_db"]) <= 0.1):
-                bad.append((corner, temp_c, p["setting_hz"], f.f0_hz, f.q, f.gain_db))
-        return bad
+        return [(corner, temp_c, p["setting_hz"], f.f0_hz, f.q, f.gain_db) for p, f in zip(pts, fresh)
+                if not reproduced(p, f)]
 
     with ThreadPoolExecutor(jobs()) as ex:
         bad = [b for r in ex.map(one, groups.items()) for b in r]
     if bad:
         raise RuntimeError(f"operating points not reproduced: {bad}")
     return sum(len(v) for v in groups.values())
+
+
+def reproduced(row: dict, fresh) -> bool:
+    """A committed operating point (row) against its fresh simulation: f0 within 1 %, Q within 2 %,
+    gain within 0.1 dB, each on either side; a missing committed figure is not reproduced."""
+    try:
+        f0, q, gain = (float(row[k]) for k in ("f0_hz", "q", "gain_db"))
+    except (KeyError, TypeError, ValueError):
+        return False
+    return (abs(fresh.f0_hz / f0 - 1) <= 0.01 and abs(fresh.q / q - 1) <= 0.02
+            and abs(fresh.gain_db - gain) <= 0.1)
 
 
 def write_views(data: dict, views: Path = VIEWS) -> list[tuple]:

@@ -75,6 +75,14 @@ def _check_inputs(corner: str, temp_c: float, control: Control, i_ref: float, dr
         raise ValueError(f"drive={drive!r}: legal is two currents (into IINN, into IINP) within +-1 mA")
 
 
+def chain_params(i_ref: float, control: Control, drive: tuple[float, float]) -> dict[str, float]:
+    """The deck's parameters: VDD, the reference, the DC into stage 1's IINN and IINP (drive, in that
+    order), the control pins and stage 2's output holds (the control's VON / VOP)."""
+    iinn, iinp = drive
+    return {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "iinn": iinn, "iinp": iinp, "vcn": control.vcn,
+            "vcp": control.vcp, "vcqn": control.vcqn, "vcqp": control.vcqp, "vnset": control.von, "vpset": control.vop}
+
+
 def run_chain(netlist: str, corner: str, temp_c: float, i_ref: float, control: Control, run_dir: Path,
               drive: tuple[float, float] | None = None) -> ChainResult:
     """Two stages of `netlist`'s biquad in a straight chain, at one setting, one ngspice run.
@@ -85,10 +93,8 @@ def run_chain(netlist: str, corner: str, temp_c: float, i_ref: float, control: C
     _check_inputs(corner, temp_c, control, i_ref, drive)
     run = fresh_dir(run_dir)
     ac = limit("biquad.bench")
-    pars = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "iinn": drive[0], "iinp": drive[1], "vcn": control.vcn,
-            "vcp": control.vcp, "vcqn": control.vcqn, "vcqp": control.vcqp, "vnset": control.von, "vpset": control.vop}
     (run / "setup.spice").write_text(
-        setup_spice(corner, temp_c, pars) + bench_options() + f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
+        setup_spice(corner, temp_c, chain_params(i_ref, control, drive)) + bench_options() + f".csparam fstart={ac['f_start_hz']:g}\n.csparam fstop={ac['f_stop_hz']:g}\n"
         f".csparam npd={ac['points_per_decade']:d}\n")
     (run / "biquad.spice").write_text(netlist)
     spiceinit(run)

@@ -5,9 +5,10 @@ bisection with a fixed iteration count, and DR = 20 log10(I_out,rms at 1 % THD /
 The noise is integrated here, over exactly [noise_f_lo_hz, noise_f_hi_hz]: the sweep runs one grid
 point past the band (a `dec` sweep never lands on its stop) and the trapezoid's ends are interpolated
 (log-log) onto the band edges. ngspice's own `onoise_total` only cross-checks it over the same spans:
-the whole sweep, and the band (the sweep's total less a second run's over the tail past the band). Every THD run is analysed twice: ngspice's `fourier` and the
-project's DFT of the written waveform (a whole number of periods on the uniform tstep grid); the two
-must agree within thd_dft_tol_db.
+the whole sweep, and the band (the sweep's total less a second run's over the tail past the band).
+Every THD run is analysed twice: ngspice's `fourier` and the project's DFT of the written waveform (a
+whole number of periods on the uniform tstep grid); the two must agree within thd_dft_tol_db. The
+bisection's bracket must hold the 1 % point: THD within it at amp_lo_a, past it at the top.
 """
 from __future__ import annotations
 
@@ -28,11 +29,17 @@ NOISE_DECK = ROOT / "benches" / "biquad_noise.spice"
 THD_DECK = ROOT / "benches" / "biquad_thd.spice"
 
 
+def bench_pars(i_ref: float, c: Control, extra: dict | None = None) -> dict:
+    """The bench's .param values at one setting: supply, reference, controls, output holds and the
+    driver model's DC into each input (IINN its first, IINP its second), plus the run's own."""
+    iinn, iinp = c.drive(i_ref)
+    return {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp,
+            "von": c.von, "vop": c.vop, "iinn": iinn, "iinp": iinp, **(extra or {})}
+
+
 def _inputs(run: Path, netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, extra: dict,
             csparams: dict) -> None:
-    pars = {"vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von,
-            "vop": c.vop, "iinn": c.drive(i_ref)[0], "iinp": c.drive(i_ref)[1], **extra}
-    text = setup_spice(corner, temp_c, pars) + bench_options() + "".join(f".csparam {k}={v:.10g}\n" for k, v in csparams.items())
+    text = setup_spice(corner, temp_c, bench_pars(i_ref, c, extra)) + bench_options() + "".join(f".csparam {k}={v:.10g}\n" for k, v in csparams.items())
     (run / "setup.spice").write_text(text)
     (run / "biquad.spice").write_text(netlist)
     spiceinit(run)
@@ -63,8 +70,9 @@ def band_integral(f, s2, f_lo: float, f_hi: float) -> tuple[float, float, float]
     inside, plus both ends interpolated onto the edges. Returns (integral, lo, hi): the band
     actually integrated, which falls short of the one asked when the data do."""
     f, s2 = np.asarray(f, float), np.asarray(s2, float)
-    if f.ndim != 1 or f.shape != s2.shape or len(f) < 2 or np.any(np.diff(f) <= 0) or np.any(s2 < 0):
-        raise ValueError("band_integral: need increasing frequencies and a density >= 0 of the same length (>= 2)")
+    if (f.ndim != 1 or f.shape != s2.shape or len(f) < 2 or not np.all(np.diff(f) > 0)
+            or not np.all(np.isfinite(s2) & (s2 >= 0)) or not np.all(np.isfinite(f))):
+        raise ValueError("band_integral: need increasing finite frequencies, a finite density >= 0, same length >= 2")
     lo, hi = max(f_lo, float(f[0])), min(f_hi, float(f[-1]))
     if not lo < hi:
         raise ValueError(f"the data ({f[0]:g}..{f[-1]:g} Hz) miss the band {f_lo:g}..{f_hi:g} Hz")
@@ -79,9 +87,9 @@ def band_errors(f_lo: float, f_hi: float) -> list[str]:
     noise_f_hi_hz fails."""
     d = limit("biquad.dr")
     errs = []
-    if f_lo > d["noise_f_lo_hz"] * (1 + 1e-9):
+    if not f_lo <= d["noise_f_lo_hz"] * (1 + 1e-9):
         errs.append(f"noise band starts at {f_lo:.6g} Hz, above noise_f_lo_hz = {d['noise_f_lo_hz']:g}")
-    if f_hi < d["noise_f_hi_hz"] * (1 - 1e-9):
+    if not f_hi >= d["noise_f_hi_hz"] * (1 - 1e-9):
         errs.append(f"noise band ends at {f_hi:.6g} Hz, below noise_f_hi_hz = {d['noise_f_hi_hz']:g}")
     return errs
 
@@ -126,6 +134,17 @@ def device_of(key: str, components) -> str | None:
     return ".".join(t[2:-1])
 
 
+def device_noise(f, comps: dict, f_lo: float, f_hi: float) -> dict[str, float]:
+    """Each kit device's output noise, A rms over [f_lo, f_hi]: the band integrals of its primitives'
+    total densities (device_of) summed in power; a device's noise sources are not counted again."""
+    power: dict[str, float] = {}
+    for name, v in comps.items():
+        dev = device_of(name, comps)
+        if dev is not None:
+            power[dev] = power.get(dev, 0.0) + band_integral(f, np.asarray(v, float) ** 2, f_lo, f_hi)[0]
+    return {k: math.sqrt(p_) for k, p_ in power.items()}
+
+
 def read_noise(run: Path, f_lo: float, f_hi: float) -> Noise:
     """The noise bench's raw file and measure, integrated over [f_lo, f_hi]."""
     ms = read_measures(run / "noise_meas.txt", ("onoise_total", "onoise_tail"))
@@ -137,12 +156,7 @@ def read_noise(run: Path, f_lo: float, f_hi: float) -> Noise:
     dens = np.asarray(raw["onoise_spectrum"])
     p, lo, hi = band_integral(f, dens ** 2, f_lo, f_hi)
     comps = {k[len("onoise."):]: np.asarray(v) for k, v in raw.items() if k.startswith("onoise.")}
-    power: dict[str, float] = {}
-    for name, v in comps.items():
-        dev = device_of(name, comps)  # a kit device's total: its primitives' vectors summed in power
-        if dev is not None:
-            power[dev] = power.get(dev, 0.0) + band_integral(f, v ** 2, f_lo, f_hi)[0]
-    devs = {k: math.sqrt(p_) for k, p_ in power.items()}
+    devs = device_noise(f, comps, f_lo, f_hi)
     sweep = math.sqrt(float(np.trapezoid(dens ** 2, f)))
     return Noise(math.sqrt(p), devs, f, dens, comps, lo, hi, sweep, ng, math.sqrt(ng ** 2 - tail ** 2))
 
@@ -212,7 +226,7 @@ def dft(t, y, f_tone: float, periods: int, n_harm: int) -> Spectrum:
     if periods < 1 or n_harm < 2:
         raise ValueError(f"periods={periods!r}, n_harm={n_harm!r}: need periods >= 1, n_harm >= 2")
     dt = np.diff(t)
-    if len(t) < 2 or np.any(np.abs(dt / dt.mean() - 1) > 1e-6):
+    if len(t) < 2 or not np.all(np.abs(dt / dt.mean() - 1) <= 1e-6):
         raise ValueError("dft: the time grid is not uniform")
     spp = 1 / (f_tone * dt.mean())
     if abs(spp - round(spp)) > 1e-6 * spp:
@@ -266,7 +280,21 @@ def read_fourier(path: Path) -> tuple[float, list[float]]:
             mags[int(t[0])] = float(t[2])
     if thd is None or 1 not in mags:
         raise RuntimeError(f"{path}: no Fourier table")
-    return thd, [mags[k] for k in sorted(mags)]
+    if sorted(mags) != list(range(len(mags))):
+        raise RuntimeError(f"{path}: the Fourier table's harmonics {sorted(mags)} are not 0..{len(mags) - 1}")
+    return thd, [mags[k] for k in range(len(mags))]
+
+
+def fourier_thd(thd_ng: float, mags: list[float]) -> tuple[float, float, tuple[float, ...]]:
+    """(THD, fundamental, harmonics 2..n) from ngspice's table (magnitudes of harmonics 0..n): the THD
+    recomputed from the harmonics must lie within 5 % (+ 1e-6) of the one ngspice prints."""
+    if len(mags) < 3 or not mags[1] > 0:
+        raise RuntimeError(f"Fourier table {mags}: need DC, a fundamental > 0 and at least one harmonic")
+    h1, hs = mags[1], tuple(mags[2:])
+    thd = math.sqrt(sum(x * x for x in hs)) / h1
+    if not abs(thd - thd_ng) <= 0.05 * thd_ng + 1e-6:
+        raise RuntimeError(f"THD from the harmonics {thd:.5f} differs from ngspice's {thd_ng:.5f}")
+    return thd, h1, hs
 
 
 def thd_errors(t: Thd) -> list[str]:
@@ -276,9 +304,11 @@ def thd_errors(t: Thd) -> list[str]:
     d = limit("biquad.dr")
     tol = d["thd_dft_tol_db"]
     errs = []
-    if db_apart(t.h1_a, t.dft.h1_a) > tol:
+    if not db_apart(t.h1_a, t.dft.h1_a) <= tol:
         errs.append(f"fundamental: fourier {t.h1_a:.6g} A, DFT {t.dft.h1_a:.6g} A (> {tol} dB apart)")
-    if max(t.thd, t.dft.thd) > d["thd_dft_floor"] * d["thd_max"] and db_apart(t.thd, t.dft.thd) > tol:
+    if not (math.isfinite(t.thd) and math.isfinite(t.dft.thd)):
+        errs.append(f"THD: fourier {t.thd!r}, DFT {t.dft.thd!r}: no number")
+    elif max(t.thd, t.dft.thd) > d["thd_dft_floor"] * d["thd_max"] and not db_apart(t.thd, t.dft.thd) <= tol:
         errs.append(f"THD: fourier {t.thd:.6g}, DFT {t.dft.thd:.6g} (> {tol} dB apart)")
     return errs
 
@@ -293,13 +323,12 @@ def run_thd(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, 
              "ftone": ft})
     shutil.copy(THD_DECK, run / THD_DECK.name)
     run_tool(["ngspice", "-b", THD_DECK.name], run, "ngspice.log")
-    thd_ng, mags = read_fourier(run / "four.txt")
-    h = mags[1:]
-    thd = math.sqrt(sum(x * x for x in h[1:])) / h[0]
-    if abs(thd - thd_ng) > 0.05 * thd_ng + 1e-6:
-        raise RuntimeError(f"{run}: THD from the harmonics {thd:.5f} differs from ngspice's {thd_ng:.5f}")
+    try:
+        thd, h1, hs = fourier_thd(*read_fourier(run / "four.txt"))
+    except RuntimeError as e:  # the run folder named
+        raise RuntimeError(f"{run}: {e}") from None
     t, y = read_wrdata(run / "tran_out.txt")
-    out = Thd(amp_a, thd, h[0], tuple(h[1:]), dft(t, y, ft, kept, len(h)))
+    out = Thd(amp_a, thd, h1, hs, dft(t, y, ft, kept, len(hs) + 1))
     errs = thd_errors(out)
     if errs:
         raise RuntimeError(f"{run}: the DFT disagrees with fourier: " + "; ".join(errs))
@@ -323,24 +352,51 @@ class DynamicRange:
         return self.thd.dft.h1_rms_a
 
 
+def bisect_amplitude(thd_at, amp_lo: float, amp_hi: float, n_steps: int,
+                     thd_max: float) -> tuple[Thd, tuple[tuple[float, float], ...]]:
+    """The largest input amplitude with THD <= thd_max: bisection on log amplitude over [amp_lo, amp_hi],
+    a fixed count of n_steps; thd_at(amp, tag) -> Thd runs one amplitude (tag: its run's name).
+    The bracket must hold the limit: THD at amp_lo at or below thd_max, and above it at the top (a
+    step above it, or else a run at amp_hi itself); a bracket that does not, or a THD that is no
+    number, raises. Returns (the Thd of the largest amplitude within the limit, (amplitude, THD) of
+    every step)."""
+    if not 0 < amp_lo < amp_hi or n_steps < 1 or not thd_max > 0:
+        raise ValueError(f"bracket {amp_lo!r}..{amp_hi!r} A, {n_steps!r} steps, THD limit {thd_max!r}: need 0 < amp_lo "
+                         "< amp_hi, n_steps >= 1, thd_max > 0")
+
+    def run(amp: float, tag: str) -> Thd:
+        t = thd_at(amp, tag)
+        if not math.isfinite(t.thd) or t.thd < 0:
+            raise RuntimeError(f"THD {t.thd!r} at {amp:g} A is no reading")
+        return t
+
+    lo, hi = math.log(amp_lo), math.log(amp_hi)
+    best = run(amp_lo, "thd_lo")
+    if not best.thd <= thd_max:
+        raise RuntimeError(f"THD {best.thd:.4f} already at the smallest amplitude {amp_lo:g} A")
+    steps, top_above = [], False
+    for k in range(n_steps):
+        mid = (lo + hi) / 2
+        t = run(math.exp(mid), f"thd_{k:02d}")
+        steps.append((t.amp_a, t.thd))
+        if t.thd <= thd_max:
+            lo, best = mid, t
+        else:
+            hi, top_above = mid, True
+    if not top_above:  # every step within the limit: the top itself must be past it (one more run)
+        t_hi = run(amp_hi, "thd_hi")
+        if not t_hi.thd > thd_max:
+            raise RuntimeError(f"THD {t_hi.thd:.4f} at the largest amplitude {amp_hi:g} A is within the limit "
+                               f"{thd_max:g}: the bracket does not hold the {thd_max:.0%} THD point")
+    return best, tuple(steps)
+
+
 def dynamic_range(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, run_dir: Path) -> DynamicRange:
     """Bisection (on log amplitude, a fixed count) for the largest input with THD <= the limit."""
     d = limit("biquad.dr")
     run_dir = Path(run_dir)
     noise = run_noise(netlist, corner, temp_c, i_ref, c, run_dir / "noise")
-    lo, hi = math.log(d["amp_lo_a"]), math.log(d["amp_hi_a"])
-    steps, best = [], None
-    t_lo = run_thd(netlist, corner, temp_c, i_ref, c, math.exp(lo), run_dir / "thd_lo")
-    if t_lo.thd > d["thd_max"]:
-        raise RuntimeError(f"THD {t_lo.thd:.4f} already at the smallest amplitude {d['amp_lo_a']:g} A")
-    best = t_lo
-    for k in range(d["bisection_steps"]):
-        mid = (lo + hi) / 2
-        t = run_thd(netlist, corner, temp_c, i_ref, c, math.exp(mid), run_dir / f"thd_{k:02d}")
-        steps.append((t.amp_a, t.thd))
-        if t.thd <= d["thd_max"]:
-            lo, best = mid, t
-        else:
-            hi = mid
+    best, steps = bisect_amplitude(lambda amp, tag: run_thd(netlist, corner, temp_c, i_ref, c, amp, run_dir / tag),
+                                   d["amp_lo_a"], d["amp_hi_a"], d["bisection_steps"], d["thd_max"])
     dr = 20 * math.log10(best.h1_a / math.sqrt(2) / noise.total_a)
-    return DynamicRange(dr, noise, best, tuple(steps))
+    return DynamicRange(dr, noise, best, steps)

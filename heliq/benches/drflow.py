@@ -13,7 +13,7 @@ from .. import ROOT
 from ..cells.biquad import BiquadParams, biquad
 from ..spec import limit
 from .biquad import control_of
-from .dr import dynamic_range
+from .dr import DynamicRange, dynamic_range
 
 VIEWS = ROOT / "views" / "biquad"
 RUNS = ROOT / "build" / "runs" / "dr"
@@ -35,9 +35,16 @@ def setting(tuning: dict, corner: str, temp_c: float) -> dict:
 
 
 def dr_row(netlist: str, p: dict, corner: str, temp_c: float, run_dir: Path) -> dict:
-    d = dynamic_range(netlist, corner, temp_c, p["i"]["IBIAS"], control_of(p), run_dir)
+    return row_of(p, dynamic_range(netlist, corner, temp_c, p["i"]["IBIAS"], control_of(p), run_dir), corner, temp_c)
+
+
+def row_of(p: dict, d: DynamicRange, corner: str, temp_c: float) -> dict:
+    """dr.json's row of one corner: the setting p's figures and the dynamic range d measured at it (HD2,
+    HD3: the 2nd and 3rd harmonics over the fundamental; the TOP largest noise devices, largest first)."""
     h1 = d.thd.h1_a
     hs = list(d.thd.harmonics)
+    if len(hs) < 2 or not h1 > 0:
+        raise ValueError(f"{corner}/{temp_c:g} C: a fundamental {h1!r} A and {len(hs)} harmonics: need > 0 and >= 2")
     return {"corner": corner, "temp_c": temp_c, "v": p["v"], "i": p["i"], "iout_v": p["iout_v"],
             "f0_hz": p["f0_hz"], "q": p["q"], "power_w": p["power_w"], "dr_db": d.dr_db,
             "noise_a": d.noise.total_a, "noise_band_hz": [d.noise.f_lo_hz, d.noise.f_hi_hz],
@@ -49,15 +56,20 @@ def dr_row(netlist: str, p: dict, corner: str, temp_c: float, run_dir: Path) -> 
 
 def dr_corners_gate(rows: list[dict]) -> list[tuple[str, str, str, str]]:
     """DR at VCQ = 0 >= biquad.dr_min_db at every corner of spec [biquad.dr] corners; a
-    missing corner or figure is a shortfall."""
+    missing corner or figure is a shortfall, and so is a corner with more than one row (which one
+    stands would be a guess)."""
     lim = limit("biquad.dr_min_db")
-    got = {(r.get("corner"), r.get("temp_c")): r for r in rows}
+    got: dict[tuple, list[dict]] = {}
+    for r in rows:
+        got.setdefault((r.get("corner"), r.get("temp_c")), []).append(r)
     out = []
     for c, t in dr_corners():
         where = f"{c}/{t:g} C"
-        r = got.get((c, t))
-        v = None if r is None else r.get("dr_db")
-        if not isinstance(v, (int, float)) or not math.isfinite(v):
+        rs = got.get((c, t), [])
+        v = rs[0].get("dr_db") if len(rs) == 1 else None
+        if len(rs) > 1:
+            out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", f"{len(rs)} rows"))
+        elif isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", "not measured"))
         elif not v >= lim:
             out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", f"{v:.1f} dB"))

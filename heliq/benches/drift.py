@@ -179,16 +179,23 @@ def drift_gate(d: Drift) -> list[str]:
     return errs
 
 
+def drift_window(amp_a: float, t_stop: float) -> float:
+    """The averaging window of a drift run (drift_avg_periods tone periods, s); raises unless the tone
+    is within 0..1 mA and the run lasts more than twice the window."""
+    if not (isinstance(amp_a, float) and 0 < amp_a < 1e-3):
+        raise ValueError(f"amp_a={amp_a!r} A: legal range is 0..1 mA")
+    t_avg = spec()["drift_avg_periods"] / limit("biquad.dr.tone_hz")
+    if not t_stop > 2 * t_avg:
+        raise ValueError(f"t_stop={t_stop!r} s: must exceed twice the averaging window {t_avg:g} s")
+    return t_avg
+
+
 def run_drift(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, amp_a: float, t_stop: float,
               run_dir: Path) -> Drift:
     """The tone on for t_stop from the op point; each node's mean over the last window."""
     s = spec()
     ft = limit("biquad.dr.tone_hz")
-    if not (isinstance(amp_a, float) and 0 < amp_a < 1e-3):
-        raise ValueError(f"amp_a={amp_a!r} A: legal range is 0..1 mA")
-    t_avg = s["drift_avg_periods"] / ft
-    if not t_stop > 2 * t_avg:
-        raise ValueError(f"t_stop={t_stop!r} s: must exceed twice the averaging window {t_avg:g} s")
+    t_avg = drift_window(amp_a, t_stop)
     nodes = powerup_nodes(netlist)
     run = _prepare(netlist, corner, temp_c, i_ref, c, run_dir, DRIFT_DECK,
                    [".control", f"set nodes = ( {' '.join(nodes)} )", f"let tstop = {t_stop:.10g}",

@@ -21,8 +21,8 @@ from .. import ROOT
 from ..cells.biquad import BiquadParams, biquad
 from ..spec import limit
 from .biquad import control_of
-from .chain import chain_figures, chain_gate, run_chain
-from .powerup import powerup_gate
+from .chain import ChainResult, chain_figures, chain_gate, run_chain
+from .powerup import NodeResult, PowerupResult, powerup_gate
 
 VIEWS = ROOT / "views" / "biquad"
 RUNS = ROOT / "build" / "runs" / "interface"
@@ -38,10 +38,24 @@ def figure_corners() -> list[tuple[str, float]]:
 
 def chain_row(net: str, s: dict, f: float, run_dir: Path) -> dict:
     p = s["points"][_key(f)]
-    r = run_chain(net, s["corner"], s["temp_c"], p["i"]["IBIAS"], control_of(p), run_dir)
+    return chain_record(s, f, run_chain(net, s["corner"], s["temp_c"], p["i"]["IBIAS"], control_of(p), run_dir))
+
+
+def least_margin(margins: dict[str, float]) -> tuple[str, float]:
+    """(device, margin) of the least Vds - Vdsat over both stages: interface.md's least margin. A
+    non-numeric margin ranks first (the gate fails it); no margin at all raises."""
+    if not margins:
+        raise ValueError("no margin to rank")
+    dev = min(margins, key=lambda d: margins[d] if math.isfinite(margins[d]) else -math.inf)
+    return dev, margins[dev]
+
+
+def chain_record(s: dict, f: float, r: ChainResult) -> dict:
+    """The JSON row of one chain run (a ChainResult) at setting f of tuning.json's corner s."""
+    p = s["points"][_key(f)]
     c = chain_figures(r)
     single = {"f0_hz": p["f0_hz"], "q": p["q"], "gain_db": p["gain_db"]}
-    dev, m = min(c["margins"].items(), key=lambda kv: kv[1])
+    dev, m = least_margin(c["margins"])
     return {"corner": s["corner"], "temp_c": s["temp_c"], "setting_hz": f, "single": single,
             "stage1": c["stage1"], "stage2": c["stage2"], "min_margin_v": m, "min_margin_device": dev,
             "drive_a": [r.drive_n, r.drive_p], "link_a": [r.link_n, r.link_p], "gate_input": c}
@@ -81,8 +95,6 @@ def powerup_corners() -> list[tuple[str, float]]:
 
 def _result(r: dict):
     """A PowerupResult again from its JSON row (the gate reads the committed results)."""
-    from .powerup import NodeResult, PowerupResult
-
     nodes = {n: NodeResult(n, v["op_v"], v["tran_v"], tuple(v["checks_v"]), v["settle_s"]) for n, v in r["nodes"].items()}
     return PowerupResult(r["corner"], r["temp_c"], None, r["iref_a"], r["iinn_a"], r["iinp_a"], tuple(r["expected"]),
                          r["t_stop_s"], r["t_end_s"], math.nan, nodes)  # CPU time: not a result, not committed
@@ -94,14 +106,19 @@ def powerup_row(net: str, corner: str, temp_c: float, p: dict, run_dir: Path) ->
 
     c = control_of(p)
     dn, dp = c.drive(p["i"]["IBIAS"])
-    res = run_powerup(net, corner, temp_c, p["i"]["IBIAS"], c, run_dir, iinn_a=dn, iinp_a=dp)
-    w = res.worst
-    return {"corner": corner, "temp_c": temp_c, "iref_a": res.iref_a, "iinn_a": res.iinn_a, "iinp_a": res.iinp_a,
+    return powerup_record(run_powerup(net, corner, temp_c, p["i"]["IBIAS"], c, run_dir, iinn_a=dn, iinp_a=dp))
+
+
+def powerup_record(res: PowerupResult) -> dict:
+    """The JSON row of one power-up run (a PowerupResult): every node's values, and the figures
+    interface.md reports: the node farthest from its op and the node that settles last."""
+    w, slow = res.worst, res.slowest
+    return {"corner": res.corner, "temp_c": res.temp_c, "iref_a": res.iref_a, "iinn_a": res.iinn_a, "iinp_a": res.iinp_a,
             "expected": list(res.expected), "t_stop_s": res.t_stop_s, "t_end_s": res.t_end_s,
             "nodes": {n: {"op_v": v.op_v, "tran_v": v.tran_v, "checks_v": list(v.checks_v), "settle_s": v.settle_s}
                       for n, v in res.nodes.items()},
             "n_nodes": len(res.expected), "worst_node": w.node, "worst_v": w.diff_v, "worst_drift_v": w.drift_v,
-            "slowest_node": res.slowest.node, "slowest_s": res.slowest.settle_s}
+            "slowest_node": slow.node, "slowest_s": slow.settle_s}
 
 
 def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
@@ -110,9 +127,13 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
     net = biquad(params or BiquadParams()).netlist
     tuning = json.loads((views / "tuning.json").read_text())
     work = [(s, f) for s in tuning["corners"] for f in limit("biquad.tuning.targets_hz") if _key(f) in s["points"]]
+
+    def one(sf: tuple[dict, float]) -> dict:
+        s, f = sf
+        return chain_row(net, s, f, runs / "chain" / f"{s['corner']}_{s['temp_c']:g}C_{f / 1e6:g}MHz")
+
     with ThreadPoolExecutor(jobs()) as ex:
-        rows = list(ex.map(lambda sf: chain_row(net, sf[0], sf[1], runs / "chain" /
-                                                f"{sf[0]['corner']}_{sf[0]['temp_c']:g}C_{sf[1] / 1e6:g}MHz"), work))
+        rows = list(ex.map(one, work))
     data = {"chain": rows, "powerup": powerup_rows(net, tuning, runs / "powerup")}
     from ..views.biquad_md import write_json
 
@@ -123,10 +144,13 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
 def powerup_rows(net: str, tuning: dict, run_root: Path) -> list[dict]:
     from .drflow import setting
 
+    def one(ct: tuple[str, float]) -> dict:
+        corner, temp_c = ct
+        return powerup_row(net, corner, temp_c, setting(tuning, corner, temp_c), run_root / f"{corner}_{temp_c:g}C")
+
     cs = powerup_corners()
     with ThreadPoolExecutor(len(cs)) as ex:
-        return list(ex.map(lambda ct: powerup_row(net, ct[0], ct[1], setting(tuning, *ct),
-                                                  run_root / f"{ct[0]}_{ct[1]:g}C"), cs))
+        return list(ex.map(one, cs))
 
 
 def write_interface_views(data: dict, views: Path = VIEWS) -> list[tuple]:

@@ -26,7 +26,7 @@ from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
 from ..sizing.oppoint import logical_lines
 from ..spec import limit
 from .biquad import BENCH_TOP, Control, bench_options
-from .dr import Noise, device_of, run_noise
+from .dr import Noise, bench_pars, device_of, run_noise
 from .resnoise import with_body_noise
 
 CIRCUIT_DECK = ROOT / "benches" / "biquad_noise_check.spice"
@@ -122,6 +122,8 @@ def _pick(noise: Noise, freqs, cover: float) -> list[str]:
             if dev is not None:
                 power[dev] = power.get(dev, 0.0) + noise.density_at(f, key) ** 2
         total = sum(power.values())
+        if not (math.isfinite(total) and total > 0):
+            raise RuntimeError(f"at {f:g} Hz the bench's breakdown itemises a noise power of {total!r}")
         acc = sum(power[d] for d in picked if d in power)
         for dev in sorted(power, key=lambda d: -power[d]):
             if acc >= cover * total:
@@ -129,7 +131,7 @@ def _pick(noise: Noise, freqs, cover: float) -> list[str]:
             if dev not in picked:
                 picked.append(dev)
                 acc += power[dev]
-        if acc < cover * total:
+        if not acc >= cover * total:
             raise RuntimeError(f"at {f:g} Hz the devices carry {acc / total:.3f} of the noise power, < {cover}")
     return picked
 
@@ -154,8 +156,16 @@ class NoiseCheck:
         errs = composition_errors(self.freqs, self.composed, self.bench)
         tol = limit("biquad.dr.noise_check_id_rel_tol")
         errs += [f"{d}: alone it carries {r:.3%} more or less current than in the circuit (> {tol:.0%})"
-                 for d, r in self.id_rel.items() if r > tol]
+                 for d, r in self.id_rel.items() if not r <= tol]
         return errs
+
+
+def current_rel(dev: str, i_bench: float | None, i_alone: float | None) -> float:
+    """|Id alone / Id in the circuit - 1| of a transistor simulated alone at the circuit's terminal
+    voltages (either sign of current); a current missing, zero in the circuit or no number raises."""
+    if i_bench is None or i_alone is None or not (math.isfinite(i_bench) and math.isfinite(i_alone)) or i_bench == 0:
+        raise RuntimeError(f"{dev}: no drain current in the circuit ({i_bench!r}) or alone ({i_alone!r})")
+    return abs(i_alone / i_bench - 1)
 
 
 def composition_errors(freqs, composed, bench) -> list[str]:
@@ -189,6 +199,29 @@ def _by_freq(rows: list[list[str]], freqs) -> dict[str, tuple[float, ...]]:
     return {k: tuple(v) for k, v in out.items()}
 
 
+def injections(ls: list[Leaf]) -> list[str]:
+    """The circuit deck's current sources, one across each device's noise pair (drain to source, end
+    to end), off (ac 0) until the deck turns one on."""
+    return [f"IJ{k} {lf.nodes[lf.pair[0]]} {lf.nodes[lf.pair[1]]} dc 0 ac 0" for k, lf in enumerate(ls)]
+
+
+def alone_body(ls: list[Leaf], v: dict[str, float]) -> tuple[list[str], list[str]]:
+    """The devices-alone deck: each device k with its terminals held by sources VT<k>_<j> at the
+    circuit's op voltages v (terminal 1, a gate or a resistor's second end, carries ac 1: the noise
+    analysis's input), its output o<k> the current of its noise terminal's source; and the BSIM
+    instances of its transistors, for their currents."""
+    body, afets = [], []
+    for k, lf in enumerate(ls):
+        ts = [f"t{k}_{j}" for j in range(len(lf.nodes))]
+        body += [f"VT{k}_{j} {t} 0 dc {v[n]:.10g}" + (" ac 1" if j == 1 else "") for j, (t, n) in enumerate(zip(ts, lf.nodes))]
+        # a res_xhigh_po's body noise is added as in the noise bench (resnoise: the kit model has none)
+        body += with_body_noise(f"XD{k} {' '.join(ts)} {lf.model} {' '.join(lf.params)}").splitlines()
+        body.append(f"HO{k} o{k} 0 VT{k}_{lf.pair[0]} 1")
+        if lf.bsim:
+            afets.append(f"m.xd{k}.m{lf.model}")
+    return body, afets
+
+
 def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, run_dir: Path,
                     noise: Noise | None = None) -> NoiseCheck:
     d = limit("biquad.dr")
@@ -210,14 +243,9 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
 
     # the circuit: op voltages and currents, transfers
     run = fresh_dir(run_dir / "circuit")
-    (run / "setup.spice").write_text(setup_spice(corner, temp_c, {
-        "vdd": limit("pvt.vdd_v"), "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von,
-        "vop": c.vop, "iinn": c.drive(i_ref)[0], "iinp": c.drive(i_ref)[1]}) + bench_options())
+    (run / "setup.spice").write_text(setup_spice(corner, temp_c, bench_pars(i_ref, c)) + bench_options())
     (run / "biquad.spice").write_text(netlist)
-    inj = []
-    for k, lf in enumerate(ls):
-        a, b = lf.pair
-        inj.append(f"IJ{k} {lf.nodes[a]} {lf.nodes[b]} dc 0 ac 0")
+    inj = injections(ls)
     ctl = [".control", *_freq_block(freqs), f"set injs = ( {' '.join(f'ij{k}' for k in range(len(ls)))} )",
            f"set nodes = ( {' '.join(nodes)} )", f"set fets = ( {' '.join(fets)} )", ".endc"]
     (run / "check.spice").write_text("\n".join(inj + ctl) + "\n")
@@ -232,16 +260,7 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
     # each device alone
     alone_run = fresh_dir(run_dir / "alone")
     (alone_run / "setup.spice").write_text(setup_spice(corner, temp_c))
-    body, afets = [], []
-    for k, lf in enumerate(ls):
-        ts = [f"t{k}_{j}" for j in range(len(lf.nodes))]
-        # terminal 1 (a gate, a resistor's second end) carries ac 1: the noise analysis's input source
-        body += [f"VT{k}_{j} {t} 0 dc {v[n]:.10g}" + (" ac 1" if j == 1 else "") for j, (t, n) in enumerate(zip(ts, lf.nodes))]
-        # a res_xhigh_po's body noise is added as in the noise bench (resnoise: the kit model has none)
-        body += with_body_noise(f"XD{k} {' '.join(ts)} {lf.model} {' '.join(lf.params)}").splitlines()
-        body.append(f"HO{k} o{k} 0 VT{k}_{lf.pair[0]} 1")
-        if lf.bsim:
-            afets.append(f"m.xd{k}.m{lf.model}")
+    body, afets = alone_body(ls, v)
     ctl = [".control", *_freq_block(freqs), f"set ks = ( {' '.join(str(k) for k in range(len(ls)))} )",
            f"set fets = ( {' '.join(afets)} )", ".endc"]
     (alone_run / "devices.spice").write_text("\n".join(body + ctl) + "\n")
@@ -258,10 +277,7 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
         alone[dev] = tuple(x ** 2 for x in s[str(k)])
         transfer[dev] = z[f"ij{k}"]
         if lf.bsim:
-            ib, ia = id_bench.get(lf.bsim), id_alone.get(f"m.xd{k}.m{lf.model}")
-            if ib is None or ia is None or ib == 0:
-                raise RuntimeError(f"{dev}: no drain current in the circuit or alone")
-            id_rel[dev] = abs(ia / ib - 1)
+            id_rel[dev] = current_rel(dev, id_bench.get(lf.bsim), id_alone.get(f"m.xd{k}.m{lf.model}"))
     composed = tuple(math.sqrt(sum(transfer[x][i] ** 2 * alone[x][i] for x in devs)) for i in range(len(freqs)))
     bench = tuple(noise.density_at(f) for f in freqs)
     share = tuple(sum(noise.density_at(f, key) ** 2 for key in noise.components

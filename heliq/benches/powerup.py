@@ -73,7 +73,8 @@ def is_pseudo_resistor(path: str, model: str, nodes: tuple[str, ...]) -> bool:
 
 
 def powerup_nodes(netlist: str) -> list[str]:
-    """The nodes the bench writes and the gate checks, as ngspice names them (lower case)."""
+    """The nodes the bench writes and the gate checks, as ngspice names them (lower case), sorted (the
+    deck's wave columns and the JSON's node list follow this order)."""
     fets = transistors(netlist + "\n" + BENCH_TOP + "\n")
     if not fets:
         raise ValueError("the netlist holds no transistor under the bench's biquad instance")
@@ -226,8 +227,7 @@ def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
     run = fresh_dir(run_dir)
     pars = {"vdd": vdd, "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von, "vop": c.vop,
             "iinn": iinn_a, "iinp": iinp_a, "tramp": s["ramp_s"]}
-    (run / "setup.spice").write_text(setup_spice(corner, temp_c, pars)
-                                     + f".options method={method} reltol={s['reltol']:g} gmin={s['gmin']:g}\n")
+    (run / "setup.spice").write_text(setup_spice(corner, temp_c, pars) + options_line(method))
     (run / "biquad.spice").write_text(netlist + "\n" + extra + "\n")
     tmax = t_stop / steps
     t_sim = t_stop + 2 * tmax  # past t_stop: ngspice shortens its last step, and the values there jump
@@ -242,9 +242,20 @@ def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
     run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    found, t_last = read_output(run / "powerup.txt", run / "powerup_wave.txt", nodes, s["settle_tol_v"], t_stop)
-    t_end = t_stop if t_last >= t_sim * (1 - 1e-9) else t_last
+    found, t_end = read_output(run / "powerup.txt", run / "powerup_wave.txt", nodes, t_stop, t_sim)
     return PowerupResult(corner, temp_c, c, i_ref, iinn_a, iinp_a, tuple(nodes), t_stop, t_end, cpu, found)
+
+
+def options_line(method: str) -> str:
+    """The solver options of the run: the integration method, the spec's reltol and gmin."""
+    s = spec()
+    return f".options method={method} reltol={s['reltol']:g} gmin={s['gmin']:g}\n"
+
+
+def run_end(t_last: float, t_stop: float, t_sim: float) -> float:
+    """Where the transient ended, as the gate reads it: t_stop when it ran its full length (to t_sim,
+    past t_stop), else its last time (nan: not written; the gate fails both)."""
+    return t_stop if t_last >= t_sim * (1 - 1e-9) else t_last
 
 
 def settle_time(t: np.ndarray, v: np.ndarray, target: float, tol: float, t_stop: float) -> float:
@@ -259,8 +270,9 @@ def settle_time(t: np.ndarray, v: np.ndarray, target: float, tol: float, t_stop:
     return math.inf if k == len(t) - 1 else float(t[k + 1])
 
 
-def read_output(path: Path, wave: Path, nodes: list[str], tol: float, t_stop: float) -> tuple[dict[str, NodeResult], float]:
-    """NodeResult per node written (a value missing or not numeric reads as nan) and the end time."""
+def read_output(path: Path, wave: Path, nodes: list[str], t_stop: float, t_sim: float) -> tuple[dict[str, NodeResult], float]:
+    """NodeResult per node written (a value missing or not numeric reads as nan; the settle time
+    within settle_tol_v of the op, from the wave file) and where the run ended (run_end)."""
     if not path.exists():
         raise RuntimeError(f"the bench wrote no {path}")
     vals: dict[str, dict[str, float]] = {}
@@ -278,6 +290,7 @@ def read_output(path: Path, wave: Path, nodes: list[str], tol: float, t_stop: fl
                 t_end = v
             elif cur is not None and t[0] in ("op", "c0", "c1", "ce"):
                 cur[t[0]] = v
+    tol = spec()["settle_tol_v"]
     data = np.loadtxt(wave, ndmin=2) if wave.exists() else np.zeros((0, 0))
     waves_ok = data.shape[1:] == (len(nodes) + 1,) and len(data) > 2
     out = {}
@@ -287,7 +300,7 @@ def read_output(path: Path, wave: Path, nodes: list[str], tol: float, t_stop: fl
         if waves_ok and n in nodes and math.isfinite(op):
             settle = settle_time(data[:, 0], data[:, 1 + nodes.index(n)], op, tol, t_stop)
         out[n] = NodeResult(n, op, d.get("ce", math.nan), (d.get("c0", math.nan), d.get("c1", math.nan)), settle)
-    return out, t_end
+    return out, run_end(t_end, t_stop, t_sim)
 
 
 # ------------------------------------------------------------------ the committed settings

@@ -21,12 +21,13 @@ from ..cells.biquad import BiquadParams, biquad
 from ..spec import limit
 from ..views.biquad_md import write_json
 from .dr import dynamic_range
-from .qgates import amp_margin_gate, dr_gate, ends_gate, halves_gate, monotonic_gate, q_gate
+from .qgates import _num, amp_margin_gate, dr_gate, ends_gate, halves_gate, monotonic_gate, q_gate
 from .qtuning import q_match, q_row
 from .tuning import HALF_AMP, corners
 
 VIEWS = ROOT / "views" / "biquad"
 RUNS = ROOT / "build" / "runs" / "qtuning"
+TYPICAL = ("tt", 27.0)  # swept always; left out of the narrowest ranges
 
 
 def _jobs() -> int:
@@ -68,8 +69,23 @@ def dr_row(netlist: str, corner: str, temp_c: float, row: dict, run_dir: Path, l
 
 def narrowest(ends: list[dict], n: int = 2) -> list[tuple[str, float]]:
     """The n corners (tt/27 C aside) whose Q range, Q at VCQ = VDD over Q at VCQ = 0, is narrowest."""
-    others = [e for e in ends if (e["corner"], e["temp_c"]) != ("tt", 27.0)]
+    others = [e for e in ends if (e["corner"], e["temp_c"]) != TYPICAL]
     return [(e["corner"], e["temp_c"]) for e in sorted(others, key=lambda e: e["high"]["q"] / e["low"]["q"])[:n]]
+
+
+def must_sweep(data: dict) -> tuple[str, ...]:
+    """The corners whose sweep the results must hold: tt/27 C, the match corners and the two whose Q range
+    is narrowest by the results' own ends (not the list they name). An end without a Q is left out here
+    (ends_gate fails it), and so is one whose Q is not positive (it gives no range)."""
+
+    def q(e, k):
+        x = e.get(k)
+        return x.get("q") if isinstance(x, dict) else None
+
+    ends = [e for e in data["ends"] if "corner" in e and "temp_c" in e
+            and all(_num(q(e, k)) and q(e, k) > 0 for k in ("low", "high"))]
+    cs = [TYPICAL, *(tuple(c) for c in limit("biquad.qtuning.match_corners")), *narrowest(ends)]
+    return tuple(dict.fromkeys(where(*c) for c in cs))
 
 
 def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = RUNS) -> list[tuple]:
@@ -84,7 +100,7 @@ def flow(params: BiquadParams | None = None, views: Path = VIEWS, runs: Path = R
                           ends_at))
     ends = [{"corner": ct[0], "temp_c": ct[1], "low": got[2 * k], "high": got[2 * k + 1]} for k, ct in enumerate(corners())]
     narrow = narrowest(ends)
-    swept = [("tt", 27.0)] + [tuple(c) for c in t["match_corners"] if tuple(c) != ("tt", 27.0)]
+    swept = [TYPICAL] + [tuple(c) for c in t["match_corners"] if tuple(c) != TYPICAL]
     swept += [c for c in narrow if c not in swept]
     vcqs = [round(float(v), 4) for v in np.linspace(0, vmax, t["vcq_points"])]
     tasks = [(ct, v) for ct in swept for v in vcqs]
@@ -122,8 +138,10 @@ def all_rows(data: dict) -> dict[str, list[dict]]:
 
 
 def gate(data: dict) -> list[tuple]:
-    """Every shortfall of the Q-enhancement's rows (qgates.py), over the committed results."""
-    return (ends_gate(data["ends"]) + q_gate(data["sweeps"]) + monotonic_gate(data["sweeps"])
+    """Every shortfall of the Q-enhancement's rows (qgates.py), over the committed results; a corner that
+    must be swept (must_sweep) and is not fails the sweeps' gates."""
+    req = must_sweep(data)
+    return (ends_gate(data["ends"]) + q_gate(data["sweeps"], req) + monotonic_gate(data["sweeps"], req)
             + amp_margin_gate(all_rows(data)) + halves_gate(data["matched"]) + dr_gate(data["dr"]))
 
 

@@ -1,10 +1,12 @@
 """The gates of the Q-enhancement (issue 14): each returns every shortfall as (where, figure, limit,
 measured); empty when the rows meet the spec. A value missing from a row is a shortfall, never a pass.
 
-- q_gate: per swept corner, Q covers q_min..q_max, no RHP pole by the fit or by the step, power.
+- q_gate: per swept corner, Q covers q_min..q_max, no RHP pole by the fit or by the step, power; a corner
+  that must be swept (qflow.must_sweep) and is not fails.
 - ends_gate: at every corner of spec [pvt], Q at VCQ = 0 and at VCQ = VDD covers q_min..q_max,
   both stable, power at both.
-- monotonic_gate: Q (the sum's and each half's) non-decreasing from each sweep point to the next.
+- monotonic_gate: Q (the sum's and each half's) non-decreasing from each sweep point to the next; a
+  corner that must be swept and is not fails.
 - amp_margin_gate: every saturated device of both amplifiers >= margin_min_v at every row.
 - halves_gate: at each matched setting the n-half's Q within halves_rel_max of the p-half's, the
   sum's Q within q_rel_tol of the target, and power within its limit.
@@ -49,11 +51,11 @@ def power_shortfalls(where: str, r: dict) -> list[Shortfall]:
     return []
 
 
-def q_gate(sweeps: dict[str, list[dict]]) -> list[Shortfall]:
+def q_gate(sweeps: dict[str, list[dict]], required: tuple[str, ...] = ()) -> list[Shortfall]:
     """Per swept corner, the Q reached by VCQ at f0 = 50 MHz covers q_min..q_max with no right-half-plane
-    pole at any VCQ (fit and step) and power within its limit."""
+    pole at any VCQ (fit and step) and power within its limit. A corner of required with no sweep fails."""
     b = limit("biquad")
-    out = []
+    out = [(w, "Q by VCQ", f"{b['q_min']:g}..{b['q_max']:g}", "not swept") for w in required if w not in sweeps]
     for where, rows in sweeps.items():
         qs = [r.get("q") for r in rows]
         if not rows or not all(_num(q) for q in qs):
@@ -91,11 +93,12 @@ def ends_gate(ends: list[dict]) -> list[Shortfall]:
     return out
 
 
-def monotonic_gate(sweeps: dict[str, list[dict]]) -> list[Shortfall]:
+def monotonic_gate(sweeps: dict[str, list[dict]], required: tuple[str, ...] = ()) -> list[Shortfall]:
     """Q non-decreasing from each point of a sweep to the next (by rising VCQ): the sum's and each
-    half's. Fewer points than spec biquad.qtuning.vcq_points fails too."""
+    half's. Fewer points than spec biquad.qtuning.vcq_points fails too, and so does a corner of required
+    with no sweep."""
     n = limit("biquad.qtuning.vcq_points")
-    out = []
+    out = [(w, "Q monotonic in VCQ", f">= {n} points", "not swept") for w in required if w not in sweeps]
     for where, rows in sweeps.items():
         rows = sorted(rows, key=lambda r: r["vcq"])
         if len(rows) < n:
@@ -158,15 +161,21 @@ DR_ROWS = {"Q = 0.7": ("dr_min_db", "DR at Q = 0.7 by VCQ"), "Q = 3": ("dr_q3_mi
 
 def dr_gate(drs: list[dict]) -> list[Shortfall]:
     """DR at Q = 0.7 and at Q = 3 at every corner of spec biquad.qtuning.dr_corners, each >= its limit
-    (spec/README.md). A row missing from the results is a shortfall too."""
+    (spec/README.md). A row missing from the results is a shortfall too, and so is a row written twice (the
+    gate judges one row per corner and Q, so a second one would hide the first)."""
     out = []
-    got = {(r.get("where"), r.get("label")): r for r in drs}
+    got: dict[tuple, list[dict]] = {}
+    for r in drs:
+        got.setdefault((r.get("where"), r.get("label")), []).append(r)
     for c, temp in limit("biquad.qtuning.dr_corners"):
         where = f"{c}/{temp:g} C"
         for label, (key, figure) in DR_ROWS.items():
             lim = limit(f"biquad.{key}")
-            d = got.get((where, label), {}).get("dr_db")
-            if not _num(d):
+            rs = got.get((where, label), [])
+            d = rs[0].get("dr_db") if len(rs) == 1 else None
+            if len(rs) > 1:
+                out.append((where, figure, f">= {lim:g} dB", f"{len(rs)} rows"))
+            elif not _num(d):
                 out.append((where, figure, f">= {lim:g} dB", "not measured"))
             elif not d >= lim:
                 out.append((where, figure, f">= {lim:g} dB", f"{d:.1f} dB"))

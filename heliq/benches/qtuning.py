@@ -28,16 +28,22 @@ def q_point(netlist: str, corner: str, temp_c: float, step: float, vcq: tuple[fl
     s = Search(netlist, corner, temp_c, step, run_root, vcq=vcq, check_gain=False)
     hs = s.grid()
     valid_runs(hs, s)
-    if not all(hs[h].f0_min <= f for h in hs):
+    if not grid_reaches(hs, f):
         s.edges(hs)  # the grid's low end sits above f: refine it (f0 falls steeply near the edge)
     sol = s.target(hs, [f])
     return s.settle({f: (sol[f]["n"], sol[f]["p"])})[f]
 
 
+def grid_reaches(hs: dict, f: float) -> bool:
+    """Every half's valid grid reaches down to f (its low end f0_min at or below f); where one does not
+    (or its low end is not a number), q_point refines the edges before it targets f."""
+    return all(hs[h].f0_min <= f for h in hs)
+
+
 def step_growth(t: np.ndarray, y: np.ndarray) -> float:
-    """Envelope of the ringing in the last third over that in the first third (after the edge):
-    above 1 means the ringing grows (a right-half-plane pole)."""
-    y = np.asarray(y) - np.mean(y[-max(3, len(y) // 20):])
+    """Envelope of the ringing (peak to peak) in the last third over that in the first third (after the
+    edge): above 1 means the ringing grows (a right-half-plane pole); no ringing early reads as growth."""
+    y = np.asarray(y, dtype=float)  # peak to peak: the settled level does not enter
     n = len(y)
     early = np.ptp(y[n // 10: n // 3])
     late = np.ptp(y[2 * n // 3:])

@@ -188,7 +188,12 @@ def _dr_job(net: str, res: dict, d: DrRow, what: str, run_dir: Path) -> dict:
         n_top = len(row.get("noise_top") or ()) or 5
         return {"noise_a": nz.total_a, "noise_top": [[k, v] for k, v in nz.top(n_top)],
                 "noise_amp_a": amp_noise(nz.by_device)}
-    t = run_thd(net, d.corner, d.temp_c, st["i"]["IBIAS"], c, row["amp_a"], run_dir)
+    return thd_figures(run_thd(net, d.corner, d.temp_c, st["i"]["IBIAS"], c, row["amp_a"], run_dir))
+
+
+def thd_figures(t) -> dict:
+    """A DR row's fresh figures from a THD run (dr.Thd): the output's rms (fourier's and the DFT's), its
+    harmonics 2..n and HD2, HD3 (the second and third harmonic over the fundamental)."""
     h = list(t.harmonics)
     return {"thd": t.thd, "h1_a": t.h1_a, "iout_rms_a": t.h1_a / math.sqrt(2), "dft_iout_rms_a": t.dft.h1_rms_a,
             "harmonics_a": h, "hd2": h[0] / t.h1_a, "hd3": h[1] / t.h1_a}
@@ -265,19 +270,28 @@ def run(net: str, res: dict, run_root: Path = RUNS, jobs: int | None = None, onl
 
     n = jobs or max(1, run_jobs())
     with ThreadPoolExecutor(n) as ex:
-        done = list(ex.map(one, tasks))
+        return collect(list(ex.map(one, tasks)))
+
+
+def collect(done: list[tuple]) -> Fresh:
+    """The runs' results (key, value, error) sorted into a Fresh by the key's kind: ("ac", k), ("dr", path,
+    "noise" | "thd"), ("grid", i), ("step", path). A run with an error is an error of the result; a key of no
+    kind raises."""
     fresh = Fresh({}, {}, {}, [e for _k, _v, e in done if e])
     for key, val, err in done:
         if err:
             continue
-        if key[0] == "ac":
+        kind = key[0]
+        if kind == "ac":
             fresh.ac.update(val)
-        elif key[0] == "dr":
+        elif kind == "dr":
             fresh.dr.setdefault(key[1], {})[key[2]] = val
-        elif key[0] == "grid":
+        elif kind == "grid":
             fresh.grid[key[1]] = val
-        else:
+        elif kind == "step":
             fresh.step[key[1]] = val
+        else:
+            raise ValueError(f"run result {key!r}: kind {kind!r} is not one of ac, dr, grid, step")
     return fresh
 
 

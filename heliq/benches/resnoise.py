@@ -40,36 +40,42 @@ def _param(tokens: list[str], key: str) -> float:
     raise ValueError(f"{' '.join(tokens)}: no {key}= on a {XMODEL} instance")
 
 
+def _instance(ln: str, nxt: str = "") -> tuple[str, str, str, float] | None:
+    """(instance, end a, end b, R_body) of a res_xhigh_po instance line (nxt: the line after it), or
+    None for any other line; what it cannot read (a continuation either way, m != 1) raises."""
+    t = ln.split()
+    if not t or t[0][0] not in "xX":
+        return None
+    pos = [w for w in t[1:] if "=" not in w]
+    if XMODEL not in (w.lower() for w in pos):
+        return None
+    if t[-1].startswith("+") or ln.rstrip().endswith("\\") or nxt.lstrip().startswith("+"):
+        raise ValueError(f"{ln!r}: continuation lines are not read")
+    if len(pos) != 4 or pos[-1].lower() != XMODEL:
+        raise ValueError(f"{ln!r}: a {XMODEL} instance has three nodes (a, b, body) before its model")
+    m = _param(t, "m") if any(w.lower().startswith("m=") for w in t) else 1.0
+    if m != 1.0:
+        raise ValueError(f"{ln!r}: m={m:g} is not accounted (one body per instance)")
+    return t[0], pos[0], pos[1], body_ohms(_param(t, "w"), _param(t, "l"))
+
+
 def xhigh_instances(netlist: str) -> list[tuple[str, str, str, float]]:
     """(instance, end a, end b, R_body) of every res_xhigh_po instance line, in netlist order."""
-    out = []
-    for ln in netlist.splitlines():
-        t = ln.split()
-        if not t or t[0][0] not in "xX":
-            continue
-        pos = [w for w in t[1:] if "=" not in w]
-        if pos and pos[-1].lower() == XMODEL:
-            if len(pos) != 4:
-                raise ValueError(f"{ln!r}: a {XMODEL} instance has three nodes (a, b, body)")
-            if t[-1].startswith("+") or ln.rstrip().endswith("\\"):
-                raise ValueError(f"{ln!r}: continuation lines are not read")
-            m = _param(t, "m") if any(w.lower().startswith("m=") for w in t) else 1.0
-            if m != 1.0:
-                raise ValueError(f"{ln!r}: m={m:g} is not accounted (one body per instance)")
-            out.append((t[0], pos[0], pos[1], body_ohms(_param(t, "w"), _param(t, "l"))))
-    return out
+    lines = netlist.splitlines()
+    got = (_instance(ln, nxt) for ln, nxt in zip(lines, lines[1:] + [""]))
+    return [g for g in got if g is not None]
 
 
 def with_body_noise(netlist: str) -> str:
     """The netlist with each res_xhigh_po body's thermal noise injected across its ends (lines after
     each instance, inside its subcircuit). A netlist with none comes back unchanged."""
-    out, k = [], 0
-    for ln in netlist.splitlines():
+    out = []
+    lines = netlist.splitlines()
+    for ln, nxt in zip(lines, lines[1:] + [""]):
         out.append(ln)
-        got = xhigh_instances(ln)
-        if got:
-            name, a, b, r = got[0]
+        got = _instance(ln, nxt)
+        if got is not None:
+            name, a, b, r = got
             tag = re.sub(r"\W", "_", name)
             out += [f"VNZ{tag} nz{tag} 0 dc 0", f"RNZ{tag} nz{tag} 0 {r:.8g}", f"FNZ{tag} {a} {b} VNZ{tag} 1"]
-            k += 1
     return "\n".join(out) + ("\n" if netlist.endswith("\n") else "")

@@ -140,6 +140,24 @@ def startup_gate(res: StartupResult) -> list[str]:
     return errs
 
 
+def check_ramp(ramp_s: float) -> None:
+    """A ramp within 0.1 us..10 ms whose run (hold_s past the ramp's end) lasts past the deadline after
+    VDD reaches vdd_ready_v; raises with the range otherwise."""
+    s = spec()
+    if not (isinstance(ramp_s, (int, float)) and 1e-7 <= ramp_s <= 1e-2):
+        raise ValueError(f"ramp_s={ramp_s!r}: legal range is 0.1 us..10 ms")
+    if not s["hold_s"] > s["deadline_s"] + ramp_s * (1 - s["vdd_ready_v"] / limit("pvt.vdd_v")):
+        raise ValueError(f"ramp_s={ramp_s!r}: hold_s ({s['hold_s']:g} s) must run past the deadline after VDD "
+                         f"reaches vdd_ready_v")
+
+
+def max_step(ramp_s: float) -> float:
+    """The run's largest time step: tmax_s, or ramp_s / ramp_steps_min when that is less (a short ramp
+    resolved by at least ramp_steps_min steps)."""
+    s = spec()
+    return min(s["tmax_s"], ramp_s / s["ramp_steps_min"])
+
+
 def run_startup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, ramp_s: float, run_dir: Path,
                 extra: str = "") -> StartupResult:
     """The .op and the start-up transient of one setting and ramp. extra: lines added after the
@@ -147,15 +165,12 @@ def run_startup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
     s = spec()
     vdd = limit("pvt.vdd_v")
     check_setting(corner, temp_c, i_ref, c)
-    if not (isinstance(ramp_s, (int, float)) and 1e-7 <= ramp_s <= 1e-2):
-        raise ValueError(f"ramp_s={ramp_s!r}: legal range is 0.1 us..10 ms")
-    if not s["hold_s"] > s["deadline_s"] + ramp_s * (1 - s["vdd_ready_v"] / vdd):
-        raise ValueError("hold_s must run past the deadline after VDD reaches vdd_ready_v")
+    check_ramp(ramp_s)
     nodes = powerup_nodes(netlist)
     iinn, iinp = c.drive(i_ref)
     run = fresh_dir(run_dir)
     t_stop = ramp_s + s["hold_s"]
-    tmax = min(s["tmax_s"], ramp_s / s["ramp_steps_min"])
+    tmax = max_step(ramp_s)
     pars = {"vdd": vdd, "iref": i_ref, "vcn": c.vcn, "vcp": c.vcp, "vcqn": c.vcqn, "vcqp": c.vcqp, "von": c.von,
             "vop": c.vop, "iinn": iinn, "iinp": iinp, "tramp": ramp_s}
     (run / "setup.spice").write_text(setup_spice(corner, temp_c, pars) + bench_options())

@@ -26,7 +26,7 @@ from ..spec import limit
 from ..views.biquad_md import write_json
 from .biquad import control_of
 from .dr import dynamic_range
-from .drift import drift_gate, run_drift, run_tau, tail_tau, tau_errors
+from .drift import Drift, drift_gate, run_drift, run_tau, tail_tau, tau_errors
 from .powerup import setting
 from .startup import StartupResult, run_startup, startup_gate
 
@@ -68,29 +68,36 @@ def trace_for_plot(r: StartupResult, name: str) -> dict:
             "dev": [float(tr.y[k] - tr.op) for k in keep]}
 
 
-def _one(net: str, corner: str, temp: float, ramp: float, run_dir: Path) -> tuple[dict, StartupResult]:
+def _one(net: str, corner: str, temp: float, ramp: float, run_dir: Path) -> StartupResult:
     c, i_ref = setting(corner, temp)
-    r = run_startup(net, corner, temp, i_ref, c, ramp, run_dir)
-    return summary(r), r
+    return run_startup(net, corner, temp, i_ref, c, ramp, run_dir)
+
+
+def tail_ramp() -> float:
+    """The ramp whose slowest trace's tail the tau check reads: the first of ci_ramps_s (10 us)."""
+    return limit("biquad.startup.ci_ramps_s")[0]
 
 
 def chosen_runs(net: str, runs: Path) -> tuple[list[dict], dict]:
-    """Every corner x ramp; the plot's trace (the slowest run's slowest trace); the tau check per corner
-    on the 10 us ramp."""
+    """Every corner x ramp; the plot's trace (the slowest run's slowest trace, the run startup.md
+    names as the worst); the tau check per corner on the tail_ramp run."""
+    from ..views.startup_md import worst_run
+
     ramps = limit("biquad.startup.ramps_s")
-    tail_ramp = limit("biquad.startup.ci_ramps_s")[0]  # the ramp whose tail the tau check reads
+    t_ramp = tail_ramp()
     tasks = [(ct, ramp) for ct in pvt() for ramp in ramps]
 
     def job(a):
         (c, t), ramp = a
-        s, r = _one(net, c, t, ramp, runs / "chosen" / _tag(c, t) / f"ramp{ramp:g}")
+        r = _one(net, c, t, ramp, runs / "chosen" / _tag(c, t) / f"ramp{ramp:g}")
+        s = summary(r)
         plot = {**trace_for_plot(r, s["slowest"]), "run": f"{_tag(c, t)} ramp {ramp:g} s"}
-        return s, plot, (r if ramp == tail_ramp else None)
+        return s, plot, (r if ramp == t_ramp else None)
 
     with ThreadPoolExecutor(_jobs()) as ex:
         got = list(ex.map(job, tasks))
     rows = [s for s, _p, _r in got]
-    worst = max(range(len(rows)), key=lambda k: math.inf if rows[k]["slowest_s"] is None else rows[k]["slowest_s"])
+    worst = rows.index(worst_run(rows))
     tails = {(s["corner"], s["temp_c"]): r for s, _p, r in got if r is not None}
     with ThreadPoolExecutor(_jobs()) as ex:
         taus = list(ex.map(lambda ct: _tau(net, ct, tails.get(ct), runs / "tau" / _tag(*ct)), pvt()))
@@ -99,32 +106,53 @@ def chosen_runs(net: str, runs: Path) -> tuple[list[dict], dict]:
 
 def _tau(net: str, ct: tuple[str, float], r: StartupResult | None, run_dir: Path) -> dict:
     c, i_ref = setting(*ct)
-    taus = run_tau(net, *ct, i_ref, c, run_dir)
+    return tau_row(ct, run_tau(net, *ct, i_ref, c, run_dir), r)
+
+
+def tau_row(ct: tuple[str, float], taus: dict[str, float], r: StartupResult | None) -> dict:
+    """The tau check's row of one corner: the lines' time constants against the tail of r's slowest
+    trace (r: the corner's tail_ramp run; None: no run, which fails)."""
+    corner, temp_c = ct
     if r is None:
-        return {"corner": ct[0], "temp_c": ct[1], "tau_s": taus, "errors": ["no start-up run to compare"]}
+        return {"corner": corner, "temp_c": temp_c, "tau_s": taus, "errors": ["no start-up run to compare"]}
     name, _ = r.slowest
-    return {"corner": ct[0], "temp_c": ct[1], "tau_s": taus, "slowest": name, "tail_tau_s": tail_tau(r, name),
+    return {"corner": corner, "temp_c": temp_c, "tau_s": taus, "slowest": name, "tail_tau_s": tail_tau(r, name),
             "errors": tau_errors(taus, r)}
 
 
-def drift_rows(net: str, taus: list[dict], runs: Path) -> list[dict]:
+def drift_plan(taus: list[dict], dr_rows: list[dict]) -> list[tuple[tuple[str, float], float, float]]:
+    """(corner, the 1 % THD tone of dr.json's row there, run length) per drift corner: the run lasts
+    drift_tau_count x the corner's slowest (largest) line time constant. A corner missing from either
+    raises."""
     s = limit("biquad.startup")
-    dr = {(r["corner"], r["temp_c"]): r for r in json.loads((VIEWS / "dr.json").read_text())["rows"]}
+    dr = {(r["corner"], r["temp_c"]): r for r in dr_rows}
+    tau = {(x["corner"], x["temp_c"]): x["tau_s"] for x in taus}
     out = []
     for c, t in s["drift_corners"]:
         ct = (c, float(t))
         if ct not in dr:
             raise ValueError(f"views/biquad/dr.json holds no row at {c}/{t:g} C for the drift bench")
-        tau = max(next(x for x in taus if (x["corner"], x["temp_c"]) == ct)["tau_s"].values())
-        out.append((ct, dr[ct]["amp_a"], s["drift_tau_count"] * tau))
+        if not tau.get(ct):
+            raise ValueError(f"no line time constant at {c}/{t:g} C for the drift bench's run length")
+        out.append((ct, dr[ct]["amp_a"], s["drift_tau_count"] * max(tau[ct].values())))
+    return out
+
+
+def drift_record(d: Drift) -> dict:
+    """The JSON row of one drift run: every node's shift, the node farthest from its no-signal value
+    (startup.md's worst node), the gate's shortfalls."""
+    n, x = d.worst
+    return {"corner": d.corner, "temp_c": d.temp_c, "amp_a": d.amp_a, "t_stop_s": d.t_stop_s, "worst": n,
+            "worst_shift_v": x, "shift_v": {k: d.shift(k) for k in d.expected}, "errors": drift_gate(d)}
+
+
+def drift_rows(net: str, taus: list[dict], runs: Path) -> list[dict]:
+    out = drift_plan(taus, json.loads((VIEWS / "dr.json").read_text())["rows"])
 
     def job(a):
-        ct, amp, t_stop = a
-        cc, i_ref = setting(*ct)
-        d = run_drift(net, *ct, i_ref, cc, float(amp), t_stop, runs / "drift" / _tag(*ct))
-        n, x = d.worst
-        return {"corner": ct[0], "temp_c": ct[1], "amp_a": amp, "t_stop_s": t_stop, "worst": n,
-                "worst_shift_v": x, "shift_v": {k: d.shift(k) for k in d.expected}, "errors": drift_gate(d)}
+        (c, t), amp, t_stop = a
+        cc, i_ref = setting(c, t)
+        return drift_record(run_drift(net, c, t, i_ref, cc, float(amp), t_stop, runs / "drift" / _tag(c, t)))
 
     with ThreadPoolExecutor(min(_jobs(), len(out))) as ex:
         return list(ex.map(job, out))
@@ -137,9 +165,14 @@ def design_rows(runs: Path) -> list[dict]:
     tasks = [(name, (c, float(t)), ramp) for name in DESIGNS for c, t in s["ci_corners"] for ramp in s["ci_ramps_s"]]
     slug = {name: name.split(":")[0] for name in DESIGNS}
     nets = {name: biquad(p).netlist for name, p in DESIGNS.items()}
+
+    def job(a):
+        name, (c, t), ramp = a
+        run_dir = runs / "designs" / slug[name] / _tag(c, t) / f"ramp{ramp:g}"
+        return name, summary(_one(nets[name], c, t, ramp, run_dir))
+
     with ThreadPoolExecutor(_jobs()) as ex:
-        su = list(ex.map(lambda a: (a[0], _one(nets[a[0]], *a[1], a[2], runs / "designs" / slug[a[0]] / _tag(*a[1])
-                                              / f"ramp{a[2]:g}")[0]), tasks))
+        su = list(ex.map(job, tasks))
     ops = json.loads((VIEWS / "operating_points.json").read_text())
     p = next(x for x in ops["points"] if (x["corner"], x["temp_c"], x["setting_hz"]) == ("tt", 27.0, limit("biquad.f0_nominal_hz")))
     with ThreadPoolExecutor(min(_jobs(), len(DESIGNS))) as ex:

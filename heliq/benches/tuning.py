@@ -16,6 +16,7 @@ covers the targets.
 from __future__ import annotations
 
 import math
+import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -243,6 +244,12 @@ def valid_runs(hs: dict[str, HalfSearch], where) -> dict[str, list | None]:
     return brackets
 
 
+def biquad_range(hs: dict[str, HalfSearch]) -> tuple[float, float]:
+    """The f0 range of the biquad, where both halves are valid: the highest low end and the lowest
+    top end of the halves' ranges."""
+    return max(hs[h].f0_min for h in HALVES), min(hs[h].f0_max for h in HALVES)
+
+
 def _between(x, a, b) -> bool:
     return min(a, b) - 1e-9 <= x <= max(a, b) + 1e-9
 
@@ -260,8 +267,7 @@ def tune_corner(netlist: str, corner: str, temp_c: float, run_root: Path) -> Cor
         except NoValidRange as e:  # this bias step biases a half nowhere: the next step may
             nowhere.append(str(e))
             continue
-        f_min = max(hs[h].f0_min for h in HALVES)
-        f_max = min(hs[h].f0_max for h in HALVES)
+        f_min, f_max = biquad_range(hs)
         reach = [f for f in targets if f_min <= f <= f_max]
         sol = s.target(hs, reach) if reach else {}
         final = s.settle({f: (sol[f]["n"], sol[f]["p"]) for f in reach}) if reach else {}
@@ -320,35 +326,53 @@ def tune_all(netlist: str, run_root: Path, jobs: int | None = None) -> list[dict
     return [corner_summary(r) for r in res]
 
 
+NOT_MEASURED = "not measured"
+
+
+def measured(row: dict, key: str) -> float | None:
+    """The figure `key` of a summary row, or None when it is missing or not a finite number (a
+    missing measurement is a shortfall of its own, never a default that passes)."""
+    v = row.get(key)
+    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v):
+        return None
+    return float(v)
+
+
 def tuning_gate(summaries: list[dict]) -> list[tuple[str, str, str, str]]:
-    """Every shortfall as (corner, figure, limit, measured); empty when the tuning meets the spec."""
+    """Every shortfall as (corner, figure, limit, measured); empty when the tuning meets the spec.
+    A figure missing from a summary (or not a finite number) is the shortfall "not measured"."""
     b = limit("biquad")
     out = []
+
+    def judge(at, row, key, figure, lim, ok, shown):
+        v = measured(row if isinstance(row, dict) else {}, key)
+        if v is None:
+            out.append((at, figure, lim, NOT_MEASURED))
+        elif not ok(v):
+            out.append((at, figure, lim, shown(v)))
+
     for s in summaries:
         where = f"{s['corner']}/{s['temp_c']:g} C"
-        if not s["f0_min_hz"] <= b["f0_min_hz"]:
-            out.append((where, "f0,min", f"<= {b['f0_min_hz'] / 1e6:g} MHz", f"{s['f0_min_hz'] / 1e6:.3f} MHz"))
-        if not s["f0_max_hz"] >= b["f0_max_hz"]:
-            out.append((where, "f0,max", f">= {b['f0_max_hz'] / 1e6:g} MHz", f"{s['f0_max_hz'] / 1e6:.3f} MHz"))
+        judge(where, s, "f0_min_hz", "f0,min", f"<= {b['f0_min_hz'] / 1e6:g} MHz", lambda v: v <= b["f0_min_hz"],
+              lambda v: f"{v / 1e6:.3f} MHz")
+        judge(where, s, "f0_max_hz", "f0,max", f">= {b['f0_max_hz'] / 1e6:g} MHz", lambda v: v >= b["f0_max_hz"],
+              lambda v: f"{v / 1e6:.3f} MHz")
         for f in limit("biquad.tuning.targets_hz"):
-            p = s["points"].get(f"{f:.0f}")
+            p = (s.get("points") or {}).get(f"{f:.0f}")
             at = f"{where}, {f / 1e6:g} MHz setting"
             if p is None:
                 out.append((at, "setting", "exists", "not reached"))
                 continue
-            if not b["gain_min_db"] <= p["gain_db"] <= b["gain_max_db"]:
-                out.append((at, "gain", f"{b['gain_min_db']:+g}..{b['gain_max_db']:+g} dB", f"{p['gain_db']:+.3f} dB"))
-            if not p["min_margin_v"] >= b["margin_min_v"]:
-                out.append((at, "margin", f">= {b['margin_min_v'] * 1e3:g} mV",
-                            f"{p['min_margin_v'] * 1e3:.1f} mV ({p['min_margin_device']})"))
-            if not p.get("drive_error", 1.0) <= DRIVE_REL_TOL:
-                out.append((at, "interface DC", f"driver model within {DRIVE_REL_TOL:.1%} of the output DC",
-                            f"{p.get('drive_error', 'missing')}"))
-            if not p["power_w"] <= b["power_max_w"]:
-                out.append((at, "power", f"<= {b['power_max_w'] * 1e3:g} mW", f"{p['power_w'] * 1e3:.3f} mW"))
+            judge(at, p, "gain_db", "gain", f"{b['gain_min_db']:+g}..{b['gain_max_db']:+g} dB",
+                  lambda v: b["gain_min_db"] <= v <= b["gain_max_db"], lambda v: f"{v:+.3f} dB")
+            judge(at, p, "min_margin_v", "margin", f">= {b['margin_min_v'] * 1e3:g} mV", lambda v: v >= b["margin_min_v"],
+                  lambda v: f"{v * 1e3:.1f} mV ({p.get('min_margin_device', 'device not named')})")
+            judge(at, p, "drive_error", "interface DC", f"driver model within {DRIVE_REL_TOL:.1%} of the output DC",
+                  lambda v: v <= DRIVE_REL_TOL, lambda v: f"{v}")
+            judge(at, p, "power_w", "power", f"<= {b['power_max_w'] * 1e3:g} mW", lambda v: v <= b["power_max_w"],
+                  lambda v: f"{v * 1e3:.3f} mW")
         # the Q set by sizing: the core alone at its nominal-f0 setting (biquad_flow.core_q)
-        q = s.get("core", {}).get("q")
-        if not isinstance(q, (int, float)) or not b["q_sizing_min"] <= q <= b["q_sizing_max"]:
-            out.append((f"{where}, {b['f0_nominal_hz'] / 1e6:g} MHz setting of the core alone", "Q by sizing",
-                        f"{b['q_sizing_min']:g}..{b['q_sizing_max']:g}", f"{q:.3f}" if isinstance(q, (int, float)) else "not measured"))
+        judge(f"{where}, {b['f0_nominal_hz'] / 1e6:g} MHz setting of the core alone", s.get("core", {}), "q",
+              "Q by sizing", f"{b['q_sizing_min']:g}..{b['q_sizing_max']:g}",
+              lambda v: b["q_sizing_min"] <= v <= b["q_sizing_max"], lambda v: f"{v:.3f}")
     return out

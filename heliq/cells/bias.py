@@ -51,6 +51,7 @@ their noise, which the filters now remove). Six reference branches of Iref count
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 from ..cell import Circuit, subckt_text
@@ -66,9 +67,17 @@ TAPS = ("diode", "line")
 R_REF = 10.0e3  # ohm: the reference branches' degeneration, 0.15 V at 15 uA (tt, 27 C, step 1)
 
 
-def _r(k: float) -> ResParams:
-    """The degeneration of a mirror device carrying k x the reference current: R_REF / k."""
-    return res_for(R_REF / k, 0.69 if k < 2 else (1.41 if k < 5 else 5.73))
+# res_high_po width of a mirror degeneration by its current k (x Iref): (k below, width um); wider as R_REF / k falls
+MIRROR_RES_WIDTHS = ((2.0, 0.69), (5.0, 1.41), (math.inf, 5.73))
+
+
+def mirror_res(k: float) -> ResParams:
+    """The degeneration of a mirror device carrying k x the reference current: R_REF / k, on the width
+    MIRROR_RES_WIDTHS gives k (0.69 um below k = 2, 1.41 um below 5, 5.73 um from 5). The bias, the
+    Q-amplifiers' sinks and their bias mirrors all take it from here."""
+    if not isinstance(k, (int, float)) or isinstance(k, bool) or not 0 < k < math.inf:
+        raise ValueError(f"k={k!r}: legal range is a finite number > 0 (the device's current in units of Iref)")
+    return res_for(R_REF / k, next(w for below, w in MIRROR_RES_WIDTHS if k < below))
 
 
 def _cap(pol: Polarity) -> MosParams:
@@ -84,12 +93,12 @@ class BiasParams:
     mpb: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 3))  # pfet diode / mirror unit
     mbn: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 0.42, 0.5, 1))  # VBN1 replica diode
     mbp: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 0.55, 0.15, 1))  # VBP1 replica diode
-    rnb: ResParams = field(default_factory=lambda: _r(1))  # under each nfet unit (MNB0, MNB1, MNB2)
-    rpb: ResParams = field(default_factory=lambda: _r(1))  # over each pfet unit (MPB0, MPB1)
+    rnb: ResParams = field(default_factory=lambda: mirror_res(1))  # under each nfet unit (MNB0, MNB1, MNB2)
+    rpb: ResParams = field(default_factory=lambda: mirror_res(1))  # over each pfet unit (MPB0, MPB1)
     # under MBN / over MBP: lift IINN (lower IINP) by 0.6 of the sinks' drop: the full drop left MPB1
     # (which feeds MBN) at -1 mV of margin at ss/125 C, and the sinks have 110 mV to spare there
-    rbn: ResParams = field(default_factory=lambda: _r(1 / 0.6))
-    rbp: ResParams = field(default_factory=lambda: _r(1 / 0.6))
+    rbn: ResParams = field(default_factory=lambda: mirror_res(1 / 0.6))
+    rbp: ResParams = field(default_factory=lambda: mirror_res(1 / 0.6))
     # bypass capacitors of the filtered lines: nfet gate on the line over VSS for the lines near VSS,
     # pfet gate on the line under VDD for the lines near VDD (each in strong inversion)
     cvbn: MosParams = field(default_factory=lambda: _cap(Polarity.N))  # on VBN1
@@ -106,11 +115,11 @@ class BiasParams:
     taps: str = "diode"
     # the load lines run at Iref: their noise is filtered (FNL, FPL), so the 3 Iref of Milestone 1 bought nothing
     mlns: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 3))  # NL branch's pfet source
-    rlns: ResParams = field(default_factory=lambda: _r(1))
+    rlns: ResParams = field(default_factory=lambda: mirror_res(1))
     mlnd: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 1))  # NL diode (MN2 / 10)
     mrln: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 0.5, 1.0, 1))  # NL diode's degeneration
     mlps: MosParams = field(default_factory=lambda: MosParams(Polarity.N, 6.0, 1.0, 1))  # PL branch's nfet sink
-    rlps: ResParams = field(default_factory=lambda: _r(1))
+    rlps: ResParams = field(default_factory=lambda: mirror_res(1))
     mlpd: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 10.0, 1.0, 3))  # PL diode (MP2 / 10)
     mrlp: MosParams = field(default_factory=lambda: MosParams(Polarity.P, 3.0, 1.0, 1))  # PL diode's degeneration
 

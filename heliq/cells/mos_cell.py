@@ -49,9 +49,11 @@ def mos_cell(p: MosCellParams, name: str = "mos_cell") -> Cell:
                                     max(s.x1 for s in lay.d_strips), w + D_REACH_MIN + p.bus_h))
     if d.polarity is Polarity.P:
         sh.add(Layer.NWELL, nwell_round(sh))
-    pin_rects = {"D": (Rect(d_bus.x0, d_bus.y0, d_bus.x0 + p.bus_h, d_bus.y1), PinDir.INOUT),
+    # each bus pin: a square of the bus's height at its left end, cut back to the bus where the bus is
+    # shorter (one drain strip: a pin beyond it would lie off drawn metal)
+    pin_rects = {"D": (Rect(d_bus.x0, d_bus.y0, min(d_bus.x1, d_bus.x0 + p.bus_h), d_bus.y1), PinDir.INOUT),
                  "G": (lay.gate_pad, PinDir.INPUT),
-                 "S": (Rect(s_bus.x0, s_bus.y0, s_bus.x0 + p.bus_h, s_bus.y1), PinDir.INOUT)}
+                 "S": (Rect(s_bus.x0, s_bus.y0, min(s_bus.x1, s_bus.x0 + p.bus_h), s_bus.y1), PinDir.INOUT)}
     bb = sh.bbox()
     sh = sh.transformed(-bb.x0, -bb.y0)
     pins = []

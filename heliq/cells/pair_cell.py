@@ -35,8 +35,8 @@ def pair_cell(p: PairParams, name: str = "pair_cell") -> Cell:
     pins = []
     for n in PIN_ORDER:
         layer, r, dr = pin_rects[n]
-        if n != "G":
-            r = type(r)(r.x0, r.y0, r.x0 + h, r.y1)
+        if n != "G":  # a square of the bus's height at its left end, within the bus (one strip's bus is narrower)
+            r = type(r)(r.x0, r.y0, min(r.x1, r.x0 + h), r.y1)
         r = r.moved(-bb.x0, -bb.y0)
         add_pin(sh, n, layer, r)
         pins.append(Pin(n, layer, r, dr, PinUse.ANALOG))

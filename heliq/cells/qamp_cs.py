@@ -66,7 +66,7 @@ from ..primitives.mim import MimParams
 from ..primitives.mos import MosParams, check_mos, pseudo_resistor
 from ..primitives.res import ResParams, res_for
 from ..tech import Polarity
-from .bias import R_REF
+from .bias import R_REF, mirror_res
 from .qamp import PORTS
 
 # pseudo-resistors (diode pairs) carry no saturation margin by design
@@ -75,7 +75,7 @@ NOT_SATURATED = ("xpr1a", "xpr1b", "xpr2a", "xpr2b")
 
 def _nmirror(k: int) -> tuple[MosParams, ResParams]:
     """An nfet mirror device on NBIAS carrying k x Iref: k units of 6/1 on R_REF / k."""
-    return MosParams(Polarity.N, 6.0, 1.0, k), res_for(R_REF / k, 0.69 if k < 2 else (1.41 if k < 5 else 5.73))
+    return MosParams(Polarity.N, 6.0, 1.0, k), mirror_res(k)
 
 
 @dataclass(frozen=True)

@@ -64,7 +64,7 @@ from ..primitives.mim import MimParams
 from ..primitives.mos import MosParams, check_mos, pseudo_resistor
 from ..primitives.res import ResParams, XResParams, res_for, xres_for
 from ..tech import Polarity
-from .bias import R_REF
+from .bias import R_REF, mirror_res
 from .qamp import PORTS
 
 # triode by design (MT); pseudo-resistor gate biases (RB1, RB2 as two diode pfets each), when used
@@ -72,11 +72,6 @@ NOT_SATURATED = ("xmt",)
 PSEUDO = ("xrb1a", "xrb1b", "xrb2a", "xrb2b")
 UNIT_N_W = 6.0  # um: the NBIAS mirror unit (nfet 6/1 x1, Iref on R_REF)
 UNIT_P_W = 30.0  # um: the PBIAS mirror unit (pfet 10/1 x3, Iref on R_REF)
-
-
-def _r(k: float) -> ResParams:
-    """The degeneration of a mirror device carrying k x Iref: R_REF / k (as the bias's)."""
-    return res_for(R_REF / k, 0.69 if k < 2 else (1.41 if k < 5 else 5.73))
 
 
 def sink(k: int) -> MosParams:
@@ -148,7 +143,7 @@ def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
     mqb = MosParams(Polarity.P, 10.0, 1.0, 3 * p.kr)
     body = [
         # replica: VB = Vgs(MR) + V(RR), the pair's gate level
-        mqb.spice("MQB", "VB", "PBIAS", "SQB", "VDD"), *_r(p.kr).spice("RQB", "SQB", "VDD", "VSS"),
+        mqb.spice("MQB", "VB", "PBIAS", "SQB", "VDD"), *mirror_res(p.kr).spice("RQB", "SQB", "VDD", "VSS"),
         p.mr.spice("MR", "VB", "VB", "SR", "VSS"), *p.rr.spice("RR", "SR", "VSS", "VSS"),
         # input coupling and gate biases
         _mim("CC", p.cc, "IN", "A"),
@@ -158,8 +153,8 @@ def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
         # the pair, its sinks, the load
         p.mp.spice("M1", "VDD", "A", "S1", "VSS"),
         p.mp.spice("M2", "O1", "B", "S2", "VSS"),
-        sink(p.kp).spice("MS1", "S1", "NBIAS", "SS1", "VSS"), *_r(p.kp).spice("RS1", "SS1", "VSS", "VSS"),
-        sink(p.kp).spice("MS2", "S2", "NBIAS", "SS2", "VSS"), *_r(p.kp).spice("RS2", "SS2", "VSS", "VSS"),
+        sink(p.kp).spice("MS1", "S1", "NBIAS", "SS1", "VSS"), *mirror_res(p.kp).spice("RS1", "SS1", "VSS", "VSS"),
+        sink(p.kp).spice("MS2", "S2", "NBIAS", "SS2", "VSS"), *mirror_res(p.kp).spice("RS2", "SS2", "VSS", "VSS"),
         *p.rl.spice("RL", "VDD", "O1", "VSS"),
         # the gain: fixed poly in parallel with the triode on VG = (VDD + VCQ) / 2, bootstrapped
         *p.rd.spice("RD", "S1", "S2", "VSS"),
@@ -168,7 +163,7 @@ def qamp_dpt(p: QampDptParams | None = None, name: str = "qamp_dpt") -> Circuit:
         _mim("CB1", p.cb, "VG", "S1"), _mim("CB2", p.cb, "VG", "S2"),
         # follower
         p.mf.spice("MF", "VDD", "O1", "OUT", "VSS"),
-        sink(p.kf).spice("MFS", "OUT", "NBIAS", "SFS", "VSS"), *_r(p.kf).spice("RFS", "SFS", "VSS", "VSS"),
+        sink(p.kf).spice("MFS", "OUT", "NBIAS", "SFS", "VSS"), *mirror_res(p.kf).spice("RFS", "SFS", "VSS", "VSS"),
     ]
     if p.cp is not None:
         body.append(_mim("CP", p.cp, "O1", "VSS"))

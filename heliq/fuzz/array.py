@@ -13,7 +13,6 @@ import datetime
 import json
 import math
 import re
-import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,12 +20,14 @@ from .. import ROOT
 from ..cell import Cell
 from ..runs import fresh_dir, run_tool
 from ..signoff import check_gds, magic_cmd
+from ..signoff.drc import lyrdb_items
 from ..tech import RULES, Layer, rule
 
 MARGIN = 20.0  # um, added to the latch-up distance between two sets of an array
 SET_GAP = rule(Layer.DIFF, "latchup", Layer.TAP) + MARGIN
 HALO = 2.0  # um: a marker may stick out of its set's box this far (largest spacing rule: capm.11, 1.34 um)
-assert HALO > max(r.value for k, r in RULES.items() if k[1] in ("space", "enc", "enc1", "ext")) and 2 * HALO < SET_GAP
+LARGEST_SPACING = max(r.value for k, r in RULES.items() if k[1] in ("space", "enc", "enc1", "ext"))
+assert HALO > LARGEST_SPACING and 2 * HALO < SET_GAP
 ARRAY_TOP = "fuzz_array"
 FRAME = 1.0  # um, side of the met1 squares at the array's lower-left and upper-right corners
 # Magic's DRC of one flat array grows faster than its size (20 gm_stage sets, 381k shapes: 258 s
@@ -148,10 +149,8 @@ _GEOMETRY = ("polygon", "box", "edge", "edge-pair", "path", "point")
 def lyrdb_markers(path: Path, top: str = ARRAY_TOP) -> list[Marker]:
     """One marker per <item> of a KLayout report: its category and the bbox of its geometry in um (None
     when it has none or sits in another cell than `top`: it cannot be placed, the array's)."""
-    root = ET.parse(path).getroot()
-    items = root.find("items")
     out: list[Marker] = []
-    for it in (items if items is not None else []):
+    for it in lyrdb_items(path):
         xs, ys = [], []
         if it.findtext("cell", default="").strip() == top:
             for v in it.iter("value"):

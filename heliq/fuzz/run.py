@@ -97,9 +97,19 @@ class SetResult:
 
     @property
     def failed_gates(self) -> tuple[str, ...]:
-        gates = [*GATES, *(g for g in self.counts if g not in GATES)]
-        bad = [g for g in gates if self.counts.get(g) is None or self.counts[g] > limit(GATE_LIMIT[g])]
-        return tuple(bad + ([] if self.lvs_match else ["lvs"]))
+        return tuple(count_failures(self.counts) + ([] if self.lvs_match else ["lvs"]))
+
+
+def count_failures(counts: dict) -> list[str]:
+    """The gates whose count fails: every gate of GATES and any other counted (ring), each against its own
+    limit (GATE_LIMIT); a gate with no count (None: its check wrote no output; or left out) fails."""
+    gates = [*GATES, *(g for g in counts if g not in GATES)]
+    return [g for g in gates if counts.get(g) is None or counts[g] > limit(GATE_LIMIT[g])]
+
+
+def set_ok(match: bool, errors, counts: dict) -> bool:
+    """A set passes when LVS matches, no check failed to run and no gate's count fails (count_failures)."""
+    return bool(match) and not errors and not count_failures(counts)
 
 
 def _devices(spice: Path, name: str) -> list[str]:
@@ -181,8 +191,7 @@ def sign_off(cells: list[Cell], run_dir: Path) -> list[SetResult]:
         raise ValueError(f"set names must be unique and not {ARRAY_TOP!r}: {names}")
     run_dir = fresh_dir(run_dir)
     sizes = [len(c.shapes.rects) for c in cells]
-    groups = [(f"k{k}", idx, GATES[:1] + GATES[2:])
-              for k, idx in enumerate(shards(sizes, min(jobs(), max(1, sum(sizes) // SHARD_MIN_RECTS))))]
+    groups = [(f"k{k}", idx, GATES[:1] + GATES[2:]) for k, idx in enumerate(shards(sizes, shard_count(sizes, jobs())))]
     groups += [(f"m{k}", idx, ("magic",)) for k, idx in enumerate(chunks(sizes, MAGIC_CHUNK_RECTS))]
     todo, arrays = [], {}
     for tag, idx, gates in groups:
@@ -210,8 +219,22 @@ def sign_off(cells: list[Cell], run_dir: Path) -> list[SetResult]:
     (run_dir / "jobs.json").write_text(json.dumps({"wall_s": round(time.monotonic() - t0, 1), "jobs": jobs(),
                                                    "runs": {k: {"seconds": j.seconds, "error": j.error}
                                                             for k, j in done.items()}}, indent=1))
+    return verdicts(cells, done, arrays, run_dir)
 
-    per = {g: [0] * len(cells) for g in GATES}
+
+def shard_count(sizes: list[int], n_jobs: int) -> int:
+    """How many KLayout arrays: one per worker once each gets SHARD_MIN_RECTS shapes; at least one, at
+    most n_jobs."""
+    return min(n_jobs, max(1, sum(sizes) // SHARD_MIN_RECTS))
+
+
+def verdicts(cells: list, done: dict[str, _Job], arrays: dict, run_dir: Path) -> list[SetResult]:
+    """Every finished run charged to its sets: an array check's markers to the set whose box holds each
+    (the array's when none does), a run that failed to all its sets as no count and an error. A set that
+    no run of a gate covered has no count of it (None), never zero; a set with guard rings and no ring
+    run likewise. One result per cell in order, then one named ARRAY_NAME when any marker fell outside
+    every set's box."""
+    per: dict[str, list] = {g: [None] * len(cells) for g in GATES}
     outside = {g: 0 for g in GATES}
     rules, outside_rules = [Counter() for _ in cells], Counter()
     errors: list[list[str]] = [[] for _ in cells]
@@ -225,6 +248,9 @@ def sign_off(cells: list[Cell], run_dir: Path) -> list[SetResult]:
                 per[gate][i] = None
                 errors[i].append(f"{gate}: {j.error}")
             continue
+        for i in idx:
+            if not any(e.startswith(f"{gate}: ") for e in errors[i]):
+                per[gate][i] = 0
         for m in _markers(gate, j.value):
             k = owner(m.box, placed)
             if k is None:
@@ -238,14 +264,18 @@ def sign_off(cells: list[Cell], run_dir: Path) -> list[SetResult]:
         lj = done[f"lvs:{c.name}"]
         if lj.error:
             errors[i].append(f"lvs: {lj.error}")
+        for g in GATES:
+            if per[g][i] is None and not any(e.startswith(f"{g}: ") for e in errors[i]):
+                errors[i].append(f"{g}: no run covered this set")
         counts = {g: per[g][i] for g in GATES}
         rj = done.get(f"ring:{c.name}")
-        if rj is not None:
-            counts["ring"] = None if rj.error else int(rj.value)
-            if rj.error:
-                errors[i].append(f"ring: {rj.error}")
+        if rj is not None or hasattr(c.params, "rings"):
+            err = rj.error if rj is not None else "no run covered this set"
+            counts["ring"] = None if err else int(rj.value)
+            if err:
+                errors[i].append(f"ring: {err}")
         match = bool(not lj.error and lj.value)
-        ok = match and not errors[i] and all(v is not None and v <= limit(GATE_LIMIT[g]) for g, v in counts.items())
+        ok = set_ok(match, errors[i], counts)
         results.append(SetResult(c.name, params_to_dict(c.params), counts, match, ok, tuple(errors[i]),
                                  dict(sorted(rules[i].items()))))
     if any(outside.values()):

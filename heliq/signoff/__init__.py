@@ -16,6 +16,18 @@ def magic_cmd(script: Path) -> list[str]:
     return ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
 
 
+def layer_spec(layers) -> str:
+    """The `layers` argument of a KLayout check script: name:layer/datatype for each (name, Layer) pair."""
+    return ",".join(f"{n}:{l.gds[0]}/{l.gds[1]}" for n, l in layers)
+
+
+def need(d: dict, key: str, what: str):
+    """d[key], or raise naming the key and the output it is missing from (a missing count is no zero)."""
+    if not isinstance(d, dict) or key not in d:
+        raise RuntimeError(f"{what} has no {key!r}: the check's output is incomplete")
+    return d[key]
+
+
 def check_gds(gds: Path, cell: str) -> Path:
     """The GDS exists and holds the cell; else raise before any run folder is touched."""
     import gdstk

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..tech import kit_file, rule, Layer
-from . import check_gds, fresh_dir, magic_cmd, run_tool
+from . import check_gds, fresh_dir, layer_spec, magic_cmd, need, run_tool
 
 
 @dataclass(frozen=True)
@@ -24,12 +24,19 @@ class DrcResult:
         return self.total == 0
 
 
+def lyrdb_items(path: Path) -> ET.Element:
+    """The <items> section of a KLayout report database. KLayout writes it always (empty when clean):
+    a report without it is no report, never a count of zero."""
+    items = ET.parse(path).getroot().find("items")
+    if items is None:
+        raise RuntimeError(f"{path}: no <items> section: not a KLayout report database, no count read from it")
+    return items
+
+
 def lyrdb_counts(path: Path) -> Counter:
     """Violation count per category from a KLayout report database (its <item> elements)."""
-    root = ET.parse(path).getroot()
     c: Counter = Counter()
-    items = root.find("items")
-    for it in (items if items is not None else []):
+    for it in lyrdb_items(path):
         cat = it.findtext("category", default="?").strip("'")
         c[cat] += 1
     return c
@@ -86,26 +93,40 @@ class LatchupResult:
     report: str = ""
 
 
+LATCHUP_LAYERS = (("diff", Layer.DIFF), ("tap", Layer.TAP), ("nwell", Layer.NWELL), ("nsdm", Layer.NSDM),
+                  ("psdm", Layer.PSDM), ("licon", Layer.LICON))
+
+
+def latchup_result(d: dict, lim: float, report: str = "") -> LatchupResult:
+    """The verdict of flow/latchup_check.py's JSON: LU.2 (n-diffusion to p-tap) and LU.3 (p-diffusion to
+    n-tap), each its regions beyond `lim` plus one when it has diffusion but no tap of the other kind at
+    all (farthest None). A kind missing a figure, or whose farthest distance and violation count disagree
+    about `lim`, raises: the check's output is not read as a pass."""
+    out = {}
+    for kind in ("LU.2", "LU.3"):
+        k = need(d, kind, "latch-up JSON")
+        viol, diffs, far = (need(k, f, f"latch-up JSON {kind}") for f in ("violations", "diffusions", "farthest_um"))
+        if far is not None and (far > lim + 1e-9) != (viol > 0):
+            raise RuntimeError(f"latch-up JSON {kind}: farthest {far} um against the rule's {lim:g} um, but "
+                               f"{viol} regions beyond it: the check's output is inconsistent")
+        out[kind] = (viol + (diffs > 0 and far is None), far)
+    (tn, fn), (tp, fp) = out["LU.2"], out["LU.3"]
+    return LatchupResult(int(tn + tp), fn, fp, lim, report)
+
+
 def latchup_check(gds: Path, cell: str, run_dir: Path) -> LatchupResult:
     """Own check: the largest diffusion-to-tap distance of each kind (LU.2 / LU.3), from JSON."""
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     report, js = run_dir / f"{cell}.lyrdb", run_dir / "latchup.json"
     lim = rule(Layer.DIFF, "latchup", Layer.TAP)
-    lay = ",".join(f"{n}:{l.gds[0]}/{l.gds[1]}" for n, l in (("diff", Layer.DIFF), ("tap", Layer.TAP),
-                                                              ("nwell", Layer.NWELL), ("nsdm", Layer.NSDM),
-                                                              ("psdm", Layer.PSDM), ("licon", Layer.LICON)))
     cmd = ["klayout", "-b", "-r", str(ROOT / "flow" / "latchup_check.py"), "-rd", f"input={Path(gds).resolve()}",
            "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", f"json={js}", "-rd", f"max_um={lim:g}",
-           "-rd", f"layers={lay}"]
+           "-rd", f"layers={layer_spec(LATCHUP_LAYERS)}"]
     run_tool(cmd, run_dir, "klayout.log")
     if not js.exists():
         raise RuntimeError(f"latch-up check wrote no result; see {run_dir / 'klayout.log'}")
-    d = json.loads(js.read_text())
-    n, p = d["LU.2"], d["LU.3"]
-    total = n["violations"] + p["violations"] + (n["diffusions"] > 0 and n["farthest_um"] is None) + \
-        (p["diffusions"] > 0 and p["farthest_um"] is None)
-    return LatchupResult(total, n["farthest_um"], p["farthest_um"], lim, str(report))
+    return latchup_result(json.loads(js.read_text()), lim, str(report))
 
 
 def magic_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
@@ -116,5 +137,19 @@ def magic_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
              {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out)})
     if not out.exists():  # magic exits 0 whatever happens: the missing JSON is the failure
         raise RuntimeError(f"magic drc wrote no result; see {run_dir / 'magic.log'}")
-    d = json.loads(out.read_text())
-    return DrcResult("magic drc(full)", int(d["total"]), {r["rule"]: int(r["count"]) for r in d["rules"]}, str(out))
+    return magic_drc_result(json.loads(out.read_text()), str(out))
+
+
+def magic_drc_result(d: dict, report: str = "") -> DrcResult:
+    """The result of flow/magic_drc.tcl's JSON: its total, and the count of each rule, which must add up
+    to that total (a rule listed twice or a count lost raises rather than reads as fewer errors)."""
+    total = int(need(d, "total", "magic drc JSON"))
+    by_rule: dict[str, int] = {}
+    for r in need(d, "rules", "magic drc JSON"):
+        why, n = need(r, "rule", "magic drc JSON rule"), int(need(r, "count", "magic drc JSON rule"))
+        if why in by_rule:
+            raise RuntimeError(f"magic drc JSON lists rule {why!r} twice")
+        by_rule[why] = n
+    if sum(by_rule.values()) != total:
+        raise RuntimeError(f"magic drc JSON: the rules count {sum(by_rule.values())} errors, its total is {total}")
+    return DrcResult("magic drc(full)", total, by_rule, report)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import ROOT
 from ..tech import kit_file
-from . import check_gds, fresh_dir, magic_cmd, run_tool
+from . import check_gds, fresh_dir, magic_cmd, need, run_tool
 
 
 @dataclass(frozen=True)
@@ -81,24 +81,31 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Pa
               f"{Path(schematic_spice).resolve()} {cell}", str(setup), str(out), "-json"], run_dir, "netgen.log")
     if not js.exists():  # netgen exits 0 always
         raise RuntimeError(f"netgen wrote no JSON; see {run_dir / 'netgen.log'}")
-    data = json.loads(js.read_text())
+    return lvs_result(json.loads(js.read_text()), cell, subckt_ports(schematic_spice, cell), str(js))
+
+
+def lvs_result(data: list, cell: str, sch_ports, report: str = "") -> LvsResult:
+    """The verdict of netgen's JSON on `cell`: device counts by model and net counts equal on both sides,
+    no bad net, no bad element, no property error, every schematic port matched. netgen writes "badnets"
+    and "badelements" always (empty lists when clean): a comparison without them raises, never reads as
+    zero; it writes "properties" only when a property differs."""
     top = next((c for c in data if c.get("name") == [cell, cell]), None)
     if top is None:
         raise RuntimeError(f"netgen JSON has no comparison of {cell}")
-    dev_l, dev_s = _devices(top["devices"][0]), _devices(top["devices"][1])
-    nets_l, nets_s = int(top["nets"][0]), int(top["nets"][1])
+    what = f"netgen JSON comparison of {cell}"
+    dev_l, dev_s = _devices(need(top, "devices", what)[0]), _devices(top["devices"][1])
+    nets_l, nets_s = int(need(top, "nets", what)[0]), int(top["nets"][1])
     props = top.get("properties", [])
     n_prop = len(props) if isinstance(props, list) else 1
     pins_l = tuple(top.get("pins", [[], []])[0])
     pins_s = tuple(top.get("pins", [[], []])[1])
-    sch_ports = set(subckt_ports(schematic_spice, cell))
     # a matched pin appears with the same name on both sides, at the same index
     matched = {a for a, b in zip(pins_l, pins_s) if a == b}
-    unmatched = tuple(sorted(sch_ports - matched))
-    bad_nets, bad_el = len(top.get("badnets", [])), len(top.get("badelements", []))
+    unmatched = tuple(sorted(set(sch_ports) - matched))
+    bad_nets, bad_el = len(need(top, "badnets", what)), len(need(top, "badelements", what))
     ok = (dev_l == dev_s and nets_l == nets_s and bad_nets == 0 and bad_el == 0 and n_prop == 0
           and not unmatched)
-    return LvsResult(ok, dev_l, dev_s, nets_l, nets_s, bad_nets, bad_el, n_prop, pins_l, pins_s, unmatched, str(js))
+    return LvsResult(ok, dev_l, dev_s, nets_l, nets_s, bad_nets, bad_el, n_prop, pins_l, pins_s, unmatched, report)
 
 
 def lvs(gds: Path, cell: str, schematic_spice: Path, run_dir: Path) -> LvsResult:

@@ -9,7 +9,7 @@ from pathlib import Path
 from .. import ROOT
 from ..geom import Rect
 from ..tech import Layer, Polarity, rule
-from . import check_gds, fresh_dir, run_tool
+from . import check_gds, fresh_dir, layer_spec, need, run_tool
 
 # Farthest a point of a ring's tap may lie from a licon on the ring (the larger of dx, dy): the tap's
 # enclosure of licon (licon.7) plus one licon pitch (licon.1 + licon.2). A ring drawn by
@@ -45,16 +45,24 @@ def ring_check(gds: Path, cell: str, run_dir: Path, kind: Polarity, box: Rect, m
             raise ValueError(f"{name}={v!r} um: legal range is 0 (excluded)..20 um")
     run_dir = fresh_dir(run_dir)
     report, js = run_dir / f"{cell}.lyrdb", run_dir / "ring.json"
-    lay = ",".join(f"{n}:{l.gds[0]}/{l.gds[1]}" for n, l in LAYERS)
     cmd = ["klayout", "-b", "-r", str(ROOT / "flow" / "ring_check.py"), "-rd", f"input={Path(gds).resolve()}",
            "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", f"json={js}", "-rd", f"kind={kind.value}",
            "-rd", f"box={box.x0:g},{box.y0:g},{box.x1:g},{box.y1:g}", "-rd", f"min_width={min_width:g}",
-           "-rd", f"contact_gap={contact_gap:g}", "-rd", f"layers={lay}"]
+           "-rd", f"contact_gap={contact_gap:g}", "-rd", f"layers={layer_spec(LAYERS)}"]
     proc = run_tool(cmd, run_dir, "klayout.log")
     if not js.exists():
         raise RuntimeError(f"ring check wrote no result (exit {proc.returncode}); see {run_dir / 'klayout.log'}")
-    d = json.loads(js.read_text())
-    total = (d["closed_loops"] == 0) + d["width_violations"] + d["contact_gaps"] + (not d["metal_closed"]) + \
-        d["nwell_uncovered"]
-    return RingResult(int(total), d["closed_loops"], d["width_violations"], d["contact_gaps"], d["metal_closed"],
-                      d["nwell_uncovered"], d["min_width_um"], d["contact_gap_um"], str(report))
+    return ring_result(json.loads(js.read_text()), str(report))
+
+
+FIELDS = ("closed_loops", "width_violations", "contact_gaps", "metal_closed", "nwell_uncovered", "min_width_um",
+          "contact_gap_um")
+
+
+def ring_result(d: dict, report: str = "") -> RingResult:
+    """The verdict of flow/ring_check.py's JSON: one failure for no closed loop, one for an open met1 ring,
+    plus every width violation, contact gap and n-well miss. A figure missing from the JSON raises."""
+    v = {f: need(d, f, "ring check JSON") for f in FIELDS}
+    total = (v["closed_loops"] == 0) + v["width_violations"] + v["contact_gaps"] + (not v["metal_closed"]) + \
+        v["nwell_uncovered"]
+    return RingResult(int(total), *(v[f] for f in FIELDS), report)

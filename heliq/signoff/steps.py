@@ -35,7 +35,17 @@ def run_step(step: str, gds: Path, cell: str, spice: Path, run_dir: Path):
         return r, r.ok
     else:
         raise ValueError(f"step {step!r}: legal steps are {STEPS}")
-    return r, r.total <= limit(COUNT_LIMIT[step])
+    return r, count_ok(step, r.total)
+
+
+def count_ok(step: str, total: int) -> bool:
+    """A counting step's verdict: its total within its own limit (COUNT_LIMIT); a count that is not a
+    whole number >= 0 (none read, a garbled one) raises."""
+    if step not in COUNT_LIMIT:
+        raise ValueError(f"step {step!r} has no count limit: counting steps are {tuple(COUNT_LIMIT)}")
+    if not isinstance(total, int) or isinstance(total, bool) or total < 0:
+        raise ValueError(f"{step}: count {total!r} is not a whole number >= 0")
+    return total <= limit(COUNT_LIMIT[step])
 
 
 def as_record(result, ok: bool) -> dict:

@@ -44,6 +44,8 @@ def minus3db_ratio(order: int, ripple_db: float) -> float:
     else:
         peak = float(_mag_db(zpk, grid[k])[0])
     target = peak - DROP_DB
+    if _mag_db(zpk, 1.0)[0] <= target:  # ripple_db = DROP_DB: the band edge is the -3 dB point itself
+        return 1.0
     return float(optimize.brentq(lambda w: _mag_db(zpk, w)[0] - target, 1.0, 10.0, xtol=1e-13))
 
 

@@ -299,8 +299,16 @@ def corner_speed(polarity: Polarity, corner: str, temp_c: float = 27.0, l_um: fl
     return float(a / b)
 
 
+TYPICAL_BAND = 0.02  # a corner whose Id is within 2 % of tt's is labelled typical
+
+
+def speed_word(ratio: float) -> str:
+    """'fast' above 1 + TYPICAL_BAND, 'slow' below 1 - TYPICAL_BAND, else 'typical'; no ratio raises."""
+    if not isinstance(ratio, (int, float)) or not math.isfinite(ratio) or ratio <= 0:
+        raise ValueError(f"speed ratio {ratio!r}: must be a finite number > 0")
+    return "fast" if ratio > 1 + TYPICAL_BAND else "slow" if ratio < 1 - TYPICAL_BAND else "typical"
+
+
 def corner_label(corner: str, temp_c: float = 27.0) -> str:
     """e.g. 'nfet fast, pfet slow', from the tables (a corner within 2 % of tt is 'typical')."""
-    def word(r):
-        return "fast" if r > 1.02 else "slow" if r < 0.98 else "typical"
-    return ", ".join(f"{p.name.lower()}fet {word(corner_speed(p, corner, temp_c))}" for p in Polarity)
+    return ", ".join(f"{p.name.lower()}fet {speed_word(corner_speed(p, corner, temp_c))}" for p in Polarity)

@@ -7,9 +7,14 @@ import math
 from ..spec import limit
 
 
+def _num(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
 def _least_margin(rows: list[dict]) -> str:
+    """The least amplifier margin over the sweep, its half and VCQ; 'none measured' where any is missing."""
     ms = [(v, r["vcq"][0], h) for r in rows for h, v in r["amp_margin_v"].items()]
-    if any(v is None for v, _x, _h in ms):
+    if not ms or not all(_num(v) for v, _x, _h in ms):
         return "none measured"
     v, x, h = min(ms)
     return f"{v * 1e3:.0f} mV ({h}-half, VCQ {x:.2f} V)"
@@ -28,8 +33,8 @@ def reached(d: dict | None) -> bool:
 
 def best_at(results: list[dict], where: str) -> dict | None:
     """The result with the greatest DR at Q = 3 at one corner (None where no design reached Q = 3)."""
-    return max((r for r in results if reached(r["dr"]) and r["where"] == where), key=lambda r: r["dr"]["dr_db"],
-               default=None)
+    return max((r for r in results if reached(r["dr"]) and r["where"] == where and _num(r["dr"].get("dr_db"))),
+               key=lambda r: r["dr"]["dr_db"], default=None)
 
 
 def attempts_md(data: dict) -> str:

@@ -52,6 +52,7 @@ def startup_md(data: dict, gate: list[str]) -> str:
             cells.append("not run" if r is None else f"{_us(r['slowest_s'])} ({r['slowest']})")
         L.append(f"| {c}/{t:g} C | " + " | ".join(cells) + " |")
     w = worst_run(data["chosen"])
+    lines = list(data["tau"][0]["tau_s"])  # every tau row holds the same lines (drift.LINES); looked up by name
     L += ["", f"Worst: {_us(w['slowest_s'])} us ({w['slowest']}) at {_where(w)}, ramp {w['ramp_s'] * 1e6:g} us, "
           f"against the deadline of {s['deadline_s'] * 1e6:g} us. Plot: plots/startup.png ({data['plot']['name']}, "
           f"{data['plot']['run']}).", "",
@@ -60,11 +61,11 @@ def startup_md(data: dict, gate: list[str]) -> str:
           "into the line), against the tail of the 10 us ramp's slowest trace (the time from "
           f"{s['tail_ratio']:g} x its band into its band, over ln {s['tail_ratio']:g}); window 1 +- "
           f"{s['tau_rel_tol']}.", "",
-          "| corner | " + " | ".join(data["tau"][0]["tau_s"]) + " | slowest trace | its tail (us) | verdict |",
-          "|---|" + "---|" * (len(data["tau"][0]["tau_s"]) + 3)]
+          "| corner | " + " | ".join(lines) + " | slowest trace | its tail (us) | verdict |",
+          "|---|" + "---|" * (len(lines) + 3)]
     for x in data["tau"]:
         tail = x.get("tail_tau_s")
-        L.append(f"| {_where(x)} | " + " | ".join(f"{v * 1e6:.2f}" for v in x["tau_s"].values())
+        L.append(f"| {_where(x)} | " + " | ".join(f"{x['tau_s'][n] * 1e6:.2f}" for n in lines)
                  + f" | {x.get('slowest', '-')} | {'-' if tail is None else f'{tail * 1e6:.2f}'} | "
                  + ("pass" if not x["errors"] else "; ".join(x["errors"])) + " |")
     L += ["", "## Drift under signal", "",

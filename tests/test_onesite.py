@@ -1,0 +1,111 @@
+"""Issue 40: deliberate one-site bugs in judged extremes, edges, missing values, tolerances and the unmet list.
+
+Each tests/cases/onesite/*.patch is a deliberate test bug (its first line says so): one site of the product changed
+(max made min, the last sample outside a band made the first, a missing measurement read as a pass, a tolerance read
+from another figure's key, a stale UNMET row no longer judged, the bias devices dropped from a half's least margin).
+Its second line, "Caught by: <test id> <test id> ...", names the fast tests that hold that site. The test applies the
+patch with GNU patch to a copy of the tree (never to the product) and runs those tests there with pytest's JUnit XML
+report: each named test must fail (a failure or an error, read from the XML, never from the log), and the same tests
+on an unpatched copy must pass, so the failure comes from the bug and not from the copy. The list of patches is fixed:
+the issue's eight, by name (test_the_fixed_list).
+
+The tests named here are the ones that kill the mutant; the whole `make test` holds many more of the same kind
+(tests/test_*.py, each module's docstring). This module only proves that the issue's inputs now fail.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+import pytest
+
+from heliq import ROOT
+
+CASES = ROOT / "tests" / "cases" / "onesite"
+ISSUE_40 = ("01_powerup_slowest_min", "02_powerup_settle_first_out", "03_biquad_drive_error_min",
+            "04_tuning_drive_error_missing_passes", "05_noise_check_id_tolerance", "06_checklist_stale_stretch_row",
+            "07_checklist_figure_row_corner", "08_tuning_half_margin_drops_bias")
+COPIED = ("heliq", "tests", "spec", "views", "benches", "flow", "README.md", "UNMET.md", "Makefile")
+PATCHES = sorted(CASES.glob("*.patch"))
+
+
+def header(patch: Path) -> tuple[str, list[str]]:
+    """(what the bug is, the test ids that must fail on it) from the patch's first two lines."""
+    lines = patch.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("Deliberate test bug") or not lines[1].startswith("Caught by: "):
+        raise ValueError(f"{patch.name}: the first line must say 'Deliberate test bug ...' and the second "
+                         f"'Caught by: <test id> ...'")
+    ids = lines[1].removeprefix("Caught by: ").split()
+    if not ids or not all(i.startswith("tests/test_") and "::" in i for i in ids):
+        raise ValueError(f"{patch.name}: 'Caught by:' names no test id (tests/test_x.py::test_y): {lines[1]!r}")
+    return lines[0], ids
+
+
+def copy_tree(dest: Path) -> Path:
+    dest.mkdir(parents=True)
+    for name in COPIED:
+        src = ROOT / name
+        if src.is_dir():
+            shutil.copytree(src, dest / name, ignore=shutil.ignore_patterns("__pycache__", ".pytest_cache"))
+        else:
+            shutil.copy2(src, dest / name)
+    return dest
+
+
+def outcomes(tree: Path, ids: list[str]) -> dict[str, str]:
+    """Each named test's outcome in `tree` from pytest's JUnit XML (never from its log): 'failed' when any of its
+    cases (a parametrized test has several) failed or errored, 'passed' when every one passed, 'skipped' when one
+    was skipped; a named test of which pytest ran no case is missing from the dict."""
+    xml = tree / "junit.xml"
+    subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"--junitxml={xml}", *ids],
+                   cwd=tree, capture_output=True, text=True, timeout=600)
+    if not xml.exists():
+        raise RuntimeError(f"pytest wrote no JUnit report in {tree}")
+    cases: dict[str, set[str]] = {}
+    for tc in ET.parse(xml).getroot().iter("testcase"):
+        name = f"{tc.get('classname', '').replace('.', '/')}.py::{tc.get('name')}"
+        kinds = {c.tag for c in tc}
+        kind = "failed" if kinds & {"failure", "error"} else "skipped" if "skipped" in kinds else "passed"
+        for i in ids:
+            if name == i or name.startswith(i + "["):
+                cases.setdefault(i, set()).add(kind)
+    return {i: "failed" if "failed" in k else "skipped" if "skipped" in k else "passed" for i, k in cases.items()}
+
+
+def test_the_fixed_list():
+    """The gate's list of one-site bugs is fixed: the issue's eight, each a deliberate test bug with its tests."""
+    assert [p.stem for p in PATCHES][:len(ISSUE_40)] == list(ISSUE_40)
+    for p in PATCHES:
+        header(p)
+
+
+@pytest.mark.parametrize("bad", ["no first line", "Deliberate test bug: x\nCaught by: \n--- a\n",
+                                 "Deliberate test bug: x\nCaught by: test_x\n--- a\n",
+                                 "A bug\nCaught by: tests/test_x.py::test_y\n--- a\n"])
+def test_a_patch_without_its_header_is_refused(tmp_path, bad):
+    p = tmp_path / "x.patch"
+    p.write_text(bad)
+    with pytest.raises(ValueError):
+        header(p)
+
+
+@pytest.fixture(scope="module")
+def clean(tmp_path_factory) -> dict[str, str]:
+    """The tests that every patch names, on an unpatched copy: each must pass there."""
+    ids = sorted({i for p in PATCHES for i in header(p)[1]})
+    return outcomes(copy_tree(tmp_path_factory.mktemp("onesite") / "clean"), ids)
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda p: p.stem)
+def test_each_one_site_bug_fails_its_tests(patch, clean, tmp_path):
+    what, ids = header(patch)
+    assert all(clean.get(i) == "passed" for i in ids), {i: clean.get(i, "not run") for i in ids}
+    tree = copy_tree(tmp_path / "tree")
+    r = subprocess.run(["patch", "-p1", "-s", "--no-backup-if-mismatch", "-i", str(patch)], cwd=tree,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, f"{patch.name} does not apply: {r.stdout}{r.stderr}"
+    got = outcomes(tree, ids)
+    assert all(got.get(i) == "failed" for i in ids), (what, {i: got.get(i, "not run") for i in ids})
