@@ -87,6 +87,18 @@ The short form does not re-simulate:
 - the interface chain, power-up and start-up (`tests/test_chain.py`, `test_powerup.py` and `test_startup.py`
   re-run them at their own corners).
 
+`make test` also holds, on crafted inputs and with no simulation, every least, worst or greatest value that a gate
+judges or a view reports (unequal inputs in both orders, so min taken for max fails), every tolerance and limit
+(a case just inside and one just past it on each side, read from its own key of `spec/limits.toml`), every first or
+last sample that decides a verdict (a node that leaves its band after entering it), and every missing or
+non-numeric figure (a failure named "not measured", never a default that passes) (issue 40). Where such a lookup
+ran only inside a simulation, it is a pure function that the run calls and the tests call. `tests/test_onesite.py`
+applies the issue's eight deliberate one-site bugs (`tests/cases/onesite/*.patch`, each naming the tests that must
+catch it) to a copy of the tree and requires those tests to fail there and pass on the unpatched copy. What these
+tests do not hold: a one-site change that no input can tell apart from the original (the first or last element
+of a one-element result, the order in which equal settings are grouped), the order of names inside an error
+message, worker counts and run-folder names.
+
 `make fuzz N=100` draws N random valid parameter sets of every layout primitive (fixed seed) and signs each off:
 KLayout and Magic DRC, NPC, vias, latch-up, LVS and, for guard rings, the ring check; it writes
 `views/fuzz/fuzz.md` and keeps the first failing set of each kind in `tests/cases/fuzz/`. `make test` runs the

@@ -8,7 +8,7 @@ Magic DRC, NPC, via redundancy, latch-up, LVS. Written by `make fuzz` (`python -
 | gm_stage | 20261216 | 100 | 49 | 100 | 0 | 492.0 / 13849.1 / 89702.9 | gm_stage_094 (89702.9 um^2): 10.52 / 13.28 |
 | mim | 20261216 | 100 | 0 | 100 | 0 | 8.4 / 77.6 / 789.4 | mim_017 (789.4 um^2): no such diffusion / no such diffusion |
 | tap | 20261216 | 100 | 0 | 100 | 0 | 0.6 / 11.4 / 609.1 | tap_050 (609.1 um^2): no such diffusion / no such diffusion |
-| mos | 20261216 | 100 | 9 | 100 | 0 | 8.2 / 380.9 / 29118.9 | mos_000 (29118.9 um^2): no such diffusion / 13.75 |
+| mos | 20261216 | 100 | 9 | 100 | 0 | 8.2 / 372.2 / 29118.9 | mos_000 (29118.9 um^2): no such diffusion / 13.75 |
 | pair | 20261216 | 100 | 72 | 100 | 0 | 25.4 / 373.2 / 38201.0 | pair_001 (38201 um^2): 9.93 / no such diffusion |
 | ring | 20261216 | 100 | 12 | 100 | 0 | 118.0 / 2725.9 / 53650.8 | ring_051 (53650.8 um^2): no such diffusion / 13.31 |
 
