@@ -258,14 +258,6 @@ class Thd:
     harmonics: tuple[float, ...]  # output harmonic amplitudes 2..n, A peak
     dft: Spectrum = field(repr=False)  # the project's DFT of the same run (over thd_dft_periods)
 
-    @property
-    def dft_h1_a(self) -> float:
-        return self.dft.h1_a
-
-    @property
-    def dft_thd(self) -> float:
-        return self.dft.thd
-
 
 def read_fourier(path: Path) -> tuple[float, list[float]]:
     """ngspice's Fourier table: (the THD it prints, fraction; magnitudes of harmonics 0..n)."""
