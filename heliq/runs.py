@@ -6,6 +6,7 @@ Shared by the sign-off runners and the sizing code; verdicts come from structure
 from __future__ import annotations
 
 import math
+import numbers
 import os
 import shutil
 import subprocess
@@ -13,6 +14,12 @@ from pathlib import Path
 
 from .spec import limit
 from .tech import kit_file
+
+
+def finite_number(x) -> bool:
+    """A reading that a gate may judge: a finite real number (a bool, None, text, NaN or inf is none; the
+    gates write such a figure "not measured", never pass it)."""
+    return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)
 
 
 def run_tool(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None) -> subprocess.CompletedProcess:

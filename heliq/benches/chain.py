@@ -9,7 +9,6 @@ Q are the same figures. Stage 2's transfer is the single-stage bench's, with sta
 """
 from __future__ import annotations
 
-import math
 import shutil
 from collections.abc import Mapping
 from dataclasses import dataclass, field
@@ -18,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import check_corner, fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import check_corner, finite_number, fresh_dir, run_tool, setup_spice, spiceinit
 from ..spec import limit
 from .biquad import Control, Point, Response, bench_options, saturated_devices
 
@@ -171,7 +170,7 @@ def single_figures(p: Point) -> dict:
 
 def _num(d: Mapping | None, k: str) -> float | None:
     v = None if d is None else d.get(k)
-    return float(v) if isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) else None
+    return float(v) if finite_number(v) else None
 
 
 def chain_gate(result: ChainResult | Mapping, single: Point | Mapping) -> list[tuple[str, str, str, str]]:

@@ -5,12 +5,12 @@ and dr.md. Each row: DR, the noise over exactly the band and its top devices, th
 from __future__ import annotations
 
 import json
-import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import ROOT
 from ..cells.biquad import BiquadParams, biquad
+from ..runs import finite_number
 from ..spec import limit
 from .biquad import control_of
 from .dr import DynamicRange, dynamic_range
@@ -69,7 +69,7 @@ def dr_corners_gate(rows: list[dict]) -> list[tuple[str, str, str, str]]:
         v = rs[0].get("dr_db") if len(rs) == 1 else None
         if len(rs) > 1:
             out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", f"{len(rs)} rows"))
-        elif isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        elif not finite_number(v):
             out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", "not measured"))
         elif not v >= lim:
             out.append((where, "DR at VCQ = 0", f">= {lim:g} dB", f"{v:.1f} dB"))

@@ -14,16 +14,15 @@ measured); empty when the rows meet the spec. A value missing from a row is a sh
 """
 from __future__ import annotations
 
-import math
 
+from ..runs import finite_number
 from ..spec import limit
 from .tuning import HALVES
 
 Shortfall = tuple[str, str, str, str]
 
 
-def _num(x) -> bool:
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+_num = finite_number
 
 
 def _v(r: dict) -> str:

@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import math
 
+from ..runs import finite_number
 from ..spec import limit
 from .drflow import dr_corners_gate
 from .qflow import gate as q_gates
@@ -47,8 +48,7 @@ Q_DR_FIGS = DR_FIGS + (("q_halves.n", REL, "q_rel_tol"), ("q_halves.p", REL, "q_
                        ("noise_amp_a.n", REL, "noise_rel_tol"), ("noise_amp_a.p", REL, "noise_rel_tol"))
 
 
-def _num(x) -> bool:
-    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+_num = finite_number
 
 
 def dig(row, key: str):

@@ -16,12 +16,12 @@ covers the targets.
 from __future__ import annotations
 
 import math
-import numbers
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from ..runs import finite_number
 from ..spec import limit
 from .biquad import DRIVE_REL_TOL, Control, Point, iref, run_points
 
@@ -333,9 +333,7 @@ def measured(row: dict, key: str) -> float | None:
     """The figure `key` of a summary row, or None when it is missing or not a finite number (a
     missing measurement is a shortfall of its own, never a default that passes)."""
     v = row.get(key)
-    if isinstance(v, bool) or not isinstance(v, numbers.Real) or not math.isfinite(v):
-        return None
-    return float(v)
+    return float(v) if finite_number(v) else None
 
 
 def tuning_gate(summaries: list[dict]) -> list[tuple[str, str, str, str]]:

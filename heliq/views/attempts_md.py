@@ -4,11 +4,11 @@ from __future__ import annotations
 
 import math
 
+from ..runs import finite_number
 from ..spec import limit
 
 
-def _num(v) -> bool:
-    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+_num = finite_number
 
 
 def _least_margin(rows: list[dict]) -> str:
