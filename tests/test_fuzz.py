@@ -7,6 +7,7 @@ import random
 import pytest
 
 from conftest import needs_kit
+from netlist_damage import swap_ports
 from heliq import ROOT
 from heliq.cells.gm_stage import CENTRED_GRID, GmStageParams, gm_stage
 from heliq.fuzz import cases
@@ -197,9 +198,12 @@ def test_sets_that_once_failed_sign_off_clean(fuzzed, prim):
 
 @needs_kit
 def test_damaged_set_fails_as_itself():
-    """Four good gm_stage sets; set 1 without NPC, set 2 with one met1 strip 0.07 um from its
-    neighbour (m1.2 is 0.14 um). Exactly those two fail, each on its own gates."""
-    cells = [gm_stage(name=f"dmg_{i}") for i in range(4)]
+    """Five good gm_stage sets; set 1 without NPC, set 2 with one met1 strip 0.07 um from its
+    neighbour (m1.2 is 0.14 um), set 4 with GP and GN swapped on its netlist's .subckt line (netgen pairs
+    pins by name; the port order is the cell's interface, issue 41). Exactly those three fail, each on its
+    own gates."""
+    cells = [gm_stage(name=f"dmg_{i}") for i in range(5)]
+    cells[4].netlist = swap_ports(cells[4].netlist, "dmg_4", "GP", "GN")
     c1 = cells[1]
     c1.shapes = Shapes([(lay, r) for lay, r in c1.shapes.rects if lay is not Layer.NPC], c1.shapes.labels)
     c2 = cells[2]
@@ -211,6 +215,7 @@ def test_damaged_set_fails_as_itself():
     assert rs[0].ok and rs[3].ok, _why(rs)
     assert not rs[1].ok and rs[1].counts["npc"] > 0 and rs[1].counts["klayout"] == 0, rs[1]
     assert not rs[2].ok and rs[2].counts["klayout"] > 0 and rs[2].counts["magic"] > 0 and rs[2].counts["npc"] == 0
+    assert not rs[4].ok and rs[4].failed_gates == ("lvs",), rs[4]
 
 
 def test_committed_report_covers_every_primitive_at_n100():

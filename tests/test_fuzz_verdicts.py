@@ -243,8 +243,9 @@ def _sub(tmp_path, name, ports, body=""):
 
 
 @pytest.mark.parametrize("ext_ports, ext_body, want", [
-    (("VSS", "VDD"), "", True),  # the same ports, in another order
     (("VDD", "VSS"), "", True),
+    (("VSS", "VDD"), "", False),  # the same ports in another order: a parent instancing by position crosses them
+    (("VSS",), "", False),
     (("VDD",), "", False),
     (("VDD", "VSS", "X"), "", False),
     (("VDD", "VSS"), "XM1 VDD VSS nfet\n", False),  # Magic found a device the netlist does not have

@@ -31,6 +31,8 @@ def test_lvs_match(signoff_results, test_dir):
                                 "sky130_fd_pr__cap_mim_m3_1": 1}
     assert r.nets_layout == r.nets_schematic == 9
     assert set(r.pins_layout) == {"VDD", "VSS", "GP", "GN", "VCP", "VCN", "OUT"}
+    # the extracted layout's .subckt line is the cell's interface, port by port (issue 41)
+    assert r.ports_layout == r.ports_schematic == tuple(p.name for p in gm_stage().pins) and r.misplaced_ports == ()
     # Magic writes one device per finger: 6 + 6 + 4 + 4 fingers and the MIM
     ext = test_dir / "good_lvs" / "extract" / "gm_stage.lvs.spice"
     assert sum(1 for ln in ext.read_text().splitlines() if ln.startswith("X")) == 21

@@ -8,7 +8,7 @@ import pytest
 from heliq.signoff import layer_spec, need
 from heliq.signoff import steps
 from heliq.signoff.drc import LATCHUP_LAYERS, latchup_result, lyrdb_counts, magic_drc_result
-from heliq.signoff.lvs import lvs_result, subckt_ports
+from heliq.signoff.lvs import lvs_result, misplaced_ports, subckt_ports
 from heliq.signoff.ring import LAYERS as RING_LAYERS, ring_result
 from heliq.tech import Layer, rule
 
@@ -161,14 +161,17 @@ GOOD = {"name": ["c", "c"], "devices": [[["nfet", 2], ["pfet", 3]], [["nfet", 2]
 SUB = {"pins": [["1", "2"], ["1", "2"]]}  # netgen lists its sub-comparisons first
 
 
-def _lvs(top, ports=("A", "B", "C")):
-    return lvs_result([SUB, {"name": ["x", "x"], "nets": [1, 2]}, top], "c", ports, "r")
+def _lvs(top, ports=("A", "B", "C"), layout=None):
+    """The verdict on a crafted comparison; the layout's .subckt line is the schematic's unless given."""
+    return lvs_result([SUB, {"name": ["x", "x"], "nets": [1, 2]}, top], "c", ports,
+                      ports if layout is None else layout, "r")
 
 
 def test_lvs_clean_match_reports_each_side():
     r = _lvs(GOOD)
     assert r.match and r.devices_layout == r.devices_schematic == {"nfet": 2, "pfet": 3}
     assert (r.nets_layout, r.bad_nets, r.bad_elements, r.property_errors, r.unmatched_pins) == (9, 0, 0, 0, ())
+    assert r.ports_layout == r.ports_schematic == ("A", "B", "C") and r.misplaced_ports == ()
 
 
 @pytest.mark.parametrize("side", [0, 1])
@@ -201,6 +204,44 @@ def test_lvs_unmatched_pins_fail_and_are_listed_sorted():
     assert not r.match and r.unmatched_pins == ("A", "C")
 
 
+@pytest.mark.parametrize("layout, sch, misplaced", [
+    (("B", "A", "C"), ("A", "B", "C"), ("A", "B")),  # two swapped, netgen's pins all paired by name
+    (("A", "B", "C"), ("B", "A", "C"), ("A", "B")),  # the same the other way round
+    (("A", "C", "B"), ("A", "B", "C"), ("B", "C")),  # the last two
+    (("C", "A", "B"), ("A", "B", "C"), ("A", "B", "C")),  # each one place on
+    (("A", "B", "C", "D"), ("A", "B", "C"), ("D",)),  # a port the layout has beyond the schematic's
+    (("A", "B", "C"), ("A", "B", "C", "D"), ("D",)),  # a schematic port the layout lacks
+    (("A", "X", "C"), ("A", "B", "C"), ("B", "X")),  # another name at one place
+])
+def test_lvs_port_order_differing_fails_with_netgen_s_pins_matched(layout, sch, misplaced):
+    """netgen pairs pins by name: its JSON reads clean. The .subckt lines differ in order (or in a port):
+    the verdict fails and names the ports standing where the lines differ."""
+    top = dict(GOOD, pins=[list(sch), list(sch)])
+    assert _lvs(top, sch).match  # the same top, the same line on both sides: a match
+    r = _lvs(top, sch, layout)
+    assert not r.match and r.misplaced_ports == misplaced
+    assert (r.ports_layout, r.ports_schematic) == (layout, sch)
+    assert r.unmatched_pins == () and r.property_errors == 0
+
+
+def test_misplaced_ports_is_empty_exactly_when_the_lines_are_equal():
+    for a, b in [((), ()), (("A",), ("A",)), (("A", "B"), ("A", "B"))]:
+        assert misplaced_ports(a, b) == ()
+    for a, b in [(("A",), ()), (("A", "B"), ("B", "A")), (("A", "A"), ("A",)), (("A", "B"), ("A", "b"))]:
+        assert misplaced_ports(a, b) and misplaced_ports(b, a) == misplaced_ports(a, b)
+
+
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("entry", [["nfet", 1], ["nfet", "2"], ["nfet", -1], ["nfet", True], ["nfet"], "nfet"])
+def test_lvs_device_list_garbled_or_twice_raises(side, entry):
+    """A model listed twice on either side (the later would hide the earlier), or an entry that is not
+    [model, whole count >= 0], raises: never read as a count."""
+    top = copy.deepcopy(GOOD)
+    top["devices"][side].append(entry)
+    with pytest.raises(RuntimeError, match="listed twice|is not \\[model"):
+        _lvs(top)
+
+
 def test_lvs_properties_in_another_form_count_as_an_error():
     r = _lvs(dict(GOOD, properties={"nfet:1": "w"}))
     assert not r.match and r.property_errors == 1
@@ -215,7 +256,7 @@ def test_lvs_missing_count_raises(key):
 
 def test_lvs_without_the_cell_s_comparison_raises():
     with pytest.raises(RuntimeError, match="no comparison of c"):
-        lvs_result([SUB, dict(GOOD, name=["d", "d"])], "c", ("A",))
+        lvs_result([SUB, dict(GOOD, name=["d", "d"])], "c", ("A",), ("A",))
 
 
 def test_subckt_ports_read_continuation_lines(tmp_path):

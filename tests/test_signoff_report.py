@@ -20,7 +20,8 @@ def _records(**deltas) -> dict:
     r = {s: {"total": 0, "ok": True} for s in ("drc-klayout", "drc-magic", "npc", "vias")}
     r["latchup"] = {"total": 0, "ok": True, "farthest_n_um": 2.116, "farthest_p_um": 2.906, "limit_um": 15.0}
     r["lvs"] = {"match": True, "ok": True, "devices_layout": {"n": 2, "p": 3}, "devices_schematic": {"n": 2, "p": 3},
-                "nets_layout": 9, "nets_schematic": 9, "property_errors": 0, "unmatched_pins": []}
+                "nets_layout": 9, "nets_schematic": 9, "property_errors": 0, "unmatched_pins": [],
+                "misplaced_ports": []}
     x = {"ok": True, "fp_sch": 3.9e6, "fp_ext": 3.4e6}
     for name, v in SCH.items():
         x[f"{name}_sch"], x[f"{name}_ext"] = v, v * (1 + deltas.get(name, 0.0))
@@ -81,10 +82,11 @@ def test_each_gate_row_judges_its_own_record():
 def test_figures_are_printed_on_their_own_side():
     r = _records()
     r["latchup"].update(farthest_n_um=1.5, farthest_p_um=7.25, total=0)
-    r["lvs"].update(devices_layout={"n": 4, "p": 3}, nets_layout=8)
+    r["lvs"].update(devices_layout={"n": 4, "p": 3}, nets_layout=8, misplaced_ports=["GN", "GP"])
     rows = _rows(signoff_md("gm_stage", r))
     assert rows["diffusion to tap of the other kind (own check, LU.2 / LU.3)"][0] == "n 1.5 um, p 7.25 um, 0 beyond"
-    assert rows["LVS (Magic extraction, netgen JSON)"][0].startswith("devices 7/5, nets 8/9,")
+    assert rows["LVS (Magic extraction, netgen JSON)"][0] == ("devices 7/5, nets 8/9, property errors 0, "
+                                                             "unmatched pins 0, ports out of order 2")
     assert rows["pole at OUT (G / 2 pi C), reported"][0] == "3.400 MHz vs 3.900 MHz (-12.82 %)"
 
 
@@ -145,3 +147,12 @@ def test_a_step_s_exit_status_and_record_follow_its_verdict(cell_dirs, capsys, o
     rec = json.loads((cell_dirs / "npc.json").read_text())
     assert rec["ok"] is ok and rec["total"] == (0 if ok else 1)
     assert ("PASS" if ok else "FAIL") in capsys.readouterr().out
+
+
+def test_lvs_row_without_the_port_order_term_raises():
+    """An LVS record written before the port order was judged (no 'misplaced_ports') is refused, never
+    printed as 0 ports out of order."""
+    r = _records()
+    del r["lvs"]["misplaced_ports"]
+    with pytest.raises(RuntimeError, match="no 'misplaced_ports'"):
+        signoff_md("gm_stage", r)

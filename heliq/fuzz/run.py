@@ -19,7 +19,7 @@ from pathlib import Path
 from ..cell import Cell
 from ..runs import fresh_dir, jobs
 from ..signoff.drc import klayout_drc, latchup_check, npc_check, via_redundancy
-from ..signoff.lvs import extract, lvs, subckt_ports
+from ..signoff.lvs import extract, lvs, misplaced_ports, subckt_ports
 from ..spec import limit
 from .array import (ARRAY_TOP, MAGIC_CHUNK_RECTS, SHARD_MIN_RECTS, Marker, chunks, lyrdb_markers, magic_drc_boxes,
                     owner, place, shards, write_array)
@@ -136,13 +136,13 @@ def ring_set(gds: Path, cell: Cell, run_dir: Path) -> int:
 
 
 def lvs_set(gds: Path, name: str, spice: Path, run_dir: Path) -> bool:
-    """LVS of one set. netgen does not compare a cell without devices ("has no elements and/or nodes.
-    Not checked", and no comparison in its JSON): such a cell matches when Magic extracts no device
-    either and the same ports."""
+    """LVS of one set (signoff.lvs: netgen's verdict and the port order). netgen does not compare a cell
+    without devices ("has no elements and/or nodes. Not checked", and no comparison in its JSON): such a
+    cell matches when Magic extracts no device either and the same ports in the same order."""
     if _devices(spice, name):
         return lvs(gds, name, spice, run_dir).match
     ex = extract(gds, name, Path(run_dir) / "extract", "lvs")
-    return not _devices(ex.spice, name) and sorted(ex.ports) == sorted(subckt_ports(spice, name))
+    return not _devices(ex.spice, name) and not misplaced_ports(ex.ports, subckt_ports(spice, name))
 
 
 @dataclass

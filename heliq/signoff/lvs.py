@@ -1,4 +1,9 @@
-"""Magic extraction (devices and connectivity) and netgen LVS, decided from netgen's JSON."""
+"""Magic extraction (devices and connectivity) and netgen LVS, decided from netgen's JSON and the two
+netlists' .subckt lines.
+
+netgen pairs pins by name and passes a schematic whose .subckt line lists the same ports in another order
+("Circuits match uniquely"). A parent instances a cell by position, so the order is the cell's interface:
+the verdict also requires the extracted layout's port line to be the schematic's, port by port."""
 from __future__ import annotations
 
 import json
@@ -27,9 +32,12 @@ class LvsResult:
     bad_nets: int
     bad_elements: int
     property_errors: int
-    pins_layout: tuple[str, ...]
+    pins_layout: tuple[str, ...]  # netgen's pin lists, as it paired them
     pins_schematic: tuple[str, ...]
-    unmatched_pins: tuple[str, ...] = field(default_factory=tuple)
+    unmatched_pins: tuple[str, ...] = field(default_factory=tuple)  # schematic ports netgen did not pair
+    ports_layout: tuple[str, ...] = ()  # the extracted layout's .subckt line, in its order
+    ports_schematic: tuple[str, ...] = ()  # the schematic's .subckt line, in its order
+    misplaced_ports: tuple[str, ...] = ()  # misplaced_ports(ports_layout, ports_schematic)
     report: str = ""
 
 
@@ -50,6 +58,16 @@ def subckt_ports(spice: Path, name: str) -> tuple[str, ...]:
     raise ValueError(f"no .subckt {name} in {spice}")
 
 
+def misplaced_ports(layout, schematic) -> tuple[str, ...]:
+    """The ports standing where the layout's .subckt line and the schematic's differ, sorted: place by
+    place, the port on either side when the two differ (a port one line lacks, or has beyond the other's
+    end, counts). Empty exactly when both lines list the same ports in the same order."""
+    layout, schematic = tuple(layout), tuple(schematic)
+    n = max(len(layout), len(schematic))
+    return tuple(sorted({p for i in range(n) if layout[i:i + 1] != schematic[i:i + 1]
+                         for p in layout[i:i + 1] + schematic[i:i + 1]}))
+
+
 def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", name: str | None = None) -> ExtractResult:
     """mode 'lvs': devices and connectivity; 'rc': with parasitic R, C and coupling C."""
     if mode not in ("lvs", "rc"):
@@ -65,8 +83,18 @@ def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", name: str | 
     return ExtractResult(out, name, subckt_ports(out, name))
 
 
-def _devices(lst) -> dict[str, int]:
-    return {d[0]: int(d[1]) for d in lst}
+def _devices(lst, what: str) -> dict[str, int]:
+    """netgen's [[model, count], ...] of one side as {model: count}; a model listed twice or a count that is
+    not a whole number >= 0 raises (never the later entry hiding the earlier)."""
+    out: dict[str, int] = {}
+    for d in lst:
+        if not isinstance(d, list) or len(d) != 2 or not isinstance(d[1], int) or isinstance(d[1], bool) \
+                or d[1] < 0:
+            raise RuntimeError(f"{what}: device entry {d!r} is not [model, count >= 0]")
+        if d[0] in out:
+            raise RuntimeError(f"{what}: model {d[0]!r} listed twice")
+        out[d[0]] = d[1]
+    return out
 
 
 def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Path) -> LvsResult:
@@ -81,19 +109,22 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Pa
               f"{Path(schematic_spice).resolve()} {cell}", str(setup), str(out), "-json"], run_dir, "netgen.log")
     if not js.exists():  # netgen exits 0 always
         raise RuntimeError(f"netgen wrote no JSON; see {run_dir / 'netgen.log'}")
-    return lvs_result(json.loads(js.read_text()), cell, subckt_ports(schematic_spice, cell), str(js))
+    return lvs_result(json.loads(js.read_text()), cell, subckt_ports(schematic_spice, cell),
+                      subckt_ports(layout_spice, cell), str(js))
 
 
-def lvs_result(data: list, cell: str, sch_ports, report: str = "") -> LvsResult:
-    """The verdict of netgen's JSON on `cell`: device counts by model and net counts equal on both sides,
-    no bad net, no bad element, no property error, every schematic port matched. netgen writes "badnets"
-    and "badelements" always (empty lists when clean): a comparison without them raises, never reads as
-    zero; it writes "properties" only when a property differs."""
+def lvs_result(data: list, cell: str, sch_ports, lay_ports, report: str = "") -> LvsResult:
+    """The verdict on `cell` of netgen's JSON and of the two .subckt lines (`sch_ports`, `lay_ports`, in
+    order): device counts by model and net counts equal on both sides, no bad net, no bad element, no
+    property error (netgen's, within the kit's tolerances), every schematic port matched, and no port
+    misplaced (misplaced_ports). netgen writes "badnets" and "badelements" always (empty lists when clean):
+    a comparison without them raises, never reads as zero; it writes "properties" only when a property
+    differs."""
     top = next((c for c in data if c.get("name") == [cell, cell]), None)
     if top is None:
         raise RuntimeError(f"netgen JSON has no comparison of {cell}")
     what = f"netgen JSON comparison of {cell}"
-    dev_l, dev_s = _devices(need(top, "devices", what)[0]), _devices(top["devices"][1])
+    dev_l, dev_s = _devices(need(top, "devices", what)[0], what), _devices(top["devices"][1], what)
     nets_l, nets_s = int(need(top, "nets", what)[0]), int(top["nets"][1])
     props = top.get("properties", [])
     n_prop = len(props) if isinstance(props, list) else 1
@@ -103,9 +134,11 @@ def lvs_result(data: list, cell: str, sch_ports, report: str = "") -> LvsResult:
     matched = {a for a, b in zip(pins_l, pins_s) if a == b}
     unmatched = tuple(sorted(set(sch_ports) - matched))
     bad_nets, bad_el = len(need(top, "badnets", what)), len(need(top, "badelements", what))
+    misplaced = misplaced_ports(lay_ports, sch_ports)
     ok = (dev_l == dev_s and nets_l == nets_s and bad_nets == 0 and bad_el == 0 and n_prop == 0
-          and not unmatched)
-    return LvsResult(ok, dev_l, dev_s, nets_l, nets_s, bad_nets, bad_el, n_prop, pins_l, pins_s, unmatched, report)
+          and not unmatched and not misplaced)
+    return LvsResult(ok, dev_l, dev_s, nets_l, nets_s, bad_nets, bad_el, n_prop, pins_l, pins_s, unmatched,
+                     tuple(lay_ports), tuple(sch_ports), misplaced, report)
 
 
 def lvs(gds: Path, cell: str, schematic_spice: Path, run_dir: Path) -> LvsResult:

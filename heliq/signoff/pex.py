@@ -9,7 +9,7 @@ from .. import ROOT
 from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
 from ..spec import limit
 from . import check_gds
-from .lvs import extract, subckt_ports
+from .lvs import extract, misplaced_ports, subckt_ports
 
 MEASURES = ("gm_sch", "gm_ext", "fp_sch", "fp_ext", "g_sch", "g_ext", "c_sch", "c_ext")
 # the gated figures: (name, spec key of the delta limit, spec keys of the schematic's sanity window)
@@ -62,7 +62,7 @@ def gm_stage_pex(gds: Path, schematic_spice: Path, run_dir: Path, cell: str = "g
     run_dir = fresh_dir(run_dir)
     ex = extract(gds, cell, run_dir / "extract", "rc", name=f"{cell}_rc")
     sch_ports = subckt_ports(schematic_spice, cell)
-    if ex.ports != sch_ports:
+    if misplaced_ports(ex.ports, sch_ports):  # the bench instances both by position
         raise RuntimeError(f"extracted ports {ex.ports} differ in order from the schematic's {sch_ports}")
     sim = run_dir / "sim"
     sim.mkdir()

@@ -1,6 +1,7 @@
 """views/<cell>/signoff.md from the sign-off steps' structured results (one dict per step)."""
 from __future__ import annotations
 
+from ..signoff import need
 from ..spec import limit
 
 PEX_ROWS = (("gm", "Gm", 1e3, "mS", "gm_delta_max"), ("g", "output conductance at OUT", 1e6, "uS", "g_delta_max"),
@@ -31,7 +32,8 @@ def signoff_md(cell: str, r: dict[str, dict]) -> str:
         f"{yes(r['latchup']['ok'])} |",
         f"| LVS (Magic extraction, netgen JSON) | devices {sum(lv['devices_layout'].values())}/"
         f"{sum(lv['devices_schematic'].values())}, nets {lv['nets_layout']}/{lv['nets_schematic']}, "
-        f"property errors {lv['property_errors']}, unmatched pins {len(lv['unmatched_pins'])} | match | "
+        f"property errors {lv['property_errors']}, unmatched pins {len(lv['unmatched_pins'])}, ports out of "
+        f"order {len(need(lv, 'misplaced_ports', 'the LVS result'))} | match | "
         f"{'match' if lv['match'] else 'MISMATCH'} |",
     ]
     pex = limit(f"{cell}.pex")

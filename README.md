@@ -93,11 +93,23 @@ judges or a view reports (unequal inputs in both orders, so min taken for max fa
 last sample that decides a verdict (a node that leaves its band after entering it), and every missing or
 non-numeric figure (a failure named "not measured", never a default that passes) (issue 40). Where such a lookup
 ran only inside a simulation, it is a pure function that the run calls and the tests call. `tests/test_onesite.py`
-applies the issue's eight deliberate one-site bugs (`tests/cases/onesite/*.patch`, each naming the tests that must
-catch it) to a copy of the tree and requires those tests to fail there and pass on the unpatched copy. What these
-tests do not hold: a one-site change that no input can tell apart from the original (the first or last element
-of a one-element result, the order in which equal settings are grouped), the order of names inside an error
-message, worker counts and run-folder names.
+applies the issue's eight deliberate one-site bugs and issue 41's two in the LVS verdict (`tests/cases/onesite/*.patch`,
+each naming the tests that must catch it) to a copy of the tree and requires those tests to fail there and pass on
+the unpatched copy. What these tests do not hold: a one-site change that no input can tell apart from the original
+(the first or last element of a one-element result, the order in which equal settings are grouped), the order of
+names inside an error message, worker counts and run-folder names.
+
+LVS (`heliq/signoff/lvs.py`, the same verdict for gm_stage and for every fuzzed set) passes a cell when netgen's
+JSON shows the same devices by model and the same net count on both sides, no bad net or element, no property
+error (netgen compares W and L within the kit's tolerances, `sky130A_setup.tcl`: 1 % for the MOSFETs and the MIM
+capacitor), every schematic port paired, and when the extracted layout's `.subckt` line lists the schematic's
+ports in the same order. netgen pairs pins by name and ignores their order; a parent instances a cell by
+position, so the order is the cell's interface (issue 41). A fuzzed set without devices (the tap row, one port)
+passes when Magic extracts no device and the same ports in the same order. `tests/test_lvs_damage.py` runs the
+issue's cases c-lvs-ports-sizes (copied to `tests/fixtures/c-lvs-ports-sizes/`) and, from the committed
+netlist and from one set of each fuzzed primitive with devices, two swaps of two ports and one device's W and L
+1.1 x the kit's tolerance above and below (each must fail, on its own term) and 0.9 x inside (each must match).
+What LVS does not catch: a W or L within the kit's tolerance, which netgen passes by design.
 
 `make fuzz N=100` draws N random valid parameter sets of every layout primitive (fixed seed) and signs each off:
 KLayout and Magic DRC, NPC, vias, latch-up, LVS and, for guard rings, the ring check; it writes
