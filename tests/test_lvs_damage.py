@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from conftest import fresh_build_dir, needs_kit
-from netlist_damage import INSIDE, PAST, kit_tolerances, lvs_copies, scale_size, swap_ports
+from netlist_damage import INSIDE, PAST, device_lines, kit_tolerances, lvs_copies, scale_size, swap_ports
 from heliq import ROOT
 from heliq.cells.guarded import KINDS
 from heliq.fuzz.gen import DEFAULT_SEED, REGISTRY, generate
@@ -60,7 +60,7 @@ def issue_copy(text: str, change: tuple) -> str:
     if change[0] == "swap":
         return swap_ports(text, "gm_stage", change[1], change[2])
     _, dev, key, k = change
-    tol = kit_tolerances()["sky130_fd_pr__pfet_01v8" if dev == "XMP3" else "sky130_fd_pr__nfet_01v8"][key.lower()]
+    tol = kit_tolerances()[dict(device_lines(text, "gm_stage"))[dev]][key.lower()]
     return scale_size(text, "gm_stage", dev, key, 1 + k * tol, bug=k > 1)
 
 
