@@ -146,7 +146,7 @@ def _cells() -> tuple[tuple[str, str, object], ...]:
             if not g:
                 raise ValueError(f"{prim}: a ring kind missing from the first {DRAWS} draws")
             c = g[0]
-            if any(ln.split()[:1] and ln.split()[0][0] in "XM" for ln in c.netlist.splitlines()):
+            if device_lines(c.netlist, c.name):
                 out.append((c.name, c.netlist, c))
     return tuple(out)
 
@@ -196,9 +196,8 @@ def test_fixture_case_verdict(verdicts, name):
     r = verdicts[("fixture", name)]
     assert r.match is fixture_table()[name], r
     if not r.match:
-        swapped = ("GN", "GP") if name == "gm_stage_ports_swapped.spice" else \
-            ("VCN", "VCP") if name == "gm_stage_ports_swapped_vc.spice" else None
-        assert _cause_ok(r, swapped), r
+        change = next(c for stem, c, _ in ISSUE_CASES if f"{stem}.spice" == name)
+        assert _cause_ok(r, change[1:] if change[0] == "swap" else None), r
 
 
 @pytest.mark.parametrize("stem, change, must_match", ISSUE_CASES, ids=[c[0] for c in ISSUE_CASES])
