@@ -16,7 +16,7 @@ GEN_SRC := $(shell find heliq -name '*.py') spec/limits.toml
 N ?= 100
 FUZZ_VIEWS := views/fuzz/fuzz.md views/fuzz/fuzz.json
 
-.PHONY: all help kit venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex signoff report devices biquad qtuning attempts dr interface startup recheck fuzz test clean
+.PHONY: all help kit venv views gds png drc drc-klayout drc-magic npc vias latchup lvs pex lef signoff report devices biquad qtuning attempts dr interface startup recheck fuzz test clean
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
 
@@ -39,13 +39,13 @@ $(STAMP): requirements.txt | kit
 venv: $(STAMP) ## make the venv from requirements.txt
 
 # Per-cell rules (GNU make allows one % per pattern target, so these are stamped out per cell).
-STEPS := drc-klayout drc-magic npc vias latchup lvs pex
+STEPS := drc-klayout drc-magic npc vias latchup lvs pex lef
 define cell_rules
 views/$(1)/$(1).spice views/$(1)/$(1).lef build/$(1)/$(1).gds &: $$(STAMP) $$(GEN_SRC)
 	$$(PY) -m heliq views $(1)
 build/$(1)/$(1).png: build/$(1)/$(1).gds
 	$$(PY) -m heliq png $(1)
-$$(foreach s,$$(STEPS),build/$(1)/signoff/$$(s).json): build/$(1)/signoff/%.json: build/$(1)/$(1).gds views/$(1)/$(1).spice $$(wildcard benches/*.spice flow/*)
+$$(foreach s,$$(STEPS),build/$(1)/signoff/$$(s).json): build/$(1)/signoff/%.json: build/$(1)/$(1).gds views/$(1)/$(1).spice views/$(1)/$(1).lef $$(wildcard benches/*.spice flow/*)
 	$$(PY) -m heliq $$* $(1)
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
@@ -60,8 +60,9 @@ vias: ## own check: vias between wide wires have at least two cuts
 latchup: ## own check: largest diffusion-to-tap distance (LU.2 / LU.3)
 lvs: ## Magic extraction + netgen LVS (JSON verdict)
 pex: ## Magic RC extraction + ngspice re-simulation against the schematic
+lef: ## own check: the written LEF read back against the written GDS (pins on their labels and metal, kinds, SIZE)
 drc: drc-klayout drc-magic npc vias latchup ## all DRC gates of the laid-out cells
-signoff: drc lvs pex ## every sign-off gate of the laid-out cells
+signoff: drc lvs pex lef ## every sign-off gate of the laid-out cells
 
 report: signoff ## views/<cell>/signoff.md from the sign-off results
 	@for c in $(CELLS); do $(PY) -m heliq report $$c || exit 1; done

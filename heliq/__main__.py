@@ -1,7 +1,8 @@
 """Command line of the Heliq generator: `python -m heliq <step> [<cell>]`. The Makefile chains these steps.
 
 Layout steps, for a laid-out cell only (CELLS, the same as the Makefile's): `views` (netlist, LEF, GDS), `png`,
-the sign-off steps (drc-klayout, drc-magic, npc, vias, latchup, lvs, pex), `report`. A sign-off step writes
+the sign-off steps (drc-klayout, drc-magic, npc, vias, latchup, lvs, pex; lef: the written LEF read back
+against the written GDS and the schematic), `report`. A sign-off step writes
 build/<cell>/signoff/<step>.json for its laid-out cell and exits 1 when its gate fails. The biquad and its
 blocks are netlists (heliq/cells: Circuits) with no layout yet: no GDS, no LEF and no sign-off of them (UNMET.md).
 Netlist and simulation steps, no cell:
@@ -70,7 +71,7 @@ def signoff_step(step: str, cell: str) -> int:
     from .signoff.steps import run_step
 
     p = paths(cell)
-    r, ok = run_step(step, p["gds"], cell, p["spice"], p["runs"] / step / cell)
+    r, ok = run_step(step, p["gds"], cell, p["spice"], p["runs"] / step / cell, p["lef"])
     return _save(cell, step, r, ok)
 
 

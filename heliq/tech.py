@@ -201,6 +201,7 @@ KIT = "sky130A"
 KIT_FILES = {
     "klayout_drc": ("libs.tech", "klayout", "drc", "sky130A_mr.drc"),  # KLayout DRC deck (signoff.drc)
     "klayout_lyp": ("libs.tech", "klayout", "tech", "sky130A.lyp"),  # layer colours of the layout pictures
+    "klayout_map": ("libs.tech", "klayout", "tech", "sky130A.map"),  # GDS layers of each LEF layer (signoff.lef)
     "magicrc": ("libs.tech", "magic", "sky130A.magicrc"),  # Magic DRC and extraction (signoff)
     "magic_tech": ("libs.tech", "magic", "sky130A.tech"),  # loaded by the magicrc from $PDK_ROOT
     "magic_tcl": ("libs.tech", "magic", "sky130A.tcl"),  # sourced by the magicrc from $PDK_ROOT

@@ -80,10 +80,13 @@ def cell():
 
 @pytest.fixture(scope="session")
 def good(cell, test_dir):
-    """The good layout and its schematic netlist, written once."""
+    """The good layout, its schematic netlist and its LEF, written once."""
+    from heliq.cell import lef_text
+
     gds = cell.write_gds(test_dir / "good" / "gm_stage.gds")
     sp = test_dir / "good" / "gm_stage.spice"
     sp.write_text(cell.netlist)
+    (test_dir / "good" / "gm_stage.lef").write_text(lef_text(cell))
     return gds, sp
 
 
@@ -92,5 +95,6 @@ def signoff_results(good, test_dir):
     """Every sign-off step on the good layout, run once: {step: (result, ok)}."""
     from heliq.signoff.steps import STEPS, run_step
 
-    return {s: run_step(s, good[0], "gm_stage", good[1], test_dir / f"good_{s}") for s in STEPS}
+    return {s: run_step(s, good[0], "gm_stage", good[1], test_dir / f"good_{s}", good[1].with_suffix(".lef"))
+            for s in STEPS}
 

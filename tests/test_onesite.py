@@ -1,16 +1,18 @@
-"""Issues 40 and 41: deliberate one-site bugs in judged extremes, edges, missing values, tolerances, the unmet list
-and the LVS verdict's port order.
+"""Issues 40, 41 and 42: deliberate one-site bugs in judged extremes, edges, missing values, tolerances, the unmet
+list, the LVS verdict's port order and the LEF check.
 
 Each tests/cases/onesite/*.patch is a deliberate test bug (its first line says so): one site of the product changed
 (issue 40: max made min, the last sample outside a band made the first, a missing measurement read as a pass, a
 tolerance read from another figure's key, a stale UNMET row no longer judged, the bias devices dropped from a half's
 least margin; issue 41: the LVS verdict without its port-order term, a fuzzed set without devices whose ports are
-compared sorted).
+compared sorted; issue 42: the LEF writer swapping two pins' rectangles with the committed LEF re-made from it,
+the LEF check asking only that a RECT hold its own label, comparing only SIZE's width, not asking for the pin
+shapes, judging USE without DIRECTION).
 Its second line, "Caught by: <test id> <test id> ...", names the fast tests that hold that site. The test applies the
 patch with GNU patch to a copy of the tree (never to the product) and runs those tests there with pytest's JUnit XML
 report: each named test must fail (a failure or an error, read from the XML, never from the log), and the same tests
 on an unpatched copy must pass, so the failure comes from the bug and not from the copy. The list of patches is fixed:
-issue 40's eight and issue 41's two, by name (test_the_fixed_list).
+issue 40's eight, issue 41's two and issue 42's five, by name (test_the_fixed_list).
 
 The tests named here are the ones that kill the mutant; the whole `make test` holds many more of the same kind
 (tests/test_*.py, each module's docstring). This module only proves that the issue's inputs now fail.
@@ -32,6 +34,8 @@ ISSUE_40 = ("01_powerup_slowest_min", "02_powerup_settle_first_out", "03_biquad_
             "04_tuning_drive_error_missing_passes", "05_noise_check_id_tolerance", "06_checklist_stale_stretch_row",
             "07_checklist_figure_row_corner", "08_tuning_half_margin_drops_bias")
 ISSUE_41 = ("09_lvs_verdict_ignores_port_order", "10_fuzz_device_less_lvs_sorted_ports")
+ISSUE_42 = ("11_lef_writer_swaps_gp_gn", "12_lef_label_inside_not_alone", "13_lef_size_width_only",
+            "14_lef_pin_shapes_not_required", "15_lef_direction_unchecked")
 COPIED = ("heliq", "tests", "spec", "views", "benches", "flow", "README.md", "UNMET.md", "Makefile")
 PATCHES = sorted(CASES.glob("*.patch"))
 
@@ -80,9 +84,9 @@ def outcomes(tree: Path, ids: list[str]) -> dict[str, str]:
 
 
 def test_the_fixed_list():
-    """The gate's list of one-site bugs is fixed: issue 40's eight and issue 41's two, no more and no fewer, each a
-    deliberate test bug with its tests."""
-    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41)
+    """The gate's list of one-site bugs is fixed: issue 40's eight, issue 41's two and issue 42's five, no more and
+    no fewer, each a deliberate test bug with its tests."""
+    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41 + ISSUE_42)
     for p in PATCHES:
         header(p)
 

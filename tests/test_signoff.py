@@ -39,6 +39,14 @@ def test_lvs_match(signoff_results, test_dir):
 
 
 @needs_kit
+def test_lef_holds_against_the_gds(signoff_results):
+    """The sign-off's LEF step on the LEF and GDS written for the good layout (tests/test_lef_check.py holds the
+    committed LEF and its damaged copies)."""
+    r, ok = signoff_results["lef"]
+    assert ok and r.clean and sorted(r.pins_lef) == list(r.pins_gds) == sorted(p.name for p in gm_stage().pins)
+
+
+@needs_kit
 def test_pex_within_limits(signoff_results):
     r, ok = signoff_results["pex"]
     assert ok, r.failures

@@ -307,10 +307,12 @@ class _R:
 def test_run_step_verdict_of_each_step(monkeypatch, step):
     """run_step passes a step's result on its own verdict: a count over its limit, no LVS match, a PEX failure."""
     for good in (True, False):
-        fake = _R(total=0 if good else 1, match=good, ok=good)
+        fake = _R(total=0 if good else 1, match=good, ok=good, clean=good)
         for name in ("klayout_drc", "magic_drc", "npc_check", "via_redundancy", "latchup_check", "lvs",
-                     "gm_stage_pex"):
+                     "gm_stage_pex", "lef_check"):
             monkeypatch.setattr(steps, name, lambda *a, _f=fake: _f)
-        assert steps.run_step(step, "g", "c", "s", "d") == (fake, good)
+        assert steps.run_step(step, "g", "c", "s", "d", "l") == (fake, good)
     with pytest.raises(ValueError, match="legal steps"):
         steps.run_step("nokit", "g", "c", "s", "d")
+    with pytest.raises(ValueError, match="no LEF"):
+        steps.run_step("lef", "g", "c", "s", "d")

@@ -9,7 +9,7 @@ import heliq.__main__ as cli
 from heliq.signoff.pex import FIGURES, pex_failures
 from heliq.signoff.steps import STEPS
 from heliq.spec import limit
-from heliq.views.signoff_md import PEX_ROWS, signoff_md
+from heliq.views.signoff_md import LEF_TERMS, PEX_ROWS, signoff_md
 
 PEX = limit("gm_stage.pex")
 SCH = {"gm": 0.7e-3, "g": 5.0e-6, "c": 220e-15}
@@ -22,6 +22,7 @@ def _records(**deltas) -> dict:
     r["lvs"] = {"match": True, "ok": True, "devices_layout": {"n": 2, "p": 3}, "devices_schematic": {"n": 2, "p": 3},
                 "nets_layout": 9, "nets_schematic": 9, "property_errors": 0, "unmatched_pins": [],
                 "misplaced_ports": []}
+    r["lef"] = {"ok": True, "pins_lef": list("ABC"), "pins_gds": list("ABC")} | {k: [] for k, _ in LEF_TERMS}
     x = {"ok": True, "fp_sch": 3.9e6, "fp_ext": 3.4e6}
     for name, v in SCH.items():
         x[f"{name}_sch"], x[f"{name}_ext"] = v, v * (1 + deltas.get(name, 0.0))
@@ -68,12 +69,15 @@ def test_pex_row_prints_extracted_then_schematic():
 def test_each_gate_row_judges_its_own_record():
     """One step failing: its row alone says FAIL."""
     names = {"drc-klayout": "KLayout DRC", "drc-magic": "Magic DRC", "npc": "poly contacts", "vias": "vias between",
-             "latchup": "diffusion to tap", "lvs": "LVS", "pex": "pole at OUT"}
+             "latchup": "diffusion to tap", "lvs": "LVS", "pex": "pole at OUT", "lef": "LEF read back"}
+    assert set(names) == set(STEPS)
     for step, head in names.items():
         r = _records()
         r[step]["ok"] = False
         if step == "lvs":
             r[step]["match"] = False
+        if step == "lef":
+            r[step]["size"] = ["SIZE off"]
         rows = _rows(signoff_md("gm_stage", r))
         bad = [g for g, c in rows.items() if c[2] in ("FAIL", "MISMATCH")]
         assert len(bad) == 1 and bad[0].startswith(head), (step, bad)
@@ -127,6 +131,8 @@ def test_report_exits_0_only_when_every_step_passes(cell_dirs, tmp_path):
     for step in STEPS:
         r = _records()
         r[step]["ok"] = False
+        if step == "lef":
+            r[step]["missing"] = ["X: no PIN"]
         _write(cell_dirs, r)
         assert cli.report("gm_stage") == 1, step
 
@@ -155,4 +161,33 @@ def test_lvs_row_without_the_port_order_term_raises():
     r = _records()
     del r["lvs"]["misplaced_ports"]
     with pytest.raises(RuntimeError, match="no 'misplaced_ports'"):
+        signoff_md("gm_stage", r)
+
+
+def test_lef_row_prints_each_term_on_its_own_place():
+    """Each term of the LEF check counted in its own place; one term alone failing fails the row; the pin counts
+    on their own sides."""
+    for i, (key, label) in enumerate(LEF_TERMS):
+        r = _records()
+        r["lef"].update({key: ["a", "b"][: 1 + i % 2], "ok": False, "pins_gds": list("ABCD")})
+        row = _rows(signoff_md("gm_stage", r))["LEF read back against the GDS and the schematic (own check)"]
+        fig, lim, verdict = row
+        assert fig.startswith("pins 3 (GDS 4), ") and f"{label} {1 + i % 2}" in fig
+        assert (lim, verdict) == ("0 each", "FAIL")
+        assert all(f"{other} 0" in fig for k, other in LEF_TERMS if k != key)
+
+
+@pytest.mark.parametrize("key", [k for k, _ in LEF_TERMS] + ["ok", "pins_lef", "pins_gds"])
+def test_lef_row_without_a_term_raises(key):
+    r = _records()
+    del r["lef"][key]
+    with pytest.raises(RuntimeError, match=f"no '{key}'"):
+        signoff_md("gm_stage", r)
+
+
+@pytest.mark.parametrize("ok, terms", [(True, ["X: no PIN"]), (False, [])])
+def test_lef_row_whose_verdict_disagrees_with_its_terms_raises(ok, terms):
+    r = _records()
+    r["lef"].update(ok=ok, missing=terms)
+    with pytest.raises(RuntimeError, match="ok is"):
         signoff_md("gm_stage", r)

@@ -6,17 +6,18 @@ from pathlib import Path
 
 from ..spec import limit
 from .drc import klayout_drc, latchup_check, magic_drc, npc_check, via_redundancy
+from .lef import lef_check
 from .lvs import lvs
 from .pex import gm_stage_pex
 
-STEPS = ("drc-klayout", "drc-magic", "npc", "vias", "latchup", "lvs", "pex")
+STEPS = ("drc-klayout", "drc-magic", "npc", "vias", "latchup", "lvs", "pex", "lef")
 COUNT_LIMIT = {"drc-klayout": "signoff.klayout_drc_max", "drc-magic": "signoff.magic_drc_max",
                "npc": "signoff.npc_check_max", "vias": "signoff.via_redundancy_max",
                "latchup": "signoff.latchup_max"}
 
 
-def run_step(step: str, gds: Path, cell: str, spice: Path, run_dir: Path):
-    """(result, ok) of one step on a GDS and its schematic netlist."""
+def run_step(step: str, gds: Path, cell: str, spice: Path, run_dir: Path, lef: Path | None = None):
+    """(result, ok) of one step on a GDS and its schematic netlist; the step "lef" also reads the cell's LEF."""
     if step == "drc-klayout":
         r = klayout_drc(gds, cell, run_dir)
     elif step == "drc-magic":
@@ -33,6 +34,11 @@ def run_step(step: str, gds: Path, cell: str, spice: Path, run_dir: Path):
     elif step == "pex":
         r = gm_stage_pex(gds, spice, run_dir, cell)
         return r, r.ok
+    elif step == "lef":
+        if lef is None:
+            raise ValueError("step lef: no LEF file given")
+        r = lef_check(lef, gds, cell, spice)
+        return r, r.clean
     else:
         raise ValueError(f"step {step!r}: legal steps are {STEPS}")
     return r, count_ok(step, r.total)

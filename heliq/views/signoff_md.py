@@ -8,6 +8,23 @@ PEX_ROWS = (("gm", "Gm", 1e3, "mS", "gm_delta_max"), ("g", "output conductance a
             ("c", "capacitance at OUT", 1e15, "fF", "c_delta_max"))
 
 
+LEF_TERMS = (("missing", "missing"), ("extra", "extra"), ("misplaced", "off their label"),
+             ("off_metal", "off their metal"), ("wrong_kind", "wrong direction/use"), ("size", "SIZE/boundary"))
+
+
+def lef_row(x: dict) -> str:
+    """The LEF row: the count of each term of the check (heliq/signoff/lef.py); a record without a term, or
+    whose verdict disagrees with its terms, is refused."""
+    what = "the LEF check's record"
+    counts = [(label, len(need(x, key, what))) for key, label in LEF_TERMS]
+    if need(x, "ok", what) != (sum(n for _, n in counts) == 0):
+        raise RuntimeError(f"{what}: ok is {x['ok']} but its terms count {counts}")
+    figure = ", ".join(f"{label} {n}" for label, n in counts)
+    pins = f"pins {len(need(x, 'pins_lef', what))} (GDS {len(need(x, 'pins_gds', what))})"
+    return (f"| LEF read back against the GDS and the schematic (own check) | {pins}, {figure} | 0 each | "
+            f"{'pass' if x['ok'] else 'FAIL'} |")
+
+
 def signoff_md(cell: str, r: dict[str, dict]) -> str:
     b = limit(f"{cell}.bench")
     lv, x = r["lvs"], r["pex"]
@@ -36,6 +53,7 @@ def signoff_md(cell: str, r: dict[str, dict]) -> str:
         f"order {len(need(lv, 'misplaced_ports', 'the LVS result'))} | match | "
         f"{'match' if lv['match'] else 'MISMATCH'} |",
     ]
+    lines.append(lef_row(r["lef"]))
     pex = limit(f"{cell}.pex")
     for name, what, scale, unit, key in PEX_ROWS:
         sch, ext = x[f"{name}_sch"], x[f"{name}_ext"]
@@ -44,8 +62,8 @@ def signoff_md(cell: str, r: dict[str, dict]) -> str:
                      f"({d * 100:+.2f} %) | ±{pex[key] * 100:g} % | {yes(abs(d) <= pex[key])} |")
     lines += [
         f"| pole at OUT (G / 2 pi C), reported | {x['fp_ext'] / 1e6:.3f} MHz vs {x['fp_sch'] / 1e6:.3f} MHz "
-        f"({(x['fp_ext'] / x['fp_sch'] - 1) * 100:+.2f} %) | window {pex['pole_min_hz'] / 1e6:g}..{pex['pole_max_hz'] / 1e6:g} "
-        f"MHz (schematic) | {yes(x['ok'])} |",
+        f"({(x['fp_ext'] / x['fp_sch'] - 1) * 100:+.2f} %) | window "
+        f"{pex['pole_min_hz'] / 1e6:g}..{pex['pole_max_hz'] / 1e6:g} MHz (schematic) | {yes(x['ok'])} |",
         "",
         f"Bench `benches/gm_stage_pex.spice`: {b['corner']}, {b['temp_c']:g} C, VDD = {b['vdd_v']:g} V, "
         f"GP = GN = {b['vg_v']:g} V, VCP = {b['vcp_v']:g} V, VCN = {b['vcn_v']:g} V, OUT held at {b['vout_v']:g} V "

@@ -13,8 +13,9 @@ Q-enhancement circuit). What `make` and `make test` build today, block by block:
 - **gm_stage** is the one laid-out cell: a test cell drawn on its own (the push-pull transconductor of the
   paper's Section II with its triode degeneration and a MIM load, not an instance inside the biquad). `make`
   writes its netlist, GDS and LEF from one parameter object and signs it off with KLayout and Magic DRC, the
-  project's own NPC, via and latch-up checks, Magic extraction with netgen LVS, and Magic RC extraction with an
-  ngspice re-simulation (`views/gm_stage/signoff.md`).
+  project's own NPC, via and latch-up checks, Magic extraction with netgen LVS, Magic RC extraction with an
+  ngspice re-simulation, and its own check of the written LEF read back against the written GDS
+  (`views/gm_stage/signoff.md`).
 - **The layout primitives** (MOSFET rows, interdigitated pair, guard ring, tap row, MIM capacitor, and gm_stage)
   are drawn from random valid parameter sets and signed off in DRC and LVS by `make fuzz` (`views/fuzz/fuzz.md`);
   they have no LEF and no extraction.
@@ -93,7 +94,8 @@ judges or a view reports (unequal inputs in both orders, so min taken for max fa
 last sample that decides a verdict (a node that leaves its band after entering it), and every missing or
 non-numeric figure (a failure named "not measured", never a default that passes) (issue 40). Where such a lookup
 ran only inside a simulation, it is a pure function that the run calls and the tests call. `tests/test_onesite.py`
-applies the issue's eight deliberate one-site bugs and issue 41's two in the LVS verdict (`tests/cases/onesite/*.patch`,
+applies the issue's eight deliberate one-site bugs, issue 41's two in the LVS verdict and issue 42's five in the
+LEF writer and the LEF check (`tests/cases/onesite/*.patch`,
 each naming the tests that must catch it) to a copy of the tree and requires those tests to fail there and pass on
 the unpatched copy. What these tests do not hold: a one-site change that no input can tell apart from the original
 (the first or last element of a one-element result, the order in which equal settings are grouped), the order of
@@ -110,6 +112,26 @@ issue's cases c-lvs-ports-sizes (copied to `tests/fixtures/c-lvs-ports-sizes/`) 
 netlist and from one set of each fuzzed primitive with devices, two swaps of two ports and one device's W and L
 1.1 x the kit's tolerance above and below (each must fail, on its own term) and 0.9 x inside (each must match).
 What LVS does not catch: a W or L within the kit's tolerance, which netgen passes by design.
+
+The LEF is a checked view (`make lef`, `heliq/signoff/lef.py`, issue 42). The check reads the written LEF and the
+written GDS back from their files, never from the generator's objects, and takes the GDS layer of each LEF
+layer from the kit's LEF/DEF layer map (`sky130A.map`). It fails a cell when any of these holds:
+- a PIN's RECT does not hold exactly that pin's GDS label (on its layer's pin or label purpose), or a label of
+  the pin lies outside its RECTs;
+- a RECT is not covered by the GDS's pin shapes and by the drawn metal of its layer;
+- a pin is missing or extra against the GDS labels and the schematic's ports;
+- a pin's DIRECTION or USE is not the one its port has in the schematic. The port on the pfet bulks is the
+  power pin (INOUT, POWER) and the one on the nfet bulks the ground pin (INOUT, GROUND). A port on gates alone
+  is an INPUT and one on a drain or source an OUTPUT; every other pin is SIGNAL or ANALOG;
+- SIZE differs from the GDS boundary (prBoundary), the boundary's lower-left corner is not the LEF's origin, or
+  MACRO or FOREIGN names another cell.
+
+A LEF that the reader cannot read in full raises, and so does an ORIGIN or FOREIGN offset other than 0 0. The
+tests run this check on every cell with a LEF (CELLS: gm_stage) and on the issue's cases c-lef-pins (copied to
+`tests/fixtures/c-lef-pins/`). They also run the same damage derived from the committed LEF
+(`tests/test_lef_check.py`), damage to the GDS under a good LEF, and KLayout's own LEF reader on each LEF
+(`tests/test_lef_read.py`). What the check does not hold: the OBS section. Whether it covers all metal that is
+not a pin is not judged. The fuzzed primitives have no LEF.
 
 `make fuzz N=100` draws N random valid parameter sets of every layout primitive (fixed seed) and signs each off:
 KLayout and Magic DRC, NPC, vias, latch-up, LVS and, for guard rings, the ring check; it writes
@@ -128,7 +150,7 @@ first 20 sets of each.
 | `heliq/kit.py` | the kit and tool check that `make`, `make test` and the test session run first |
 | `heliq/primitives/` | own device drawers: finger rows with tap columns (`row`), MOSFET (one drawer, two polarities), interdigitated pair with dummies (`pair`), guard rings (`ring`), tap rows, MIM, via stacks; the poly resistors (`res`: res_high_po and res_xhigh_po, netlist views only, no drawer yet) |
 | `heliq/cells/` | cells, one frozen parameter object each. `gm_stage` and the fuzzed primitives' cells (`mos_cell`, `pair_cell`, `guarded`) return one `Cell` with pins, netlist and layout from the same call. The biquad's blocks are netlist-level `Circuit`s with no layout: `bias`, `rm_stage`, `gm35`, the Q-enhancement amplifiers (`qamp_dpt`, the chosen design; `qamp` the Milestone 2 reference; `qamp_lcs`, `qamp_cs` the other designs of issue 14, side by side in `attempts`) and `biquad` |
-| `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, via redundancy, latch-up distance, ring continuity, extraction + LVS, RC extraction + re-simulation |
+| `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, via redundancy, latch-up distance, ring continuity, extraction + LVS, RC extraction + re-simulation, the LEF read back against the GDS |
 | `heliq/fuzz/` | random valid parameter sets per primitive (`gen`), their sign-off on arrays with every marker charged to its set (`array`, `run`), the report and the regression cases |
 | `heliq/runs.py` | one run folder per tool run, the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
 | `heliq/sizing/` | the paper's equations (`paper`), Chebyshev sections (`chebyshev`), ngspice op points and the paper's node sums (`oppoint`), gm/Id tables and lookup (`devices`) |
