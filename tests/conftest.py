@@ -6,6 +6,7 @@ the session: nothing here may be skipped.
 """
 from __future__ import annotations
 
+import re
 import shutil
 from pathlib import Path
 
@@ -66,6 +67,20 @@ def fresh_build_dir(name: str) -> Path:
         shutil.rmtree(d)
     d.mkdir(parents=True)
     return d
+
+
+def case_table(readme: Path, suffix: str, good: str, bad: str) -> dict[str, bool]:
+    """{file name: its expected verdict is `good`} from a case folder's README table (| file | expected | why |),
+    rows of files ending in `suffix`; a row of another verdict, a file named twice or no row at all raises."""
+    out = {}
+    for ln in Path(readme).read_text().splitlines():
+        if m := re.match(rf"\| (\S+{re.escape(suffix)}) \| (\w+) \|", ln):
+            if m.group(2) not in (good, bad) or m.group(1) in out:
+                raise ValueError(f"fixture table row not read: {ln}")
+            out[m.group(1)] = m.group(2) == good
+    if not out:
+        raise ValueError(f"{readme} holds no table of cases")
+    return out
 
 
 @pytest.fixture(scope="session")

@@ -103,6 +103,18 @@ def set_kind(text: str, name: str, direction: str | None = None, use: str | None
     return "\n".join(lines)
 
 
+def set_layer(text: str, name: str, layer: str) -> str:
+    """Every LAYER line of the pin's PORTs names `layer`."""
+    lines = text.split("\n")
+    i, j = _pin_span(lines, name)
+    ks = [k for k in range(i, j) if lines[k].strip().startswith("LAYER ")]
+    if not ks:
+        raise ValueError(f"PIN {name} has no LAYER line")
+    for k in ks:
+        lines[k] = f"      LAYER {layer} ;"
+    return "\n".join(lines)
+
+
 def drop_pin(text: str, name: str) -> str:
     lines = text.split("\n")
     i, j = _pin_span(lines, name)

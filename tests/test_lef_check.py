@@ -4,22 +4,22 @@ copy fails by its own term while every other term stays clean:
 - the cases of shared/cases/c-lef-pins (copied to tests/fixtures/c-lef-pins, verdicts from its README's table),
   each also derived here from today's LEF (a fixture that no longer equals its derivation says "re-derive");
 - on each cell: every two pins' shapes swapped; each pin moved off its label; each edge of each pin one grid step
-  out (off its metal, must fail) and in (must pass); SIZE one grid step wider, narrower, taller, shorter; each pin
-  with each wrong DIRECTION or USE (and the other allowed USE, must pass); a pin dropped, renamed; the macro renamed;
+  out (off its metal, must fail) and in (must pass); each pin on another metal; SIZE one grid step wider, narrower,
+  taller, shorter; each pin with each wrong DIRECTION or USE (and the other allowed USE, must pass); a pin dropped,
+  renamed; the macro renamed;
 - the GDS damaged under a good LEF: a stray label inside a pin, a pin shape or its metal removed, a label renamed,
-  the boundary moved or widened by one grid step, removed or doubled.
+  the boundary moved or widened by one grid step, removed, doubled or notched; a child's label (no pin of the cell).
 Every copy is written by the test from a good file; nothing in the product is switched."""
 from __future__ import annotations
 
 import functools
 import itertools
-import re
 
 import gdstk
 import pytest
 
 import lef_damage as D
-from conftest import fresh_build_dir
+from conftest import case_table, fresh_build_dir
 from heliq import ROOT
 from heliq.__main__ import CELLS
 from heliq.signoff.lef import lef_check, lef_result, port_roles, read_gds
@@ -70,15 +70,7 @@ def only(r, term: str) -> tuple[str, ...]:
 
 def fixture_table() -> dict[str, bool]:
     """{file name: the check must pass} from the fixture README's table (| file | expected | why |)."""
-    out = {}
-    for ln in (FIXTURE / "README.md").read_text().splitlines():
-        if m := re.match(r"\| (\S+\.lef) \| (\w+) \|", ln):
-            if m.group(2) not in ("pass", "fail") or m.group(1) in out:
-                raise ValueError(f"fixture table row not read: {ln}")
-            out[m.group(1)] = m.group(2) == "pass"
-    if not out:
-        raise ValueError("the fixture README holds no table of cases")
-    return out
+    return case_table(FIXTURE / "README.md", ".lef", "pass", "fail")
 
 
 # ---------------------------------------------------------------- the committed LEF of every cell
@@ -206,6 +198,23 @@ def test_gm_stage_supply_pins_wrong_kind_message():
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
+def test_each_pin_on_another_layer_fails_as_itself(cell):
+    """A pin's RECT written on a metal above its own holds no label there, lies on no pin shape there, and leaves
+    its GDS label outside every RECT; a layer the kit's map does not route on raises."""
+    text, m = lef_of(cell), read_lef(lef_of(cell))
+    for p in m.pins:
+        (layer, _), = p.shapes
+        other = {"li1": "met1", "met1": "met2", "met2": "met3", "met3": "met4", "met4": "met5"}[layer]
+        r = verdict(cell, D.set_layer(text, p.name, other))
+        assert r.misplaced[0] == f"PIN {p.name} on {other}: labels inside its rect: none", p
+        assert r.misplaced[-1].startswith(f"GDS label {p.name} on {layer} at ") and len(r.misplaced) == 2, p
+        assert r.off_metal and all(ln.startswith(f"PIN {p.name} on {other}: ") for ln in r.off_metal), p
+        assert not (r.missing or r.extra or r.wrong_kind or r.size), p
+        with pytest.raises(LefError, match="not a routing layer"):
+            verdict(cell, D.set_layer(text, p.name, "nokit"))
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
 def test_a_pin_dropped_or_renamed_fails(cell):
     text = lef_of(cell)
     for p in _pins(cell):
@@ -223,11 +232,12 @@ def test_the_macro_renamed_fails(cell):
 
 # ---------------------------------------------------------------- the GDS damaged under a good LEF
 def _gds_copy(cell: str, name: str, change) -> object:
-    """The cell's written GDS with one change (change(top) edits the top cell), read as the check reads it."""
+    """The cell's written GDS with one change (change(top, lib) edits the top cell, and may add cells to the
+    library), read as the check reads it."""
     gds, *_, lm = written(cell)
     lib = gdstk.read_gds(str(gds))
     top = next(c for c in lib.cells if c.name == cell)
-    change(top)
+    change(top, lib)
     out = gds.parent / f"{name}.gds"
     lib.write_gds(str(out))
     return read_gds(out, cell, lm)
@@ -248,7 +258,7 @@ def test_a_stray_label_inside_a_pin_fails(cell):
     a, b = _pins(cell)[:2]
     x0, y0, x1, y1 = _rect_of(cell, a)
     lm = written(cell)[4]
-    g = _gds_copy(cell, "stray", lambda top: top.add(
+    g = _gds_copy(cell, "stray", lambda top, lib: top.add(
         *(gdstk.Label(b, ((x0 + x1) / 2000, (y0 + y1) / 2000), layer=ld[0], texttype=ld[1])
           for ld in (lm.pin["met1"], lm.label["met1"]))))
     got = only(verdict(cell, lef_of(cell), g), "misplaced")
@@ -264,7 +274,7 @@ def test_a_pin_shape_or_its_metal_removed_fails(cell, what):
     box = _rect_of(cell, p)
     gds = lm.pin["met1"] if what == "pin" else lm.drawing["met1"]
 
-    def cut(top):
+    def cut(top, lib):
         gone = _polys_on(top, gds, box)
         assert gone, f"no {what} shape of {p} equal to its RECT"
         top.remove(*gone)
@@ -278,7 +288,7 @@ def test_a_pin_shape_or_its_metal_removed_fails(cell, what):
 def test_a_gds_label_renamed_fails(cell):
     p = _pins(cell)[0]
 
-    def rename(top):
+    def rename(top, lib):
         for lb in top.labels:
             if lb.text == p:
                 lb.text = "NOKIT"
@@ -288,48 +298,46 @@ def test_a_gds_label_renamed_fails(cell):
     assert r.misplaced == (f"PIN {p} on met1: labels inside its rect: NOKIT",)
 
 
-def _boundary(lm):
-    return lambda top: [p for p in top.polygons if (p.layer, p.datatype) == lm.boundary]
+def _boundary_copy(cell: str, how: str):
+    """The written GDS with its boundary moved or widened by one grid step, removed, doubled or notched."""
+    lm = written(cell)[4]
+
+    def change(top, lib):
+        (b,) = [p for p in top.polygons if (p.layer, p.datatype) == lm.boundary]
+        (x0, y0), (x1, y1) = b.bounding_box()
+        s, (bl, bd) = STEP / 1000, lm.boundary
+        top.remove(b)
+        top.add(*{"moved": [gdstk.rectangle((x0 + s, y0), (x1 + s, y1), layer=bl, datatype=bd)],
+                  "wider": [gdstk.rectangle((x0, y0), (x1 + s, y1), layer=bl, datatype=bd)],
+                  "removed": [], "doubled": [b, b.copy().translate(1, 0)],
+                  "notched": [gdstk.Polygon([(x0, y0), (x1, y0), (x1, y1 - 1), (x1 - 1, y1 - 1), (x1 - 1, y1),
+                                             (x0, y1)], layer=bl, datatype=bd)]}[how])
+
+    return _gds_copy(cell, f"boundary_{how}", change)
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 @pytest.mark.parametrize("how", ["moved", "wider"])
 def test_the_boundary_one_grid_step_off_fails(cell, how):
-    lm = written(cell)[4]
-
-    def change(top):
-        (b,) = _boundary(lm)(top)
-        (x0, y0), (x1, y1) = b.bounding_box()
-        top.remove(b)
-        dx0 = STEP / 1000 if how == "moved" else 0
-        top.add(gdstk.rectangle((x0 + dx0, y0), (x1 + STEP / 1000, y1), layer=lm.boundary[0], datatype=lm.boundary[1]))
-
-    got = only(verdict(cell, lef_of(cell), _gds_copy(cell, f"boundary_{how}", change)), "size")
+    got = only(verdict(cell, lef_of(cell), _boundary_copy(cell, how)), "size")
     assert got[0].startswith("the GDS boundary's lower-left" if how == "moved" else "SIZE ") and len(got) == 1
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
-@pytest.mark.parametrize("how", ["removed", "doubled"])
-def test_a_gds_without_one_boundary_raises(cell, how):
-    lm = written(cell)[4]
-
-    def change(top):
-        (b,) = _boundary(lm)(top)
-        top.remove(b) if how == "removed" else top.add(b.copy().translate(1, 0))
-
-    with pytest.raises(LefError, match="boundary shapes"):
-        _gds_copy(cell, f"boundary_{how}", change)
+@pytest.mark.parametrize("how", ["removed", "doubled", "notched"])
+def test_a_gds_without_one_rectangular_boundary_raises(cell, how):
+    with pytest.raises(LefError, match="not a rectangle" if how == "notched" else "boundary shapes"):
+        _boundary_copy(cell, how)
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))
 def test_a_child_s_label_is_no_pin_of_the_cell(cell):
     """Labels of an instanced child are the child's ports, not the cell's: only the top cell's labels are pins."""
-    gds, *_, lm = written(cell)
-    lib = gdstk.read_gds(str(gds))
-    top = next(c for c in lib.cells if c.name == cell)
-    child = lib.new_cell("nokit_child")
-    child.add(gdstk.Label("NOKIT", (0.5, 0.5), layer=lm.pin["met1"][0], texttype=lm.pin["met1"][1]))
-    top.add(gdstk.Reference(child))
-    out = gds.parent / "child_label.gds"
-    lib.write_gds(str(out))
-    assert verdict(cell, lef_of(cell), read_gds(out, cell, lm)).clean
+    lm = written(cell)[4]
+
+    def child(top, lib):
+        c = lib.new_cell("nokit_child")
+        c.add(gdstk.Label("NOKIT", (0.5, 0.5), layer=lm.pin["met1"][0], texttype=lm.pin["met1"][1]))
+        top.add(gdstk.Reference(c))
+
+    assert verdict(cell, lef_of(cell), _gds_copy(cell, "child_label", child)).clean

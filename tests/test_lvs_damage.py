@@ -19,7 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import fresh_build_dir, needs_kit
+from conftest import case_table, fresh_build_dir, needs_kit
 from netlist_damage import INSIDE, PAST, device_lines, kit_tolerances, lvs_copies, scale_size, swap_ports
 from heliq import ROOT
 from heliq.cells.guarded import KINDS
@@ -44,15 +44,7 @@ ISSUE_CASES = (
 
 def fixture_table() -> dict[str, bool]:
     """{file name: LVS must match} from the fixture README's table (| file | expected | why |)."""
-    out = {}
-    for ln in (FIXTURE / "README.md").read_text().splitlines():
-        if m := re.match(r"\| (\S+\.spice) \| (\w+) \|", ln):
-            if m.group(2) not in ("match", "mismatch") or m.group(1) in out:
-                raise ValueError(f"fixture table row not read: {ln}")
-            out[m.group(1)] = m.group(2) == "match"
-    if not out:
-        raise ValueError("the fixture README holds no table of cases")
-    return out
+    return case_table(FIXTURE / "README.md", ".spice", "match", "mismatch")
 
 
 def issue_copy(text: str, change: tuple) -> str:

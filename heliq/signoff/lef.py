@@ -7,9 +7,9 @@ A router or a parent's designer sees only the LEF, so each of its claims must ho
 - every PIN's RECT is covered by the GDS's pin shapes and by its drawn metal on that layer ("off metal");
 - the LEF's pins are the GDS's labelled pins and the schematic's ports, none missing, none extra;
 - each pin's DIRECTION and USE are those the schematic gives its port ("wrong kind"): the port on the pfet bulks
-  is the power supply (INOUT, USE POWER), the one on the nfet bulks the ground (INOUT, USE GROUND); a port on
-  gates alone is an INPUT, one on a drain or source an OUTPUT, one on passive devices alone INOUT; a port that is
-  not a supply is USE SIGNAL or ANALOG;
+  is the power supply (INOUT, USE POWER), the one on the nfet bulks the ground (INOUT, USE GROUND); a port on a
+  drain or source is an OUTPUT, one on gates (and passive devices) an INPUT, one on passive devices alone INOUT;
+  a port that is not a supply is USE SIGNAL or ANALOG;
 - SIZE equals the GDS boundary (prBoundary), whose lower-left corner is the LEF's origin, and MACRO and FOREIGN
   name the GDS cell ("size").
 The GDS layer numbers of each LEF layer come from the kit's LEF/DEF layer map (sky130A.map), not from heliq.tech.

@@ -121,8 +121,9 @@ layer from the kit's LEF/DEF layer map (`sky130A.map`). It fails a cell when any
 - a RECT is not covered by the GDS's pin shapes and by the drawn metal of its layer;
 - a pin is missing or extra against the GDS labels and the schematic's ports;
 - a pin's DIRECTION or USE is not the one its port has in the schematic. The port on the pfet bulks is the
-  power pin (INOUT, POWER) and the one on the nfet bulks the ground pin (INOUT, GROUND). A port on gates alone
-  is an INPUT and one on a drain or source an OUTPUT; every other pin is SIGNAL or ANALOG;
+  power pin (INOUT, POWER) and the one on the nfet bulks the ground pin (INOUT, GROUND). A port on a drain or
+  source is an OUTPUT, one on gates (and passive devices) an INPUT, one on passive devices alone INOUT; every
+  pin that is not a supply is SIGNAL or ANALOG;
 - SIZE differs from the GDS boundary (prBoundary), the boundary's lower-left corner is not the LEF's origin, or
   MACRO or FOREIGN names another cell.
 
