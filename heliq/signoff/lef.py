@@ -79,20 +79,17 @@ def port_roles(spice: Path, cell: str) -> dict[str, str]:
     """Each port of the schematic's .subckt `cell` by what it touches: 'power' (a pfet bulk), 'ground' (an nfet
     bulk), 'output' (a drain or source), 'input' (gates, and passive terminals beside them), 'passive' (passive
     devices alone). A port on both bulks or on nothing, or a line not read, raises."""
+    from ..sizing.oppoint import logical_lines
     from .lvs import subckt_ports
 
     ports = subckt_ports(spice, cell)
-    lines = Path(spice).read_text().splitlines()
-    start = next(i for i, ln in enumerate(lines) if [t.lower() for t in ln.split()[:1]] == [".subckt"]
-                 and ln.split()[1:2] == [cell])
+    lines = logical_lines(Path(spice).read_text(), Path(spice).parent)  # continuations joined, comments gone
+    start = next(i for i, ln in enumerate(lines) if ln.split()[0].lower() == ".subckt" and ln.split()[1:2] == [cell])
     body: list[str] = []
     for ln in lines[start + 1:]:
-        if [t.lower() for t in ln.split()[:1]] == [".ends"]:
+        if ln.split()[0].lower() == ".ends":
             break
-        if ln.startswith("+") and body:
-            body[-1] += " " + ln[1:]
-        elif ln.strip() and not ln.startswith("*"):
-            body.append(ln)
+        body.append(ln)
     else:
         raise LefError(f"{Path(spice).name}: .subckt {cell} has no .ends")
     touched: dict[str, set[str]] = {p: set() for p in ports}
