@@ -1,7 +1,7 @@
 # KLayout Python (klayout -b -r): how far every diffusion lies from a tap of the other kind
 # (SKY130 LU.2: n-diffusion to p-tap, LU.3: p-diffusion to n-tap), and which parts lie beyond the rule.
 # A tap counts where it is contacted: the distance runs to the licons on it, as Magic's LU rule measures.
-# -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb -rd json=ABS.json -rd max_um=15
+# -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb -rd json=ABS.json -rd max_um=15 -rd done=ABS (written last)
 # -rd layers="diff:65/20,tap:65/44,nwell:64/20,nsdm:93/44,psdm:94/20,licon:66/44"
 import json as _json
 
@@ -70,3 +70,6 @@ for rule_id, diff, tap in (("LU.2", ndiff, ptap), ("LU.3", pdiff, ntap)):
 rdb.save(report)
 with open(json, "w") as f:
     _json.dump(out, f, indent=1)
+# the last line: the run got here (heliq.runs.run_tool fails a run without this file)
+with open(done, "w") as f:
+    f.write("done\n")

@@ -26,4 +26,3 @@ set f [open $::env(OUT) w]
 puts $f [json::write object cell [json::write string $::env(CELL)] style [json::write string "drc(full)"] \
     scale_um [cif scale out] total $total rules [json::write array {*}$per]]
 close $f
-quit -noprompt

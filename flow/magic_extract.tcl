@@ -32,4 +32,3 @@ if {$::env(MODE) eq "lvs"} {
     ext2spice extresist on
     ext2spice -o $::env(OUT)
 }
-quit -noprompt

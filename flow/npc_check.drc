@@ -12,3 +12,5 @@ enc = $npc_enc.to_f
 poly_licon = licon.and(poly).not(diff).not(tap)
 poly_licon.not(npc).output("npc.own.1", "poly licon not covered by NPC")
 npc.enclosing(poly_licon, enc, euclidian).output("npc.own.2", "NPC enclosure of poly licon < #{enc} um (licon.15)")
+# the last line: the run got here (-rd done=ABS; heliq.runs.run_tool fails a run without this file)
+File.write($done, "done\n")

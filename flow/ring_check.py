@@ -1,6 +1,6 @@
 # KLayout Python (klayout -b -r): is there a closed guard ring of one kind round a box, wide enough,
 # contacted all along, with a closed met1 ring over it (and, for an n ring, its n-well under it)?
-# -rd input=ABS.gds -rd top_cell=CELL -rd json=ABS.json -rd report=ABS.lyrdb -rd kind=p|n
+# -rd input=ABS.gds -rd top_cell=CELL -rd json=ABS.json -rd report=ABS.lyrdb -rd kind=p|n -rd done=ABS (written last)
 # -rd box=x0,y0,x1,y1 (um) -rd min_width=UM -rd contact_gap=UM
 # -rd layers="tap:65/44,psdm:94/20,nsdm:93/44,nwell:64/20,licon:66/44,met1:68/20"
 #
@@ -123,3 +123,6 @@ out = {
 }
 with open(json, "w") as f:
     _json.dump(out, f, indent=1)
+# the last line: the run got here (heliq.runs.run_tool fails a run without this file)
+with open(done, "w") as f:
+    f.write("done\n")

@@ -1,5 +1,5 @@
 # KLayout Python (klayout -b -r): every via between two wide wires has at least `min_cuts` cuts.
-# -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb -rd min_cuts=2
+# -rd input=ABS.gds -rd top_cell=CELL -rd report=ABS.lyrdb -rd min_cuts=2 -rd done=ABS (written last)
 # -rd stack="li:67/20:0.5,mcon:67/44,met1:68/20:0.5,via:68/44,met2:69/20:0.5,via2:69/44,met3:70/20:0.8,via3:70/44,met4:71/20:0.8"
 #   (metal name:layer/datatype:wide width in um, then its cut layer, then the next metal, ...)
 # A wire is wide where a square of its table width fits (a morphological opening of the metal);
@@ -48,3 +48,6 @@ for (lo_name, lo_ld, lo_w), (cut_name, cut_ld), (hi_name, hi_ld, hi_w) in zip(me
             it.add_value(f"{cut_name}: {n} cut(s) between wide {lo_name} and {hi_name}")
 rdb.description = f"{checked} wide-to-wide via groups checked"
 rdb.save(report)
+# the last line: the run got here (heliq.runs.run_tool fails a run without this file)
+with open(done, "w") as f:
+    f.write("done\n")

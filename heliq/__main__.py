@@ -3,7 +3,8 @@
 Layout steps, for a laid-out cell only (CELLS, the same as the Makefile's): `views` (netlist, LEF, GDS), `png`,
 the sign-off steps (drc-klayout, drc-magic, npc, vias, latchup, lvs, pex; lef: the written LEF read back
 against the written GDS and the schematic), `report`. A sign-off step writes
-build/<cell>/signoff/<step>.json for its laid-out cell and exits 1 when its gate fails. The biquad and its
+build/<cell>/signoff/<step>.json for its laid-out cell and exits 1 when its gate fails, or, writing no record,
+when a tool of it did not finish (exit status, or no DONE file from the Magic and netgen drivers). The biquad and its
 blocks are netlists (heliq/cells: Circuits) with no layout yet: no GDS, no LEF and no sign-off of them (UNMET.md).
 Netlist and simulation steps, no cell:
 `python -m heliq devices`: the gm/Id device tables in views/devices/.
@@ -68,10 +69,18 @@ def _save(cell: str, step: str, result, ok: bool) -> int:
 
 
 def signoff_step(step: str, cell: str) -> int:
+    """Run one sign-off step and write its record. The last record is removed first: a step whose tool did not
+    finish (heliq.runs.ToolStopped) writes none, says so and exits 1, and no earlier pass stays behind."""
+    from .runs import ToolStopped
     from .signoff.steps import run_step
 
     p = paths(cell)
-    r, ok = run_step(step, p["gds"], cell, p["spice"], p["runs"] / step / cell, p["lef"])
+    (p["signoff"] / f"{step}.json").unlink(missing_ok=True)
+    try:
+        r, ok = run_step(step, p["gds"], cell, p["spice"], p["runs"] / step / cell, p["lef"])
+    except ToolStopped as e:
+        print(f"{cell} {step}: FAIL, not judged: {e}")
+        return 1
     return _save(cell, step, r, ok)
 
 

@@ -22,14 +22,45 @@ def finite_number(x) -> bool:
     return isinstance(x, numbers.Real) and not isinstance(x, bool) and math.isfinite(x)
 
 
-def run_tool(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None) -> subprocess.CompletedProcess:
-    """Run one tool, its output to a log in the run folder; never parse that log for a verdict."""
+class ToolStopped(RuntimeError):
+    """A tool run that did not finish. Whatever it wrote before it stopped (a report database declared at the
+    start, the measures of the first analyses) is never read: it is the result of some rules, or none."""
+
+
+def _status(code: int) -> str:
+    return f"killed by signal {-code}" if code < 0 else f"exit status {code}"
+
+
+def run_tool(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None,
+             done: Path | None = None) -> subprocess.CompletedProcess:
+    """Run one tool with its input closed, its output to a log in the run folder; never parse that log for a
+    verdict. The run must finish, or ToolStopped is raised before any of its output is read:
+    - an exit status other than 0 (KLayout on a raise in a deck or script, ngspice on a fatal error or `quit 1`,
+      any tool killed by a signal);
+    - `done`, where given: a file the run writes as its last act, only when every part of it went through
+      without an error: the drivers of the tools that exit 0 whatever happens (Magic: flow/magic_run.tcl,
+      netgen: flow/netgen_lvs.tcl) and the last line of our own KLayout scripts (flow/*.py, npc_check.drc),
+      so that a script that ends itself early fails too. It is removed before the run; its absence after the
+      run fails."""
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
+    if done is not None:
+        done = Path(done)
+        done.unlink(missing_ok=True)
     e = dict(os.environ)
     e.update(env or {})
     with open(cwd / log_name, "w") as log:
-        return subprocess.run(cmd, cwd=cwd, env=e, stdout=log, stderr=subprocess.STDOUT, check=False)
+        proc = subprocess.run(cmd, cwd=cwd, env=e, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
+                              check=False)
+    tool = Path(cmd[0]).name
+    if proc.returncode != 0:
+        raise ToolStopped(f"{tool} did not finish ({_status(proc.returncode)}): its output is not read; "
+                          f"see {cwd / log_name}")
+    if done is not None and not done.is_file():
+        raise ToolStopped(f"{tool} did not finish (exit status 0, but no {done.name}, the file its run writes as "
+                          f"its last act: a step stopped with an error or ended early): its output is not read; "
+                          f"see {cwd / log_name}")
+    return proc
 
 
 def fresh_dir(path: Path) -> Path:

@@ -186,9 +186,9 @@ def test_magic_drc_boxes_scaled_and_counted(tmp_path, monkeypatch):
         if want:
             d["rules"].pop()
 
-        def fake(cmd, run_dir, log, env, _d=d):
+        def fake(script, run_dir, log, env, _d=d):
             (tmp_path / "run" / "drc.json").write_text(json.dumps(_d))
-        monkeypatch.setattr(array, "run_tool", fake)
+        monkeypatch.setattr(array, "run_magic", fake)
         if want:
             with pytest.raises(RuntimeError, match=want):
                 array.magic_drc_boxes(gds, "top", tmp_path / "run")

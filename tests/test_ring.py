@@ -342,10 +342,10 @@ def test_ring_check_raises_on_a_missing_cell_before_any_run_folder(good, ring_di
 
 def test_ring_check_raises_when_the_tool_writes_no_json(good, ring_dir, monkeypatch):
     import heliq.signoff.ring as ring_mod
-    fake = ring_dir / "fake_root"
-    (fake / "flow").mkdir(parents=True, exist_ok=True)
-    (fake / "flow" / "ring_check.py").write_text("# writes nothing\n")
-    monkeypatch.setattr(ring_mod, "ROOT", fake)
+    fake = ring_dir / "fake_root" / "ring_check.py"
+    fake.parent.mkdir(parents=True, exist_ok=True)
+    fake.write_text('# finishes (its done file) but writes no JSON\nwith open(done, "w") as f:\n    f.write("done\\n")\n')
+    monkeypatch.setattr(ring_mod, "RING_SCRIPT", fake)
     c, gds, _ = good["p"]
     with pytest.raises(RuntimeError, match="wrote no result"):
         ring_mod.ring_check(gds, c.name, ring_dir / "no_json", P, c.anchors["inner"], W_MIN)

@@ -18,8 +18,8 @@ from pathlib import Path
 
 from .. import ROOT
 from ..cell import Cell
-from ..runs import fresh_dir, run_tool
-from ..signoff import check_gds, magic_cmd
+from ..runs import fresh_dir
+from ..signoff import check_gds, run_magic
 from ..signoff.drc import lyrdb_items
 from ..tech import RULES, Layer, rule
 
@@ -169,9 +169,8 @@ def magic_drc_boxes(gds: Path, cell: str, run_dir: Path) -> tuple[int, list[Mark
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     out = run_dir / "drc.json"
-    run_tool(magic_cmd(MAGIC_TCL), run_dir, "magic.log",
-             {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out)})
-    if not out.exists():  # magic exits 0 whatever happens: the missing JSON is the failure
+    run_magic(MAGIC_TCL, run_dir, "magic.log", {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out)})
+    if not out.exists():
         raise RuntimeError(f"magic drc wrote no result; see {run_dir / 'magic.log'}")
     d = json.loads(out.read_text())
     s = float(d["scale_um"])

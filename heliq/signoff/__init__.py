@@ -2,18 +2,40 @@
 holding numbers parsed from the tool's structured output (lyrdb, JSON, ngspice measures)."""
 from __future__ import annotations
 
+import subprocess
 from pathlib import Path
 
-from ..runs import fresh_dir, run_tool  # noqa: F401  (the runners import them from here)
+from .. import ROOT
+from ..runs import ToolStopped, fresh_dir, run_tool  # noqa: F401  (the runners import them from here)
 from ..tech import kit_file
 
+MAGIC_RC = ROOT / "flow" / "magic_rc.tcl"  # reads the kit's magicrc as one script
+MAGIC_RUN = ROOT / "flow" / "magic_run.tcl"  # runs one flow script, then writes the DONE file
 
-def magicrc() -> Path:
-    return kit_file("magicrc")
+
+def run_magic(script: Path, run_dir: Path, log_name: str, env: dict[str, str]) -> subprocess.CompletedProcess:
+    """Magic (no display) on one flow script in `run_dir`, through flow/magic_rc.tcl and flow/magic_run.tcl, with
+    the script's `env`. Magic exits 0 whatever happens: the run counts as finished only when the driver wrote
+    its DONE file, after the kit's magicrc and the whole script ran without an error (else ToolStopped)."""
+    done = Path(run_dir).resolve() / "magic.done"
+    return run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC), str(MAGIC_RUN)], run_dir, log_name,
+                    {**env, "HELIQ_MAGICRC": str(kit_file("magicrc")), "HELIQ_SCRIPT": str(Path(script).resolve()),
+                     "HELIQ_DONE": str(done)}, done=done)
 
 
-def magic_cmd(script: Path) -> list[str]:
-    return ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+def klayout_cmd(script: Path, gds: Path, cell: str, extra: dict[str, str]) -> list[str]:
+    """klayout in batch mode on one deck or script, with the layout, its top cell and `extra` as -rd variables."""
+    cmd = ["klayout", "-b", "-r", str(script), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={cell}"]
+    for k, v in extra.items():
+        cmd += ["-rd", f"{k}={v}"]
+    return cmd
+
+
+def run_own_check(script: Path, gds: Path, cell: str, run_dir: Path, extra: dict[str, str]) -> None:
+    """KLayout on one of our own check scripts (flow/), whose last line writes the file named by -rd done: a run
+    that stops with an error part-way (exit status 1) or ends itself early (no done file) raises ToolStopped."""
+    done = Path(run_dir).resolve() / "klayout.done"
+    run_tool(klayout_cmd(script, gds, cell, {**extra, "done": str(done)}), run_dir, "klayout.log", done=done)
 
 
 def layer_spec(layers) -> str:

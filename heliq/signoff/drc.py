@@ -1,4 +1,5 @@
-"""DRC runners: KLayout with the kit deck (feol, beol, offgrid), Magic drc(full), and our NPC check."""
+"""DRC runners: KLayout with the kit deck (feol, beol, offgrid), Magic drc(full), and our own checks (NPC, via
+cuts, latch-up). A run that did not finish fails (heliq.runs.run_tool): its report is never read as a count."""
 from __future__ import annotations
 
 import json
@@ -9,7 +10,13 @@ from pathlib import Path
 
 from .. import ROOT
 from ..tech import kit_file, rule, Layer
-from . import check_gds, fresh_dir, layer_spec, magic_cmd, need, run_tool
+from . import check_gds, fresh_dir, klayout_cmd, layer_spec, need, run_magic, run_own_check, run_tool
+
+# the own scripts each runner runs (the kit deck comes from the kit: kit_file("klayout_drc"))
+NPC_DECK = ROOT / "flow" / "npc_check.drc"
+VIA_SCRIPT = ROOT / "flow" / "via_redundancy.py"
+LATCHUP_SCRIPT = ROOT / "flow" / "latchup_check.py"
+MAGIC_DRC_TCL = ROOT / "flow" / "magic_drc.tcl"
 
 
 @dataclass(frozen=True)
@@ -42,17 +49,19 @@ def lyrdb_counts(path: Path) -> Counter:
     return c
 
 
-def _klayout(deck: Path, gds: Path, cell: str, run_dir: Path, extra: dict[str, str], tool: str) -> DrcResult:
+def _klayout(deck: Path, gds: Path, cell: str, run_dir: Path, extra: dict[str, str], tool: str,
+             own: bool = True) -> DrcResult:
+    """One KLayout deck or script on `cell`: its report database read per category. The kit's deck (own False)
+    finishes when KLayout exits 0; our own scripts also write `done` (run_own_check)."""
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     report = run_dir / f"{cell}.lyrdb"
-    cmd = ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={cell}",
-           "-rd", f"report={report}"]
-    for k, v in extra.items():
-        cmd += ["-rd", f"{k}={v}"]
-    proc = run_tool(cmd, run_dir, "klayout.log")
+    if own:
+        run_own_check(deck, gds, cell, run_dir, {"report": str(report), **extra})
+    else:  # KLayout stopped by an error part-way raises here (exit status 1)
+        run_tool(klayout_cmd(deck, gds, cell, {"report": str(report), **extra}), run_dir, "klayout.log")
     if not report.exists():
-        raise RuntimeError(f"{tool}: no report written (exit {proc.returncode}); see {run_dir / 'klayout.log'}")
+        raise RuntimeError(f"{tool}: no report written; see {run_dir / 'klayout.log'}")
     c = lyrdb_counts(report)
     return DrcResult(tool, sum(c.values()), dict(c), str(report))
 
@@ -60,11 +69,11 @@ def _klayout(deck: Path, gds: Path, cell: str, run_dir: Path, extra: dict[str, s
 def klayout_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
     deck = kit_file("klayout_drc")
     return _klayout(deck, gds, cell, run_dir, {"feol": "true", "beol": "true", "offgrid": "true", "thr": "1"},
-                    "klayout sky130A_mr.drc")
+                    "klayout sky130A_mr.drc", own=False)
 
 
 def npc_check(gds: Path, cell: str, run_dir: Path) -> DrcResult:
-    return _klayout(ROOT / "flow" / "npc_check.drc", gds, cell, run_dir,
+    return _klayout(NPC_DECK, gds, cell, run_dir,
                     {"npc_enc": str(rule(Layer.NPC, "enc", Layer.LICON))}, "npc check")
 
 
@@ -80,7 +89,7 @@ def via_redundancy(gds: Path, cell: str, run_dir: Path) -> DrcResult:
         if cut is not None:
             cl, cd = cut.gds
             parts.append(f"{cut.name.lower()}:{cl}/{cd}")
-    return _klayout(ROOT / "flow" / "via_redundancy.py", gds, cell, run_dir,
+    return _klayout(VIA_SCRIPT, gds, cell, run_dir,
                     {"min_cuts": str(limit("signoff.via_cuts_min")), "stack": ",".join(parts)}, "via redundancy")
 
 
@@ -120,10 +129,8 @@ def latchup_check(gds: Path, cell: str, run_dir: Path) -> LatchupResult:
     run_dir = fresh_dir(run_dir)
     report, js = run_dir / f"{cell}.lyrdb", run_dir / "latchup.json"
     lim = rule(Layer.DIFF, "latchup", Layer.TAP)
-    cmd = ["klayout", "-b", "-r", str(ROOT / "flow" / "latchup_check.py"), "-rd", f"input={Path(gds).resolve()}",
-           "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", f"json={js}", "-rd", f"max_um={lim:g}",
-           "-rd", f"layers={layer_spec(LATCHUP_LAYERS)}"]
-    run_tool(cmd, run_dir, "klayout.log")
+    run_own_check(LATCHUP_SCRIPT, gds, cell, run_dir, {"report": str(report), "json": str(js), "max_um": f"{lim:g}",
+                                                       "layers": layer_spec(LATCHUP_LAYERS)})
     if not js.exists():
         raise RuntimeError(f"latch-up check wrote no result; see {run_dir / 'klayout.log'}")
     return latchup_result(json.loads(js.read_text()), lim, str(report))
@@ -133,9 +140,8 @@ def magic_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     out = run_dir / "drc.json"
-    run_tool(magic_cmd(ROOT / "flow" / "magic_drc.tcl"), run_dir, "magic.log",
-             {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out)})
-    if not out.exists():  # magic exits 0 whatever happens: the missing JSON is the failure
+    run_magic(MAGIC_DRC_TCL, run_dir, "magic.log", {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out)})
+    if not out.exists():
         raise RuntimeError(f"magic drc wrote no result; see {run_dir / 'magic.log'}")
     return magic_drc_result(json.loads(out.read_text()), str(out))
 

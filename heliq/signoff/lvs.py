@@ -12,7 +12,10 @@ from pathlib import Path
 
 from .. import ROOT
 from ..tech import kit_file
-from . import check_gds, fresh_dir, magic_cmd, need, run_tool
+from . import check_gds, fresh_dir, need, run_magic, run_tool
+
+MAGIC_EXTRACT_TCL = ROOT / "flow" / "magic_extract.tcl"
+NETGEN_LVS = ROOT / "flow" / "netgen_lvs.tcl"  # reads the kit's setup through flow/netgen_setup.tcl
 
 
 @dataclass(frozen=True)
@@ -76,9 +79,9 @@ def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", name: str | 
     run_dir = fresh_dir(run_dir)
     name = name or cell
     out = run_dir / (f"{name}.lvs.spice" if mode == "lvs" else f"{name}.spice")
-    run_tool(magic_cmd(ROOT / "flow" / "magic_extract.tcl"), run_dir, "magic.log",
-             {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out), "MODE": mode, "NAME": name})
-    if not out.exists():  # magic exits 0 whatever happens
+    run_magic(MAGIC_EXTRACT_TCL, run_dir, "magic.log",
+              {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out), "MODE": mode, "NAME": name})
+    if not out.exists():
         raise RuntimeError(f"magic extraction wrote no netlist; see {run_dir / 'magic.log'}")
     return ExtractResult(out, name, subckt_ports(out, name))
 
@@ -101,13 +104,14 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Pa
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     out = run_dir / "lvs.out"
-    js = run_dir / "lvs.json"
-    if js.exists():
-        js.unlink()
-    setup = kit_file("netgen_setup")
-    run_tool(["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {cell}",
-              f"{Path(schematic_spice).resolve()} {cell}", str(setup), str(out), "-json"], run_dir, "netgen.log")
-    if not js.exists():  # netgen exits 0 always
+    js, done = run_dir / "lvs.json", run_dir / "netgen.done"
+    js.unlink(missing_ok=True)
+    # netgen exits 0 whatever happens: the run finished only when flow/netgen_lvs.tcl wrote `done`
+    run_tool(["netgen", "-batch", "source", str(NETGEN_LVS)], run_dir, "netgen.log",
+             {"HELIQ_LAYOUT": str(Path(layout_spice).resolve()), "HELIQ_SCHEMATIC": str(Path(schematic_spice).resolve()),
+              "HELIQ_CELL": cell, "HELIQ_SETUP": str(kit_file("netgen_setup")), "HELIQ_OUT": str(out),
+              "HELIQ_DONE": str(done)}, done=done)
+    if not js.exists():
         raise RuntimeError(f"netgen wrote no JSON; see {run_dir / 'netgen.log'}")
     return lvs_result(json.loads(js.read_text()), cell, subckt_ports(schematic_spice, cell),
                       subckt_ports(layout_spice, cell), str(js))

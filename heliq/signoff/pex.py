@@ -11,6 +11,7 @@ from ..spec import limit
 from . import check_gds
 from .lvs import extract, misplaced_ports, subckt_ports
 
+DECK = ROOT / "benches" / "gm_stage_pex.spice"
 MEASURES = ("gm_sch", "gm_ext", "fp_sch", "fp_ext", "g_sch", "g_ext", "c_sch", "c_ext")
 # the gated figures: (name, spec key of the delta limit, spec keys of the schematic's sanity window)
 FIGURES = (("gm", "gm_delta_max", "gm_min_s", "gm_max_s"),  # transconductance, S
@@ -68,7 +69,7 @@ def gm_stage_pex(gds: Path, schematic_spice: Path, run_dir: Path, cell: str = "g
     sim.mkdir()
     shutil.copy(schematic_spice, sim / f"{cell}.spice")
     shutil.copy(ex.spice, sim / f"{cell}_rc.spice")
-    deck = ROOT / "benches" / "gm_stage_pex.spice"
+    deck = DECK
     shutil.copy(deck, sim / deck.name)
     b = limit("gm_stage.bench")
     (sim / "setup.spice").write_text(setup_spice(b["corner"], b["temp_c"], {

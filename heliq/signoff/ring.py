@@ -9,12 +9,13 @@ from pathlib import Path
 from .. import ROOT
 from ..geom import Rect
 from ..tech import Layer, Polarity, rule
-from . import check_gds, fresh_dir, layer_spec, need, run_tool
+from . import check_gds, fresh_dir, layer_spec, need, run_own_check
 
 # Farthest a point of a ring's tap may lie from a licon on the ring (the larger of dx, dy): the tap's
 # enclosure of licon (licon.7) plus one licon pitch (licon.1 + licon.2). A ring drawn by
 # primitives.ring has <= licon.7 + pitch / 2 (0.29 um); three licons missing in a row exceed it.
 CONTACT_GAP = round(rule(Layer.TAP, "enc1", Layer.LICON) + rule(Layer.LICON, "width") + rule(Layer.LICON, "space"), 4)
+RING_SCRIPT = ROOT / "flow" / "ring_check.py"
 LAYERS = (("tap", Layer.TAP), ("psdm", Layer.PSDM), ("nsdm", Layer.NSDM), ("nwell", Layer.NWELL),
           ("licon", Layer.LICON), ("met1", Layer.MET1))
 
@@ -45,13 +46,11 @@ def ring_check(gds: Path, cell: str, run_dir: Path, kind: Polarity, box: Rect, m
             raise ValueError(f"{name}={v!r} um: legal range is 0 (excluded)..20 um")
     run_dir = fresh_dir(run_dir)
     report, js = run_dir / f"{cell}.lyrdb", run_dir / "ring.json"
-    cmd = ["klayout", "-b", "-r", str(ROOT / "flow" / "ring_check.py"), "-rd", f"input={Path(gds).resolve()}",
-           "-rd", f"top_cell={cell}", "-rd", f"report={report}", "-rd", f"json={js}", "-rd", f"kind={kind.value}",
-           "-rd", f"box={box.x0:g},{box.y0:g},{box.x1:g},{box.y1:g}", "-rd", f"min_width={min_width:g}",
-           "-rd", f"contact_gap={contact_gap:g}", "-rd", f"layers={layer_spec(LAYERS)}"]
-    proc = run_tool(cmd, run_dir, "klayout.log")
+    run_own_check(RING_SCRIPT, gds, cell, run_dir, {
+        "report": str(report), "json": str(js), "kind": kind.value, "box": f"{box.x0:g},{box.y0:g},{box.x1:g},{box.y1:g}",
+        "min_width": f"{min_width:g}", "contact_gap": f"{contact_gap:g}", "layers": layer_spec(LAYERS)})
     if not js.exists():
-        raise RuntimeError(f"ring check wrote no result (exit {proc.returncode}); see {run_dir / 'klayout.log'}")
+        raise RuntimeError(f"ring check wrote no result; see {run_dir / 'klayout.log'}")
     return ring_result(json.loads(js.read_text()), str(report))
 
 
