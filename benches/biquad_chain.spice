@@ -93,5 +93,7 @@ let h = -(i(von) + i(vop)) / (i(vsn) + i(vsp))
 let hn = -i(von) / i(vsn)
 let hp = -i(vop) / i(vsp)
 wrdata ac_2.txt h hn hp
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

@@ -46,5 +46,7 @@ end
 unlet tlast
 let tlast = time[length(time) - 1]
 echo "tlast = $&tlast" >> drift.txt
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

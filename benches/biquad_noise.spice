@@ -44,5 +44,7 @@ noise v(nout) IINN lin $&ntail $&ftail0 $&ftail1 1
 setplot noise2
 let tail = onoise_total
 echo "onoise_tail $&tail" >> noise_meas.txt
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

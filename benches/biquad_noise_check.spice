@@ -54,5 +54,7 @@ foreach s $injs
   end
   alter $s acmag = 0
 end
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

@@ -96,5 +96,7 @@ while k < npt
   destroy all
   let k = k + 1
 end
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

@@ -68,5 +68,7 @@ wrdata powerup_wave.txt $waves
 unlet tlast
 let tlast = time[length(time) - 1]
 print tlast >> powerup.txt
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

@@ -53,5 +53,7 @@ wrdata startup_wave.txt $waves
 unlet tlast
 let tlast = time[length(time) - 1]
 echo "tlast = $&tlast" >> startup.txt
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

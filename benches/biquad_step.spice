@@ -38,5 +38,7 @@ tran $&tstep $&tstop
 let y = -(i(von) + i(vop))
 wrdata step.txt y
 echo "t_step $&t0" > step_meas.txt
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

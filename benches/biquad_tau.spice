@@ -41,5 +41,7 @@ foreach k $ks
   destroy all
   alter @ij{$k}[acmag] = 0
 end
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

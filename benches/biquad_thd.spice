@@ -33,5 +33,7 @@ option interp
 tran $&tstep $&tstop $&tstart
 fourier $&ftone v(nout) > four.txt
 wrdata tran_out.txt v(nout)
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

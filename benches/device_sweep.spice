@@ -51,5 +51,7 @@ while k < npts
   destroy all
   let k = k + 1
 end
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

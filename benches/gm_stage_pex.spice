@@ -73,5 +73,7 @@ echo "g_sch $&g_sch" >> meas.txt
 echo "g_ext $&g_ext" >> meas.txt
 echo "c_sch $&c_sch" >> meas.txt
 echo "c_ext $&c_ext" >> meas.txt
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

@@ -32,5 +32,7 @@ foreach k $ks
     let j = j + 1
   end
 end
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

@@ -12,5 +12,7 @@
 op
 set filetype=ascii
 write op.raw
+* the last line: the run got here (heliq.runs.run_ngspice fails a run without this file)
+echo done > ngspice.done
 .endc
 .end

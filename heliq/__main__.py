@@ -64,7 +64,8 @@ def _save(cell: str, step: str, result, ok: bool) -> int:
     p.mkdir(parents=True, exist_ok=True)
     d = as_record(result, ok)
     (p / f"{step}.json").write_text(json.dumps(d, indent=1, default=str) + "\n")
-    print(f"{cell} {step}: {'PASS' if ok else 'FAIL'} {json.dumps({k: v for k, v in d.items() if k != 'report'}, default=str)}")
+    shown = json.dumps({k: v for k, v in d.items() if k != "report"}, default=str)
+    print(f"{cell} {step}: {'PASS' if ok else 'FAIL'} {shown}")
     return 0 if ok else 1
 
 

@@ -63,6 +63,16 @@ def run_tool(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None,
     return proc
 
 
+NGSPICE_DONE = "ngspice.done"  # written by the last control line of every bench deck (benches/*.spice)
+
+
+def run_ngspice(deck: str, run: Path, log_name: str = "ngspice.log") -> subprocess.CompletedProcess:
+    """ngspice in batch mode on one bench deck (a file name in the run folder `run`). The deck's last control line
+    writes ngspice.done (`echo done > ngspice.done`): a deck that ends early with a bare `quit` (exit status 0)
+    fails like one stopped by `quit 1` or a fatal error (run_tool)."""
+    return run_tool(["ngspice", "-b", deck], run, log_name, done=Path(run).resolve() / NGSPICE_DONE)
+
+
 def fresh_dir(path: Path) -> Path:
     path = Path(path).resolve()
     if path.exists():

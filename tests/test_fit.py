@@ -200,11 +200,11 @@ def _fake_points_bench(monkeypatch, **kw):
 
     calls = []
 
-    def run_tool(cmd, cwd, log):
-        calls.append(cmd)
+    def run_ngspice(deck, cwd):
+        calls.append(deck)
         _bench_out(Path(cwd), (Path(cwd) / "points.spice").read_text(), **kw)
 
-    monkeypatch.setattr(bq, "run_tool", run_tool)
+    monkeypatch.setattr(bq, "run_ngspice", run_ngspice)
     return calls
 
 
@@ -313,13 +313,13 @@ def test_run_step_feeds_the_driver_dc_and_reads_the_step_from_t0(monkeypatch, tm
     b = limit("biquad.bench")
     t0 = b["step_t0_s"]
 
-    def run_tool(cmd, cwd, log):
+    def run_ngspice(deck, cwd):
         t = np.arange(0, b["step_t_stop_s"], b["step_dt_s"])
         y = 3e-4 + b["step_a"] * step_model(t - t0, 50e6, 0.9, 0.97, 0.2e-9) + np.where(t < t0, 1e-6 * t / t0, 0)
         np.savetxt(Path(cwd) / "step.txt", np.column_stack([t, y]))
         (Path(cwd) / "step_meas.txt").write_text(f"t_step {t0:g}\n")
 
-    monkeypatch.setattr(bq, "run_tool", run_tool)
+    monkeypatch.setattr(bq, "run_ngspice", run_ngspice)
     c = Control(1.0, 0.6, iinn=1.1e-4, iinp=-1.2e-4)
     s = run_step(NET, "tt", 27.0, 1.5e-5, c, tmp_path / "step")
     setup = (tmp_path / "step" / "setup.spice").read_text()

@@ -3,15 +3,13 @@
 Every test writes under build/test_ring/ only."""
 import itertools
 import math
-import shutil
 
 import gdstk
 import pytest
 
 from conftest import fresh_build_dir, needs_kit
 from damage import cut_across, remove_cuts, remove_rects, replace_rect
-from heliq import ROOT
-from heliq.cells.guarded import RingCellParams, draw_rings, ring_cell
+from heliq.cells.guarded import RingCellParams, ring_cell
 from heliq.cells.mos_cell import MosCellParams
 from heliq.primitives.mos import MosParams
 from heliq.geom import Rect, Shapes

@@ -1,20 +1,24 @@
-"""A sign-off tool that did not finish fails its gate, whatever partial output it left (issue 50).
+"""A tool run that did not finish fails its gate, whatever partial output it left (issue 50).
 
 - heliq.runs.run_tool on crafted commands: an exit status other than 0 or a signal raises ToolStopped though the
-  output file is there; for the tools that exit 0 whatever happens, a DONE file not written raises, and one left
-  from an earlier run is removed first; the tool's input is closed.
+  output file is there; a done file not written raises, and one left from an earlier run is removed first; the
+  tool's input is closed.
 - The cases of shared/cases/c-drc-crash (copied to tests/fixtures/c-drc-crash, verdicts from its README's table):
   the kit's DRC deck stopped before its first rule (on gm_stage and on gm_stage with a poly.2 fault) and after
   m1.2, and the NPC check stopped after its report line. Each fails; the report database KLayout left behind is
-  there and reads 0 violations, which is what the gate used to pass.
-- Every other gate that runs a tool, with a damaged copy of its script or of the kit file it reads that stops
-  part-way, after the output the gate reads is written (tests/tool_damage.py): the via, latch-up and ring checks
-  (KLayout), Magic DRC (the gate's and the fuzz's), Magic extraction for LVS and for PEX, the kit's magicrc
-  stopped before its `tech load` (which let Magic DRC run on Magic's default technology and find nothing), the
-  kit's netgen setup stopped by an error or an exit (netgen by itself goes on past a failing line and "matches"),
-  and the PEX bench stopped after its last measure. The bench gates are in tests/test_bench_stops.py.
+  there and reads 0 violations, which is what the gate used to pass. A control: the kit folder of links with the
+  intact deck passes gm_stage and finds the poly.2 fault.
+- Every other sign-off gate that runs a tool, with a damaged copy of its script (tests/tool_damage.py) that stops
+  after the output the gate reads is written: the via, latch-up and ring checks (KLayout), Magic DRC (the gate's
+  and the fuzz's), Magic extraction for LVS and for PEX, and the PEX bench (ngspice). Each once with an error
+  (exit status 1, or a Magic script error), and, where the script is the project's, once ending early without
+  one (a Ruby `exit`, `raise SystemExit(0)`, Magic's `quit`, ngspice's bare `quit`: exit status 0, no done file).
+- The kit files a gate reads, stopped part-way in a kit folder of links: the magicrc before its `tech load` (Magic
+  DRC then ran on Magic's default technology and found nothing), the netgen setup by an error and by an `exit`
+  (netgen by itself skips a failing setup line and goes on to "match").
 - The command line: a step whose tool did not finish exits 1, says so and leaves no record, not even an earlier
   pass.
+The bench gates (ngspice decks) are in tests/test_bench_stops.py.
 """
 from __future__ import annotations
 
@@ -25,7 +29,7 @@ import pytest
 
 from conftest import needs_kit
 from heliq import ROOT
-from heliq.runs import ToolStopped, run_tool
+from heliq.runs import NGSPICE_DONE, ToolStopped, run_tool
 from heliq.signoff import drc, lvs, pex, ring
 from heliq.signoff.drc import lyrdb_counts
 from heliq.primitives.ring import W_MIN
@@ -215,7 +219,7 @@ def test_each_own_script_stopped_after_its_output_fails(name, module, const, anc
     assert found and all(f.stat().st_size > 0 for f in found), f"the run left no {output}: it stopped too early"
 
 
-# the same scripts ended early without an error, after their output: the tool exits 0, the script's last line
+# the same scripts ended early without an error, after their output: the tool exits 0, and the script's last line
 # (or Magic's driver) never writes its done file
 EARLY = [
     ("npc", drc, "NPC_DECK", r"^report\(", "exit", "gm_stage.lyrdb", "klayout"),
@@ -224,6 +228,7 @@ EARLY = [
     ("ring", ring, "RING_SCRIPT", r"_json\.dump\(", "raise SystemExit(0)", "ring.json", "klayout"),
     ("drc-magic", drc, "MAGIC_DRC_TCL", r"^close \$f", "quit -noprompt", "drc.json", "magic"),
     ("lvs-extract", lvs, "MAGIC_EXTRACT_TCL", r"ext2spice -o", "quit -noprompt", "gm_stage.lvs.spice", "magic"),
+    ("pex-bench", pex, "DECK", r'^echo "c_ext', "quit", "meas.txt", "ngspice"),
 ]
 
 
@@ -296,3 +301,27 @@ def test_the_command_line_exits_1_and_leaves_no_record(good, test_dir, tmp_path,
     out = capsys.readouterr().out
     assert re.search(r"gm_stage drc-klayout: FAIL, not judged: klayout " + NOT_FINISHED, out), out
     assert not record.exists()
+
+
+# ---------------------------------------------------------------- every run goes through the checks
+
+def test_every_bench_deck_ends_with_its_done_line():
+    """Each deck's last control line writes the done file that run_ngspice asks for."""
+    for deck in sorted((ROOT / "benches").glob("*.spice")):
+        lines = [ln.strip() for ln in deck.read_text().splitlines()]
+        assert lines[lines.index(".endc") - 1] == f"echo done > {NGSPICE_DONE}", deck.name
+
+
+def test_no_product_code_runs_a_tool_around_the_checks():
+    """A field tool's command line is written in four places, each handed to run_tool: ngspice in run_ngspice,
+    Magic in run_magic, netgen in lvs.netgen_lvs, KLayout in signoff.klayout_cmd (whose callers pass it to
+    run_tool or run_own_check). The layout picture (`python -m heliq png`, which gates nothing) is the one other."""
+    found = sorted((f.relative_to(ROOT).as_posix(), m.group(1))
+                   for f in (ROOT / "heliq").rglob("*.py")
+                   for m in re.finditer(r'\[\s*"(klayout|magic|netgen|ngspice)"', f.read_text()))
+    assert found == [("heliq/__main__.py", "klayout"), ("heliq/runs.py", "ngspice"),
+                     ("heliq/signoff/__init__.py", "klayout"), ("heliq/signoff/__init__.py", "magic"),
+                     ("heliq/signoff/lvs.py", "netgen")]
+    uses = [ln for f in (ROOT / "heliq").rglob("*.py") for ln in f.read_text().splitlines() if "klayout_cmd(" in ln
+            and "def klayout_cmd" not in ln]
+    assert uses and all("run_tool(klayout_cmd(" in ln for ln in uses), uses

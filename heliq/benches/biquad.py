@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, read_measures, run_ngspice, setup_spice, spiceinit
 from ..cell import not_saturated_of
 from ..sizing.oppoint import transistors
 from ..cells.bias import NOT_SATURATED as BIAS_NOT_SATURATED
@@ -213,7 +213,7 @@ def run_points(netlist: str, corner: str, temp_c: float, i_ref: float, points: l
     lines += [f"set devs = ( {' '.join(devs)} )", ".endc", ""]
     (run / "points.spice").write_text("\n".join(lines))
     shutil.copy(DECK, run / DECK.name)
-    run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
+    run_ngspice(DECK.name, run)
     return _read(run, corner, temp_c, i_ref, points, devs)
 
 
@@ -270,7 +270,7 @@ def run_step(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control,
              f".csparam t0={b['step_t0_s']:g}\n.csparam nhold={2 if hold else 0}\n")
     _write_inputs(run, netlist, corner, temp_c, i_ref, extra)
     shutil.copy(STEP_DECK, run / STEP_DECK.name)
-    run_tool(["ngspice", "-b", STEP_DECK.name], run, "ngspice.log")
+    run_ngspice(STEP_DECK.name, run)
     data = np.loadtxt(run / "step.txt", ndmin=2)
     t0 = read_measures(run / "step_meas.txt", ("t_step",))["t_step"]
     t, y = data[:, 0], data[:, 1]

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import check_corner, finite_number, fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import check_corner, finite_number, fresh_dir, run_ngspice, setup_spice, spiceinit
 from ..spec import limit
 from .biquad import Control, Point, Response, bench_options, saturated_devices
 
@@ -102,7 +102,7 @@ def run_chain(netlist: str, corner: str, temp_c: float, i_ref: float, control: C
     (run / "chain.spice").write_text("\n".join([".control", f"let nhold = {limit('biquad.interface.hold_solves'):d}",
                                                 f"set devs = ( {' '.join(devs)} )", ".endc", ""]))
     shutil.copy(DECK, run / DECK.name)
-    run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
+    run_ngspice(DECK.name, run)
     return _read(run, corner, temp_c, i_ref, control, devs)
 
 

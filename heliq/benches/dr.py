@@ -20,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import fresh_dir, read_ascii_raw, read_measures, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, read_ascii_raw, read_measures, run_ngspice, setup_spice, spiceinit
 from ..spec import limit
 from .resnoise import with_body_noise
 from .biquad import Control, bench_options
@@ -179,7 +179,7 @@ def run_noise(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control
             {"nstart": f_lo, "nstop": stop, "npd": npd, "ftail0": f_hi, "ftail1": f_last,
              "ntail": d["noise_tail_points"]})
     shutil.copy(NOISE_DECK, run / NOISE_DECK.name)
-    run_tool(["ngspice", "-b", NOISE_DECK.name], run, "ngspice.log")
+    run_ngspice(NOISE_DECK.name, run)
     nz = read_noise(run, f_lo, f_hi)
     errs = band_errors(nz.f_lo_hz, nz.f_hi_hz)
     errs += cross_errors(nz)
@@ -314,7 +314,7 @@ def run_thd(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control, 
             {"tstep": 1 / ft / d["thd_points_per_period"], "tstart": settle / ft, "tstop": (settle + kept) / ft,
              "ftone": ft})
     shutil.copy(THD_DECK, run / THD_DECK.name)
-    run_tool(["ngspice", "-b", THD_DECK.name], run, "ngspice.log")
+    run_ngspice(THD_DECK.name, run)
     try:
         thd, h1, hs = fourier_thd(*read_fourier(run / "four.txt"))
     except RuntimeError as e:  # the run folder named

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, run_ngspice, setup_spice, spiceinit
 from ..spec import limit
 from .biquad import Control, bench_options
 from .powerup import check_setting, powerup_nodes
@@ -48,7 +48,7 @@ def _prepare(netlist: str, corner: str, temp_c: float, i_ref: float, c: Control,
     (run / f"{deck.stem.removeprefix('biquad_')}.spice").write_text("\n".join(control) + "\n")
     spiceinit(run)
     shutil.copy(deck, run / deck.name)
-    run_tool(["ngspice", "-b", deck.name], run, "ngspice.log")
+    run_ngspice(deck.name, run)
     return run
 
 

@@ -22,7 +22,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT
-from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, run_ngspice, setup_spice, spiceinit
 from ..sizing.oppoint import logical_lines
 from ..spec import limit
 from .biquad import BENCH_TOP, Control, bench_options
@@ -251,7 +251,7 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
     (run / "check.spice").write_text("\n".join(inj + ctl) + "\n")
     spiceinit(run)
     shutil.copy(CIRCUIT_DECK, run / CIRCUIT_DECK.name)
-    run_tool(["ngspice", "-b", CIRCUIT_DECK.name], run, "ngspice.log")
+    run_ngspice(CIRCUIT_DECK.name, run)
     v = {r[1]: float(r[2]) for r in _read(run / "op.txt", "v", 3)}
     v["0"] = 0.0
     id_bench = {r[1]: float(r[2]) for r in _read(run / "op.txt", "id", 3)}
@@ -266,7 +266,7 @@ def run_noise_check(netlist: str, corner: str, temp_c: float, i_ref: float, c: C
     (alone_run / "devices.spice").write_text("\n".join(body + ctl) + "\n")
     spiceinit(alone_run)
     shutil.copy(ALONE_DECK, alone_run / ALONE_DECK.name)
-    run_tool(["ngspice", "-b", ALONE_DECK.name], alone_run, "ngspice.log")
+    run_ngspice(ALONE_DECK.name, alone_run)
     id_alone = {r[1]: float(r[2]) for r in _read(alone_run / "alone.txt", "id", 3)}
     s = _by_freq(_read(alone_run / "alone.txt", "n", 4), freqs)
 

@@ -30,7 +30,7 @@ import numpy as np
 
 from .. import ROOT
 from ..cells.bias import bias as bias_cell
-from ..runs import check_corner, fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import check_corner, fresh_dir, run_ngspice, setup_spice, spiceinit
 from ..sizing.oppoint import transistors
 from ..spec import limit
 from ..tech import MODEL, Polarity
@@ -239,7 +239,7 @@ def run_powerup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
     spiceinit(run)
     shutil.copy(DECK, run / DECK.name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
+    run_ngspice(DECK.name, run)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     found, t_end = read_output(run / "powerup.txt", run / "powerup_wave.txt", nodes, t_stop, t_sim)

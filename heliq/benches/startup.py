@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT
-from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, run_ngspice, setup_spice, spiceinit
 from ..spec import limit
 from .biquad import Control, bench_options
 from .powerup import check_setting, powerup_nodes
@@ -181,7 +181,7 @@ def run_startup(netlist: str, corner: str, temp_c: float, i_ref: float, c: Contr
         f"let tstop = {t_stop:.10g}", f"let tmax = {tmax:.10g}", ".endc", ""]))
     spiceinit(run)
     shutil.copy(DECK, run / DECK.name)
-    run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
+    run_ngspice(DECK.name, run)
     return read_output(run, corner, temp_c, ramp_s, t_stop, nodes)
 
 

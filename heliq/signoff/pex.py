@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ROOT
-from ..runs import fresh_dir, read_measures, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, read_measures, run_ngspice, setup_spice, spiceinit
 from ..spec import limit
 from . import check_gds
 from .lvs import extract, misplaced_ports, subckt_ports
@@ -75,7 +75,7 @@ def gm_stage_pex(gds: Path, schematic_spice: Path, run_dir: Path, cell: str = "g
     (sim / "setup.spice").write_text(setup_spice(b["corner"], b["temp_c"], {
         "vsup": b["vdd_v"], "vg": b["vg_v"], "vout": b["vout_v"], "vcp": b["vcp_v"], "vcn": b["vcn_v"]}))
     spiceinit(sim)
-    run_tool(["ngspice", "-b", deck.name], sim, "ngspice.log")
+    run_ngspice(deck.name, sim)
     m = read_measures(sim / "meas.txt", MEASURES)
     return PexResult(*(m[k] for k in ("gm_sch", "gm_ext", "g_sch", "g_ext", "c_sch", "c_ext", "fp_sch", "fp_ext")),
                      tuple(pex_failures(m)))

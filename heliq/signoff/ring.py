@@ -47,8 +47,9 @@ def ring_check(gds: Path, cell: str, run_dir: Path, kind: Polarity, box: Rect, m
     run_dir = fresh_dir(run_dir)
     report, js = run_dir / f"{cell}.lyrdb", run_dir / "ring.json"
     run_own_check(RING_SCRIPT, gds, cell, run_dir, {
-        "report": str(report), "json": str(js), "kind": kind.value, "box": f"{box.x0:g},{box.y0:g},{box.x1:g},{box.y1:g}",
-        "min_width": f"{min_width:g}", "contact_gap": f"{contact_gap:g}", "layers": layer_spec(LAYERS)})
+        "report": str(report), "json": str(js), "kind": kind.value,
+        "box": f"{box.x0:g},{box.y0:g},{box.x1:g},{box.y1:g}", "min_width": f"{min_width:g}",
+        "contact_gap": f"{contact_gap:g}", "layers": layer_spec(LAYERS)})
     if not js.exists():
         raise RuntimeError(f"ring check wrote no result; see {run_dir / 'klayout.log'}")
     return ring_result(json.loads(js.read_text()), str(report))

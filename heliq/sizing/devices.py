@@ -20,7 +20,7 @@ import numpy as np
 
 from .. import ROOT
 from ..primitives.mos import MosParams
-from ..runs import fresh_dir, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, run_ngspice, setup_spice, spiceinit
 from ..runs import jobs as run_jobs
 from ..spec import limit
 from ..tech import MODEL, Polarity
@@ -75,7 +75,7 @@ def run_condition(cond: Condition, run_root: Path) -> dict[str, np.ndarray]:
     (run / "setup.spice").write_text(text)
     shutil.copy(DECK, run / DECK.name)
     spiceinit(run)
-    run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
+    run_ngspice(DECK.name, run)
     return parse_table(run / "table.txt", len(ls), grid)
 
 

@@ -24,7 +24,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ROOT
-from ..runs import fresh_dir, read_ascii_raw, run_tool, setup_spice, spiceinit
+from ..runs import fresh_dir, read_ascii_raw, run_ngspice, setup_spice, spiceinit
 from ..tech import MODEL, Polarity
 from . import paper
 
@@ -156,7 +156,7 @@ def run_op(netlist: str | Path, corner: str, temp_c: float, run_dir: Path,
     (run / "saves.spice").write_text("".join(f".save {s}\n" for s in saves))
     shutil.copy(DECK, run / DECK.name)
     spiceinit(run)
-    run_tool(["ngspice", "-b", DECK.name], run, "ngspice.log")
+    run_ngspice(DECK.name, run)
     return device_ops(read_ascii_raw(run / "op.raw"), fets)
 
 

@@ -134,6 +134,32 @@ tests run this check on every cell with a LEF (CELLS: gm_stage) and on the issue
 (`tests/test_lef_read.py`). What the check does not hold: the OBS section. Whether it covers all metal that is
 not a pin is not judged. The fuzzed primitives have no LEF.
 
+A tool run that did not finish fails its gate, whatever output it left (issue 50). Every tool runs through one
+function (`heliq/runs.py`, `run_tool`) with its input closed. A run whose exit status is not 0 raises before any of
+its output is read: KLayout exits 1 when a deck or script stops with an error, ngspice on a fatal error or
+`quit 1`, and a tool killed by a signal is caught the same way. Before, the gates read the report database that
+KLayout writes even when its deck stopped before its first rule, as "0 violations". Magic and netgen exit 0
+whatever happens, so each runs through a driver that writes a done file as its last act, only when every part ran
+without an error:
+- Magic reads the kit's magicrc as one script (`flow/magic_rc.tcl`) and then the flow script
+  (`flow/magic_run.tcl`). A magicrc that stopped before its `tech load` used to leave Magic DRC running on Magic's
+  default technology, finding nothing;
+- netgen reads the kit's setup as one script (`flow/netgen_setup.tcl`, through `flow/netgen_lvs.tcl`). By itself,
+  netgen skips a setup line that fails and goes on to compare, and can still match.
+
+Our own KLayout scripts (`flow/npc_check.drc`, `via_redundancy.py`, `latchup_check.py`, `ring_check.py`) and every
+bench deck (`benches/*.spice`, run through `run_ngspice`) write a done file as their last line, so one that ends
+itself early without an error (a Ruby `exit`, a bare `quit`) fails too. A sign-off step whose tool did not finish
+exits 1 with "FAIL, not judged" and writes no record; the record of an earlier run is removed first.
+`tests/test_tool_stops.py` runs the issue's cases c-drc-crash (copied to `tests/fixtures/c-drc-crash/`). It also
+runs, for every other sign-off gate that runs a tool, a damaged copy of its script or of the kit file it reads
+that stops part-way after its output, once with an error and once ending early without one.
+`tests/test_bench_stops.py` stops each ngspice bench deck with an error after its first output.
+
+What this does not hold: a kit file, which carries no done line of the project's, that ends itself early without
+an error. The kit's DRC deck with a Ruby `exit`, and the kit's netgen setup with a `return`, count as finished:
+KLayout exits 0, and the netgen driver writes its done file.
+
 `make fuzz N=100` draws N random valid parameter sets of every layout primitive (fixed seed) and signs each off:
 KLayout and Magic DRC, NPC, vias, latch-up, LVS and, for guard rings, the ring check; it writes
 `views/fuzz/fuzz.md` and keeps the first failing set of each kind in `tests/cases/fuzz/`. `make test` runs the
@@ -153,11 +179,11 @@ first 20 sets of each.
 | `heliq/cells/` | cells, one frozen parameter object each. `gm_stage` and the fuzzed primitives' cells (`mos_cell`, `pair_cell`, `guarded`) return one `Cell` with pins, netlist and layout from the same call. The biquad's blocks are netlist-level `Circuit`s with no layout: `bias`, `rm_stage`, `gm35`, the Q-enhancement amplifiers (`qamp_dpt`, the chosen design; `qamp` the Milestone 2 reference; `qamp_lcs`, `qamp_cs` the other designs of issue 14, side by side in `attempts`) and `biquad` |
 | `heliq/signoff/` | runners: KLayout DRC, Magic DRC, NPC check, via redundancy, latch-up distance, ring continuity, extraction + LVS, RC extraction + re-simulation, the LEF read back against the GDS |
 | `heliq/fuzz/` | random valid parameter sets per primitive (`gen`), their sign-off on arrays with every marker charged to its set (`array`, `run`), the report and the regression cases |
-| `heliq/runs.py` | one run folder per tool run, the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
+| `heliq/runs.py` | one run folder per tool run, each run failed unless it finished (exit status 0 and, where the run writes one, its done file), the ngspice set-up (kit spinit, one thread), measure and raw-file readers |
 | `heliq/sizing/` | the paper's equations (`paper`), Chebyshev sections (`chebyshev`), ngspice op points and the paper's node sums (`oppoint`), gm/Id tables and lookup (`devices`) |
 | `heliq/benches/` | bench runners (`biquad`: op, AC, step, the driver model of the interface; `fit`: rational and step fits; `dr`: noise over exactly the band, 1 % THD with the project's DFT; `noise_check`: the noise density composed from devices simulated alone; `chain`: two stages in series; `powerup`: the bias lines powered up from 0 V; `startup`: start-up after power-up; `drift`: the lines' time constants and drift under signal; `resnoise`: the res_xhigh_po bodies' thermal noise), the tuning search (`tuning`), Q by the two Q controls (`qtuning`) and its gates (`qgates`), the flows (`biquad_flow`, `qflow`, `attempts`, `drflow`, `iflow`, `suflow`), and CI's short form of every bench (`recheck`, its verdict `recheck_gates`) |
 | `heliq/views/` | writers of the human-read views (markdown tables, plots) |
-| `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script |
+| `flow/` | the tool scripts: Magic Tcl, KLayout DRC deck and picture script, the own checks; the Magic and netgen drivers that read the kit's magicrc and setup as one script and write a done file last |
 | `benches/` | ngspice benches (control scripts) |
 | `spec/limits.toml` | every limit of the project |
 | `spec/README.md` | the customer's table (held once in `spec/brief.toml`), each limit beside it (none eased), the conditions and the interface, which `limits.toml` follows |
@@ -166,7 +192,7 @@ first 20 sets of each.
 | `views/fuzz/` | the fuzz report: sets tried, clean, areas, latch-up distance on the largest set, first failure (`make fuzz`) |
 | `views/devices/` | gm/Id tables of nfet_01v8 / pfet_01v8 at every corner (`make devices`), and what they hold |
 | `views/biquad/` | the biquad's netlist, `operating_points.json`, `tuning.md`, `headroom.md`, `tuning.json`, `plots/` (`make biquad`); `q_tuning.md` / `.json`: Q by VCQN / VCQP at every corner, monotonicity, amplifier margins, the halves, stability, DR at Q 0.7 and 3 (`make qtuning`); `dr_attempts.md` / `.json`: the amplifier designs of issue 14 (`make attempts`); `dr.md` / `.json`: DR at VCQ = 0 (the 50 MHz setting) at four corners (`make dr`); `interface.md` / `.json`: the two-stage chain and the power-up transients (`make interface`); `startup.md` / `.json`: start-up within 100 us of power-up at every corner and ramp, drift under signal, the bias-filter designs (`make startup`) |
-| `tests/` | the tests; `tests/cases/` the project's own inputs (planted faults, crafted results), `tests/fixtures/` outside files (the c-nokit case of issue 37) |
+| `tests/` | the tests; `tests/cases/` the project's own inputs (planted faults, crafted results), `tests/fixtures/` outside files (the issues' cases `c-*`, copied) |
 | `UNMET.md` | the one list of what is not met: figures short of their limit, items of the brief not built, stretch rows (CI prints it) |
 
 Generated output (GDS, extraction, waveforms, logs, layout pictures) goes to `build/` and is never committed; the
