@@ -177,7 +177,12 @@ def path_errors(spans: list[str], files: set[str], cells: tuple[str, ...], primi
                 source: str) -> list[str]:
     """Backticked paths that no kept file is or lies under (<cell> / <primitive> expanded; build/ not checked).
     A path whose first part is no top-level file or folder of the project is read relative to a folder (as a
-    table row names `tuning.md` under `views/biquad/`): some kept path must end with it."""
+    table row names `tuning.md` under `views/biquad/`): some kept path must end with it. A path inside the kit
+    (as a copied case's README names the kit's DRC deck) passes when it is one of the kit files the flows read
+    (tech.KIT_FILES), which the kit check requires; any other path inside the kit fails."""
+    from .tech import KIT_FILES
+
+    kit = {"/".join(parts) for parts in KIT_FILES.values()}
     dirs = {"/".join(f.split("/")[:k]) + "/" for f in files for k in range(1, f.count("/") + 1)}
     top = {f.split("/")[0] for f in files}  # the top-level files and folders
     errs = []
@@ -188,6 +193,8 @@ def path_errors(spans: list[str], files: set[str], cells: tuple[str, ...], primi
         for ph, vals in (("<cell>", cells), ("<primitive>", primitives)):
             variants = [v.replace(ph, x) for v in variants for x in vals] if ph in sp else variants
         for v in variants:
+            if v in kit:
+                continue
             if re.search(r"<[^>]*>", v):
                 errs.append(f"{source}: path {sp!r} has a placeholder that cannot be checked")
                 continue

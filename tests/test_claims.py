@@ -268,6 +268,18 @@ def test_paths_that_do_not_exist_fail():
         ["case: path 'views/nocell/nocell.lef' is not a file the project keeps"]
 
 
+def test_a_kit_path_passes_only_when_it_is_a_kit_file_the_flows_read():
+    """The kit's DRC deck, named as the copied case c-drc-crash names it, passes; the same folder with another file
+    name fails."""
+    from heliq.tech import KIT_FILES
+
+    deck = "/".join(KIT_FILES["klayout_drc"])
+    other = deck.rsplit("/", 1)[0] + "/nokit.drc"
+    assert C.path_errors([deck], kept_files(), LAID_OUT, PRIMS, "case") == []
+    assert C.path_errors([other], kept_files(), LAID_OUT, PRIMS, "case") == \
+        [f"case: path {other!r} is not a file the project keeps"]
+
+
 def test_code_spans_cut_comments_and_keep_every_command():
     """Backticked spans and code-block lines, a '# comment' cut and a comment line dropped."""
     text = ("Run `make test` first.\n```sh\nmake biquad  # the flow\n# a comment only\n"

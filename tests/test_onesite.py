@@ -1,5 +1,5 @@
-"""Issues 40, 41 and 42: deliberate one-site bugs in judged extremes, edges, missing values, tolerances, the unmet
-list, the LVS verdict's port order and the LEF check.
+"""Issues 40, 41, 42 and 50: deliberate one-site bugs in judged extremes, edges, missing values, tolerances, the unmet
+list, the LVS verdict's port order, the LEF check and the check that a tool run finished.
 
 Each tests/cases/onesite/*.patch is a deliberate test bug (its first line says so): one site of the product changed
 (issue 40: max made min, the last sample outside a band made the first, a missing measurement read as a pass, a
@@ -7,12 +7,14 @@ tolerance read from another figure's key, a stale UNMET row no longer judged, th
 least margin; issue 41: the LVS verdict without its port-order term, a fuzzed set without devices whose ports are
 compared sorted; issue 42: the LEF writer swapping two pins' rectangles with the committed LEF re-made from it,
 the LEF check asking only that a RECT hold its own label, comparing only SIZE's width, not asking for the pin
-shapes, judging USE without DIRECTION).
+shapes, judging USE without DIRECTION; issue 50: run_tool not asking for exit status 0, Magic's driver writing its
+done file after a script error, the kit's netgen setup or magicrc counted as read after an error, a stopped step
+leaving an earlier record, run_ngspice not asking for the deck's done file).
 Its second line, "Caught by: <test id> <test id> ...", names the fast tests that hold that site. The test applies the
 patch with GNU patch to a copy of the tree (never to the product) and runs those tests there with pytest's JUnit XML
 report: each named test must fail (a failure or an error, read from the XML, never from the log), and the same tests
 on an unpatched copy must pass, so the failure comes from the bug and not from the copy. The list of patches is fixed:
-issue 40's eight, issue 41's two and issue 42's five, by name (test_the_fixed_list).
+issue 40's eight, issue 41's two, issue 42's five and issue 50's six, by name (test_the_fixed_list).
 
 The tests named here are the ones that kill the mutant; the whole `make test` holds many more of the same kind
 (tests/test_*.py, each module's docstring). This module only proves that the issue's inputs now fail.
@@ -36,6 +38,9 @@ ISSUE_40 = ("01_powerup_slowest_min", "02_powerup_settle_first_out", "03_biquad_
 ISSUE_41 = ("09_lvs_verdict_ignores_port_order", "10_fuzz_device_less_lvs_sorted_ports")
 ISSUE_42 = ("11_lef_writer_swaps_gp_gn", "12_lef_label_inside_not_alone", "13_lef_size_width_only",
             "14_lef_pin_shapes_not_required", "15_lef_direction_unchecked")
+ISSUE_50 = ("16_run_tool_exit_status_ignored", "17_magic_driver_done_after_an_error",
+            "18_netgen_setup_read_whatever_its_error", "19_magic_rc_read_whatever_its_error",
+            "20_signoff_step_keeps_the_last_record", "21_ngspice_done_file_not_asked")
 COPIED = ("heliq", "tests", "spec", "views", "benches", "flow", "README.md", "UNMET.md", "Makefile")
 PATCHES = sorted(CASES.glob("*.patch"))
 
@@ -84,9 +89,9 @@ def outcomes(tree: Path, ids: list[str]) -> dict[str, str]:
 
 
 def test_the_fixed_list():
-    """The gate's list of one-site bugs is fixed: issue 40's eight, issue 41's two and issue 42's five, no more and
-    no fewer, each a deliberate test bug with its tests."""
-    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41 + ISSUE_42)
+    """The gate's list of one-site bugs is fixed: issue 40's eight, issue 41's two, issue 42's five and issue 50's
+    six, no more and no fewer, each a deliberate test bug with its tests."""
+    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41 + ISSUE_42 + ISSUE_50)
     for p in PATCHES:
         header(p)
 

@@ -94,8 +94,8 @@ judges or a view reports (unequal inputs in both orders, so min taken for max fa
 last sample that decides a verdict (a node that leaves its band after entering it), and every missing or
 non-numeric figure (a failure named "not measured", never a default that passes) (issue 40). Where such a lookup
 ran only inside a simulation, it is a pure function that the run calls and the tests call. `tests/test_onesite.py`
-applies the issue's eight deliberate one-site bugs, issue 41's two in the LVS verdict and issue 42's five in the
-LEF writer and the LEF check (`tests/cases/onesite/*.patch`,
+applies the issue's eight deliberate one-site bugs, issue 41's two in the LVS verdict, issue 42's five in the
+LEF writer and the LEF check and issue 50's six in the checks that a tool run finished (`tests/cases/onesite/*.patch`,
 each naming the tests that must catch it) to a copy of the tree and requires those tests to fail there and pass on
 the unpatched copy. What these tests do not hold: a one-site change that no input can tell apart from the original
 (the first or last element of a one-element result, the order in which equal settings are grouped), the order of
