@@ -1,4 +1,4 @@
-# Magic full DRC of one GDS cell. Env: GDS, CELL, OUT.
+# Magic full DRC of one GDS cell. Env: GDS, CELL, OUT. Run through magic_run.tcl, which quits when it returns.
 # JSON: cell, style, scale_um (um per internal unit, read after the GDS is in), total (error tiles) and
 # per rule its count and its boxes in internal units of CELL (heliq.fuzz charges them to the sets of an array).
 package require json::write

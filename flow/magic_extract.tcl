@@ -1,4 +1,4 @@
-# Magic extraction of one GDS cell to SPICE.
+# Magic extraction of one GDS cell to SPICE. Run through magic_run.tcl, which quits when it returns.
 # Env: GDS, CELL, OUT (spice file), MODE (lvs: devices and connectivity only;
 #      rc: devices, parasitic R and C, coupling C), NAME (subcircuit name to write; default CELL).
 gds read $::env(GDS)

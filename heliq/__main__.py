@@ -4,8 +4,9 @@ Layout steps, for a laid-out cell only (CELLS, the same as the Makefile's): `vie
 the sign-off steps (drc-klayout, drc-magic, npc, vias, latchup, lvs, pex; lef: the written LEF read back
 against the written GDS and the schematic), `report`. A sign-off step writes
 build/<cell>/signoff/<step>.json for its laid-out cell and exits 1 when its gate fails, or, writing no record,
-when a tool of it did not finish (exit status, or no DONE file from the Magic and netgen drivers). The biquad and its
-blocks are netlists (heliq/cells: Circuits) with no layout yet: no GDS, no LEF and no sign-off of them (UNMET.md).
+when a tool of it did not finish (an exit status other than 0, or no done file written as the run's last act).
+The biquad and its blocks are netlists (heliq/cells: Circuits) with no layout yet: no GDS, no LEF and no sign-off
+of them (UNMET.md).
 Netlist and simulation steps, no cell:
 `python -m heliq devices`: the gm/Id device tables in views/devices/.
 `python -m heliq biquad [--netlist-only]`: the biquad's netlist, tuning over every corner and its views.

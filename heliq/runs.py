@@ -39,9 +39,9 @@ def run_tool(cmd: list[str], cwd: Path, log_name: str, env: dict | None = None,
       any tool killed by a signal);
     - `done`, where given: a file the run writes as its last act, only when every part of it went through
       without an error: the drivers of the tools that exit 0 whatever happens (Magic: flow/magic_run.tcl,
-      netgen: flow/netgen_lvs.tcl) and the last line of our own KLayout scripts (flow/*.py, npc_check.drc),
-      so that a script that ends itself early fails too. It is removed before the run; its absence after the
-      run fails."""
+      netgen: flow/netgen_lvs.tcl), the last line of our own KLayout scripts (flow/*.py, npc_check.drc) and
+      of every bench deck (run_ngspice), so that a script that ends itself early fails too. It is removed
+      before the run; its absence after the run fails."""
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     if done is not None:

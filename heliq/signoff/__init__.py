@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from .. import ROOT
-from ..runs import ToolStopped, fresh_dir, run_tool  # noqa: F401  (the runners import them from here)
+from ..runs import fresh_dir, run_tool  # noqa: F401  (the runners import them from here)
 from ..tech import kit_file
 
 MAGIC_RC = ROOT / "flow" / "magic_rc.tcl"  # reads the kit's magicrc as one script

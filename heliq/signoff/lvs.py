@@ -109,8 +109,8 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, cell: str, run_dir: Pa
     # netgen exits 0 whatever happens: the run finished only when flow/netgen_lvs.tcl wrote `done`
     run_tool(["netgen", "-batch", "source", str(NETGEN_LVS)], run_dir, "netgen.log",
              {"HELIQ_LAYOUT": str(Path(layout_spice).resolve()),
-              "HELIQ_SCHEMATIC": str(Path(schematic_spice).resolve()), "HELIQ_CELL": cell, "HELIQ_SETUP": str(kit_file("netgen_setup")), "HELIQ_OUT": str(out),
-              "HELIQ_DONE": str(done)}, done=done)
+              "HELIQ_SCHEMATIC": str(Path(schematic_spice).resolve()), "HELIQ_CELL": cell,
+              "HELIQ_SETUP": str(kit_file("netgen_setup")), "HELIQ_OUT": str(out), "HELIQ_DONE": str(done)}, done=done)
     if not js.exists():
         raise RuntimeError(f"netgen wrote no JSON; see {run_dir / 'netgen.log'}")
     return lvs_result(json.loads(js.read_text()), cell, subckt_ports(schematic_spice, cell),
