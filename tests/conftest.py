@@ -69,17 +69,30 @@ def fresh_build_dir(name: str) -> Path:
     return d
 
 
-def case_table(readme: Path, suffix: str, good: str, bad: str) -> dict[str, bool]:
-    """{file name: its expected verdict is `good`} from a case folder's README table (| file | expected | why |),
-    rows of files ending in `suffix`; a row of another verdict, a file named twice or no row at all raises."""
-    out = {}
+def case_rows(readme: Path, suffix: str) -> dict[str, list[str]]:
+    """{file name: the other cells of its row} from a case folder's README table, rows whose first cell is a file
+    ending in `suffix`; a file named twice or no such row at all raises."""
+    out: dict[str, list[str]] = {}
     for ln in Path(readme).read_text().splitlines():
-        if m := re.match(rf"\| (\S+{re.escape(suffix)}) \| (\w+) \|", ln):
-            if m.group(2) not in (good, bad) or m.group(1) in out:
-                raise ValueError(f"fixture table row not read: {ln}")
-            out[m.group(1)] = m.group(2) == good
+        if m := re.match(rf"\| (\S+{re.escape(suffix)}) \|(.*)\|\s*$", ln):
+            if m.group(1) in out:
+                raise ValueError(f"fixture table row not read (file named twice): {ln}")
+            out[m.group(1)] = [c.strip() for c in m.group(2).split("|")]
     if not out:
         raise ValueError(f"{readme} holds no table of cases")
+    return out
+
+
+def case_table(readme: Path, suffix: str, good: str, bad: str, column: int = 1) -> dict[str, bool]:
+    """{file name: its expected verdict is `good`} from a case folder's README table (case_rows): the verdict is
+    the first word of the row's `column` (1: the cell after the file, | file | expected | why |); a row of another
+    verdict raises."""
+    out = {}
+    for name, cells in case_rows(readme, suffix).items():
+        words = cells[column - 1].split() if len(cells) >= column else []
+        if not words or words[0] not in (good, bad):
+            raise ValueError(f"fixture table row of {name} not read: {cells}")
+        out[name] = words[0] == good
     return out
 
 

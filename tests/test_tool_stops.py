@@ -27,6 +27,7 @@ import subprocess
 
 import pytest
 
+import conftest
 from conftest import needs_kit
 from heliq import ROOT
 from heliq.runs import NGSPICE_DONE, ToolStopped, run_tool
@@ -73,18 +74,10 @@ def test_the_tool_s_input_is_closed(tmp_path):
 
 def case_rows() -> dict[str, tuple[str, str]]:
     """{patch: (gate, expected verdict)} from the fixture README's table (| file | applied to | where | gate |
-    layout | expected verdict |); a row not read, a file named twice or no row raises."""
-    out = {}
-    for ln in (FIXTURE / "README.md").read_text().splitlines():
-        if ln.startswith("| ") and ".patch |" in ln.split("|")[1] + "|":
-            cells = [c.strip() for c in ln.strip("|").split("|")]
-            verdict = cells[-1].split()[0] if len(cells) == 6 and cells[-1] else ""
-            if verdict not in ("fail", "pass") or cells[0] in out:
-                raise ValueError(f"fixture table row not read: {ln}")
-            out[cells[0]] = (cells[3], verdict)
-    if not out:
-        raise ValueError("tests/fixtures/c-drc-crash/README.md holds no table of cases")
-    return out
+    layout | expected verdict |), read by conftest.case_rows / case_table."""
+    rows = conftest.case_rows(FIXTURE / "README.md", ".patch")
+    verdicts = conftest.case_table(FIXTURE / "README.md", ".patch", "pass", "fail", column=5)
+    return {name: (cells[2], "pass" if verdicts[name] else "fail") for name, cells in rows.items()}
 
 
 def patched(patch_file, original, dest):
@@ -173,26 +166,40 @@ def _ring(gds_dir):
     return c, c.write_gds(gds_dir / f"{c.name}.gds")
 
 
-# (id, module, constant, anchor of the line the stop goes after (last: its last match), stop line,
-#  the output the gate reads, found in the run folder though the run did not finish)
-OWN = [
-    ("vias", drc, "VIA_SCRIPT", r"^rdb\.save\(report\)", {}, PY_RAISE, "gm_stage.lyrdb"),
-    ("latchup", drc, "LATCHUP_SCRIPT", r"_json\.dump\(", {}, PY_RAISE, "latchup.json"),
-    ("ring", ring, "RING_SCRIPT", r"_json\.dump\(", {}, PY_RAISE, "ring.json"),
-    ("drc-magic", drc, "MAGIC_DRC_TCL", r"^close \$f", {}, TCL_ERROR, "drc.json"),
-    ("lvs-extract", lvs, "MAGIC_EXTRACT_TCL", r"ext2spice -o", {}, TCL_ERROR, "extract/gm_stage.lvs.spice"),
-    ("pex-extract", lvs, "MAGIC_EXTRACT_TCL", r"ext2spice -o", {"last": True}, TCL_ERROR,
-     "extract/gm_stage_rc.spice"),
-    ("pex-bench", pex, "DECK", r'^echo "c_ext', {}, "quit 1", "sim/meas.txt"),
-]
+# Each own script a gate runs: (module, constant naming the script, anchor of the line the stop goes after (last: its
+# last match), the output the gate reads, left in the run folder though the run did not finish, the tool)
+SCRIPTS = {
+    "npc": (drc, "NPC_DECK", r"^report\(", {}, "gm_stage.lyrdb", "klayout"),
+    "vias": (drc, "VIA_SCRIPT", r"^rdb\.save\(report\)", {}, "gm_stage.lyrdb", "klayout"),
+    "latchup": (drc, "LATCHUP_SCRIPT", r"_json\.dump\(", {}, "latchup.json", "klayout"),
+    "ring": (ring, "RING_SCRIPT", r"_json\.dump\(", {}, "ring.json", "klayout"),
+    "drc-magic": (drc, "MAGIC_DRC_TCL", r"^close \$f", {}, "drc.json", "magic"),
+    "lvs-extract": (lvs, "MAGIC_EXTRACT_TCL", r"ext2spice -o", {}, "gm_stage.lvs.spice", "magic"),
+    "pex-extract": (lvs, "MAGIC_EXTRACT_TCL", r"ext2spice -o", {"last": True}, "gm_stage_rc.spice", "magic"),
+    "pex-bench": (pex, "DECK", r'^echo "c_ext', {}, "meas.txt", "ngspice"),
+}
+# stopped with an error after the output (the NPC check's is the issue's own case, above)
+ERROR_STOPS = [("vias", PY_RAISE), ("latchup", PY_RAISE), ("ring", PY_RAISE), ("drc-magic", TCL_ERROR),
+               ("lvs-extract", TCL_ERROR), ("pex-extract", TCL_ERROR), ("pex-bench", "quit 1")]
+# ended early without an error, after the output: the tool exits 0, and the script's last line (or Magic's driver)
+# never writes its done file
+EARLY_STOPS = [("npc", "exit"), ("vias", "raise SystemExit(0)"), ("latchup", "raise SystemExit(0)"),
+               ("ring", "raise SystemExit(0)"), ("drc-magic", "quit -noprompt"), ("lvs-extract", "quit -noprompt"),
+               ("pex-bench", "quit")]
 
 
 def _run_gate(name, good, run):
+    """The gate `name` (a SCRIPTS key, or lvs / drc-magic for a kit file) on gm_stage, or on a p guard ring."""
     gds, sp = good
+    if name == "npc":
+        return drc.npc_check(gds, "gm_stage", run)
     if name == "vias":
         return drc.via_redundancy(gds, "gm_stage", run)
     if name == "latchup":
         return drc.latchup_check(gds, "gm_stage", run)
+    if name == "ring":
+        c, ring_gds = _ring(run.parent / "ring_gds")
+        return ring.ring_check(ring_gds, c.name, run, Polarity.P, c.anchors["inner"], W_MIN)
     if name == "drc-magic":
         return drc.magic_drc(gds, "gm_stage", run)
     if name.startswith("lvs"):
@@ -202,50 +209,31 @@ def _run_gate(name, good, run):
     raise ValueError(name)
 
 
-@needs_kit
-@pytest.mark.parametrize("name, module, const, anchor, kw, stop, output", OWN, ids=[o[0] for o in OWN])
-def test_each_own_script_stopped_after_its_output_fails(name, module, const, anchor, kw, stop, output, good, test_dir,
-                                                        tmp_path, monkeypatch):
+def _damage(name, stop, tmp_path, monkeypatch):
+    """The gate's script replaced by a copy stopped by `stop` at its anchor; (the output, the tool)."""
+    module, const, anchor, kw, output, tool = SCRIPTS[name]
     monkeypatch.setattr(module, const, damaged_copy(getattr(module, const), tmp_path / "flow", anchor, stop, **kw))
+    return output, tool
+
+
+@needs_kit
+@pytest.mark.parametrize("name, stop", ERROR_STOPS, ids=[e[0] for e in ERROR_STOPS])
+def test_each_own_script_stopped_after_its_output_fails(name, stop, good, test_dir, tmp_path, monkeypatch):
+    output, tool = _damage(name, stop, tmp_path, monkeypatch)
     run = test_dir / "stops" / name
-    tool = "ngspice" if name == "pex-bench" else "magic" if "magic" in name or "extract" in name else "klayout"
     with pytest.raises(ToolStopped, match=tool + " " + NOT_FINISHED):
-        if name == "ring":
-            c, gds = _ring(run.parent / "ring_gds")
-            ring.ring_check(gds, c.name, run, Polarity.P, c.anchors["inner"], W_MIN)
-        else:
-            _run_gate(name, good, run)
-    found = list(run.rglob(output.split("/")[-1]))
+        _run_gate(name, good, run)
+    found = list(run.rglob(output))
     assert found and all(f.stat().st_size > 0 for f in found), f"the run left no {output}: it stopped too early"
 
 
-# the same scripts ended early without an error, after their output: the tool exits 0, and the script's last line
-# (or Magic's driver) never writes its done file
-EARLY = [
-    ("npc", drc, "NPC_DECK", r"^report\(", "exit", "gm_stage.lyrdb", "klayout"),
-    ("vias", drc, "VIA_SCRIPT", r"^rdb\.save\(report\)", "raise SystemExit(0)", "gm_stage.lyrdb", "klayout"),
-    ("latchup", drc, "LATCHUP_SCRIPT", r"_json\.dump\(", "raise SystemExit(0)", "latchup.json", "klayout"),
-    ("ring", ring, "RING_SCRIPT", r"_json\.dump\(", "raise SystemExit(0)", "ring.json", "klayout"),
-    ("drc-magic", drc, "MAGIC_DRC_TCL", r"^close \$f", "quit -noprompt", "drc.json", "magic"),
-    ("lvs-extract", lvs, "MAGIC_EXTRACT_TCL", r"ext2spice -o", "quit -noprompt", "gm_stage.lvs.spice", "magic"),
-    ("pex-bench", pex, "DECK", r'^echo "c_ext', "quit", "meas.txt", "ngspice"),
-]
-
-
 @needs_kit
-@pytest.mark.parametrize("name, module, const, anchor, stop, output, tool", EARLY, ids=[e[0] for e in EARLY])
-def test_each_own_script_ended_early_without_an_error_fails(name, module, const, anchor, stop, output, tool, good,
-                                                            test_dir, tmp_path, monkeypatch):
-    monkeypatch.setattr(module, const, damaged_copy(getattr(module, const), tmp_path / "flow", anchor, stop))
+@pytest.mark.parametrize("name, stop", EARLY_STOPS, ids=[e[0] for e in EARLY_STOPS])
+def test_each_own_script_ended_early_without_an_error_fails(name, stop, good, test_dir, tmp_path, monkeypatch):
+    output, tool = _damage(name, stop, tmp_path, monkeypatch)
     run = test_dir / "stops" / f"early_{name}"
     with pytest.raises(ToolStopped, match=tool + " " + NO_DONE):
-        if name == "ring":
-            c, gds = _ring(run.parent / "ring_gds")
-            ring.ring_check(gds, c.name, run, Polarity.P, c.anchors["inner"], W_MIN)
-        elif name == "npc":
-            drc.npc_check(good[0], "gm_stage", run)
-        else:
-            _run_gate(name, good, run)
+        _run_gate(name, good, run)
     assert list(run.rglob(output)), f"the run left no {output}: it stopped too early"
 
 
