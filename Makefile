@@ -53,8 +53,8 @@ $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 views: $(foreach c,$(CELLS),views/$(c)/$(c).spice views/$(c)/$(c).lef build/$(c)/$(c).gds) ## SPICE netlist, LEF and GDS of each laid-out cell (CELLS)
 png: $(foreach c,$(CELLS),build/$(c)/$(c).png) ## PNG picture of each laid-out cell (CELLS)
 $(foreach s,$(STEPS),$(eval $(s): $(foreach c,$(CELLS),build/$(c)/signoff/$(s).json)))
-drc-klayout: ## KLayout DRC, kit deck with feol, beol, offgrid
-drc-magic: ## Magic DRC, drc(full)
+drc-klayout: ## KLayout DRC, the kit deck once per rule group of signoff.klayout_drc_groups (feol, beol, offgrid)
+drc-magic: ## Magic DRC in the style signoff.magic_drc_style (drc(full)), read back from Magic
 npc: ## own check: poly contacts inside NPC
 vias: ## own check: vias between wide wires have at least two cuts
 latchup: ## own check: largest diffusion-to-tap distance (LU.2 / LU.3)

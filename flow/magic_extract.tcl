@@ -1,6 +1,9 @@
 # Magic extraction of one GDS cell to SPICE. Run through magic_run.tcl, which quits when it returns.
 # Env: GDS, CELL, OUT (spice file), MODE (lvs: devices and connectivity only;
-#      rc: devices, parasitic R and C, coupling C), NAME (subcircuit name to write; default CELL).
+#      rc: devices, parasitic R and C, coupling C), NAME (subcircuit name to write; default CELL),
+#      STYLE (the spec's signoff.magic_extract_style), STYLE_OUT (JSON: the extract style Magic reports after
+#      the extraction, read back: never the name asked for).
+package require json::write
 gds read $::env(GDS)
 load $::env(CELL)
 set name $::env(CELL)
@@ -10,6 +13,7 @@ if {[info exists ::env(NAME)] && $::env(NAME) ne $::env(CELL)} {
     load $name
 }
 select top cell
+extract style $::env(STYLE)
 extract path .
 if {$::env(MODE) eq "lvs"} {
     extract no all
@@ -32,3 +36,6 @@ if {$::env(MODE) eq "lvs"} {
     ext2spice extresist on
     ext2spice -o $::env(OUT)
 }
+set f [open $::env(STYLE_OUT) w]
+puts $f [json::write object style [json::write string [extract list style]]]
+close $f

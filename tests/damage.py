@@ -86,11 +86,23 @@ def keep_one_cut(src: Path, dst: Path, layer: Layer, region: Rect) -> int:
 def add_poly_pair(src: Path, dst: Path, x: float, y: float, spacing: float) -> None:
     """Two field-poly bars (1.0 x 0.5 um) side by side, `spacing` apart, with their lower-left
     corner at (x, y): a poly-to-poly spacing placed where nothing else is."""
-    lib, top = _load(src)
-    l, d = Layer.POLY.gds
-    top.add(gdstk.rectangle((x, y), (x + 0.5, y + 1.0), layer=l, datatype=d))
+    add_pair(src, dst, Layer.POLY, x, y, spacing)
+
+
+def add_pair(src: Path, dst: Path, layer: Layer, x: float, y: float, spacing: float) -> None:
+    """Two bars of `layer` (1.0 x 0.5 um) side by side, `spacing` apart, with their lower-left corner at (x, y)."""
     x2 = round(x + 0.5 + spacing, 4)
-    top.add(gdstk.rectangle((x2, y), (x2 + 0.5, y + 1.0), layer=l, datatype=d))
+    add_rects(src, dst, layer, [(x, y, x + 0.5, y + 1.0), (x2, y, x2 + 0.5, y + 1.0)])
+
+
+def add_rects(src: Path, dst: Path, layer: Layer, rects: list[tuple[float, float, float, float]]) -> None:
+    """Lone rectangles (x0, y0, x1, y1) of `layer` added to the top cell, as given: on the 5 nm grid or off it
+    (heliq.geom.Rect refuses an off-grid shape; the GDS keeps them to its 1 nm unit)."""
+    lib, top = _load(src)
+    l, d = layer.gds
+    for x0, y0, x1, y1 in rects:
+        top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=l, datatype=d))
+    Path(dst).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(dst))
 
 

@@ -10,7 +10,7 @@ import pytest
 from heliq.fuzz import run
 from heliq.fuzz.array import ARRAY_TOP, HALO, SHARD_MIN_RECTS, Box, Marker, Placed, owner
 from heliq.fuzz.run import ARRAY_NAME, GATES, SetResult, count_failures, set_ok, verdicts
-from heliq.signoff.drc import DrcResult
+from heliq.signoff.drc import DeckGroup, DrcResult
 from heliq.signoff.lvs import ExtractResult
 from heliq.tech import Polarity
 
@@ -51,6 +51,10 @@ def _scene(tmp_path, marks=None, errors=None, lvs=(True, True), rings=None, cove
         ms = marks.get(g, [])
         if g == "magic":
             value = (len(ms), [Marker(r, b) for r, b in ms])
+        elif g == "klayout":  # the kit deck: one report per group, the markers in the last group's
+            groups = {"feol": DeckGroup(83, 0, str(_lyrdb(tmp_path / "feol.lyrdb", []))),
+                      "offgrid": DeckGroup(75, len(ms), str(_lyrdb(tmp_path / "offgrid.lyrdb", ms)))}
+            value = DrcResult(g, len(ms), {}, str(tmp_path), groups)
         else:
             value = DrcResult(g, len(ms), {}, str(_lyrdb(tmp_path / f"{g}.lyrdb", ms)))
         done[f"{g}:t"] = run._Job(f"{g}:t", None, (), 0.0, value, errors.get(g, ""))
@@ -180,7 +184,7 @@ def test_magic_drc_boxes_scaled_and_counted(tmp_path, monkeypatch):
     gds = tmp_path / "t.gds"
     lib.write_gds(str(gds))
     for want in (None, "2 boxes for a total of 3"):
-        d = {"scale_um": 0.005, "total": 3, "rules": [{"rule": "w (met1.1)", "count": 2, "boxes": [[0, 0, 10, 20],
+        d = {"style": "drc(full)", "scale_um": 0.005, "total": 3, "rules": [{"rule": "w (met1.1)", "count": 2, "boxes": [[0, 0, 10, 20],
                                                                                                    [100, 0, 110, 2]]},
                                                      {"rule": "s", "count": 1, "boxes": [[2, 2, 4, 4]]}]}
         if want:
@@ -199,12 +203,17 @@ def test_magic_drc_boxes_scaled_and_counted(tmp_path, monkeypatch):
 
 
 def test_markers_beyond_the_report_s_own_are_the_array_s(tmp_path):
-    """A KLayout total larger than its markers: the rest are markers without a place (the array's)."""
+    """A KLayout total larger than its markers: the rest are markers without a place (the array's). The kit deck's
+    markers come from every group's report (one run per group), our own checks' from their one report."""
     f = _lyrdb(tmp_path / "r.lyrdb", [("m1.2", INSIDE[0])])
-    ms = run._markers("klayout", DrcResult("k", 3, {}, str(f)))
+    ms = run._markers("npc", DrcResult("k", 3, {}, str(f)))
     assert ms[0] == Marker("m1.2", INSIDE[0]) and ms[1:] == [Marker("counted beyond its markers", None)] * 2
-    assert run._markers("klayout", DrcResult("k", 0, {}, str(f))) == ms[:1]
+    assert run._markers("npc", DrcResult("k", 0, {}, str(f))) == ms[:1]
     assert run._markers("magic", (1, ms[:1])) == ms[:1]
+    g = _lyrdb(tmp_path / "g.lyrdb", [("m1_OFFGRID", INSIDE[0])])
+    groups = {"beol": DeckGroup(78, 1, str(f)), "offgrid": DeckGroup(75, 1, str(g))}
+    assert run._markers("klayout", DrcResult("k", 3, {}, str(tmp_path), groups)) == \
+        [Marker("m1.2", INSIDE[0]), Marker("m1_OFFGRID", INSIDE[0]), Marker("counted beyond its markers", None)]
 
 
 def test_shard_count():
@@ -253,7 +262,7 @@ def _sub(tmp_path, name, ports, body=""):
 def test_lvs_of_a_set_without_devices(tmp_path, monkeypatch, ext_ports, ext_body, want):
     sch = _sub(tmp_path, "tap", ("VDD", "VSS"))
     ext = _sub(tmp_path, "tap", ext_ports, ext_body)
-    monkeypatch.setattr(run, "extract", lambda *a, **k: ExtractResult(ext, "tap", ext_ports))
+    monkeypatch.setattr(run, "extract", lambda *a, **k: ExtractResult(ext, "tap", ext_ports, "ngspice()"))
     monkeypatch.setattr(run, "lvs", lambda *a: pytest.fail("netgen run on a cell without devices"))
     assert run.lvs_set(tmp_path / "g.gds", "tap", sch, tmp_path / "run") is want
 

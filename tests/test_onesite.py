@@ -1,4 +1,4 @@
-"""Issues 40, 41, 42 and 50: deliberate one-site bugs in judged extremes, edges, missing values, tolerances, the unmet
+"""Issues 40, 41, 42, 50 and 51: deliberate one-site bugs in judged extremes, edges, missing values, tolerances, the unmet
 list, the LVS verdict's port order, the LEF check and the check that a tool run finished.
 
 Each tests/cases/onesite/*.patch is a deliberate test bug (its first line says so): one site of the product changed
@@ -9,12 +9,17 @@ compared sorted; issue 42: the LEF writer swapping two pins' rectangles with the
 the LEF check asking only that a RECT hold its own label, comparing only SIZE's width, not asking for the pin
 shapes, judging USE without DIRECTION; issue 50: run_tool not asking for exit status 0, Magic's driver writing its
 done file after a script error, the kit's netgen setup or magicrc counted as read after an error, a stopped step
-leaving an earlier record, run_ngspice not asking for the deck's done file).
+leaving an earlier record, run_ngspice not asking for the deck's done file; issue 51: the kit deck's last group
+(offgrid) not run, a group whose run listed no rule counted, a rule listed by two groups' runs let pass, the report
+row not holding the record's groups to the spec's, Magic's DRC style not set, or written as asked instead of read
+back, or not compared with the spec's, the extract style not set or not compared, the report's Magic row and PEX
+sentence naming any style).
 Its second line, "Caught by: <test id> <test id> ...", names the fast tests that hold that site. The test applies the
 patch with GNU patch to a copy of the tree (never to the product) and runs those tests there with pytest's JUnit XML
 report: each named test must fail (a failure or an error, read from the XML, never from the log), and the same tests
 on an unpatched copy must pass, so the failure comes from the bug and not from the copy. The list of patches is fixed:
-issue 40's eight, issue 41's two, issue 42's five and issue 50's six, by name (test_the_fixed_list).
+issue 40's eight, issue 41's two, issue 42's five, issue 50's six and issue 51's eleven, by name
+(test_the_fixed_list).
 
 The tests named here are the ones that kill the mutant; the whole `make test` holds many more of the same kind
 (tests/test_*.py, each module's docstring). This module only proves that the issue's inputs now fail.
@@ -41,6 +46,10 @@ ISSUE_42 = ("11_lef_writer_swaps_gp_gn", "12_lef_label_inside_not_alone", "13_le
 ISSUE_50 = ("16_run_tool_exit_status_ignored", "17_magic_driver_done_after_an_error",
             "18_netgen_setup_read_whatever_its_error", "19_magic_rc_read_whatever_its_error",
             "20_signoff_step_keeps_the_last_record", "21_ngspice_done_file_not_asked")
+ISSUE_51 = ("22_kit_deck_last_group_not_run", "23_deck_group_without_rules_counted", "24_deck_group_rule_shared_by_two",
+            "25_klayout_row_groups_not_held", "26_magic_drc_style_not_set", "27_magic_drc_style_typed_not_read_back",
+            "28_magic_style_not_compared", "29_extract_style_not_set", "30_extract_style_not_compared",
+            "31_magic_row_style_not_held", "32_pex_sentence_style_not_held")
 COPIED = ("heliq", "tests", "spec", "views", "benches", "flow", "README.md", "UNMET.md", "Makefile")
 PATCHES = sorted(CASES.glob("*.patch"))
 
@@ -89,9 +98,9 @@ def outcomes(tree: Path, ids: list[str]) -> dict[str, str]:
 
 
 def test_the_fixed_list():
-    """The gate's list of one-site bugs is fixed: issue 40's eight, issue 41's two, issue 42's five and issue 50's
-    six, no more and no fewer, each a deliberate test bug with its tests."""
-    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41 + ISSUE_42 + ISSUE_50)
+    """The gate's list of one-site bugs is fixed: issue 40's eight, issue 41's two, issue 42's five, issue 50's six
+    and issue 51's eleven, no more and no fewer, each a deliberate test bug with its tests."""
+    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41 + ISSUE_42 + ISSUE_50 + ISSUE_51)
     for p in PATCHES:
         header(p)
 

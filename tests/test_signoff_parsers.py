@@ -92,21 +92,27 @@ def test_latchup_missing_figure_raises(path):
 
 
 # ---------------------------------------------------------------- Magic DRC JSON
+FULL = {"style": "drc(full)"}  # the spec's style (heliq.signoff.drc.magic_style; tests/test_drc_groups.py)
+
+
 def test_magic_drc_counts_by_rule_and_total():
-    d = {"total": 3, "rules": [{"rule": "a (met1.2)", "count": 2, "boxes": []}, {"rule": "b", "count": 1}]}
+    d = FULL | {"total": 3, "rules": [{"rule": "a (met1.2)", "count": 2, "boxes": []}, {"rule": "b", "count": 1}]}
     r = magic_drc_result(d, "x")
     assert (r.total, r.by_rule, r.clean, steps.count_ok("drc-magic", r.total)) == (3, {"a (met1.2)": 2, "b": 1},
                                                                                      False, False)
-    assert magic_drc_result({"total": 0, "rules": []}).clean
+    assert (r.style, r.tool) == ("drc(full)", "magic drc(full)")
+    assert magic_drc_result(FULL | {"total": 0, "rules": []}).clean
 
 
 @pytest.mark.parametrize("d, msg", [
-    ({"rules": []}, "no 'total'"),
-    ({"total": 0}, "no 'rules'"),
-    ({"total": 1, "rules": [{"rule": "a"}]}, "no 'count'"),
-    ({"total": 2, "rules": [{"rule": "a", "count": 1}]}, "count 1 errors, its total is 2"),
-    ({"total": 1, "rules": [{"rule": "a", "count": 2}]}, "count 2 errors, its total is 1"),
-    ({"total": 2, "rules": [{"rule": "a", "count": 1}, {"rule": "a", "count": 1}]}, "twice"),
+    (FULL | {"rules": []}, "no 'total'"),
+    (FULL | {"total": 0}, "no 'rules'"),
+    (FULL | {"total": 1, "rules": [{"rule": "a"}]}, "no 'count'"),
+    (FULL | {"total": 2, "rules": [{"rule": "a", "count": 1}]}, "count 1 errors, its total is 2"),
+    (FULL | {"total": 1, "rules": [{"rule": "a", "count": 2}]}, "count 2 errors, its total is 1"),
+    (FULL | {"total": 2, "rules": [{"rule": "a", "count": 1}, {"rule": "a", "count": 1}]}, "twice"),
+    ({"total": 0, "rules": []}, "no 'style'"),
+    ({"style": "drc(fast)", "total": 0, "rules": []}, "ran style 'drc\\(fast\\)'"),
 ])
 def test_magic_drc_missing_or_inconsistent_raises(d, msg):
     with pytest.raises(RuntimeError, match=msg):
@@ -292,10 +298,13 @@ def test_count_ok_refuses_a_garbled_count(total):
 
 @pytest.mark.parametrize("ok", [True, False])
 def test_as_record_keeps_the_verdict_and_every_figure(ok):
-    from heliq.signoff.drc import DrcResult
+    from heliq.signoff.drc import DeckGroup, DrcResult
 
     assert steps.as_record(DrcResult("t", 2, {"a": 2}, "r"), ok) == {"tool": "t", "total": 2, "by_rule": {"a": 2},
-                                                                     "report": "r", "ok": ok}
+                                                                     "report": "r", "groups": {}, "style": "",
+                                                                     "ok": ok}
+    g = DrcResult("k", 1, {"m1_OFFGRID": 1}, "d", {"offgrid": DeckGroup(75, 1, "o.lyrdb")})
+    assert steps.as_record(g, ok)["groups"] == {"offgrid": {"rules": 75, "violations": 1, "report": "o.lyrdb"}}
 
 
 class _R:

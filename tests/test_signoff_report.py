@@ -18,12 +18,16 @@ SCH = {"gm": 0.7e-3, "g": 5.0e-6, "c": 220e-15}
 def _records(**deltas) -> dict:
     """Every step passing, the spine's kind of figures; PEX extracted = schematic x (1 + delta) per figure."""
     r = {s: {"total": 0, "ok": True} for s in ("drc-klayout", "drc-magic", "npc", "vias")}
+    r["drc-klayout"] |= {"tool": "klayout sky130A_mr.drc", "groups": {
+        g: {"rules": 10 + i, "violations": 0, "report": f"{g}.lyrdb"}
+        for i, g in enumerate(limit("signoff.klayout_drc_groups"))}}
+    r["drc-magic"]["style"] = limit("signoff.magic_drc_style")
     r["latchup"] = {"total": 0, "ok": True, "farthest_n_um": 2.116, "farthest_p_um": 2.906, "limit_um": 15.0}
     r["lvs"] = {"match": True, "ok": True, "devices_layout": {"n": 2, "p": 3}, "devices_schematic": {"n": 2, "p": 3},
                 "nets_layout": 9, "nets_schematic": 9, "property_errors": 0, "unmatched_pins": [],
                 "misplaced_ports": []}
     r["lef"] = {"ok": True, "pins_lef": list("ABC"), "pins_gds": list("ABC")} | {k: [] for k, _ in LEF_TERMS}
-    x = {"ok": True, "fp_sch": 3.9e6, "fp_ext": 3.4e6}
+    x = {"ok": True, "fp_sch": 3.9e6, "fp_ext": 3.4e6, "extract_style": limit("signoff.magic_extract_style")}
     for name, v in SCH.items():
         x[f"{name}_sch"], x[f"{name}_ext"] = v, v * (1 + deltas.get(name, 0.0))
     r["pex"] = x

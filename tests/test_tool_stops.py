@@ -116,7 +116,8 @@ def poly2_fault(good, cell, test_dir):
                                            ("kit-deck-beol-raise.patch", "good")])
 def test_the_kit_deck_stopped_part_way_fails(patch, layout, good, poly2_fault, test_dir, tmp_path, monkeypatch):
     """The kit folder holds the real kit's files but the patched deck: KLayout exits 1 and the gate fails, though
-    the report it declared is there and reads 0 violations (the old pass)."""
+    the report it declared is there and reads 0 violations (the old pass). The gate runs one group at a time
+    (issue 51): the run that stops is the patched group's, whose report is in its own folder."""
     gate, verdict = case_rows()[patch]
     assert gate.startswith("KLayout DRC") and verdict == "fail"
     deck = patched(FIXTURE / patch, kit_file("klayout_drc"), tmp_path / "deck" / "sky130A_mr.drc")
@@ -125,7 +126,8 @@ def test_the_kit_deck_stopped_part_way_fails(patch, layout, good, poly2_fault, t
     run = test_dir / "stops" / f"{patch}_{layout}"
     with pytest.raises(ToolStopped, match="klayout " + NOT_FINISHED):
         drc.klayout_drc(gds, "gm_stage", run)
-    assert sum(lyrdb_counts(run / "gm_stage.lyrdb").values()) == 0
+    group = re.match(r"kit-deck-(\w+)-raise\.patch$", patch).group(1)
+    assert sum(lyrdb_counts(run / group / "gm_stage.lyrdb").values()) == 0
 
 
 @needs_kit
@@ -241,7 +243,7 @@ def test_each_own_script_ended_early_without_an_error_fails(name, stop, good, te
 def test_the_fuzz_s_magic_drc_stopped_after_its_output_fails(good, test_dir, tmp_path, monkeypatch):
     from heliq.fuzz import array
 
-    monkeypatch.setattr(array, "MAGIC_TCL", damaged_copy(array.MAGIC_TCL, tmp_path / "flow", r"^close \$f", TCL_ERROR))
+    monkeypatch.setattr(array, "MAGIC_DRC_TCL", damaged_copy(array.MAGIC_DRC_TCL, tmp_path / "flow", r"^close \$f", TCL_ERROR))
     run = test_dir / "stops" / "fuzz_magic"
     with pytest.raises(ToolStopped, match="magic " + NOT_FINISHED):
         array.magic_drc_boxes(good[0], "gm_stage", run)

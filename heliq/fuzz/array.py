@@ -16,11 +16,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ROOT
 from ..cell import Cell
 from ..runs import fresh_dir
 from ..signoff import check_gds, run_magic
-from ..signoff.drc import lyrdb_items
+from ..signoff.drc import MAGIC_DRC_TCL, lyrdb_items, magic_env, magic_style
 from ..tech import RULES, Layer, rule
 
 MARGIN = 20.0  # um, added to the latch-up distance between two sets of an array
@@ -35,7 +34,6 @@ FRAME = 1.0  # um, side of the met1 squares at the array's lower-left and upper-
 # most this many shapes, KLayout one array per worker once there are SHARD_MIN_RECTS shapes a worker.
 MAGIC_CHUNK_RECTS = 10_000
 SHARD_MIN_RECTS = 50_000
-MAGIC_TCL = ROOT / "flow" / "magic_drc.tcl"
 
 
 @dataclass(frozen=True)
@@ -165,14 +163,16 @@ def lyrdb_markers(path: Path, top: str = ARRAY_TOP) -> list[Marker]:
 
 
 def magic_drc_boxes(gds: Path, cell: str, run_dir: Path) -> tuple[int, list[Marker]]:
-    """Magic drc(full) of `cell`: (error tiles, one marker a tile in um), from the JSON of flow/magic_drc.tcl."""
+    """Magic DRC of `cell` in the spec's style: (error tiles, one marker a tile in um), from the JSON of
+    flow/magic_drc.tcl."""
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     out = run_dir / "drc.json"
-    run_magic(MAGIC_TCL, run_dir, "magic.log", {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out)})
+    run_magic(MAGIC_DRC_TCL, run_dir, "magic.log", magic_env(gds, cell, out))
     if not out.exists():
         raise RuntimeError(f"magic drc wrote no result; see {run_dir / 'magic.log'}")
     d = json.loads(out.read_text())
+    magic_style(d)  # the spec's style, read back from Magic
     s = float(d["scale_um"])
     boxes = [Marker(r["rule"], Box(*(round(v * s, 4) for v in b))) for r in d["rules"] for b in r["boxes"]]
     if len(boxes) != int(d["total"]):

@@ -175,7 +175,9 @@ def _markers(gate: str, value) -> list[Marker]:
     """Markers of one array check; what its result counts beyond them has no place (the array's)."""
     if gate == "magic":
         return value[1]
-    ms = lyrdb_markers(Path(value.report), ARRAY_TOP)
+    # the kit deck: one report per rule group (klayout_drc), our own checks one report
+    paths = [Path(g.report) for g in value.groups.values()] if gate == "klayout" else [Path(value.report)]
+    ms = [m for p in paths for m in lyrdb_markers(p, ARRAY_TOP)]
     return ms + [Marker("counted beyond its markers", None)] * max(0, value.total - len(ms))
 
 

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ROOT
+from ..spec import limit
 from ..tech import kit_file
 from . import check_gds, fresh_dir, need, run_magic, run_tool
 
@@ -23,6 +24,7 @@ class ExtractResult:
     spice: Path
     subckt: str
     ports: tuple[str, ...]
+    style: str  # the extract style Magic reported after the extraction (the spec's: extract_style)
 
 
 @dataclass(frozen=True)
@@ -71,19 +73,33 @@ def misplaced_ports(layout, schematic) -> tuple[str, ...]:
                          for p in layout[i:i + 1] + schematic[i:i + 1]}))
 
 
+def extract_style(d: dict) -> str:
+    """The extract style flow/magic_extract.tcl's JSON reports (Magic's own read-back), which must be the spec's
+    (signoff.magic_extract_style: the kit's nominal R and C); an RC-corner variant or any other style raises."""
+    style, want = need(d, "style", "magic extraction JSON"), limit("signoff.magic_extract_style")
+    if style != want:
+        raise RuntimeError(f"magic extraction ran style {style!r}, the spec's is {want!r} "
+                           f"(signoff.magic_extract_style)")
+    return style
+
+
 def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", name: str | None = None) -> ExtractResult:
-    """mode 'lvs': devices and connectivity; 'rc': with parasitic R, C and coupling C."""
+    """mode 'lvs': devices and connectivity; 'rc': with parasitic R, C and coupling C. Both in the spec's extract
+    style, read back from Magic."""
     if mode not in ("lvs", "rc"):
         raise ValueError(f"mode={mode!r}: legal values are 'lvs', 'rc'")
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     name = name or cell
     out = run_dir / (f"{name}.lvs.spice" if mode == "lvs" else f"{name}.spice")
+    style_out = run_dir / "extract.json"
     run_magic(MAGIC_EXTRACT_TCL, run_dir, "magic.log",
-              {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out), "MODE": mode, "NAME": name})
-    if not out.exists():
-        raise RuntimeError(f"magic extraction wrote no netlist; see {run_dir / 'magic.log'}")
-    return ExtractResult(out, name, subckt_ports(out, name))
+              {"GDS": str(Path(gds).resolve()), "CELL": cell, "OUT": str(out), "MODE": mode, "NAME": name,
+               "STYLE": limit("signoff.magic_extract_style"), "STYLE_OUT": str(style_out)})
+    if not out.exists() or not style_out.exists():
+        raise RuntimeError(f"magic extraction wrote no netlist or no style; see {run_dir / 'magic.log'}")
+    style = extract_style(json.loads(style_out.read_text()))
+    return ExtractResult(out, name, subckt_ports(out, name), style)
 
 
 def _devices(lst, what: str) -> dict[str, int]:

@@ -48,6 +48,7 @@ class PexResult:
     fp_sch: float  # Hz, the pole at OUT (reported: it is G / 2 pi C)
     fp_ext: float
     failures: tuple[str, ...]
+    extract_style: str  # the extract style Magic reported after the RC extraction (the spec's, heliq.signoff.lvs)
 
     @property
     def ok(self) -> bool:
@@ -78,4 +79,4 @@ def gm_stage_pex(gds: Path, schematic_spice: Path, run_dir: Path, cell: str = "g
     run_ngspice(deck.name, sim)
     m = read_measures(sim / "meas.txt", MEASURES)
     return PexResult(*(m[k] for k in ("gm_sch", "gm_ext", "g_sch", "g_ext", "c_sch", "c_ext", "fp_sch", "fp_ext")),
-                     tuple(pex_failures(m)))
+                     tuple(pex_failures(m)), ex.style)

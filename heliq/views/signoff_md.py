@@ -25,6 +25,46 @@ def lef_row(x: dict) -> str:
             f"{'pass' if x['ok'] else 'FAIL'} |")
 
 
+def klayout_row(x: dict) -> str:
+    """The kit deck's row, worded from what was run: the deck (the record's tool) and the rules each group's run
+    listed (heliq/signoff/drc.py::klayout_drc). A record whose groups are not the spec's (signoff.klayout_drc_groups,
+    in its order), with a group that ran no rule, or whose groups' violations do not add up to its total, is
+    refused: the row never names a group the deck did not run."""
+    what = "the KLayout DRC record"
+    groups, want = need(x, "groups", what), limit("signoff.klayout_drc_groups")
+    if list(groups) != want:
+        raise RuntimeError(f"{what}: the deck ran the groups {list(groups)}, the spec's are {want}")
+    rules = {g: need(v, "rules", f"{what}, group {g}") for g, v in groups.items()}
+    if min(rules.values()) < 1:
+        raise RuntimeError(f"{what}: a group ran no rule: {rules}")
+    total = need(x, "total", what)
+    if sum(need(v, "violations", f"{what}, group {g}") for g, v in groups.items()) != total:
+        raise RuntimeError(f"{what}: its groups' violations do not add up to its total {total}")
+    deck = need(x, "tool", what).removeprefix("klayout ")
+    ran = ", ".join(f"{g} {n} rules" for g, n in rules.items())
+    return (f"| KLayout DRC ({deck}, each group run alone: {ran}) | {total} violations | "
+            f"{limit('signoff.klayout_drc_max')} | {'pass' if need(x, 'ok', what) else 'FAIL'} |")
+
+
+def magic_row(x: dict) -> str:
+    """Magic's row, worded from the style Magic reported after its check; a record of another style than the
+    spec's (signoff.magic_drc_style) is refused."""
+    what = "the Magic DRC record"
+    style, want = need(x, "style", what), limit("signoff.magic_drc_style")
+    if style != want:
+        raise RuntimeError(f"{what}: Magic ran style {style!r}, the spec's is {want!r}")
+    return (f"| Magic DRC (style {style}, as Magic reported it) | {need(x, 'total', what)} violations | "
+            f"{limit('signoff.magic_drc_max')} | {'pass' if need(x, 'ok', what) else 'FAIL'} |")
+
+
+def pex_style(x: dict) -> str:
+    """The extract style of the PEX record, the spec's (signoff.magic_extract_style), else refused."""
+    style, want = need(x, "extract_style", "the PEX record"), limit("signoff.magic_extract_style")
+    if style != want:
+        raise RuntimeError(f"the PEX record: Magic extracted in style {style!r}, the spec's is {want!r}")
+    return style
+
+
 def signoff_md(cell: str, r: dict[str, dict]) -> str:
     b = limit(f"{cell}.bench")
     lv, x = r["lvs"], r["pex"]
@@ -36,10 +76,8 @@ def signoff_md(cell: str, r: dict[str, dict]) -> str:
         "",
         "| gate | figure | limit | result |",
         "|---|---|---|---|",
-        f"| KLayout DRC (sky130A_mr.drc, feol+beol+offgrid) | {r['drc-klayout']['total']} violations | "
-        f"{limit('signoff.klayout_drc_max')} | {yes(r['drc-klayout']['ok'])} |",
-        f"| Magic DRC (drc(full)) | {r['drc-magic']['total']} violations | {limit('signoff.magic_drc_max')} | "
-        f"{yes(r['drc-magic']['ok'])} |",
+        klayout_row(r["drc-klayout"]),
+        magic_row(r["drc-magic"]),
         f"| poly contacts inside NPC (own check) | {r['npc']['total']} violations | {limit('signoff.npc_check_max')} | "
         f"{yes(r['npc']['ok'])} |",
         f"| vias between wide wires with >= {limit('signoff.via_cuts_min')} cuts (own check) | "
@@ -68,8 +106,8 @@ def signoff_md(cell: str, r: dict[str, dict]) -> str:
         f"Bench `benches/gm_stage_pex.spice`: {b['corner']}, {b['temp_c']:g} C, VDD = {b['vdd_v']:g} V, "
         f"GP = GN = {b['vg_v']:g} V, VCP = {b['vcp_v']:g} V, VCN = {b['vcn_v']:g} V, OUT held at {b['vout_v']:g} V "
         "(by a source for Gm, through a choke for the pole and the output admittance); the choke and the "
-        "read-out frequencies are in the bench. Extraction: Magic RC (typical) against the kit's "
-        f"{b['corner']} models.",
+        f"read-out frequencies are in the bench. Extraction: Magic RC, extract style {pex_style(x)} as Magic "
+        f"reported it (the kit's nominal R and C), against the kit's {b['corner']} models.",
         "",
     ]
     return "\n".join(lines)

@@ -265,7 +265,10 @@ in both directions: a limit changed without its row here fails it.
 | sizing.gm_vs_dc_slope_tol | `0.02` | gm from op against the DC-sweep slope: 2 % |
 | sizing.cgg_vs_ac_tol | `0.05` | Cgg from op against Im(Y_in)/w of an AC run: 5 % |
 | signoff.klayout_drc_max | `0` | sky130A_mr.drc with feol, beol, offgrid |
+| signoff.klayout_drc_groups | `["feol", "beol", "offgrid"]` | the kit deck's rule groups the gate runs, each by its own switch |
 | signoff.magic_drc_max | `0` | drc(full) |
+| signoff.magic_drc_style | `"drc(full)"` | Magic's DRC style, read back from Magic (its default drc(fast) lacks LU, nwell.4, licon.16) |
+| signoff.magic_extract_style | `"ngspice()"` | Magic's extract style (LVS and PEX), read back: the kit's nominal R and C, between its RC-corner variants |
 | signoff.npc_check_max | `0` | own check: every poly contact inside NPC (licon.15) |
 | signoff.via_redundancy_max | `0` | own check: vias between two wide wires (tech.WIDE_WIRE) with too few cuts |
 | signoff.latchup_max | `0` | own check: diffusion farther from a tap of the other kind than LU.2 / LU.3 allow |
