@@ -318,7 +318,8 @@ def test_a_garbled_group_fails_the_gate(good, test_dir, monkeypatch, group):
         drc.klayout_drc(good[0], "gm_stage", test_dir / "garbled_group" / group)
 
 
-@pytest.mark.parametrize("groups", [[], ["feol", "feol"], ["feol", ""], ["OFFGRID"], ["feol", "../beol"]], ids=str)
+@pytest.mark.parametrize("groups", [[], ["feol", "feol"], ["feol", ""], ["OFFGRID"], ["feol", "../beol"],
+                                    ["feol", "report"], ["thr"]], ids=str)
 def test_a_group_list_that_names_no_switch_raises_before_any_run(tmp_path, monkeypatch, groups):
     spec_with(monkeypatch, drc, "signoff.klayout_drc_groups", groups)
     with pytest.raises(ValueError, match="one word each"):

@@ -21,6 +21,7 @@ NPC_DECK = ROOT / "flow" / "npc_check.drc"
 VIA_SCRIPT = ROOT / "flow" / "via_redundancy.py"
 LATCHUP_SCRIPT = ROOT / "flow" / "latchup_check.py"
 MAGIC_DRC_TCL = ROOT / "flow" / "magic_drc.tcl"
+DECK_VARIABLES = ("input", "top_cell", "report", "thr")  # the kit deck's run variables that are not group switches
 
 
 @dataclass(frozen=True)
@@ -115,14 +116,15 @@ def klayout_drc(gds: Path, cell: str, run_dir: Path) -> DrcResult:
     fails here (deck_groups) instead of passing as 0 violations. The groups are independent in the deck; their
     union is the deck run with every switch on (tests/test_drc_groups.py compares the two)."""
     deck = kit_file("klayout_drc")
-    groups = limit("signoff.klayout_drc_groups")
-    if not groups or len(set(groups)) != len(groups) or not all(re.fullmatch(r"[a-z_]+", str(g)) for g in groups):
-        raise ValueError(f"signoff.klayout_drc_groups = {groups!r}: the deck's switch names, one word each "
-                         f"(lower case), each once")
+    names = limit("signoff.klayout_drc_groups")
+    if not names or len(set(names)) != len(names) or \
+            not all(re.fullmatch(r"[a-z_]+", str(g)) and g not in DECK_VARIABLES for g in names):
+        raise ValueError(f"signoff.klayout_drc_groups = {names!r}: the deck's switch names, one word each "
+                         f"(lower case), each once, none of {DECK_VARIABLES}")
     check_gds(gds, cell)
     run_dir = fresh_dir(run_dir)
     reports = {}
-    for g in groups:
+    for g in names:
         sub = fresh_dir(run_dir / g)
         reports[g] = sub / f"{cell}.lyrdb"
         # the kit's deck writes no done file: KLayout stopped by an error part-way raises here (exit status 1)

@@ -160,6 +160,31 @@ What this does not hold: a kit file, which carries no done line of the project's
 an error. The kit's DRC deck with a Ruby `exit`, and the kit's netgen setup with a `return`, count as finished:
 KLayout exits 0, and the netgen driver writes its done file.
 
+The DRC gates run the rule groups and styles they name, and the report says what ran (issue 51). The kit's
+KLayout deck skips a rule group silently when its switch is not given: with `offgrid` left out of its run
+variables, an off-grid shape passed as 0 violations while the report's typed row still read "feol+beol+offgrid".
+Now the gate runs the deck once per group the spec names (`signoff.klayout_drc_groups`: feol, beol, offgrid),
+each with its own switch alone, and reads the rules each run listed from its report database. A group that ran
+no rule fails, and so does a rule listed by two groups. The report row names each group and its rule count
+from the record (on gm_stage: feol 83, beol 78, offgrid 75 rules; `make report` at commit f862e59). The groups are
+independent in the deck; the tests compare their union with one run of the deck with every switch on. Magic is
+given the spec's DRC style (`signoff.magic_drc_style`, drc(full)) and extract style
+(`signoff.magic_extract_style`, ngspice(): the kit's nominal R and C). The gates read back the style Magic
+reports and fail on any other: asked for a style it does not know, Magic keeps its current one (drc(fast)).
+`tests/test_drc_groups.py` runs the issue's case c-offgrid (README copied to `tests/fixtures/c-offgrid/`; the
+layout is derived from gm_stage by that README's recipe, as GDS files are not committed). It also runs, for each
+named group and style, a damaged layout that only it catches:
+- feol: two poly bars 5 nm closer than poly.2;
+- beol: two met1 bars 5 nm closer than m1.2;
+- offgrid: a met1 square 1 nm off the 5 nm grid, on each side;
+- drc(full): a lone n-well without a tap (nwell.4), which Magic's default drc(fast) passes;
+- ngspice(): the PEX figures lie between those of the kit's ngspice(lrlc) and ngspice(hrhc) variants.
+At the limit (spacing exactly the rule, a square on the grid) every group passes.
+
+What this does not hold: Magic's DRC does not check the manufacturing grid (the c-offgrid square passes it), so
+the grid is held by the KLayout gate alone. The deck's other switches (seal, floating_met) are not run: the spec
+names neither.
+
 `make fuzz N=100` draws N random valid parameter sets of every layout primitive (fixed seed) and signs each off:
 KLayout and Magic DRC, NPC, vias, latch-up, LVS and, for guard rings, the ring check; it writes
 `views/fuzz/fuzz.md` and keeps the first failing set of each kind in `tests/cases/fuzz/`. `make test` runs the
