@@ -163,26 +163,19 @@ def test_the_pex_sentence_names_the_extract_style_magic_reported():
         md.pex_style({})
 
 
-@pytest.mark.parametrize("read, want, ok", [("drc(full)", "drc(full)", True), ("drc(fast)", "drc(full)", False),
-                                            ("drc(full)", "drc(fast)", False)])
-def test_magic_s_reported_style_is_held_to_the_spec_s(monkeypatch, read, want, ok):
-    spec_with(monkeypatch, drc, "signoff.magic_drc_style", want)
-    if ok:
-        assert magic_style({"style": read}) == read
-    else:
-        with pytest.raises(RuntimeError, match=f"ran style '{re.escape(read)}'"):
-            magic_style({"style": read})
-
-
-@pytest.mark.parametrize("read, want, ok", [("ngspice()", "ngspice()", True), ("ngspice(hrhc)", "ngspice()", False),
-                                            ("ngspice()", "ngspice(lrlc)", False)])
-def test_the_reported_extract_style_is_held_to_the_spec_s(monkeypatch, read, want, ok):
-    spec_with(monkeypatch, lvs, "signoff.magic_extract_style", want)
-    if ok:
-        assert extract_style({"style": read}) == read
-    else:
-        with pytest.raises(RuntimeError, match=f"ran style '{re.escape(read)}'"):
-            extract_style({"style": read})
+@pytest.mark.parametrize("module, key, read_back, styles", [
+    (drc, "signoff.magic_drc_style", magic_style, ("drc(full)", "drc(fast)")),
+    (lvs, "signoff.magic_extract_style", extract_style, ("ngspice()", "ngspice(hrhc)"))], ids=("drc", "extract"))
+def test_the_reported_style_is_held_to_the_spec_s(monkeypatch, module, key, read_back, styles):
+    """The style Magic reported passes only when it is the spec's, whichever of the two is the other style."""
+    for read in styles:
+        for want in styles:
+            spec_with(monkeypatch, module, key, want)
+            if read == want:
+                assert read_back({"style": read}) == read
+            else:
+                with pytest.raises(RuntimeError, match=f"ran style '{re.escape(read)}'"):
+                    read_back({"style": read})
 
 
 def test_a_magic_json_without_its_style_is_refused():
