@@ -29,7 +29,8 @@ GATE_LIMIT = {"klayout": "signoff.klayout_drc_max", "magic": "signoff.magic_drc_
               "vias": "signoff.via_redundancy_max", "latchup": "signoff.latchup_max", "ring": "signoff.ring_check_max"}
 RUNNER = {"klayout": klayout_drc, "magic": magic_drc_boxes, "npc": npc_check, "vias": via_redundancy,
           "latchup": latchup_check}
-# rough cost of a run (start-up s, shapes per s) measured here: only to start the longest runs first
+# rough cost of a run (start-up s, shapes per s) measured here: only to start the longest runs first. klayout's was
+# measured with the kit deck run once with every group; it now runs once per group (issue 51), not re-measured.
 COST = {"klayout": (4.0, 4400), "magic": (1.1, 3000), "npc": (2.0, 30000), "vias": (2.0, 30000),
         "latchup": (2.0, 2500), "lvs": (0.5, 10000)}
 ARRAY_NAME = "(array)"
