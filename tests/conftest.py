@@ -69,15 +69,26 @@ def fresh_build_dir(name: str) -> Path:
     return d
 
 
+def table_rows(readme: Path) -> list[list[str]]:
+    """Every row of a case folder's README tables as its cells, header rows included, separator rows left out;
+    a README without a table raises."""
+    rows = [[c.strip() for c in ln.strip()[1:-1].split("|")] for ln in Path(readme).read_text().splitlines()
+            if ln.startswith("| ") and ln.rstrip().endswith("|")]
+    rows = [r for r in rows if not all(set(c) <= set("-: ") for c in r)]
+    if not rows:
+        raise ValueError(f"{readme} holds no table of cases")
+    return rows
+
+
 def case_rows(readme: Path, suffix: str) -> dict[str, list[str]]:
-    """{file name: the other cells of its row} from a case folder's README table, rows whose first cell is a file
-    ending in `suffix`; a file named twice or no such row at all raises."""
+    """{file name: the other cells of its row} from a case folder's README table (table_rows), rows whose first
+    cell is a file ending in `suffix`; a file named twice or no such row at all raises."""
     out: dict[str, list[str]] = {}
-    for ln in Path(readme).read_text().splitlines():
-        if m := re.match(rf"\| (\S+{re.escape(suffix)}) \|(.*)\|\s*$", ln):
-            if m.group(1) in out:
-                raise ValueError(f"fixture table row not read (file named twice): {ln}")
-            out[m.group(1)] = [c.strip() for c in m.group(2).split("|")]
+    for cells in table_rows(readme):
+        if re.fullmatch(rf"\S+{re.escape(suffix)}", cells[0]):
+            if cells[0] in out:
+                raise ValueError(f"fixture table row not read (file named twice): {cells}")
+            out[cells[0]] = cells[1:]
     if not out:
         raise ValueError(f"{readme} holds no table of cases")
     return out

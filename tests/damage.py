@@ -67,11 +67,7 @@ def rename_label(src: Path, dst: Path, old: str, new: str) -> int:
 
 def add_plate(src: Path, dst: Path, layer: Layer, plate: Rect, strap: Rect) -> None:
     """Add a metal plate joined to a net by a strap (a long route on a sensitive node)."""
-    lib, top = _load(src)
-    l, d = layer.gds
-    for r in (plate, strap):
-        top.add(gdstk.rectangle((r.x0, r.y0), (r.x1, r.y1), layer=l, datatype=d))
-    lib.write_gds(str(dst))
+    add_rects(src, dst, layer, [(r.x0, r.y0, r.x1, r.y1) for r in (plate, strap)])
 
 
 def keep_one_cut(src: Path, dst: Path, layer: Layer, region: Rect) -> int:

@@ -26,7 +26,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import needs_kit
+from conftest import needs_kit, table_rows
 from damage import add_pair, add_rects
 from heliq import ROOT
 from heliq.runs import run_tool
@@ -199,9 +199,9 @@ def offgrid_square(good_gds: Path, dst: Path, dx: float = 2.0025, dy: float = 2.
 
 
 def readme_verdicts() -> list[str]:
-    """The 'expected' column of tests/fixtures/c-offgrid/README.md's table, row by row (three rows)."""
-    rows = [[c.strip() for c in ln.strip().strip("|").split("|")]
-            for ln in (FIXTURE / "README.md").read_text().splitlines() if ln.startswith("| ")]
+    """The 'expected' column of tests/fixtures/c-offgrid/README.md's table (conftest.table_rows), row by row (three
+    rows: only the first names a file, so case_rows does not read it)."""
+    rows = table_rows(FIXTURE / "README.md")
     assert rows[0] == ["input", "gate", "expected"] and len(rows) == 4, rows
     return [r[2] for r in rows[1:]]
 
