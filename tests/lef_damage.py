@@ -137,3 +137,30 @@ def rename_macro(text: str, new: str) -> str:
     out = re.sub(rf"^MACRO {old}$", f"MACRO {new}", text, flags=re.M)
     out = re.sub(rf"^END {old}$", f"END {new}", out, flags=re.M)
     return re.sub(rf"^  FOREIGN {old} ", f"  FOREIGN {new} ", out, flags=re.M)
+
+
+def rename_macro_only(text: str, new: str) -> str:
+    """MACRO and its END renamed, FOREIGN kept (the macro's name alone wrong)."""
+    m = re.search(r"^MACRO (\S+)$", text, re.M)
+    if m is None:
+        raise ValueError("no MACRO line")
+    out = re.sub(rf"^MACRO {m.group(1)}$", f"MACRO {new}", text, flags=re.M)
+    return re.sub(rf"^END {m.group(1)}$", f"END {new}", out, flags=re.M)
+
+
+def rename_foreign(text: str, new: str) -> str:
+    """FOREIGN's cell renamed, MACRO kept (shared/cases/c-lef-terms: gm_stage_foreign_renamed.lef)."""
+    out, n = re.subn(r"^(  FOREIGN )\S+( 0 0 ;)$", rf"\g<1>{new}\g<2>", text, flags=re.M)
+    if n != 1:
+        raise ValueError(f"{n} FOREIGN lines, one expected")
+    return out
+
+
+def drop_rects(text: str, name: str) -> str:
+    """The pin's LAYER and RECT lines removed: its PORT kept, holding no shape."""
+    lines = text.split("\n")
+    i, j = _pin_span(lines, name)
+    gone = [k for k in range(i, j) if RECT.match(lines[k]) or lines[k].strip().startswith("LAYER ")]
+    if not gone:
+        raise ValueError(f"PIN {name} has no LAYER or RECT line")
+    return "\n".join(ln for k, ln in enumerate(lines) if k not in gone)

@@ -52,15 +52,18 @@ def test_every_truncation_raises():
 
 GARBLED = [
     ("  SIZE 19.685 BY 21.460 ;", "  SIZE 19.685 21.460 ;", "SIZE"),
+    ("  SIZE 19.685 BY 21.460 ;", "  SIZE 19.685 X 21.460 ;", "not 'SIZE w BY h'"),
     ("  SIZE 19.685 BY 21.460 ;", "  SIZE 19.6855 BY 21.460 ;", "1 nm grid"),
     ("  SIZE 19.685 BY 21.460 ;", "", "no SIZE"),
     ("  FOREIGN gm_stage 0 0 ;", "  FOREIGN gm_stage 0.005 0 ;", "FOREIGN offset"),
     ("  FOREIGN gm_stage 0 0 ;", "", "no FOREIGN"),
     ("  ORIGIN 0 0 ;", "  ORIGIN 0 -1 ;", "ORIGIN"),
     ("    DIRECTION OUTPUT ;", "    DIRECTION OUT ;", "DIRECTION OUT"),
+    ("    DIRECTION OUTPUT ;\n    USE ANALOG ;", "    DIRECTION OUTPUT ;\n    USE NOKIT ;", "USE NOKIT"),
     ("    USE ANALOG ;\n    PORT\n      LAYER met1 ;\n        RECT 0.925",
      "    USE ANALOG ;\n    PORT\n        RECT 0.925", "before any LAYER"),
     ("        RECT 0.925 7.970 1.425 8.470 ;", "        RECT 0.925 7.970 0.925 8.470 ;", "no area"),
+    ("        RECT 0.925 7.970 1.425 8.470 ;", "        RECT 0.925 7.970 1.425 7.970 ;", "has no area"),
     ("        RECT 0.925 7.970 1.425 8.470 ;", "        POLYGON 0.925 7.970 1.425 8.470 1.4 8.4 ;", "POLYGON"),
     ("  END OUT", "  END GN", "expected 'END OUT'"),
     ("  PIN OUT\n", "  PIN OUT\n    SHAPE ABUTMENT ;\n", "SHAPE"),
@@ -105,6 +108,8 @@ def test_the_kit_map_gives_the_layers_the_generator_draws_on():
     ("met1    LEFPIN,PIN               68  16", "met1    LEFPIN,PIN               68", "not 'name purposes"),
     ("met1    LEFPIN,PIN               68  16", "met1    LEFPIN,PIN               68  16\nmet1 PIN 68 17", "2 pin"),
     ("DIEAREA ALL                      235 4", "", "0 DIEAREA"),
+    ("DIEAREA ALL                      235 4", "DIEAREA ALL 235 4\nDIEAREA ALL 235 5", "2 DIEAREA"),
+    ("met1    LEFPIN,PIN               68  16", "met1    LEFPIN,PIN               68  p16", "not 'name purposes"),
 ])
 def test_a_garbled_layer_map_raises(tmp_path, old, new, why):
     text = kit_file("klayout_map").read_text()
@@ -156,6 +161,9 @@ def test_gm_stage_ports_by_what_they_touch():
      {"A": "input", "B": "output", "C": "power"}),
     ("XR1 A B sky130_fd_pr__res_high_po W=1 L=1\nXM1 C A B B sky130_fd_pr__nfet_01v8", {"A": "input", "B": "ground",
                                                                                        "C": "output"}),
+    ("XM1 A A B B sky130_fd_pr__nfet_01v8\nXM2 C A B B sky130_fd_pr__nfet_01v8", {"A": "output", "B": "ground",
+                                                                                "C": "output"}),  # A diode-connected
+    ("XM1 A B C A sky130_fd_pr__pfet_01v8", {"A": "power", "B": "input", "C": "output"}),  # a bulk that is a drain
     ("XR1 A B sky130_fd_pr__res_high_po W=1 L=1\nXR2 B C sky130_fd_pr__res_high_po W=1 L=1",
      {"A": "passive", "B": "passive", "C": "passive"}),
 ])

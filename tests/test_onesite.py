@@ -1,5 +1,5 @@
-"""Issues 40, 41, 42, 50 and 51: deliberate one-site bugs in judged extremes, edges, missing values, tolerances, the unmet
-list, the LVS verdict's port order, the LEF check and the check that a tool run finished.
+"""Issues 40, 41, 42, 50, 51 and 52: deliberate one-site bugs in judged extremes, edges, missing values, tolerances,
+the unmet list, the LVS verdict's port order, the LEF check and the check that a tool run finished.
 
 Each tests/cases/onesite/*.patch is a deliberate test bug (its first line says so): one site of the product changed
 (issue 40: max made min, the last sample outside a band made the first, a missing measurement read as a pass, a
@@ -13,13 +13,19 @@ leaving an earlier record, run_ngspice not asking for the deck's done file; issu
 (offgrid) not run, a group whose run listed no rule counted, a rule listed by two groups' runs let pass, the report
 row not holding the record's groups to the spec's, Magic's DRC style not set, or written as asked instead of read
 back, or not compared with the spec's, the extract style not set or not compared, the report's Magic row and PEX
-sentence naming any style).
+sentence naming any style; issue 52: each term of the LEF verdict dropped or turned to one side (FOREIGN or MACRO
+not compared, the boundary's y or its negative side not compared, a label beside or on a RECT's edge misjudged, the
+schematic's side of missing or extra dropped, extra left out of the verdict, a RECT-less pin not named, one label
+purpose not read, the metal or boundary of the top cell only, a diode-connected port an input, a passive port an
+input, the LEF and layer-map reader taking a SIZE without BY, a RECT of no height, any USE, two DIEAREAs or a
+garbled line; the LVS verdict asking only netgen's listed ports to match, a negative device count read; a sign-off
+step not asking that the GDS hold its cell).
 Its second line, "Caught by: <test id> <test id> ...", names the fast tests that hold that site. The test applies the
 patch with GNU patch to a copy of the tree (never to the product) and runs those tests there with pytest's JUnit XML
 report: each named test must fail (a failure or an error, read from the XML, never from the log), and the same tests
 on an unpatched copy must pass, so the failure comes from the bug and not from the copy. The list of patches is fixed:
-issue 40's eight, issue 41's two, issue 42's five, issue 50's six and issue 51's eleven, by name
-(test_the_fixed_list).
+issue 40's eight, issue 41's two, issue 42's five, issue 50's six, issue 51's eleven and issue 52's twenty-four, by
+name (test_the_fixed_list).
 
 The tests named here are the ones that kill the mutant; the whole `make test` holds many more of the same kind
 (tests/test_*.py, each module's docstring). This module only proves that the issue's inputs now fail.
@@ -50,6 +56,14 @@ ISSUE_51 = ("22_kit_deck_last_group_not_run", "23_deck_group_without_rules_count
             "25_klayout_row_groups_not_held", "26_magic_drc_style_not_set", "27_magic_drc_style_typed_not_read_back",
             "28_magic_style_not_compared", "29_extract_style_not_set", "30_extract_style_not_compared",
             "31_magic_row_style_not_held", "32_pex_sentence_style_not_held")
+ISSUE_52 = ("33_lef_foreign_not_compared", "34_lef_boundary_y_not_compared", "35_lef_macro_not_compared",
+            "36_lef_boundary_left_or_down_passes", "37_lef_label_right_of_rect_inside", "38_lef_label_on_edge_outside",
+            "39_lef_missing_port_side_dropped", "40_lef_extra_port_side_dropped", "41_lef_clean_ignores_extra",
+            "42_lef_pin_without_rect_not_named", "43_lef_label_purpose_not_read", "44_lef_pin_purpose_not_read",
+            "45_lef_metal_of_the_top_cell_only", "46_lef_boundary_of_the_top_cell_only", "47_lef_diode_port_an_input",
+            "48_lef_passive_port_may_be_input", "49_lef_size_without_by_read", "50_lef_rect_without_height_read",
+            "51_lef_any_use_read", "52_lef_map_two_dieareas_read", "53_lef_map_garbled_line_read",
+            "54_lvs_unmatched_from_netgen_s_pins", "55_lvs_negative_device_count_read", "56_check_gds_any_cell")
 COPIED = ("heliq", "tests", "spec", "views", "benches", "flow", "README.md", "UNMET.md", "Makefile")
 PATCHES = sorted(CASES.glob("*.patch"))
 
@@ -98,9 +112,10 @@ def outcomes(tree: Path, ids: list[str]) -> dict[str, str]:
 
 
 def test_the_fixed_list():
-    """The gate's list of one-site bugs is fixed: issue 40's eight, issue 41's two, issue 42's five, issue 50's six
-    and issue 51's eleven, no more and no fewer, each a deliberate test bug with its tests."""
-    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41 + ISSUE_42 + ISSUE_50 + ISSUE_51)
+    """The gate's list of one-site bugs is fixed: issue 40's eight, issue 41's two, issue 42's five, issue 50's six,
+    issue 51's eleven and issue 52's twenty-four, no more and no fewer, each a deliberate test bug with its tests."""
+    assert [p.stem for p in PATCHES] == list(ISSUE_40 + ISSUE_41 + ISSUE_42 + ISSUE_50 + ISSUE_51 + ISSUE_52)
+    assert len(ISSUE_52) == 24
     for p in PATCHES:
         header(p)
 

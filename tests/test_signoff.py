@@ -9,7 +9,7 @@ from heliq import ROOT
 from heliq.cell import lef_text
 from heliq.cells.gm_stage import gm_stage
 from heliq.signoff.pex import pex_failures
-from heliq.signoff.steps import as_record
+from heliq.signoff.steps import as_record, run_step
 from heliq.spec import limit
 from heliq.views.signoff_md import signoff_md
 
@@ -21,6 +21,16 @@ VIEWS = ROOT / "views" / "gm_stage"
 def test_counts_clean(signoff_results, step):
     r, ok = signoff_results[step]
     assert ok and r.total == 0, r.by_rule
+
+
+@pytest.mark.parametrize("step", ["drc-klayout", "drc-magic", "npc", "vias", "latchup"])
+def test_a_gds_without_the_cell_raises_before_any_run(good, tmp_path, step):
+    """The layout's GDS asked for a cell it does not hold (nokit): the step raises naming the cells the GDS holds,
+    before its run folder is made (a tool run on a cell that is not there might read an empty cell as clean)."""
+    gds, spice = good[0], VIEWS / "gm_stage.spice"
+    with pytest.raises(ValueError, match="cell 'nokit' is not in .*it holds \\['gm_stage'\\]"):
+        run_step(step, gds, "nokit", spice, tmp_path / step)
+    assert not (tmp_path / step).exists()
 
 
 @needs_kit

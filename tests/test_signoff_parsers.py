@@ -208,6 +208,8 @@ def test_lvs_unmatched_pins_fail_and_are_listed_sorted():
     assert not r.match and r.unmatched_pins == ("B",)
     r = _lvs(dict(GOOD, pins=[["C", "B", "A"], ["A", "B", "C"]]))  # only B sits at the same index
     assert not r.match and r.unmatched_pins == ("A", "C")
+    r = _lvs(dict(GOOD, pins=[["A", "C"], ["A", "C"]]))  # a schematic port netgen lists on neither side
+    assert not r.match and r.unmatched_pins == ("B",)
 
 
 @pytest.mark.parametrize("layout, sch, misplaced", [
@@ -238,13 +240,16 @@ def test_misplaced_ports_is_empty_exactly_when_the_lines_are_equal():
 
 
 @pytest.mark.parametrize("side", [0, 1])
-@pytest.mark.parametrize("entry", [["nfet", 1], ["nfet", "2"], ["nfet", -1], ["nfet", True], ["nfet"], "nfet"])
-def test_lvs_device_list_garbled_or_twice_raises(side, entry):
+@pytest.mark.parametrize("entry, why", [(["nfet", 1], "listed twice")] + [
+    (e, "is not \\[model") for e in (["nokit_fet", "2"], ["nokit_fet", -1], ["nokit_fet", True], ["nokit_fet"],
+                                     "nokit_fet")])
+def test_lvs_device_list_garbled_or_twice_raises(side, entry, why):
     """A model listed twice on either side (the later would hide the earlier), or an entry that is not
-    [model, whole count >= 0], raises: never read as a count."""
+    [model, whole count >= 0], raises: never read as a count. The garbled entries name a model of their own, so
+    that each raises by its own fault and not as a model listed twice."""
     top = copy.deepcopy(GOOD)
     top["devices"][side].append(entry)
-    with pytest.raises(RuntimeError, match="listed twice|is not \\[model"):
+    with pytest.raises(RuntimeError, match=why):
         _lvs(top)
 
 

@@ -95,11 +95,16 @@ last sample that decides a verdict (a node that leaves its band after entering i
 non-numeric figure (a failure named "not measured", never a default that passes) (issue 40). Where such a lookup
 ran only inside a simulation, it is a pure function that the run calls and the tests call. `tests/test_onesite.py`
 applies the issue's eight deliberate one-site bugs, issue 41's two in the LVS verdict, issue 42's five in the
-LEF writer and the LEF check and issue 50's six in the checks that a tool run finished (`tests/cases/onesite/*.patch`,
-each naming the tests that must catch it) to a copy of the tree and requires those tests to fail there and pass on
-the unpatched copy. What these tests do not hold: a one-site change that no input can tell apart from the original
-(the first or last element of a one-element result, the order in which equal settings are grouped), the order of
-names inside an error message, worker counts and run-folder names.
+LEF writer and the LEF check, issue 50's six in the checks that a tool run finished, issue 51's eleven in the DRC
+groups and styles and issue 52's twenty-four in the terms of the LEF verdict, its readers, the LVS verdict and the
+check that a GDS holds the cell a step runs on (`tests/cases/onesite/*.patch`, each naming the tests that must
+catch it) to a copy of the tree and requires those tests to fail there and pass on the unpatched copy. What these
+tests do not hold: a one-site change that no input can tell apart from the original (the first or last element of
+a one-element result, the order in which equal settings are grouped; in the LEF check, whether power or ground is
+decided first for a port, since a port on both bulks raises; in the KLayout gate, the check that a group's report
+exists, since reading a missing report raises too; in `flow/magic_drc.tcl`, its `drc check`, since Magic checks a
+cell read from GDS at `drc catchup` without it), the order of names inside an error message, worker counts and
+run-folder names.
 
 LVS (`heliq/signoff/lvs.py`, the same verdict for gm_stage and for every fuzzed set) passes a cell when netgen's
 JSON shows the same devices by model and the same net count on both sides, no bad net or element, no property
@@ -131,8 +136,16 @@ A LEF that the reader cannot read in full raises, and so does an ORIGIN or FOREI
 tests run this check on every cell with a LEF (CELLS: gm_stage) and on the issue's cases c-lef-pins (copied to
 `tests/fixtures/c-lef-pins/`). They also run the same damage derived from the committed LEF
 (`tests/test_lef_check.py`), damage to the GDS under a good LEF, and KLayout's own LEF reader on each LEF
-(`tests/test_lef_read.py`). What the check does not hold: the OBS section. Whether it covers all metal that is
-not a pin is not judged. The fuzzed primitives have no LEF.
+(`tests/test_lef_read.py`). Each term of the verdict also fails alone, while every other term stays clean, for
+each coordinate and each side (`tests/test_lef_terms.py`, issue 52): the cases c-lef-terms (FOREIGN renamed, the
+boundary moved up and down 5 nm; the README and the LEF copied to `tests/fixtures/c-lef-terms/`, the two GDS files
+derived from the written GDS by the README's recipe, GDS files not being committed); MACRO alone and FOREIGN alone
+renamed; the boundary moved one grid step each way; each edge of each pin moved in to its label (passes) and one
+step past it (fails); a schematic port with no pin and no label, a GDS label of no port, a pin of no schematic port
+or of no GDS label, a pin with no RECT; the pins' labels on one purpose alone (passes) and a stray label on one
+purpose alone (fails); the layout's shapes inside a child cell (passes); and every DIRECTION and USE for each port
+kind. What the check does not hold: the OBS section. Whether it covers all metal that is not a pin is not judged.
+The fuzzed primitives have no LEF.
 
 A tool run that did not finish fails its gate, whatever output it left (issue 50). Every tool runs through one
 function (`heliq/runs.py`, `run_tool`) with its input closed. A run whose exit status is not 0 raises before any of
