@@ -12,7 +12,8 @@ RECT = re.compile(r"^(\s*RECT )(\S+) (\S+) (\S+) (\S+)( ;)$")
 SIDES = ("left", "bottom", "right", "top")  # the RECT field each side moves: x0, y0, x1, y1
 
 
-def _um(v: int) -> str:
+def um(v: int) -> str:
+    """A length in nm as the LEF writer writes it: um with 3 decimals."""
     return f"{v / 1000:.3f}"
 
 
@@ -40,7 +41,7 @@ def _box(line: str) -> list[int]:
 
 def _with_box(line: str, b: list[int]) -> str:
     m = RECT.match(line)
-    return f"{m.group(1)}{' '.join(_um(v) for v in b)}{m.group(6)}"
+    return f"{m.group(1)}{' '.join(um(v) for v in b)}{m.group(6)}"
 
 
 def pin_boxes(text: str, name: str) -> list[list[int]]:
@@ -86,7 +87,7 @@ def set_size(text: str, dw: int, dh: int) -> str:
     if m is None:
         raise ValueError("no SIZE line")
     w, h = (round(float(v) * 1000) for v in m.groups()[1:])
-    return text[:m.start()] + f"  SIZE {_um(w + dw)} BY {_um(h + dh)} ;" + text[m.end():]
+    return text[:m.start()] + f"  SIZE {um(w + dw)} BY {um(h + dh)} ;" + text[m.end():]
 
 
 def set_kind(text: str, name: str, direction: str | None = None, use: str | None = None) -> str:
@@ -130,13 +131,7 @@ def rename_pin(text: str, old: str, new: str) -> str:
 
 def rename_macro(text: str, new: str) -> str:
     """MACRO, its END and FOREIGN renamed together (a LEF of another cell's name)."""
-    m = re.search(r"^MACRO (\S+)$", text, re.M)
-    if m is None:
-        raise ValueError("no MACRO line")
-    old = m.group(1)
-    out = re.sub(rf"^MACRO {old}$", f"MACRO {new}", text, flags=re.M)
-    out = re.sub(rf"^END {old}$", f"END {new}", out, flags=re.M)
-    return re.sub(rf"^  FOREIGN {old} ", f"  FOREIGN {new} ", out, flags=re.M)
+    return rename_foreign(rename_macro_only(text, new), new)
 
 
 def rename_macro_only(text: str, new: str) -> str:

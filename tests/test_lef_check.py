@@ -280,7 +280,7 @@ def test_a_pin_shape_or_its_metal_removed_fails(cell, what):
         top.remove(*gone)
 
     got = only(verdict(cell, lef_of(cell), _gds_copy(cell, f"no_{what}", cut)), "off_metal")
-    assert got == (f"PIN {p} on met1: RECT {' '.join(f'{v / 1000:.3f}' for v in box)} not covered by the GDS's "
+    assert got == (f"PIN {p} on met1: RECT {' '.join(D.um(v) for v in box)} not covered by the GDS's "
                    f"{'pin shapes' if what == 'pin' else 'metal'}",)
 
 

@@ -24,6 +24,7 @@ import gdstk
 import pytest
 
 import lef_damage as D
+from lef_damage import um
 from conftest import fresh_build_dir, table_rows
 from heliq import ROOT
 from heliq.__main__ import CELLS
@@ -36,10 +37,6 @@ FOREIGN_CASE = "gm_stage_foreign_renamed.lef"
 # the README's GDS inputs: the prBoundary moved by (dx, dy) nm
 BOUNDARY_CASES = {"gm_stage_boundary_up_5nm.gds": (0, 5), "gm_stage_boundary_down_5nm.gds": (0, -5)}
 MOVES = {"left": (-STEP, 0), "right": (STEP, 0), "down": (0, -STEP), "up": (0, STEP)}
-
-
-def um(v: int) -> str:
-    return f"{v / 1000:.3f}"
 
 
 def corner_line(dx: int, dy: int) -> str:
